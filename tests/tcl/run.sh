@@ -1,0 +1,42 @@
+#!/usr/bin/env bash
+# run.sh: runs the Tcl tests of bohprim (tests/tcl/all.tcl) inside headless Magic with the
+# IHP SG13G2 technology. Entry point for the Makefile; run from anywhere.
+# Exit code: 0 when every test passed or is a listed miss, 1 otherwise, 2 when a tool is missing.
+set -u
+
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "tcl: cannot run: PDK_ROOT is not set (the kit is looked for under \$PDK_ROOT/ihp-sg13g2)" >&2
+    exit 2
+fi
+magicrc="$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+if [ ! -r "$magicrc" ]; then
+    echo "tcl: cannot run: no readable magicrc at $magicrc" >&2
+    exit 2
+fi
+if ! command -v magic >/dev/null 2>&1; then
+    echo "tcl: cannot run: magic is not on PATH" >&2
+    exit 2
+fi
+
+# An empty HOME, so no start-up file of the user's takes part in the run. (Magic 8.3.629 stopped
+# with a segmentation fault when HOME was unset, even on a one-line script.)
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+mkdir "$scratch/home"
+log="$scratch/magic.log"
+
+cd "$root"
+HOME="$scratch/home" magic -dnull -noconsole -rcfile "$magicrc" tests/tcl/all.tcl \
+    </dev/null 2>&1 | tee "$log"
+status=${PIPESTATUS[0]}
+
+# Magic exits 0 when a script stops on an error of its own; the closing line shows that
+# all.tcl ran to its end.
+if ! grep -Eq '^tcl: [0-9]+ passed, [0-9]+ failed$' "$log"; then
+    echo "tcl: FAILED: all.tcl did not reach its closing line (magic exit code $status)"
+    exit 1
+fi
+exit "$status"
