@@ -31,9 +31,10 @@ proc bohprim::mirror_check {name argv} {
     }
     set nfmax [bohprim::limit [dict get $lim nfmax]]
     foreach r $ratio {
-        if {![string is entier -strict $r] || $r < 1} {
+        if {![regexp {^[0-9]+$} $r] || [scan $r %d] < 1} {
             bohprim::fail $P "-ratio {$ratio}: $r is not a positive whole number of units"
         }
+        set r [scan $r %d]
         if {2 * $r > $nfmax} {
             bohprim::fail $P "-ratio {$ratio}: $r units are [expr {2 * $r}] fingers, above [dict get $lim nfmax] = $nfmax"
         }

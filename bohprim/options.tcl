@@ -22,10 +22,15 @@ proc bohprim::parse_opts {procname argv spec} {
     if {[llength $argv] % 2 != 0} {
         bohprim::fail $procname "option [lindex $argv end] has no value (options: [join $known { }])"
     }
+    set given {}
     foreach {opt val} $argv {
         if {$opt ni $known} {
             bohprim::fail $procname "unknown option $opt (options: [join $known { }])"
         }
+        if {$opt in $given} {
+            bohprim::fail $procname "option $opt is given twice"
+        }
+        lappend given $opt
         dict set out [string range $opt 1 end] $val
     }
     foreach {opt def} $spec {
@@ -60,10 +65,11 @@ proc bohprim::check_length {procname opt value minname maxname} {
 
 # A whole count between min (a number) and a maximum rule name (or "").
 proc bohprim::check_count {procname opt value min maxname} {
-    if {![string is entier -strict $value]} {
+    # decimal digits only: Tcl would read 010 as octal 8 and accept 0x10 and " 5"
+    if {![regexp {^-?[0-9]+$} $value]} {
         bohprim::fail $procname "$opt $value is not a whole number"
     }
-    set value [expr {$value + 0}]
+    set value [scan $value %d]
     if {$value < $min} {
         bohprim::fail $procname "$opt $value is below $min"
     }

@@ -39,8 +39,11 @@ proc bohprim::rules_load {{rulefile ""} {techfile ""}} {
         if {$rulefile eq ""} { set rulefile $r0 }
         if {$techfile eq ""} { set techfile $t0 }
     }
-    set bohprim::rules [bohprim::read_json_key $rulefile drc_rules]
-    set bohprim::techparams [bohprim::read_json_key $techfile techParams]
+    # read both before keeping either, so a failed load leaves the last good rules in place
+    set r [bohprim::read_json_key $rulefile drc_rules]
+    set t [bohprim::read_json_key $techfile techParams]
+    set bohprim::rules $r
+    set bohprim::techparams $t
     set bohprim::rulefile $rulefile
     set bohprim::techfile $techfile
     return
@@ -122,10 +125,12 @@ proc bohprim::techparam {name} {
     set v [dict get $bohprim::techparams $name]
     if {[regexp {^([0-9.]+)([unm]?)$} $v -> num suffix]} {
         switch -- $suffix {
-            u { return [bohprim::dec_shift $num 3] }
-            m { return [bohprim::dec_shift $num 6] }
-            n { return [bohprim::dec_shift $num 0] }
-            "" { return [bohprim::dec_shift $num 0] }
+            u { set shift 3 }
+            m { set shift 6 }
+            default { set shift 0 }
+        }
+        if {![catch {bohprim::dec_shift $num $shift} v_nm]} {
+            return $v_nm
         }
     }
     error "bohprim: limit $name = $v in $bohprim::techfile is not a number"
@@ -143,7 +148,7 @@ proc bohprim::mos_limits {type} {
         sg13_hv_nmos { return {well p hv 1 lmin Gat_a3 wmin nmosHV_minW lmax nmosHV_maxL wmax nmosHV_maxW nfmax nmosHV_maxNG} }
         sg13_hv_pmos { return {well n hv 1 lmin Gat_a4 wmin pmosHV_minW lmax pmosHV_maxL wmax pmosHV_maxW nfmax pmosHV_maxNG} }
     }
-    error "unknown MOS type"
+    error "bohprim: $type is not a MOS type of the kit"
 }
 
 # Value of a limit name in nm: drc rules first, then PCell limits.
