@@ -7,10 +7,14 @@ PYTHON   ?= $(PYTHON_EXE)
 CELLS    := $(basename $(notdir $(wildcard gallery/gal_*.spice)))
 SOURCES  := $(wildcard bohprim/*.tcl) gallery/gallery.tcl
 
-.PHONY: gallery png test tcltest pytest signoff pending lock clean
+.PHONY: setup gallery png test tcltest pytest signoff pending lock clean
+
+# what the project uses, from Debian's packages and PyPI; quick when all is there
+setup:
+	bash .ci/install
 
 # every gallery cell: build/gallery/<cell>.mag .sym .spice, build/gds/<cell>.gds, build/png/<cell>.png
-gallery: build/gallery/.done png
+gallery: setup build/gallery/.done png
 
 build/gallery/.done: $(SOURCES)
 	@mkdir -p build/gallery build/gds
@@ -39,7 +43,7 @@ pending:
 	@echo "signoff/pending (open rows):"; cat signoff/pending
 
 # everything CI runs, ending with one line "N passed, N failed" over the project's own tests
-test:
+test: setup
 	bash tests/run_all.sh
 
 # copy the locked specification from the shared folder (a developer's step; CI never runs it)

@@ -32,8 +32,10 @@ same day, which passed DRC, LVS and extraction for every cell.
 
 Needed on the machine: the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, KLayout (and
 `$PYTHON_EXE`, a Python with the klayout module), ngspice, xschem, tcllib, and **`signoff`**, the
-sign-off command of this machine. `bash .ci/run` installs what comes from Debian's packages and
-PyPI (make, rsync, tcl, tcllib, pytest), checks that the rest is on PATH, and runs `make test`.
+sign-off command of this machine. Both commands below first run `.ci/install`, which installs
+what comes from Debian's packages and PyPI (make, rsync, tcl, tcllib, pytest) and checks that the
+rest is on PATH, so on a fresh machine of this kind these two commands do all the set-up. CI runs
+`bash .ci/run`, which is `make test` with an empty HOME.
 
     make gallery    # every gallery cell: build/gallery/<cell>.mag .sym .spice, build/gds/<cell>.gds,
                     # and a picture of each in build/png/<cell>.png
