@@ -39,12 +39,20 @@ proc bohprim::build_cell {name dir drawscript} {
         save
         set result
     } result opts]
-    # delete the scratch cell and every generator cell made for it
+    # delete the scratch cell first (it holds the generator cells), then every generator cell
+    # made for it; repeat while a pass deletes something, since a cell in use cannot go
     catch {load $here}
-    foreach c [cellname list allcells] {
-        if {[lsearch -exact $before $c] >= 0} continue
-        if {$code == 0 && $c eq $name} continue
-        catch {cellname delete $c}
+    catch {cellname delete $scratch}
+    set left 1
+    while {$left} {
+        set left 0
+        foreach c [cellname list allcells] {
+            if {[lsearch -exact $before $c] >= 0} continue
+            if {$code == 0 && $c eq $name} continue
+            if {![catch {cellname delete $c}] && [lsearch -exact [cellname list allcells] $c] < 0} {
+                set left 1
+            }
+        }
     }
     if {$code != 0} {
         catch {file delete [file join $dir $name.mag]}

@@ -227,7 +227,8 @@ proc bohprim::draw_rows {spec} {
                     bohprim::paint_nm metal1 $x1 [expr {min($ypc, $yfree)}] [expr {$x1 + $stubw}] [expr {max($ypc, $yfree)}]
                 }
             }
-            if {$gnet eq ""} continue
+            # a row may hold no finger of this side's gate net (a row of one device, AA/BB)
+            if {$gnet eq "" || ![dict exists $gates_of $gnet]} continue
             set xs [lsort -integer [dict get $gates_of $gnet]]
             foreach xg $xs {
                 set x1 [expr {$xg - $stubw / 2}]
@@ -271,6 +272,7 @@ proc bohprim::draw_rows {spec} {
             dict lappend trk_x $net $xc
         }
         dict for {net yc} $trk_y {
+            if {![dict exists $trk_x $net]} continue
             set xs [lsort -integer [dict get $trk_x $net]]
             set xl [expr {[lindex $xs 0] - $vend2}]
             set xr [expr {[lindex $xs end] + $vend2}]

@@ -1,0 +1,125 @@
+# test_mirror.tcl: bohprim::mirror, drawn in Magic.
+# -ratio entries are whole numbers of units of two fingers each; anything else is refused. The
+# -w and -l limits are tried at the limit (drawn) and one grid step past (refused naming the rule)
+# for one type: the checks are the ones bohprim::pair uses, and test_pair.tcl tries all four
+# types. A refusal must leave nothing: no new cell in Magic, no NAME.* file in the folder.
+
+namespace import -force ::tcltest::*
+
+set grid_nm [bohprim::rule grid]
+set mirror_type sg13_hv_nmos
+
+# --- -ratio, -dummies: refusals of the call itself ---
+# Each case: test name, what it tries, the options after the name, the refusal expected.
+
+foreach {tname what opts msg} [list \
+    mirror-ratio-zero "an output of 0 units is no device" \
+        {-ratio {1 0} -dummies 0} \
+        "bohprim::mirror: -ratio {1 0}: 0 is not a positive whole number of units" \
+    mirror-ratio-negative "an output of -2 units" \
+        {-ratio {1 -2} -dummies 0} \
+        "bohprim::mirror: -ratio {1 -2}: -2 is not a positive whole number of units" \
+    mirror-ratio-fraction "1.5 units would be 3 fingers: a unit is two fingers sharing a drain" \
+        {-ratio {1 1.5} -dummies 0} \
+        "bohprim::mirror: -ratio {1 1.5}: 1.5 is not a positive whole number of units" \
+    mirror-ratio-word "a word instead of a number" \
+        {-ratio {1 two} -dummies 0} \
+        "bohprim::mirror: -ratio {1 two}: two is not a positive whole number of units" \
+    mirror-ratio-one-entry "a reference with no output is no mirror" \
+        {-ratio {4} -dummies 0} \
+        "bohprim::mirror: -ratio {4} needs a reference and at least one output" \
+    mirror-dummies-missing "-dummies is required: a mirror without dummies must be asked for as -dummies 0" \
+        {-ratio {1 4}} \
+        "bohprim::mirror: option -dummies is required" \
+    ] {
+    set name [string map {- _} $tname]
+    test $tname "$what: refused, nothing left" -setup {
+        set dir [bohtest::scratch $name]
+    } -body {
+        bohtest::refusal $name $dir { bohprim::mirror $name -type $mirror_type {*}$opts -dir $dir }
+    } -result [list 1 $msg {} {}]
+}
+
+# --- -w and -l of one type: at each limit drawn, one grid step past refused ---
+
+set limits [bohprim::mos_limits $mirror_type]
+foreach lim {lmin wmin lmax wmax} {
+    set rule [dict get $limits $lim]
+    set at_nm [bohprim::limit $rule]
+    set opt [expr {[string index $lim 0] eq "l" ? "-l" : "-w"}]
+    if {[string match *min $lim]} {
+        set past_nm [expr {$at_nm - $grid_nm}]
+        set word below
+    } else {
+        set past_nm [expr {$at_nm + $grid_nm}]
+        set word above
+    }
+    set name mirror_${lim}_at
+    test mirror-$lim-at "$mirror_type: $opt at $rule = [bohprim::um $at_nm] um is drawn" -setup {
+        set dir [bohtest::scratch $name]
+    } -body {
+        bohprim::mirror $name -type $mirror_type -ratio {1 1} $opt [bohprim::um $at_nm] -dummies 0 -dir $dir
+        bohtest::cell_files $dir $name
+    } -result [list $name.mag $name.spice $name.sym]
+
+    set name mirror_${lim}_past
+    test mirror-$lim-past "$mirror_type: $opt one grid step past $rule is refused, nothing left" -setup {
+        set dir [bohtest::scratch $name]
+    } -body {
+        bohtest::refusal $name $dir {
+            bohprim::mirror $name -type $mirror_type -ratio {1 1} $opt [bohprim::um $past_nm] -dummies 0 -dir $dir
+        }
+    } -result [list 1 "bohprim::mirror: $opt [bohprim::um $past_nm] um is $word $rule = [bohprim::um $at_nm] um" {} {}]
+}
+
+# --- finger limit: an entry of R units is 2 R fingers of one device, at most nfmax ---
+
+set rule [dict get $limits nfmax]
+set nfmax [bohprim::limit $rule]
+set half [expr {$nfmax / 2}]
+set over [expr {$half + 1}]
+
+test mirror-ratio-at-nfmax "an output of nfmax / 2 = $half units ($nfmax fingers) is drawn" -setup {
+    set name mirror_ratio_at_nfmax
+    set dir [bohtest::scratch $name]
+} -body {
+    bohprim::mirror $name -type $mirror_type -ratio [list 1 $half] -dummies 0 -dir $dir
+    bohtest::cell_files $dir $name
+} -result {mirror_ratio_at_nfmax.mag mirror_ratio_at_nfmax.spice mirror_ratio_at_nfmax.sym}
+
+test mirror-ratio-output-past-nfmax "an output of $over units ([expr {2 * $over}] fingers) is refused, nothing left" -setup {
+    set name mirror_ratio_output_past
+    set dir [bohtest::scratch $name]
+} -body {
+    bohtest::refusal $name $dir {
+        bohprim::mirror $name -type $mirror_type -ratio [list 1 $over] -dummies 0 -dir $dir
+    }
+} -result [list 1 "bohprim::mirror: -ratio {1 $over}: $over units are [expr {2 * $over}] fingers, above $rule = $nfmax" {} {}]
+
+test mirror-ratio-reference-past-nfmax "a reference of $over units is refused as an output is, nothing left" -setup {
+    set name mirror_ratio_reference_past
+    set dir [bohtest::scratch $name]
+} -body {
+    bohtest::refusal $name $dir {
+        bohprim::mirror $name -type $mirror_type -ratio [list $over 1] -dummies 0 -dir $dir
+    }
+} -result [list 1 "bohprim::mirror: -ratio {$over 1}: $over units are [expr {2 * $over}] fingers, above $rule = $nfmax" {} {}]
+
+# --- -dummies: nfmax dummy fingers at each end drawn, one more refused ---
+
+test mirror-dummies-at-nfmax "-dummies at $rule = $nfmax is drawn" -setup {
+    set name mirror_dummies_at_nfmax
+    set dir [bohtest::scratch $name]
+} -body {
+    bohprim::mirror $name -type $mirror_type -ratio {1 1} -dummies $nfmax -dir $dir
+    bohtest::cell_files $dir $name
+} -result {mirror_dummies_at_nfmax.mag mirror_dummies_at_nfmax.spice mirror_dummies_at_nfmax.sym}
+
+test mirror-dummies-past-nfmax "-dummies $rule + 1 is refused, nothing left" -setup {
+    set name mirror_dummies_past_nfmax
+    set dir [bohtest::scratch $name]
+} -body {
+    bohtest::refusal $name $dir {
+        bohprim::mirror $name -type $mirror_type -ratio {1 1} -dummies [expr {$nfmax + 1}] -dir $dir
+    }
+} -result [list 1 "bohprim::mirror: -dummies [expr {$nfmax + 1}] is above $rule = $nfmax" {} {}]

@@ -1,0 +1,195 @@
+# test_pair.tcl: bohprim::pair, drawn in Magic.
+# Every option with a kit limit is tried exactly at the limit, where the cell must be drawn (its
+# three views written), and one grid step past it, where it must be refused naming the rule
+# (design review R6). The values come from the kit through bohprim::limit, the step from the
+# rule grid. A refusal must leave nothing: no new cell in Magic, no NAME.* file in the folder.
+
+namespace import -force ::tcltest::*
+
+set grid_nm [bohprim::rule grid]
+
+# The small pair each limit test starts from (-fingers 1 -centroid AB); TYPE and the options in
+# CHANGES replace its values. Returns the options in the order the proc documents them.
+proc bohtest::pair_opts {type changes} {
+    set o [dict create -type $type -w 1 -l 1 -fingers 1 -centroid AB]
+    foreach {opt val} $changes { dict set o $opt $val }
+    return $o
+}
+
+# --- -w and -l: at each limit drawn, one grid step past refused ---
+
+foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
+    set limits [bohprim::mos_limits $type]
+    foreach lim {lmin wmin lmax wmax} {
+        set rule [dict get $limits $lim]
+        set at_nm [bohprim::limit $rule]
+        set opt [expr {[string index $lim 0] eq "l" ? "-l" : "-w"}]
+        if {[string match *min $lim]} {
+            set past_nm [expr {$at_nm - $grid_nm}]
+            set word below
+        } else {
+            set past_nm [expr {$at_nm + $grid_nm}]
+            set word above
+        }
+        set name pair_${type}_${lim}_at
+        test pair-$type-$lim-at "$type: $opt at $rule = [bohprim::um $at_nm] um is drawn" -setup {
+            set dir [bohtest::scratch $name]
+        } -body {
+            bohprim::pair $name {*}[bohtest::pair_opts $type [list $opt [bohprim::um $at_nm]]] -dir $dir
+            bohtest::cell_files $dir $name
+        } -result [list $name.mag $name.spice $name.sym]
+
+        set name pair_${type}_${lim}_past
+        test pair-$type-$lim-past "$type: $opt one grid step past $rule is refused, nothing left" -setup {
+            set dir [bohtest::scratch $name]
+        } -body {
+            bohtest::refusal $name $dir {
+                bohprim::pair $name {*}[bohtest::pair_opts $type [list $opt [bohprim::um $past_nm]]] -dir $dir
+            }
+        } -result [list 1 "bohprim::pair: $opt [bohprim::um $past_nm] um is $word $rule = [bohprim::um $at_nm] um" {} {}]
+    }
+}
+
+# --- -fingers and -dummies: at the kit's finger limit (nfmax) drawn, one more refused ---
+# -fingers nfmax is 2 x nfmax matched fingers in one row; -dummies nfmax is nfmax dummy fingers
+# at each end. The pattern always has 2 x -fingers letters, so only the count is at fault.
+
+foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
+    set rule [dict get [bohprim::mos_limits $type] nfmax]
+    set nfmax [bohprim::limit $rule]
+    set past [expr {$nfmax + 1}]
+
+    set name pair_${type}_nfmax_at
+    test pair-$type-fingers-at "$type: -fingers at $rule = $nfmax is drawn" -setup {
+        set dir [bohtest::scratch $name]
+    } -body {
+        bohprim::pair $name {*}[bohtest::pair_opts $type [list -fingers $nfmax -centroid [bohtest::pattern $nfmax]]] -dir $dir
+        bohtest::cell_files $dir $name
+    } -result [list $name.mag $name.spice $name.sym]
+
+    set name pair_${type}_nfmax_past
+    test pair-$type-fingers-past "$type: -fingers $rule + 1 is refused, nothing left" -setup {
+        set dir [bohtest::scratch $name]
+    } -body {
+        bohtest::refusal $name $dir {
+            bohprim::pair $name {*}[bohtest::pair_opts $type [list -fingers $past -centroid [bohtest::pattern $past]]] -dir $dir
+        }
+    } -result [list 1 "bohprim::pair: -fingers $past is above $rule = $nfmax" {} {}]
+
+    set name pair_${type}_dummies_at
+    test pair-$type-dummies-at "$type: -dummies at $rule = $nfmax is drawn" -setup {
+        set dir [bohtest::scratch $name]
+    } -body {
+        bohprim::pair $name {*}[bohtest::pair_opts $type {}] -dummies $nfmax -dir $dir
+        bohtest::cell_files $dir $name
+    } -result [list $name.mag $name.spice $name.sym]
+
+    set name pair_${type}_dummies_past
+    test pair-$type-dummies-past "$type: -dummies $rule + 1 is refused, nothing left" -setup {
+        set dir [bohtest::scratch $name]
+    } -body {
+        bohtest::refusal $name $dir {
+            bohprim::pair $name {*}[bohtest::pair_opts $type {}] -dummies $past -dir $dir
+        }
+    } -result [list 1 "bohprim::pair: -dummies $past is above $rule = $nfmax" {} {}]
+}
+
+# --- refusals of the call itself; each leaves nothing ---
+# Each case: test name, what it tries, the options after the name, the refusal expected.
+
+set lv sg13_lv_nmos
+foreach {tname what opts msg} [list \
+    pair-unknown-option "an unknown option (-width) is refused" \
+        [list -type $lv -width 1 -l 1 -fingers 1 -centroid AB] \
+        "bohprim::pair: unknown option -width (options: -type -w -l -fingers -centroid -dummies -dir)" \
+    pair-option-twice "an option given twice is refused, not the last one kept" \
+        [list -type $lv -w 1 -l 1 -w 2 -fingers 1 -centroid AB] \
+        "bohprim::pair: option -w is given twice" \
+    pair-pattern-short "ABB has 3 fingers, -fingers 2 asks 4" \
+        [list -type $lv -w 1 -l 1 -fingers 2 -centroid ABB] \
+        "bohprim::pair: -centroid ABB has 3 fingers, not 2 x -fingers = 4" \
+    pair-pattern-long "ABBA has 4 fingers, -fingers 1 asks 2" \
+        [list -type $lv -w 1 -l 1 -fingers 1 -centroid ABBA] \
+        "bohprim::pair: -centroid ABBA has 4 fingers, not 2 x -fingers = 2" \
+    pair-pattern-unequal-ab "AAAB gives A 3 fingers and B 1: the pair would not match" \
+        [list -type $lv -w 1 -l 1 -fingers 2 -centroid AAAB] \
+        "bohprim::pair: -centroid AAAB gives A 3 fingers and B 1; each needs -fingers = 2" \
+    pair-pattern-rows-unequal "ABBA/BA: rows of 4 and 2 fingers cannot be stacked" \
+        [list -type $lv -w 1 -l 1 -fingers 3 -centroid ABBA/BA] \
+        "bohprim::pair: -centroid ABBA/BA has rows of unequal length" \
+    pair-pattern-letters "ABCA: a pair has devices A and B only" \
+        [list -type $lv -w 1 -l 1 -fingers 2 -centroid ABCA] \
+        "bohprim::pair: -centroid ABCA is not a pattern of A and B (rows joined by /)" \
+    pair-type-nokit "nokit_nmos is no MOS type of this kit" \
+        [list -type nokit_nmos -w 1 -l 1 -fingers 1 -centroid AB] \
+        "bohprim::pair: -type nokit_nmos is not a MOS type of the kit (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos)" \
+    pair-narrow-0.295 "-w 0.295: under Cnt_a + 2 Cnt_c and off the 10 nm step (design review R6)" \
+        [list -type $lv -w 0.295 -l 1 -fingers 1 -centroid AB] \
+        "bohprim::pair: -w 0.295 um is under Cnt_a + 2 Cnt_c = 0.3 um and not on a 0.01 um step (2 grid); the kit's generator would draw it with no contacts" \
+    ] {
+    set name [string map {- _ . _} $tname]
+    test $tname "$what; nothing left" -setup {
+        set dir [bohtest::scratch $name]
+    } -body {
+        bohtest::refusal $name $dir { bohprim::pair $name {*}$opts -dir $dir }
+    } -result [list 1 $msg {} {}]
+}
+
+test pair-narrow-0.29 {-w 0.29: narrow but on the 10 nm step, drawn (design review R6)} -setup {
+    set name pair_narrow_0_29
+    set dir [bohtest::scratch $name]
+} -body {
+    bohprim::pair $name -type sg13_lv_nmos -w 0.29 -l 1 -fingers 1 -centroid AB -dir $dir
+    bohtest::cell_files $dir $name
+} -result {pair_narrow_0_29.mag pair_narrow_0_29.spice pair_narrow_0_29.sym}
+
+test pair-cell-exists {a cell name already in Magic is refused, and that cell is kept} -setup {
+    set name pair_taken
+    set dir [bohtest::scratch $name]
+    cellname create $name
+} -body {
+    list {*}[bohtest::refusal $name $dir {
+        bohprim::pair $name -type sg13_lv_nmos -w 1 -l 1 -fingers 1 -centroid AB -dir $dir
+    }] [expr {[lsearch -exact [cellname list allcells] $name] >= 0}]
+} -result {1 {bohprim::pair: cell pair_taken exists already} {} {} 1}
+
+test pair-dir-missing {a -dir folder that does not exist is refused, and not made} -setup {
+    set name pair_dir_missing
+    set dir [file join [bohtest::scratch $name] missing]
+} -body {
+    list {*}[bohtest::refusal $name $dir {
+        bohprim::pair $name -type sg13_lv_nmos -w 1 -l 1 -fingers 1 -centroid AB -dir $dir
+    }] [file exists $dir]
+} -match glob -result {1 {bohprim::pair: -dir */missing is not a writable folder} {} {} 0}
+
+# --- what a call leaves in Magic ---
+
+# AA/BB passes every option check, so it must be drawn, or refused by bohprim::pair naming
+# -centroid; a Tcl error from inside the drawing is neither. Result: 1 when the call was drawn
+# (three views) or refused cleanly, else the code and message it gave.
+test pair-pattern-one-device-rows {AA/BB (each row one device): drawn, or refused naming -centroid} -setup {
+    set name pair_one_device_rows
+    set dir [bohtest::scratch $name]
+} -body {
+    lassign [bohtest::refusal $name $dir {
+        bohprim::pair $name -type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid AA/BB -dir $dir
+    }] code msg new files
+    if {$code == 0} {
+        expr {$files eq [list $name.mag $name.spice $name.sym] ? 1 : "drawn, files: $files"}
+    } elseif {[string match "bohprim::pair: -centroid *" $msg] && $new eq "" && $files eq ""} {
+        expr 1
+    } else {
+        list $code $msg $new $files
+    }
+} -result 1
+
+# A drawn pair adds one cell to Magic, its own. The name sorts after the kit generator's cell
+# names (sg13_lv_nmos_XXXXXX), so the scratch cell that uses them is listed after them.
+test pair-draw-adds-one-cell {a drawn pair leaves its own cell in Magic and no generator cell} -setup {
+    set name zz_pair_one_cell
+    set dir [bohtest::scratch $name]
+    set before [cellname list allcells]
+} -body {
+    bohprim::pair $name -type sg13_lv_nmos -w 1 -l 1 -fingers 1 -centroid AB -dir $dir
+    bohtest::new_cells $before
+} -result zz_pair_one_cell
