@@ -118,3 +118,16 @@ proc bohtest::ext_devices {path} {
     }
     return $out
 }
+
+# The limit LIM (lmin wmin lmax wmax) of a MOS TYPE as a test case: the option it limits, the
+# rule's name, the value at the limit and one grid step past it (nm), and "below" or "above".
+proc limit_case {type lim} {
+    set rule [dict get [bohprim::mos_limits $type] $lim]
+    set at_nm [bohprim::limit $rule]
+    set grid_nm [bohprim::rule grid]
+    set opt [expr {[string index $lim 0] eq "l" ? "-l" : "-w"}]
+    if {[string match *min $lim]} {
+        return [list $opt $rule $at_nm [expr {$at_nm - $grid_nm}] below]
+    }
+    return [list $opt $rule $at_nm [expr {$at_nm + $grid_nm}] above]
+}

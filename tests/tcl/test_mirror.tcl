@@ -44,16 +44,7 @@ foreach {tname what opts msg} [list \
 
 set limits [bohprim::mos_limits $mirror_type]
 foreach lim {lmin wmin lmax wmax} {
-    set rule [dict get $limits $lim]
-    set at_nm [bohprim::limit $rule]
-    set opt [expr {[string index $lim 0] eq "l" ? "-l" : "-w"}]
-    if {[string match *min $lim]} {
-        set past_nm [expr {$at_nm - $grid_nm}]
-        set word below
-    } else {
-        set past_nm [expr {$at_nm + $grid_nm}]
-        set word above
-    }
+    lassign [limit_case $mirror_type $lim] opt rule at_nm past_nm word
     set name mirror_${lim}_at
     test mirror-$lim-at "$mirror_type: $opt at $rule = [bohprim::um $at_nm] um is drawn" -setup {
         set dir [bohtest::scratch $name]

@@ -8,20 +8,9 @@ namespace import -force ::tcltest::*
 
 set grid_nm [bohprim::rule grid]
 foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
-    set limits [bohprim::mos_limits $type]
     foreach lim {lmin wmin lmax wmax} {
-        set rule [dict get $limits $lim]
-        set at_nm [bohprim::limit $rule]
-        set opt [expr {[string index $lim 0] eq "l" ? "-l" : "-w"}]
-        if {[string match *min $lim]} {
-            set past_nm [expr {$at_nm - $grid_nm}]
-            set lim_args [list $rule ""]
-            set word below
-        } else {
-            set past_nm [expr {$at_nm + $grid_nm}]
-            set lim_args [list "" $rule]
-            set word above
-        }
+        lassign [limit_case $type $lim] opt rule at_nm past_nm word
+        set lim_args [expr {$word eq "below" ? [list $rule ""] : [list "" $rule]}]
         test options-$type-$lim-at "$opt at $rule is accepted" -body {
             bohprim::check_length bohprim::pair $opt [bohprim::um $at_nm] {*}$lim_args
         } -result $at_nm

@@ -19,18 +19,8 @@ proc bohtest::pair_opts {type changes} {
 # --- -w and -l: at each limit drawn, one grid step past refused ---
 
 foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
-    set limits [bohprim::mos_limits $type]
     foreach lim {lmin wmin lmax wmax} {
-        set rule [dict get $limits $lim]
-        set at_nm [bohprim::limit $rule]
-        set opt [expr {[string index $lim 0] eq "l" ? "-l" : "-w"}]
-        if {[string match *min $lim]} {
-            set past_nm [expr {$at_nm - $grid_nm}]
-            set word below
-        } else {
-            set past_nm [expr {$at_nm + $grid_nm}]
-            set word above
-        }
+        lassign [limit_case $type $lim] opt rule at_nm past_nm word
         set name pair_${type}_${lim}_at
         test pair-$type-$lim-at "$type: $opt at $rule = [bohprim::um $at_nm] um is drawn" -setup {
             set dir [bohtest::scratch $name]

@@ -3,8 +3,7 @@
 One row for each finding of "Design review of the architecture" (its findings table, R1-R11, and
 the table of its section "Feasibility simulation at 1.2 V", P1-P7): the finding in short, the test
 or run that covers it, and its result. A row whose cover is not built yet names the issue that
-brings it. "pending first CI run" stands where the cover exists and its result from CI is still
-to be written in.
+brings it.
 
 ## Design review of the architecture
 
@@ -13,9 +12,9 @@ to be written in.
 | R1 | A pMOS surround inverter on Vp+ has no bias point at 1.2 V: lv nMOS leakage lifts Vp+, and the pMOS draws 4x to 400x the static-current limit | hand-analysis DC headroom table; schematic static bench at all five corners | not yet: issue 3 (hand analysis) |
 | R2 | Mr's well tied to the floating node leaks through a well diode that Magic does not extract | leak analysis summing every current into the floating node | not yet: issue 3 (hand analysis) |
 | R3 | A single tile with `r_e`, `r_n` open cancels its own signal, so no event fires | single-pixel benches holding `r_e`, `r_n` at the quiescent Vs of a first .op; the remaining surround error in the analysis | not yet: issue 3 (hand analysis) |
-| R4 | A wildcard pending row hides a later regression of an item it covers | `signoff/pending` narrowed to one row per gallery cell and check, no wildcard; `signoff lock`, run inside `signoff run signoff/bohprim.toml`, refuses a row the locked list does not allow | pending first CI run |
+| R4 | A wildcard pending row hides a later regression of an item it covers | `signoff/pending` narrowed to one row per gallery cell and check, no wildcard; `signoff lock`, run inside `signoff run signoff/bohprim.toml`, refuses a row the locked list does not allow | `bash .ci/run` on a clean clone, 2026-12-20: lock passed (3 of 3), the sign-off ended SIGNOFF OPEN with one row, `bohprim:spec:run` (the gallery has no characterisation row yet) |
 | R5 | A fault that names a row it cannot move is no test | hand analysis naming, for each fault, the item that crosses a limit at some corner | not yet: issue 3 (hand analysis) |
-| R6 | Floating-point rule checks misjudge values exactly at a rule | all rules and parameters in integer nanometres; `tests/tcl/test_rules.tcl` and `tests/tcl/test_options.tcl`, with cases exactly at each limit and one grid step past it | pending first CI run |
+| R6 | Floating-point rule checks misjudge values exactly at a rule | all rules and parameters in integer nanometres; `tests/tcl/test_rules.tcl` and `tests/tcl/test_options.tcl`, with cases exactly at each limit and one grid step past it; `tests/tcl/test_pair.tcl` and `test_mirror.tcl` on the procs, for each MOS type | `bash .ci/run` on a clean clone, 2026-12-20: all Tcl tests passed (163 passed, 0 failed) |
 | R7 | CI runs past 60 min on 2 cores | a timed 2-core run, its table in `docs/budget.md` | not yet: the budget issue, after the pixel layout |
 | R8 | The space constant cannot be judged in a 5x5 array with open edges | a DC 1-D chain of at least 41 tiles against L = 1/sqrt(RG) | not yet: issue 3 (hand analysis) |
 | R9 | Three of the planned steps do not fit one three-hour issue | the order of work split into issues that each close one check | not yet: the plan, section "Order of work" |
