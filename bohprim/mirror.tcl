@@ -19,11 +19,7 @@ proc bohprim::mirror_check {name argv} {
     set P bohprim::mirror
     bohprim::check_cell_name $P $name
     set o [bohprim::parse_opts $P $argv [bohprim::mirror_defaults]]
-    set type [bohprim::check_mos_type $P [dict get $o type]]
-    set lim [bohprim::mos_limits $type]
-    set w [bohprim::check_length $P -w [dict get $o w] [dict get $lim wmin] [dict get $lim wmax]]
-    bohprim::check_narrow_finger $P -w $w
-    set l [bohprim::check_length $P -l [dict get $o l] [dict get $lim lmin] [dict get $lim lmax]]
+    lassign [bohprim::check_mos_finger $P $o] type w l lim
     set dum [bohprim::check_count $P -dummies [dict get $o dummies] 0 [dict get $lim nfmax]]
     set ratio [dict get $o ratio]
     if {[catch {llength $ratio} n] || $n < 2} {

@@ -97,3 +97,14 @@ proc bohprim::check_narrow_finger {procname opt w_nm} {
         bohprim::fail $procname "$opt [bohprim::um $w_nm] um is under Cnt_a + 2 Cnt_c = [bohprim::um $narrow] um and not on a [bohprim::um $step] um step (2 grid); the kit's generator would draw it with no contacts"
     }
 }
+
+# -type, -w and -l of a MOS primitive, judged against that type's limits. Returns
+# {type w_nm l_nm limits}, limits being the rule names of bohprim::mos_limits.
+proc bohprim::check_mos_finger {procname opts} {
+    set type [bohprim::check_mos_type $procname [dict get $opts type]]
+    set lim [bohprim::mos_limits $type]
+    set w [bohprim::check_length $procname -w [dict get $opts w] [dict get $lim wmin] [dict get $lim wmax]]
+    bohprim::check_narrow_finger $procname -w $w
+    set l [bohprim::check_length $procname -l [dict get $opts l] [dict get $lim lmin] [dict get $lim lmax]]
+    return [list $type $w $l $lim]
+}
