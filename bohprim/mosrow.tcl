@@ -88,6 +88,22 @@ proc bohprim::min_length_nm {metal width_nm} {
     return [expr {(($len + 2 * $grid - 1) / (2 * $grid)) * 2 * $grid}]
 }
 
+# Metal1 along a source/drain column at x = xc of an island at y = yi: the minimum-area length
+# (M1.d over the via-carrying width), centred on the island, cut back to stay M1.b from the
+# inner edges of the poly-contact pads at both ends of the gates. A pad is taken as tall as a
+# Metal1 wire that carries a Via1 (the generator draws a dummy's pads so, with Via1 on them).
+proc bohprim::column_patch {xc yi geo gw} {
+    set ca2 [expr {$gw / 2}]
+    set m1b [bohprim::rule M1_b]
+    set ym [expr {$yi + [dict get $geo h] / 2}]
+    set half [expr {[bohprim::min_length_nm 1 $gw] / 2}]
+    set y1 [expr {max($ym - $half, $yi + [dict get $geo pc_lo] + $ca2 + $m1b)}]
+    set y2 [expr {min($ym + $half, $yi + [dict get $geo pc_hi] - $ca2 - $m1b)}]
+    if {$y2 > $y1} {
+        bohprim::paint_nm metal1 [expr {$xc - $gw / 2}] $y1 [expr {$xc - $gw / 2 + $gw}] $y2
+    }
+}
+
 # Draw rows of fingers into the edit cell, lower-left near (0, 0).
 #   spec: dict with keys
 #     type w_nm l_nm dummies
@@ -173,19 +189,32 @@ proc bohprim::draw_rows {spec} {
             set g [bohprim::mos_island $type "f${r}_$k" $w_nm $l_nm $nf $x $yi $dummy]
             incr k
             set bb [dict get $g bbox]
+            # a column of one or two contacts can hold less Metal1 than M1.d asks: lengthen it
+            # along the column, but never nearer than M1.b to the poly-contact pads
+            foreach xc [dict get $g cols] {
+                bohprim::column_patch $xc $yi $geo $gw
+            }
             if {$dummy} {
-                # gate, source and drain joined on Metal2 over the whole island, tied to both taps
+                # gate, source and drain joined on Metal2 and tied to both taps: a strip on each
+                # column from tap to tap, and one along each row of gate pads (the generator puts
+                # Via1 and Metal2 on a dummy's pads). Strips, not one block: a block wider than
+                # 5 um beside a column would need the wide-metal space M2.f.
                 set c0 [lindex [dict get $g cols] 0]
                 set c1 [lindex [dict get $g cols] end]
-                set hw [expr {[bohprim::wire_width_nm 2] / 2}]
                 set ve [bohprim::via_end_nm 2]
                 set ylo [lindex $ytap [expr {$nrows - 1 - $r}]]
                 set yhi [lindex $ytap [expr {$nrows - $r}]]
-                # the bar runs an end enclosure (Vn.c1) past the Via1 at each tap
-                bohprim::paint_nm metal2 [expr {$c0 - $hw}] [expr {$ylo - $ve}] [expr {$c1 + $hw}] [expr {$yhi + $ve}]
                 foreach xc [dict get $g cols] {
+                    # each strip runs an end enclosure (Vn.c1) past the Via1 at each tap
+                    bohprim::vwire_nm 2 $xc [expr {$ylo - $ve}] [expr {$yhi + $ve}]
                     bohprim::via_nm 1 $xc $ylo
                     bohprim::via_nm 1 $xc $yhi
+                }
+                # as tall as the generator's Metal2 on a pad (V1.a with Vn.c1 above and below),
+                # so the join leaves no notch beside the pads
+                set jh [expr {[bohprim::rule V1_a] + 2 * [bohprim::rule Vn_c1]}]
+                foreach ypad [list [expr {$yi + [dict get $geo pc_lo]}] [expr {$yi + [dict get $geo pc_hi]}]] {
+                    bohprim::paint_nm metal2 $c0 [expr {$ypad - $jh / 2}] $c1 [expr {$ypad - $jh / 2 + $jh}]
                 }
             } else {
                 foreach letter $ilet xg [dict get $g gates] {
@@ -194,14 +223,6 @@ proc bohprim::draw_rows {spec} {
                 }
                 foreach net $istr xc [dict get $g cols] {
                     lappend colwork [list $r $xc $net]
-                    # a column of one or two contacts can hold less Metal1 than M1.d asks:
-                    # widen it over the diffusion where the finger is wide enough
-                    set ml [bohprim::min_length_nm 1 $gw]
-                    if {$w_nm >= $ml} {
-                        set ym [expr {$yi + $h / 2}]
-                        bohprim::paint_nm metal1 [expr {$xc - $gw / 2}] [expr {$ym - $ml / 2}] \
-                            [expr {$xc - $gw / 2 + $gw}] [expr {$ym + $ml / 2}]
-                    }
                 }
             }
             set x [expr {[lindex $bb 2] + $gap}]

@@ -95,18 +95,21 @@ in port order) and `NAME.spice` (the stub: `.subckt NAME ports` with the kit dev
 ## Known limits
 
 The procs accept every value inside the kit's limits, but the layout of a row is not DRC-clean at
-every size. A study on 2026-12-20 drew cells at other sizes and ran `signoff run --only drc` on
-them in a scratch project (not part of CI, not a sign-off):
+every size. A study on 2026-12-20 drew cells at other sizes and ran `signoff run --only drc,lvs`
+on them in a scratch project (not part of CI, not a sign-off). LVS passed for all 19 cells; DRC:
 
-- clean: sg13_lv_nmos W 0.5 um with L 0.18, 0.22, 0.26, 0.30, 0.34 um (ABBA, 1 dummy);
-  sg13_lv_pmos L 0.5 um with W 0.45, 0.5 um; sg13_hv_nmos 0.5/0.45 um; an sg13_lv_nmos mirror
-  {1 1 2} of 0.5/0.5 um with 2 dummies;
-- not clean: fingers of W 0.43 um and narrower (M1.d at the source/drain columns, M1.b to the
-  gate pads), L 0.13 um (M1.b, and V1.b on the dummies at W 0.15 um), sg13_hv_nmos 0.3/0.45 um,
-  and a 10/10 um pMOS pair with dummies (M2.f: the dummy's wide Metal2 beside a column).
+- clean: sg13_lv_nmos W 0.5 um with L 0.13, 0.18, 0.22, 0.26, 0.30, 0.34 um (ABBA, 1 dummy);
+  sg13_lv_pmos L 0.5 um with W 0.45 and 0.5 um; sg13_lv_pmos 0.5/0.13 um in ABBA/BAAB;
+  sg13_hv_nmos 0.5/0.45 um; an sg13_lv_nmos mirror {1 1 2} of 0.5/0.5 um with 2 dummies; a
+  10/10 um sg13_lv_pmos pair with dummies;
+- not clean: fingers of W 0.43 um and narrower, on every type tried (M1.d: a source/drain
+  column of one or two contacts holds less Metal1 than the minimum area, and the row cannot
+  lengthen it without coming nearer than M1.b to the gate pads), and with them M1.b at the
+  thick-oxide dogbone of W 0.3 um and V1.b on the dummies of 0.15/0.13 um fingers.
 
-So for now: fingers of at least 0.45 um by 0.18 um, and the gallery's sizes, which CI signs off.
-`signoff`'s DRC of the cell is the judge; refusing the sizes that the row cannot draw is open work.
+So for now: fingers of at least 0.45 um wide, and the gallery's sizes, which CI signs off.
+`signoff`'s DRC of the cell is the judge; refusing the widths the row cannot draw, with a limit
+derived from M1.d and M1.b, is open work.
 
 ## Layout of the repository
 
