@@ -16,7 +16,7 @@
 # Dummy fingers are islands of their own at both ends of a row, with gate, source and drain
 # joined on Metal2 and tied to the body: sharing a diffusion strip with the matched device
 # would hang an off transistor on one drain only, a leak of nA at ff_85 in a circuit biased at
-# nA (design review, P2).
+# nA ("Design review of the architecture", P2).
 
 namespace eval bohprim {}
 

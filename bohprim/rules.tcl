@@ -7,7 +7,7 @@
 # Why integers: a rule checked in floating point misjudges a value exactly at the rule
 # (0.29 um is not a multiple of 0.01 in doubles; 0.7 - 0.55 is not >= 0.15). Every value is
 # converted from its decimal text to integer nanometres by shifting the decimal point, never
-# through a double (design review R6).
+# through a double ("Design review of the architecture", R6).
 
 package require json
 

@@ -1,4 +1,4 @@
-* gal_mirror_n11: the comparator bias mirror Mb (architecture, section 4 item 7): sg13_lv_nmos,
+* gal_mirror_n11: the comparator bias mirror Mb ("bohprimitives: architecture", section 4, item 7): sg13_lv_nmos,
 * ratio 1 : 1, a unit is two fingers of 1 um x 2 um; D0 is the diode-connected reference.
 * The LVS schematic of the gallery cell, written apart from the layout code.
 .subckt gal_mirror_n11 D0 D1 S B

@@ -1,4 +1,4 @@
-* gal_pair_cmp: the pixel's comparator input pair (architecture, section 4 item 7):
+* gal_pair_cmp: the pixel's comparator input pair ("bohprimitives: architecture", section 4, item 7):
 * sg13_lv_pmos, fingers of 1.5 um x 3.2 um, two fingers per device in ABBA, shared source.
 * The LVS schematic of the gallery cell, written apart from the layout code.
 .subckt gal_pair_cmp DA DB GA GB S B

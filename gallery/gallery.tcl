@@ -18,13 +18,13 @@ proc gallery_cell {name proc args} {
 set status [catch {
     package require bohprim
     file mkdir [file join $root build gallery] [file join $root build gds]
-    # the pixel's comparator input pair (architecture, section 4 item 7), as a user types it
+    # the pixel's comparator input pair ("bohprimitives: architecture", section 4, item 7), as a user types it
     gallery_cell gal_pair_cmp pair -type sg13_lv_pmos -w 1.5 -l 3.2 -fingers 2 -centroid ABBA -dummies 1
     # an nMOS pair in ABAB: interleaved, not common-centroid (its offset is stated by a test)
     gallery_cell gal_pair_abab pair -type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid ABAB -dummies 1
     # the 2-D common-centroid pattern
     gallery_cell gal_pair_2d pair -type sg13_lv_nmos -w 1 -l 1 -fingers 4 -centroid ABBA/BAAB -dummies 1
-    # thick-oxide pMOS, as the hand analysis may put at the amplifier input (design review, P1)
+    # thick-oxide pMOS, as the hand analysis may put at the amplifier input ("Design review of the architecture", P1)
     gallery_cell gal_pair_hv pair -type sg13_hv_pmos -w 0.5 -l 0.5 -fingers 2 -centroid ABBA -dummies 1
     # the comparator bias mirror Mb, as a user types it
     gallery_cell gal_mirror_n11 mirror -type sg13_lv_nmos -ratio {1 1} -dummies 1
