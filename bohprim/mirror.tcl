@@ -27,10 +27,10 @@ proc bohprim::mirror_check {name argv} {
     }
     set nfmax [bohprim::limit [dict get $lim nfmax]]
     foreach r $ratio {
-        if {![regexp {^[0-9]+$} $r] || [scan $r %d] < 1} {
+        # decimal digits only, read as decimal (Tcl would read 010 as octal)
+        if {![regexp {^[0-9]+$} $r] || [set r [scan $r %d]] < 1} {
             bohprim::fail $P "-ratio {$ratio}: $r is not a positive whole number of units"
         }
-        set r [scan $r %d]
         if {2 * $r > $nfmax} {
             bohprim::fail $P "-ratio {$ratio}: $r units are [expr {2 * $r}] fingers, above [dict get $lim nfmax] = $nfmax"
         }

@@ -35,8 +35,8 @@ fi
 passed=$((passed + ${p:-0}))
 failed=$((failed + ${f:-0}))
 
-# every layout and view from source
-if ! make --no-print-directory gallery; then
+# every layout and view from source (`make test` has run the set-up step already)
+if ! make --no-print-directory build/gallery/.done png; then
     echo "run_all: the gallery build failed"
     status=1
 fi
