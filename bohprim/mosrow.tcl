@@ -82,7 +82,7 @@ proc bohprim::tap_nm {type x1 x2 yc} {
 # Shortest length of a wire of the given width that meets the metal's minimum area (M1.d, Mn.d).
 proc bohprim::min_length_nm {metal width_nm} {
     set rule [expr {$metal == 1 ? "M1_d" : "Mn_d"}]
-    set area_nm2 [bohprim::dec_shift [dict get $bohprim::rules $rule] 6]
+    set area_nm2 [bohprim::area_rule_nm2 $rule]
     set len [expr {($area_nm2 + $width_nm - 1) / $width_nm}]
     set grid [bohprim::rule grid]
     return [expr {(($len + 2 * $grid - 1) / (2 * $grid)) * 2 * $grid}]
@@ -215,6 +215,16 @@ proc bohprim::draw_rows {spec} {
                 set jh [expr {[bohprim::rule V1_a] + 2 * [bohprim::rule Vn_c1]}]
                 foreach ypad [list [expr {$yi + [dict get $geo pc_lo]}] [expr {$yi + [dict get $geo pc_hi]}]] {
                     bohprim::paint_nm metal2 $c0 [expr {$ypad - $jh / 2}] $c1 [expr {$ypad - $jh / 2 + $jh}]
+                }
+                # A dummy's pads carry Via1 and are wider than the gate, so at
+                # short L two neighbours come closer than M1.b. One Metal1 bar
+                # along each row of pads merges them.
+                set dummy_gates [dict get $g gates]
+                if {[llength $dummy_gates] > 1} {
+                    foreach ypad [list [expr {$yi + [dict get $geo pc_lo]}] [expr {$yi + [dict get $geo pc_hi]}]] {
+                        bohprim::paint_nm metal1 [lindex $dummy_gates 0] [expr {$ypad - $gw / 2}] \
+                            [lindex $dummy_gates end] [expr {$ypad - $gw / 2 + $gw}]
+                    }
                 }
             } else {
                 foreach letter $ilet xg [dict get $g gates] {

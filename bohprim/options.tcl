@@ -98,6 +98,15 @@ proc bohprim::check_narrow_finger {procname opt w_nm} {
     }
 }
 
+# The kit's generator grows a finger by half its W and half its L each way from
+# a grid point, so a size off a 2-grid step is drawn 5 nm off the size asked.
+proc bohprim::check_finger_step {procname opt value_nm} {
+    set step [expr {2 * [bohprim::rule grid]}]
+    if {$value_nm % $step != 0} {
+        bohprim::fail $procname "$opt [bohprim::um $value_nm] um is not on a [bohprim::um $step] um step (2 grid); the kit's generator draws a finger about its centre and would draw another size"
+    }
+}
+
 # -type, -w and -l of a MOS primitive, judged against that type's limits. Returns
 # {type w_nm l_nm limits}, limits being the rule names of bohprim::mos_limits.
 proc bohprim::check_mos_finger {procname opts} {
@@ -105,6 +114,8 @@ proc bohprim::check_mos_finger {procname opts} {
     set lim [bohprim::mos_limits $type]
     set w [bohprim::check_length $procname -w [dict get $opts w] [dict get $lim wmin] [dict get $lim wmax]]
     bohprim::check_narrow_finger $procname -w $w
+    bohprim::check_finger_step $procname -w $w
     set l [bohprim::check_length $procname -l [dict get $opts l] [dict get $lim lmin] [dict get $lim lmax]]
+    bohprim::check_finger_step $procname -l $l
     return [list $type $w $l $lim]
 }

@@ -116,6 +116,18 @@ proc bohprim::rule {name} {
     return $nm
 }
 
+# An area rule (M1_d, Mn_d) in integer square nanometres.
+proc bohprim::area_rule_nm2 {name} {
+    if {![dict exists $bohprim::rules $name]} {
+        error "bohprim: rule $name is missing from the kit's rule file $bohprim::rulefile"
+    }
+    set v [dict get $bohprim::rules $name]
+    if {[catch {bohprim::dec_shift $v 6} nm2]} {
+        error "bohprim: rule $name = $v in $bohprim::rulefile is not an area"
+    }
+    return $nm2
+}
+
 # A PCell technology limit (nmos_maxW = 10u, nmos_maxNG = 100) in integer nanometres, or as a
 # count when the value carries no unit suffix.
 proc bohprim::techparam {name} {

@@ -1,22 +1,21 @@
-# unit.tcl: one MOS device (an island of fingers) placed through the kit's own generator,
-# magic::gencell sg13g2::<type>, and the measured geometry of its fingers.
-#
-# The generator's geometry (finger pitch, dogbone, contact rows) depends on W and L in ways its
-# own code decides, so it is measured, not recomputed: a 1-finger and a 2-finger probe are drawn
-# in a scratch cell and their bounding boxes give the width of one finger, the finger pitch and
-# the height. The generator centres each finger in its pitch, so gate k of an island sits at
-# x0 + w1/2 + k p and source/drain column j at x0 + w1/2 + (j - 1/2) p.
+#------------------------------------------------------------------------------
+# unit.tcl  One MOS island through the kit generator
+#------------------------------------------------------------------------------
 
 namespace eval bohprim {
     variable geometry_cache [dict create]
 }
 
-# Options every island is drawn with: separate gates (conn_gates 0, our straps join them),
-# poly contacts at both ends, Metal2 over every source/drain column (our routing goes up from
-# Metal2), no Metal2 on gates (gate straps are Metal1), no guard ring (our taps are drawn apart).
-proc bohprim::gen_options {dummy} {
-    return [list conn_gates 0 topc 1 botc 1 full_metal 1 guard 0 m 1 doports 0 \
+# Gates are left apart (our straps join them) and every source/drain column
+# carries Metal2. GAP is the generator's gate-to-poly-contact distance in nm, or
+# "" for its own default.
+proc bohprim::gen_options {dummy gap} {
+    set options [list conn_gates 0 topc 1 botc 1 full_metal 1 guard 0 m 1 doports 0 \
         viasrc 100 viadrn 100 viagate [expr {$dummy ? 100 : 0}]]
+    if {$gap ne ""} {
+        lappend options gate_to_polycont [bohprim::um $gap]
+    }
+    return $options
 }
 
 proc bohprim::bbox_nm {} {
@@ -24,69 +23,131 @@ proc bohprim::bbox_nm {} {
     return [list [bohprim::nm $x1] [bohprim::nm $y1] [bohprim::nm $x2] [bohprim::nm $y2]]
 }
 
-# Draw a generator instance with its lower-left corner at (x, y) nm in the edit cell.
-proc bohprim::gen_mos {type inst w_nm l_nm nf x_nm y_nm dummy} {
+# Bounding box in nm of LAYER painted inside the box, or "" when there is none.
+proc bohprim::paint_bbox_nm {layer x1 y1 x2 y2} {
+    box values [bohprim::um $x1] [bohprim::um $y1] [bohprim::um $x2] [bohprim::um $y2]
+    select clear
+    select area $layer
+    set found [select bbox]
+    select clear
+    if {$found eq "" || [lindex $found 2] <= [lindex $found 0]} { return "" }
+    return [lmap v $found { bohprim::nm $v }]
+}
+
+# generator instance, lower-left at (x, y)
+proc bohprim::gen_mos {type inst w_nm l_nm nf x_nm y_nm dummy {gap ""}} {
     box values [bohprim::um $x_nm] [bohprim::um $y_nm] [bohprim::um $x_nm] [bohprim::um $y_nm]
     magic::gencell sg13g2::$type $inst w [bohprim::um $w_nm] l [bohprim::um $l_nm] nf $nf \
-        {*}[bohprim::gen_options $dummy]
+        {*}[bohprim::gen_options $dummy $gap]
     select cell $inst
     set bb [bohprim::bbox_nm]
     select clear
     return $bb
 }
 
-# Width of one finger (w1), finger pitch (p) and height (h) of islands of this type and size.
-proc bohprim::mos_geometry {type w_nm l_nm} {
-    variable geometry_cache
-    set key [list $type $w_nm $l_nm]
-    if {[dict exists $geometry_cache $key]} { return [dict get $geometry_cache $key] }
-    set here [cellname list self]
+# The generator's own gate-to-poly-contact distance in nm.
+proc bohprim::gen_default_gap {} {
+    return [bohprim::nm [dict get $sg13g2::ruleset gate_to_polycont]]
+}
+
+# Measure a 1-finger and a 2-finger probe drawn in a scratch cell. The
+# generator decides its geometry from W and L in ways of its own, so it is
+# measured, not recomputed. Heights are taken from the island's lower edge.
+proc bohprim::probe_geometry {type w_nm l_nm gap} {
+    set here  [cellname list self]
     set probe bohprim_probe
     cellname create $probe
     load $probe
-    set b1 [bohprim::gen_mos $type probe1 $w_nm $l_nm 1 0 0 0]
-    set b2 [bohprim::gen_mos $type probe2 $w_nm $l_nm 2 0 0 0]
-    set w1 [expr {[lindex $b1 2] - [lindex $b1 0]}]
-    set w2 [expr {[lindex $b2 2] - [lindex $b2 0]}]
-    set h [expr {[lindex $b1 3] - [lindex $b1 1]}]
+    set b1 [bohprim::gen_mos $type probe1 $w_nm $l_nm 1 0 0 0 $gap]
+    set b2 [bohprim::gen_mos $type probe2 $w_nm $l_nm 2 0 0 0 $gap]
     set probecells [lsort -unique [list [instance list celldef probe1] [instance list celldef probe2]]]
-    # the poly contacts at the two ends of a gate: flatten the probe and take the bounding box
-    # of its poly-contact paint (the pads need not sit at the instance's edge: thick-oxide
-    # devices carry a wider well and oxide margin)
+    lassign $b1 x0 y0 x1 y1
+    set w1 [expr {$x1 - $x0}]
+    set p  [expr {[lindex $b2 2] - [lindex $b2 0] - $w1}]
+    set h  [expr {$y1 - $y0}]
+
     select top cell
     flatten ${probe}_flat
     load ${probe}_flat
-    select top cell
-    select clear
-    select area pc
-    lassign [select bbox] px1 py1 px2 py2
-    select clear
+
+    # poly-contact pads: thick oxide leaves a margin, so not at the edge
+    lassign [bohprim::paint_bbox_nm pc $x0 $y0 [expr {$x0 + $w1}] $y1] -> pad_lo -> pad_hi
+
+    # left source/drain column, clear of the gate and of the pads' Metal1
+    set gate_left [expr {$x0 + $w1 / 2 - $l_nm / 2}]
+    set inset [expr {[bohprim::rule Cnt_a] + [bohprim::rule M1_c1]}]
+    set column [bohprim::paint_bbox_nm metal1 $x0 [expr {$pad_lo + $inset}] \
+        $gate_left [expr {$pad_hi - $inset}]]
+
     load $here
     cellname delete ${probe}_flat
     cellname delete $probe
     foreach c $probecells { catch {cellname delete $c} }
-    # pad centres above the island's lower edge: contact edge + Cnt.a / 2
-    set ca2 [expr {[bohprim::rule Cnt_a] / 2}]
-    set pc_lo [expr {[bohprim::nm $py1] - [lindex $b1 1] + $ca2}]
-    set pc_hi [expr {[bohprim::nm $py2] - [lindex $b1 1] - $ca2}]
-    set g [dict create w1 $w1 p [expr {$w2 - $w1}] h $h pc_lo $pc_lo pc_hi $pc_hi]
+    if {$column eq ""} {
+        error "bohprim: the generator drew no Metal1 on the source/drain column of $type [bohprim::um $w_nm]/[bohprim::um $l_nm]"
+    }
+    lassign $column cx1 cy1 cx2 cy2
+
+    # pad centres: contact edge + Cnt.a / 2
+    set half_contact [expr {[bohprim::rule Cnt_a] / 2}]
+    return [dict create w1 $w1 p $p h $h gap $gap \
+        pc_lo      [expr {$pad_lo - $y0 + $half_contact}] \
+        pc_hi      [expr {$pad_hi - $y0 - $half_contact}] \
+        column_w   [expr {$cx2 - $cx1}] \
+        column_lo  [expr {$cy1 - $y0}] \
+        column_hi  [expr {$cy2 - $y0}]]
+}
+
+# Width of one finger (w1), finger pitch (p), height (h), pad centres (pc_lo,
+# pc_hi) and the gate-to-poly-contact distance to draw with (gap).
+#
+# A narrow finger's source/drain Metal1 holds less than M1.d, and the pads at
+# the default distance leave no room to lengthen it. Such islands are drawn
+# with the pads moved out far enough for a column of M1.d area, M1.b clear of
+# both pads, taking each pad as tall as one that carries Via1.
+proc bohprim::mos_geometry {type w_nm l_nm} {
+    variable geometry_cache
+    set key [list $type $w_nm $l_nm]
+    if {[dict exists $geometry_cache $key]} { return [dict get $geometry_cache $key] }
+
+    set g [bohprim::probe_geometry $type $w_nm $l_nm ""]
+    set area_nm2 [expr {[dict get $g column_w] * ([dict get $g column_hi] - [dict get $g column_lo])}]
+    if {$area_nm2 < [bohprim::area_rule_nm2 M1_d]} {
+        set column_metal [bohprim::wire_width_nm 1]
+        set wanted [expr {[bohprim::min_length_nm 1 $column_metal] \
+            + 2 * [bohprim::rule M1_b] + $column_metal}]
+        # The generator adds its own growth for narrow fingers at the default
+        # distance only, so the move is measured again and topped up.
+        set grid [bohprim::rule grid]
+        set gap  [bohprim::gen_default_gap]
+        for {set try 0} {$try < 4} {incr try} {
+            set short [expr {$wanted - ([dict get $g pc_hi] - [dict get $g pc_lo])}]
+            if {$short <= 0} break
+            incr gap [expr {(($short + 2 * $grid - 1) / (2 * $grid)) * $grid}]
+            set g [bohprim::probe_geometry $type $w_nm $l_nm $gap]
+        }
+        if {[dict get $g pc_hi] - [dict get $g pc_lo] < $wanted} {
+            error "bohprim: pads of $type [bohprim::um $w_nm]/[bohprim::um $l_nm] did not move out to [bohprim::um $wanted] um"
+        }
+    }
     dict set geometry_cache $key $g
     return $g
 }
 
-# Place an island of nf fingers with its lower-left at (x, y). Returns a dict with the bounding
-# box and the x centres of its gates and of its source/drain columns (nf + 1 of them).
+# Island of nf fingers, lower-left at (x, y): its bounding box and the x
+# centres of its gates and of its nf + 1 source/drain columns. The generator
+# centres each finger in its pitch.
 proc bohprim::mos_island {type inst w_nm l_nm nf x_nm y_nm dummy} {
-    set g [bohprim::mos_geometry $type $w_nm $l_nm]
-    set bb [bohprim::gen_mos $type $inst $w_nm $l_nm $nf $x_nm $y_nm $dummy]
+    set g  [bohprim::mos_geometry $type $w_nm $l_nm]
+    set bb [bohprim::gen_mos $type $inst $w_nm $l_nm $nf $x_nm $y_nm $dummy [dict get $g gap]]
     set x0 [lindex $bb 0]
     set w1 [dict get $g w1]
-    set p [dict get $g p]
+    set p  [dict get $g p]
     if {$w1 % 2 != 0 || $p % 2 != 0} {
         error "bohprim: generator geometry w1 = $w1 nm, p = $p nm is not on a 2 nm step"
     }
     set gates {}
-    set cols {}
+    set cols  {}
     for {set k 0} {$k < $nf} {incr k} {
         lappend gates [expr {$x0 + $w1 / 2 + $k * $p}]
     }
@@ -96,7 +157,6 @@ proc bohprim::mos_island {type inst w_nm l_nm nf x_nm y_nm dummy} {
     return [dict create bbox $bb gates $gates cols $cols]
 }
 
-# Island width for nf fingers.
 proc bohprim::island_width {type w_nm l_nm nf} {
     set g [bohprim::mos_geometry $type $w_nm $l_nm]
     return [expr {[dict get $g w1] + ($nf - 1) * [dict get $g p]}]
