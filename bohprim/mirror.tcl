@@ -1,85 +1,84 @@
-# mirror.tcl: bohprim::mirror, a current mirror of one diode-connected reference and N outputs.
-#
-#   bohprim::mirror NAME -type TYPE -ratio {R0 R1 ...} [-w UM] [-l UM] -dummies N [-dir DIR]
-#
-# R0 is the reference's size in units, R1... the outputs'. A unit is two fingers of -w x -l
-# that share one drain, so every device has an even number of fingers and the row can be a
-# palindrome: each output's fingers lie symmetrically about the reference, which sits in the
-# middle, and every device's centroid is the row's centre. Ports, in order: D0 (the reference's
-# drain, which is also the common gate), D1 ... DN, S, B. Default finger 1 um x 2 um: long
-# enough to match at the nA currents of the pixel's comparator sinks.
+#------------------------------------------------------------------------------
+# mirror.tcl  Current mirror of one reference and N outputs
+#------------------------------------------------------------------------------
 
 namespace eval bohprim {}
 
+# 1 um x 2 um fingers: long enough to match at nA
 proc bohprim::mirror_defaults {} {
     return {-type required -ratio required -w 1 -l 2 -dummies required -dir .}
 }
 
 proc bohprim::mirror_check {name argv} {
-    set P bohprim::mirror
-    bohprim::check_cell_name $P $name
-    set o [bohprim::parse_opts $P $argv [bohprim::mirror_defaults]]
-    lassign [bohprim::check_mos_finger $P $o] type w l lim
-    set dum [bohprim::check_count $P -dummies [dict get $o dummies] 0 [dict get $lim nfmax]]
-    set ratio [dict get $o ratio]
+    set procname bohprim::mirror
+    bohprim::check_cell_name $procname $name
+    set options [bohprim::parse_opts $procname $argv [bohprim::mirror_defaults]]
+    lassign [bohprim::check_mos_finger $procname $options] type w l limits
+    set dummies [bohprim::check_count $procname -dummies [dict get $options dummies] 0 [dict get $limits nfmax]]
+
+    # ratio in units of two fingers
+    set ratio [dict get $options ratio]
     if {[catch {llength $ratio} n] || $n < 2} {
-        bohprim::fail $P "-ratio {$ratio} needs a reference and at least one output"
+        bohprim::fail $procname "-ratio {$ratio} needs a reference and at least one output"
     }
-    set nfmax [bohprim::limit [dict get $lim nfmax]]
-    foreach r $ratio {
-        # decimal digits only, read as decimal (Tcl would read 010 as octal)
-        if {![regexp {^[0-9]+$} $r] || [set r [scan $r %d]] < 1} {
-            bohprim::fail $P "-ratio {$ratio}: $r is not a positive whole number of units"
+    # Entries are kept as decimal numbers: Tcl would read 010 as octal 8.
+    set nfmax   [bohprim::limit [dict get $limits nfmax]]
+    set decimal {}
+    foreach units $ratio {
+        if {![regexp {^[0-9]+$} $units] || [set units [scan $units %d]] < 1} {
+            bohprim::fail $procname "-ratio {$ratio}: $units is not a positive whole number of units"
         }
-        if {2 * $r > $nfmax} {
-            bohprim::fail $P "-ratio {$ratio}: $r units are [expr {2 * $r}] fingers, above [dict get $lim nfmax] = $nfmax"
+        if {2 * $units > $nfmax} {
+            bohprim::fail $procname "-ratio {$ratio}: $units units are [expr {2 * $units}] fingers, above [dict get $limits nfmax] = $nfmax"
         }
+        lappend decimal $units
     }
-    bohprim::check_dir $P [dict get $o dir]
-    return [dict create type $type w_nm $w l_nm $l dummies $dum ratio $ratio dir [dict get $o dir]]
+
+    bohprim::check_dir $procname [dict get $options dir]
+    return [dict create type $type w_nm $w l_nm $l dummies $dummies ratio $decimal \
+        dir [dict get $options dir]]
 }
 
 proc bohprim::mirror_ports {n_out} {
-    set p {}
-    for {set i 0} {$i <= $n_out} {incr i} { lappend p D$i }
-    return [concat $p {S B}]
+    set ports {}
+    for {set i 0} {$i <= $n_out} {incr i} { lappend ports D$i }
+    return [concat $ports {S B}]
 }
 
-# Finger order of a mirror: half a row from the centre outward (the reference first, then the
-# outputs taken in turn, each as often as its share of what is left), mirrored into a palindrome.
-# Letters: R for the reference, O1 ... ON for the outputs.
+# Half a row from the centre outward (the reference, then each output as
+# often as its share of what is left), mirrored into a palindrome, so every
+# device's centroid is the row's centre. Letters: R, then O1 ... ON.
 proc bohprim::mirror_letters {ratio} {
-    set half [lrepeat [lindex $ratio 0] R]
-    set left {}
+    set half  [lrepeat [lindex $ratio 0] R]
+    set left  {}
     set total {}
     for {set i 1} {$i < [llength $ratio]} {incr i} {
-        lappend left [lindex $ratio $i]
+        lappend left  [lindex $ratio $i]
         lappend total [lindex $ratio $i]
     }
     while {[tcl::mathop::+ {*}$left] > 0} {
-        set best -1
-        set bestf -1.0
+        set best       -1
+        set best_share -1.0
         foreach k [lsearch -all -not $left 0] {
-            set f [expr {double([lindex $left $k]) / [lindex $total $k]}]
-            if {$f > $bestf} { set best $k; set bestf $f }
+            set share [expr {double([lindex $left $k]) / [lindex $total $k]}]
+            if {$share > $best_share} { set best $k; set best_share $share }
         }
         lappend half O[expr {$best + 1}]
         lset left $best [expr {[lindex $left $best] - 1}]
     }
-    set outward [lreverse $half]
-    return [concat $outward $half]
+    return [concat [lreverse $half] $half]
 }
 
 proc bohprim::mirror {name args} {
-    set c [bohprim::mirror_check $name $args]
-    dict with c {}
-    set n_out [expr {[llength $ratio] - 1}]
-    set letters [bohprim::mirror_letters $ratio]
-    set gatenet {R D0}
+    set checked [bohprim::mirror_check $name $args]
+    dict with checked {}
+    set n_out    [expr {[llength $ratio] - 1}]
+    set letters  [bohprim::mirror_letters $ratio]
+    set gatenet  {R D0}
     set drainnet {R D0}
-    set outs {}
+    set outs     {}
     for {set i 1} {$i <= $n_out} {incr i} {
-        dict set gatenet O$i D0
+        dict set gatenet  O$i D0
         dict set drainnet O$i D$i
         lappend outs D$i
     }
@@ -88,6 +87,8 @@ proc bohprim::mirror {name args} {
         gatenet $gatenet drainnet $drainnet src S body B sides $sides \
         ports [bohprim::mirror_ports $n_out]]
     set drawn [bohprim::build_cell $name $dir {bohprim::draw_rows $spec}]
+
+    # views
     set devices [list [dict create name XR model $type nets {D0 D0 S B} w_nm $w_nm l_nm $l_nm ng 1 \
         m [expr {2 * [lindex $ratio 0]}]]]
     for {set i 1} {$i <= $n_out} {incr i} {

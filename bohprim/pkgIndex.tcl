@@ -1,2 +1,4 @@
-# Package index of bohprim: Magic layout primitives for IHP SG13G2.
+#------------------------------------------------------------------------------
+# pkgIndex.tcl  Package index of bohprim
+#------------------------------------------------------------------------------
 package ifneeded bohprim 0.1 [list source [file join $dir bohprim.tcl]]

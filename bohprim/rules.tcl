@@ -1,24 +1,17 @@
-# rules.tcl: the kit's rule values, read once and held in integer nanometres.
-#
-# Source of the values: the kit's KLayout rule values, sg13g2_tech_default.json (key drc_rules),
-# and the device limits of the kit's PCell library, sg13g2_tech.json (key techParams: nmos_maxW,
-# pmosHV_minW, ...). No rule value is typed here; a missing key is an error when it is asked for.
-#
-# Why integers: a rule checked in floating point misjudges a value exactly at the rule
-# (0.29 um is not a multiple of 0.01 in doubles; 0.7 - 0.55 is not >= 0.15). Every value is
-# converted from its decimal text to integer nanometres by shifting the decimal point, never
-# through a double ("Design review of the architecture", R6).
+#------------------------------------------------------------------------------
+# rules.tcl  Kit rule values in integer nanometres
+#------------------------------------------------------------------------------
 
 package require json
 
 namespace eval bohprim {
-    variable rules      ;# dict: drc rule name -> value as written in the JSON (text)
-    variable techparams ;# dict: PCell techParams name -> value as written (text, with unit suffix)
-    variable rulefile ""
-    variable techfile ""
+    variable rules      ;# drc rule name to value text
+    variable techparams ;# PCell limit name to value text
+    variable rulefile   ""
+    variable techfile   ""
 }
 
-# Default paths of the two kit files under PDK_ROOT.
+# kit file paths
 proc bohprim::kit_paths {{pdk_root ""}} {
     if {$pdk_root eq ""} {
         if {![info exists ::env(PDK_ROOT)]} {
@@ -32,30 +25,35 @@ proc bohprim::kit_paths {{pdk_root ""}} {
         [file join $tech python sg13g2_pycell_lib sg13g2_tech.json]]
 }
 
-# Read both kit files. Fails, naming the path, when a file is missing or is not JSON with the key.
+# rule and limit loading
 proc bohprim::rules_load {{rulefile ""} {techfile ""}} {
     if {$rulefile eq "" || $techfile eq ""} {
-        lassign [bohprim::kit_paths] r0 t0
-        if {$rulefile eq ""} { set rulefile $r0 }
-        if {$techfile eq ""} { set techfile $t0 }
+        lassign [bohprim::kit_paths] default_rulefile default_techfile
+        if {$rulefile eq ""} { set rulefile $default_rulefile }
+        if {$techfile eq ""} { set techfile $default_techfile }
     }
-    # read both before keeping either, so a failed load leaves the last good rules in place
-    set r [bohprim::read_json_key $rulefile drc_rules]
-    set t [bohprim::read_json_key $techfile techParams]
-    set bohprim::rules $r
-    set bohprim::techparams $t
-    set bohprim::rulefile $rulefile
-    set bohprim::techfile $techfile
+
+    # Both files are read before either is kept, so a failed load leaves the last good rules
+    # in place.
+    set rules      [bohprim::read_json_key $rulefile drc_rules]
+    set techparams [bohprim::read_json_key $techfile techParams]
+
+    set bohprim::rules      $rules
+    set bohprim::techparams $techparams
+    set bohprim::rulefile   $rulefile
+    set bohprim::techfile   $techfile
     return
 }
 
+# one key of a JSON file
 proc bohprim::read_json_key {path key} {
     if {![file readable $path]} {
         error "bohprim: cannot read the kit's rule file $path: no such readable file"
     }
-    set f [open $path r]
-    set text [read $f]
-    close $f
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
     if {[catch {::json::json2dict $text} data]} {
         error "bohprim: the kit's rule file $path is not valid JSON: $data"
     }
@@ -65,94 +63,97 @@ proc bohprim::read_json_key {path key} {
     return [dict get $data $key]
 }
 
-# Exact decimal text -> integer of value * 10^shift. Errors when the text is not a plain decimal
-# number or when the result is not a whole number (it would lie between integer steps).
+# Decimal text is scaled by 10^shift by moving the point, never through a double, because a
+# double misjudges a value exactly at a rule (0.7 - 0.55 is not >= 0.15).
 proc bohprim::dec_shift {text shift} {
-    if {![regexp {^([+-]?)([0-9]*)(?:\.([0-9]*))?$} $text -> sign ipart fpart] ||
-        ($ipart eq "" && $fpart eq "")} {
+    if {![regexp {^([+-]?)([0-9]*)(?:\.([0-9]*))?$} $text -> sign integer_part fraction_part] ||
+        ($integer_part eq "" && $fraction_part eq "")} {
         error "not a number"
     }
+
+    # move the decimal point
     if {$shift >= 0} {
-        append fpart [string repeat 0 $shift]
-        set whole "$ipart[string range $fpart 0 [expr {$shift - 1}]]"
-        set rest [string range $fpart $shift end]
+        append fraction_part [string repeat 0 $shift]
+        set whole "$integer_part[string range $fraction_part 0 [expr {$shift - 1}]]"
+        set rest  [string range $fraction_part $shift end]
     } else {
-        set n [expr {-$shift}]
-        set ipart "[string repeat 0 $n]$ipart"
-        set whole [string range $ipart 0 end-$n]
-        set rest "[string range $ipart end-[expr {$n - 1}] end]$fpart"
+        set digits       [expr {-$shift}]
+        set integer_part "[string repeat 0 $digits]$integer_part"
+        set whole        [string range $integer_part 0 end-$digits]
+        set rest         "[string range $integer_part end-[expr {$digits - 1}] end]$fraction_part"
     }
+
+    # digits past the unit
     if {[string trim $rest 0] ne ""} {
         error "finer than the unit"
     }
+
     set whole [string trimleft $whole 0]
     if {$whole eq ""} { set whole 0 }
     return [expr {$sign eq "-" ? -$whole : $whole}]
 }
 
-# Micrometres as decimal text -> integer nanometres. "0.13" -> 130, "3.2" -> 3200.
+# um text to integer nm
 proc bohprim::nm {um_text} {
     return [bohprim::dec_shift $um_text 3]
 }
 
-# Integer nanometres -> micrometres as short decimal text. 130 -> 0.13, 10000 -> 10.
+# integer nm to um text
 proc bohprim::um {nm} {
-    set sign [expr {$nm < 0 ? "-" : ""}]
-    set a [expr {abs($nm)}]
-    set i [expr {$a / 1000}]
-    set f [string trimright [format %03d [expr {$a % 1000}]] 0]
-    return [expr {$f eq "" ? "$sign$i" : "$sign$i.$f"}]
+    set sign      [expr {$nm < 0 ? "-" : ""}]
+    set magnitude [expr {abs($nm)}]
+    set whole     [expr {$magnitude / 1000}]
+    set fraction  [string trimright [format %03d [expr {$magnitude % 1000}]] 0]
+    return [expr {$fraction eq "" ? "$sign$whole" : "$sign$whole.$fraction"}]
 }
 
-# A drc rule in integer nanometres (grid, Gat_a, V1_b, ...).
+# drc rule in nm
 proc bohprim::rule {name} {
     if {![dict exists $bohprim::rules $name]} {
         error "bohprim: rule $name is missing from the kit's rule file $bohprim::rulefile"
     }
-    set v [dict get $bohprim::rules $name]
-    if {[catch {bohprim::nm $v} nm]} {
-        error "bohprim: rule $name = $v in $bohprim::rulefile is not a length"
+    set value [dict get $bohprim::rules $name]
+    if {[catch {bohprim::nm $value} nm]} {
+        error "bohprim: rule $name = $value in $bohprim::rulefile is not a length"
     }
     return $nm
 }
 
-# An area rule (M1_d, Mn_d) in integer square nanometres.
+# area rule in nm2
 proc bohprim::area_rule_nm2 {name} {
     if {![dict exists $bohprim::rules $name]} {
         error "bohprim: rule $name is missing from the kit's rule file $bohprim::rulefile"
     }
-    set v [dict get $bohprim::rules $name]
-    if {[catch {bohprim::dec_shift $v 6} nm2]} {
-        error "bohprim: rule $name = $v in $bohprim::rulefile is not an area"
+    set value [dict get $bohprim::rules $name]
+    if {[catch {bohprim::dec_shift $value 6} nm2]} {
+        error "bohprim: rule $name = $value in $bohprim::rulefile is not an area"
     }
     return $nm2
 }
 
-# A PCell technology limit (nmos_maxW = 10u, nmos_maxNG = 100) in integer nanometres, or as a
-# count when the value carries no unit suffix.
+# PCell limit in nm or as a count
 proc bohprim::techparam {name} {
     if {![dict exists $bohprim::techparams $name]} {
         error "bohprim: limit $name is missing from the kit's file $bohprim::techfile"
     }
-    set v [dict get $bohprim::techparams $name]
-    if {[regexp {^([0-9.]+)([unm]?)$} $v -> num suffix]} {
+    set value [dict get $bohprim::techparams $name]
+    if {[regexp {^([0-9.]+)([unm]?)$} $value -> number suffix]} {
         switch -- $suffix {
-            u { set shift 3 }
-            m { set shift 6 }
+            u       { set shift 3 }
+            m       { set shift 6 }
             default { set shift 0 }
         }
-        if {![catch {bohprim::dec_shift $num $shift} v_nm]} {
-            return $v_nm
+        if {![catch {bohprim::dec_shift $number $shift} value_nm]} {
+            return $value_nm
         }
     }
-    error "bohprim: limit $name = $v in $bohprim::techfile is not a number"
+    error "bohprim: limit $name = $value in $bohprim::techfile is not a number"
 }
 
-# Device limits of each MOS type of the kit, as rule names (the values are looked up by name,
-# so an error message can name the rule). Minimum L: the GatPoly width rules of the "SG13G2
-# Layout Rules" (Gat.a for thin oxide, Gat.a3 for the 3.3 V nMOS, Gat.a4 for the 3.3 V pMOS);
-# minimum W: Act.a for thin oxide, the PCell limit for thick oxide; maxima: the PCell limits,
-# which are the models' valid range (W, L up to 10 um).
+# MOS limits as rule names
+# Names are returned rather than values, so a refusal can name its rule. Minimum L is Gat.a,
+# Gat.a3 or Gat.a4 of the "SG13G2 Layout Rules" and thin-oxide minimum W is Act.a. The
+# thick-oxide minimum W and every maximum are PCell limits, the models' valid range.
 proc bohprim::mos_limits {type} {
     switch -- $type {
         sg13_lv_nmos { return {well p hv 0 lmin Gat_a wmin Act_a lmax nmos_maxL wmax nmos_maxW nfmax nmos_maxNG} }
@@ -163,16 +164,16 @@ proc bohprim::mos_limits {type} {
     error "bohprim: $type is not a MOS type of the kit"
 }
 
-# Value of a limit name in nm: drc rules first, then PCell limits.
+# limit by name in nm
 proc bohprim::limit {name} {
     if {[dict exists $bohprim::rules $name]} { return [bohprim::rule $name] }
     return [bohprim::techparam $name]
 }
 
-# Derived values, each written with the rule names it is made of.
-# A finger narrower than one contact with its Activ enclosure on both sides (Cnt.a + 2 Cnt.c)
-# is drawn as a dogbone; there the generators need a width on a 10 nm step (2 grid) or they
-# draw no contacts ("signoff help drawn", IHP traps).
+# derived values
+
+# A finger under Cnt.a + 2 Cnt.c is drawn as a dogbone, and there the kit's generators need a
+# width on a 10 nm step (2 grid) or they draw no contacts (IHP traps, "signoff help drawn").
 proc bohprim::narrow_finger_nm {} {
     return [expr {[bohprim::rule Cnt_a] + 2 * [bohprim::rule Cnt_c]}]
 }

@@ -56,11 +56,30 @@ proc bohprim::gen_default_gap {} {
 proc bohprim::probe_geometry {type w_nm l_nm gap} {
     set here  [cellname list self]
     set probe bohprim_probe
+    set before [cellname list allcells]
     cellname create $probe
     load $probe
+    set code [catch {bohprim::probe_measure $type $w_nm $l_nm $gap $probe} result options]
+
+    # scratch cells go, also after a failed draw; a cell in use cannot go, so
+    # passes repeat while one deletes something
+    load $here
+    set deleted 1
+    while {$deleted} {
+        set deleted 0
+        foreach c [cellname list allcells] {
+            if {[lsearch -exact $before $c] >= 0} continue
+            if {![catch {cellname delete $c}] && [lsearch -exact [cellname list allcells] $c] < 0} {
+                set deleted 1
+            }
+        }
+    }
+    return -options $options $result
+}
+
+proc bohprim::probe_measure {type w_nm l_nm gap probe} {
     set b1 [bohprim::gen_mos $type probe1 $w_nm $l_nm 1 0 0 0 $gap]
     set b2 [bohprim::gen_mos $type probe2 $w_nm $l_nm 2 0 0 0 $gap]
-    set probecells [lsort -unique [list [instance list celldef probe1] [instance list celldef probe2]]]
     lassign $b1 x0 y0 x1 y1
     set w1 [expr {$x1 - $x0}]
     set p  [expr {[lindex $b2 2] - [lindex $b2 0] - $w1}]
@@ -78,11 +97,6 @@ proc bohprim::probe_geometry {type w_nm l_nm gap} {
     set inset [expr {[bohprim::rule Cnt_a] + [bohprim::rule M1_c1]}]
     set column [bohprim::paint_bbox_nm metal1 $x0 [expr {$pad_lo + $inset}] \
         $gate_left [expr {$pad_hi - $inset}]]
-
-    load $here
-    cellname delete ${probe}_flat
-    cellname delete $probe
-    foreach c $probecells { catch {cellname delete $c} }
     if {$column eq ""} {
         error "bohprim: the generator drew no Metal1 on the source/drain column of $type [bohprim::um $w_nm]/[bohprim::um $l_nm]"
     }

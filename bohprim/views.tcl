@@ -1,172 +1,206 @@
-# views.tcl: the xschem symbol (NAME.sym) and the SPICE stub (NAME.spice) written beside a cell.
-#
-# Both views carry the ports in one order, the order given by the primitive. xschem lists the
-# pins of @pinlist in the order of the symbol's pin boxes (B 5 lines), so the pin boxes are
-# written in port order and the instance line of a schematic then matches the .subckt line.
-# Lengths come in integer nanometres (rules.tcl) and are printed in um with bohprim::um.
+#------------------------------------------------------------------------------
+# views.tcl  Symbol and SPICE stub writers and checks
+#------------------------------------------------------------------------------
 
 namespace eval bohprim {}
 
-# A name that SPICE and xschem both take as it is: letters, digits and underscores.
+#------------------------------------------------------------------------------
+# Argument checks
+#------------------------------------------------------------------------------
+
+# letters, digits and underscores
 proc bohprim::views_check_name {what value} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
         bohprim::fail bohprim::write_views "$what \"$value\" is not a plain name (letters, digits, _)"
     }
 }
 
-# Judge every argument before a file is opened, so a bad call leaves no half-written view.
+# Every argument is judged before a file is opened, so a refused call leaves
+# no view behind. Plain names and whole numbers also keep quotes and braces out
+# of the symbol's attribute block.
 proc bohprim::views_check {name ports devices} {
-    set p bohprim::write_views
+    set procname bohprim::write_views
     bohprim::views_check_name "cell name" $name
+
+    # ports
     if {[llength $ports] == 0} {
-        bohprim::fail $p "cell $name has no ports"
+        bohprim::fail $procname "cell $name has no ports"
     }
     foreach port $ports {
         bohprim::views_check_name "port" $port
     }
     if {[llength [lsort -unique $ports]] != [llength $ports]} {
-        bohprim::fail $p "ports of $name repeat a name: $ports"
+        bohprim::fail $procname "ports of $name repeat a name: $ports"
     }
+
+    # devices
     if {[llength $devices] == 0} {
-        bohprim::fail $p "cell $name has no devices"
+        bohprim::fail $procname "cell $name has no devices"
     }
-    foreach dev $devices {
-        if {[catch {dict size $dev}]} {
-            bohprim::fail $p "device \"$dev\" is not a dict"
+    foreach device $devices {
+        if {[catch {dict size $device}]} {
+            bohprim::fail $procname "device \"$device\" is not a dict"
         }
         foreach key {name model nets w_nm l_nm ng m} {
-            if {![dict exists $dev $key]} {
-                set who [expr {[dict exists $dev name] ? [dict get $dev name] : "\"$dev\""}]
-                bohprim::fail $p "device $who has no key $key"
+            if {![dict exists $device $key]} {
+                set who [expr {[dict exists $device name] ? [dict get $device name] : "\"$device\""}]
+                bohprim::fail $procname "device $who has no key $key"
             }
         }
-        set dn [dict get $dev name]
-        bohprim::views_check_name "device name" $dn
-        # The kit's MOS models are subcircuits: an instance of one must start with X.
-        if {![string match -nocase x* $dn]} {
-            bohprim::fail $p "device $dn does not start with X; the kit's models are subcircuits"
+        set device_name [dict get $device name]
+        bohprim::views_check_name "device name" $device_name
+        if {![string match -nocase x* $device_name]} {
+            bohprim::fail $procname "device $device_name does not start with X; the kit's models are subcircuits"
         }
-        bohprim::views_check_name "model of $dn" [dict get $dev model]
-        set nets [dict get $dev nets]
+        bohprim::views_check_name "model of $device_name" [dict get $device model]
+        set nets [dict get $device nets]
         if {[llength $nets] != 4} {
-            bohprim::fail $p "device $dn has [llength $nets] nets, not 4 (d g s b)"
+            bohprim::fail $procname "device $device_name has [llength $nets] nets, not 4 (d g s b)"
         }
         foreach net $nets {
-            bohprim::views_check_name "net of $dn" $net
+            bohprim::views_check_name "net of $device_name" $net
         }
         foreach key {w_nm l_nm ng m} {
-            set v [dict get $dev $key]
-            if {![regexp {^[1-9][0-9]*$} $v]} {
-                bohprim::fail $p "device $dn: $key = $v is not a whole number above 0"
+            set value [dict get $device $key]
+            if {![regexp {^[1-9][0-9]*$} $value]} {
+                bohprim::fail $procname "device $device_name: $key = $value is not a whole number above 0"
             }
         }
     }
 }
 
-# The stub: a comment naming the writer, then .subckt NAME ports, one line per device, .ends.
-proc bohprim::views_spice {name ports devices generator} {
+#------------------------------------------------------------------------------
+# Writers
+#------------------------------------------------------------------------------
+
+# .subckt line, device lines, .ends
+proc bohprim::views_subckt {name ports devices} {
+    set lines [list ".subckt $name [join $ports { }]"]
+    foreach device $devices {
+        set w_um [bohprim::um [dict get $device w_nm]]
+        set l_um [bohprim::um [dict get $device l_nm]]
+        lappend lines [join [list [dict get $device name] {*}[dict get $device nets] \
+            [dict get $device model] w=${w_um}u l=${l_um}u \
+            ng=[dict get $device ng] m=[dict get $device m]] { }]
+    }
+    lappend lines .ends
+    return $lines
+}
+
+# stub text
+proc bohprim::views_spice {name definition generator} {
     set out "* $name: SPICE stub generated by bohprim"
     if {$generator ne ""} { append out " ($generator)" }
     append out "\n* Ports in the order of the pins of $name.sym.\n"
-    append out ".subckt $name [join $ports { }]\n"
-    foreach dev $devices {
-        set w_um [bohprim::um [dict get $dev w_nm]]
-        set l_um [bohprim::um [dict get $dev l_nm]]
-        append out "[dict get $dev name] [join [dict get $dev nets] { }] [dict get $dev model]"
-        append out " w=${w_um}u l=${l_um}u ng=[dict get $dev ng] m=[dict get $dev m]\n"
-    }
-    append out ".ends\n"
+    append out "[join $definition \n]\n"
     return $out
 }
 
-# The symbol: a box, the first half of the ports on the left and the rest on the right, each
-# row 20 units apart (xschem's snap is 10). Pin boxes are 5 x 5 on the end of a 20 unit stub.
-proc bohprim::views_sym {name ports generator} {
-    set n [llength $ports]
-    set nleft [expr {($n + 1) / 2}]
-    set rows $nleft
-    set longest 1
+# The definition goes inline into spice_sym_def. Without it xschem looks for
+# NAME.sch and netlists an empty subcircuit, and a relative ".include
+# NAME.spice" is not found by ngspice from the netlist folder.
+proc bohprim::views_sym {name ports definition generator} {
+    # geometry
+    set count       [llength $ports]
+    set left_count  [expr {($count + 1) / 2}]
+    set rows        $left_count
+    set longest     1
     foreach port $ports { set longest [expr {max($longest, [string length $port])}] }
-    # Half width: room for a left and a right pin name side by side (about 8 units a letter
-    # at text size 0.2), on the 10 unit snap.
-    set hw [expr {max(40, 10 * ((8 * $longest + 29) / 10))}]
-    set hh [expr {10 * $rows}]
-    set px [expr {$hw + 20}]
+    # Room for a left and a right pin name side by side, about 8 units a
+    # letter at text size 0.2, rounded up to xschem's 10 unit snap.
+    set half_width  [expr {max(40, 10 * ((8 * $longest + 29) / 10))}]
+    set half_height [expr {10 * $rows}]
+    set pin_x       [expr {$half_width + 20}]
 
+    # header and attributes
     set out "v {xschem version=3.4.7 file_version=1.2\n"
     append out "* $name: symbol generated by bohprim"
     if {$generator ne ""} { append out " ($generator)" }
     append out "\n* Pins in the order of the ports of $name.spice.\n}\n"
     append out "G {}\n"
-    append out "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
+    append out "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n"
+    append out "spice_sym_def=\"[join $definition \n]\"\n}\n"
     append out "V {}\nS {}\nE {}\n"
-    append out "L 4 -$hw -$hh $hw -$hh {}\n"
-    append out "L 4 -$hw $hh $hw $hh {}\n"
-    append out "L 4 -$hw -$hh -$hw $hh {}\n"
-    append out "L 4 $hw -$hh $hw $hh {}\n"
+
+    # body
+    append out "L 4 -$half_width -$half_height $half_width -$half_height {}\n"
+    append out "L 4 -$half_width $half_height $half_width $half_height {}\n"
+    append out "L 4 -$half_width -$half_height -$half_width $half_height {}\n"
+    append out "L 4 $half_width -$half_height $half_width $half_height {}\n"
+
+    # Pin boxes go in port order because xschem builds @pinlist from the order
+    # of the B 5 lines, not from their names or places.
     set i 0
     foreach port $ports {
-        if {$i < $nleft} {
+        if {$i < $left_count} {
             set y [expr {-10 * ($rows - 1) + 20 * $i}]
-            set x -$px
-            append out "L 4 -$px $y -$hw $y {}\n"
-            set text "T {$port} [expr {-$hw + 5}] [expr {$y - 6}] 0 0 0.2 0.2 {}"
+            set x -$pin_x
+            append out "L 4 -$pin_x $y -$half_width $y {}\n"
+            set text "T {$port} [expr {-$half_width + 5}] [expr {$y - 6}] 0 0 0.2 0.2 {}"
         } else {
-            set y [expr {-10 * ($rows - 1) + 20 * ($i - $nleft)}]
-            set x $px
-            append out "L 4 $hw $y $px $y {}\n"
-            set text "T {$port} [expr {$hw - 5}] [expr {$y - 6}] 0 1 0.2 0.2 {}"
+            set y [expr {-10 * ($rows - 1) + 20 * ($i - $left_count)}]
+            set x $pin_x
+            append out "L 4 $half_width $y $pin_x $y {}\n"
+            set text "T {$port} [expr {$half_width - 5}] [expr {$y - 6}] 0 1 0.2 0.2 {}"
         }
         append out "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] {name=$port dir=inout}\n"
         append out "$text\n"
         incr i
     }
-    append out "T {@symname} -$hw [expr {-$hh - 30}] 0 0 0.3 0.3 {}\n"
-    append out "T {@name} -$hw [expr {$hh + 5}] 0 0 0.2 0.2 {}\n"
+
+    # labels
+    append out "T {@symname} -$half_width [expr {-$half_height - 30}] 0 0 0.3 0.3 {}\n"
+    append out "T {@name} -$half_width [expr {$half_height + 5}] 0 0 0.2 0.2 {}\n"
     return $out
 }
 
 proc bohprim::views_write_file {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
-# Write DIR/NAME.spice and DIR/NAME.sym. PORTS is the ordered port list; DEVICES a list of
-# dicts {name XA model sg13_lv_pmos nets {DA GA S B} w_nm 3000 l_nm 3200 ng 2 m 1} with nets in
-# the kit's order d g s b. GENERATOR names the proc that made the cell. Returns both paths.
+# Writes DIR/NAME.spice and DIR/NAME.sym and returns both paths. DEVICES are
+# dicts such as {name XA model sg13_lv_pmos nets {DA GA S B} w_nm 3000 l_nm 3200
+# ng 2 m 1}, nets in the kit's order d g s b.
 proc bohprim::write_views {name dir ports devices {generator ""}} {
     bohprim::views_check $name $ports $devices
-    set spice [bohprim::views_spice $name $ports $devices $generator]
-    set sym [bohprim::views_sym $name $ports $generator]
+    set definition [bohprim::views_subckt $name $ports $devices]
+    set spice      [bohprim::views_spice $name $definition $generator]
+    set sym        [bohprim::views_sym $name $ports $definition $generator]
+
     file mkdir $dir
-    set spath [file join $dir $name.spice]
-    set ypath [file join $dir $name.sym]
-    bohprim::views_write_file $spath $spice
-    bohprim::views_write_file $ypath $sym
-    return [list $ypath $spath]
+    set spice_path [file join $dir $name.spice]
+    set sym_path   [file join $dir $name.sym]
+    bohprim::views_write_file $spice_path $spice
+    bohprim::views_write_file $sym_path   $sym
+    return [list $sym_path $spice_path]
 }
 
-# Pin names of an xschem symbol, in the order of its pin boxes (the order of @pinlist).
+#------------------------------------------------------------------------------
+# Readers
+#------------------------------------------------------------------------------
+
+# symbol pins in @pinlist order
 proc bohprim::read_sym_pins {path} {
-    set f [open $path r]
-    set lines [split [read $f] \n]
-    close $f
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
     set pins {}
     foreach line $lines {
-        if {[regexp {^B 5 \S+ \S+ \S+ \S+ \{(.*)\}\s*$} $line -> attrs] &&
-            [regexp {(?:^|\s)name=(\S+)} $attrs -> pin]} {
+        if {[regexp {^B 5 \S+ \S+ \S+ \S+ \{(.*)\}\s*$} $line -> attributes] &&
+            [regexp {(?:^|\s)name=(\S+)} $attributes -> pin]} {
             lappend pins $pin
         }
     }
     return $pins
 }
 
-# Port names of the first .subckt line of a SPICE file (with + continuation lines).
+# ports of the first .subckt line
 proc bohprim::read_stub_ports {path} {
-    set f [open $path r]
-    set lines [split [read $f] \n]
-    close $f
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
     set found 0
     set words {}
     foreach line $lines {
@@ -185,11 +219,193 @@ proc bohprim::read_stub_ports {path} {
     if {!$found} {
         error "bohprim: $path has no .subckt line"
     }
-    # Drop the cell name and any PARAMS: or name=value parameters after the ports.
+
+    # cell name and parameters dropped
     set ports {}
-    foreach w [lrange $words 1 end] {
-        if {[string match -nocase params:* $w] || [string match *=* $w]} { break }
-        lappend ports $w
+    foreach word [lrange $words 1 end] {
+        if {[string match -nocase params:* $word] || [string match *=* $word]} { break }
+        lappend ports $word
     }
     return $ports
+}
+
+# SPICE statements as {line-number words}, continuations joined
+proc bohprim::spice_statements {text} {
+    set statements {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} { continue }
+        if {[string index [lindex $words 0] 0] eq "+"} {
+            if {[llength $statements] == 0} {
+                error "line $number continues no line: $line"
+            }
+            set rest [regexp -all -inline {\S+} [string range [string trimleft $line] 1 end]]
+            lset statements end 1 [concat [lindex $statements end 1] $rest]
+            continue
+        }
+        lappend statements [list $number $words]
+    }
+    return $statements
+}
+
+# .subckt .. .ends lines of a stub, each with single spaces
+proc bohprim::read_stub_definition {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set definition {}
+    foreach statement [bohprim::spice_statements $text] {
+        set words [lindex $statement 1]
+        set keyword [string tolower [lindex $words 0]]
+        if {[llength $definition] == 0 && $keyword ne ".subckt"} { continue }
+        lappend definition [join $words { }]
+        if {$keyword eq ".ends"} { return $definition }
+    }
+    if {[llength $definition] == 0} {
+        error "[file tail $path] has no .subckt line"
+    }
+    error "[file tail $path] has no .ends line"
+}
+
+#------------------------------------------------------------------------------
+# Netlist of placed symbols
+#------------------------------------------------------------------------------
+
+# Returns {instances definitions} of an xschem netlist, the instances as
+# {name nets cell} and the definitions a dict of cell to .subckt .. .ends
+# lines. A line of any other kind is an error, so nothing is skipped unread.
+proc bohprim::netlist_parse {netlist} {
+    set instances   {}
+    set definitions [dict create]
+    set open        ""
+    set ended       0
+    foreach statement [bohprim::spice_statements $netlist] {
+        lassign $statement number words
+        set line    [join $words { }]
+        set keyword [string tolower [lindex $words 0]]
+        if {$ended} {
+            error "line $number follows .end: $line"
+        }
+        if {$open ne ""} {
+            if {$keyword eq ".subckt"} {
+                error "line $number opens a .subckt inside .subckt $open"
+            }
+            dict lappend definitions $open $line
+            if {$keyword eq ".ends"} { set open "" }
+            continue
+        }
+        switch -glob -- $keyword {
+            .subckt {
+                if {[llength $words] < 2} {
+                    error "line $number names no cell: $line"
+                }
+                set open [lindex $words 1]
+                if {[dict exists $definitions $open]} {
+                    error "line $number defines $open a second time"
+                }
+                dict set definitions $open [list $line]
+            }
+            .end {
+                set ended 1
+            }
+            x* {
+                if {[llength $words] < 2} {
+                    error "line $number names no cell: $line"
+                }
+                lappend instances [list [lindex $words 0] [lrange $words 1 end-1] [lindex $words end]]
+            }
+            default {
+                error "line $number not read: $line"
+            }
+        }
+    }
+    if {$open ne ""} {
+        error ".subckt $open has no .ends"
+    }
+    if {!$ended} {
+        error "no .end line"
+    }
+    return [list $instances $definitions]
+}
+
+# Faults of the netlist of a schematic placing the symbol of each of CELLS
+# from DIR, with every pin on a net named INSTANCE_PORT in lower case. An empty
+# list means every instance line and every definition matches the stubs.
+proc bohprim::netlist_faults {netlist dir cells} {
+    set faults {}
+    if {[llength $cells] == 0} {
+        return [list "no cells to check"]
+    }
+
+    # views
+    set stubs [dict create]
+    foreach cell $cells {
+        if {![file isfile [file join $dir $cell.sym]]} {
+            lappend faults "$cell: no symbol $cell.sym"
+        }
+        set spice_path [file join $dir $cell.spice]
+        if {![file isfile $spice_path]} {
+            lappend faults "$cell: no stub $cell.spice"
+        } elseif {[catch {bohprim::read_stub_definition $spice_path} definition]} {
+            lappend faults "$cell: $definition"
+        } else {
+            dict set stubs $cell $definition
+        }
+    }
+
+    # netlist
+    if {[catch {bohprim::netlist_parse $netlist} parsed]} {
+        lappend faults "netlist not read: $parsed"
+        return $faults
+    }
+    lassign $parsed instances definitions
+
+    # instance lines
+    set placed [dict create]
+    foreach instance $instances {
+        lassign $instance name nets cell
+        if {[lsearch -exact $cells $cell] < 0} {
+            lappend faults "$name: line names \"$cell\", no cell of [join $cells {, }]"
+            continue
+        }
+        dict incr placed $cell
+        if {![dict exists $stubs $cell]} { continue }
+        set expected [lmap port [lrange [lindex [dict get $stubs $cell] 0] 2 end] {
+            string tolower ${name}_$port
+        }]
+        if {$nets ne $expected} {
+            lappend faults "$name: nets {$nets} are not the ports of $cell in order {$expected}"
+        }
+    }
+
+    # definitions
+    foreach cell $cells {
+        if {![dict exists $placed $cell]} {
+            lappend faults "$cell: not placed in the schematic"
+        }
+        if {![dict exists $definitions $cell]} {
+            lappend faults "$cell: no .subckt $cell in the netlist"
+            continue
+        }
+        set lines [dict get $definitions $cell]
+        if {[llength $lines] <= 2} {
+            lappend faults "$cell: empty subcircuit in the netlist (the symbol brings no definition)"
+        } elseif {[dict exists $stubs $cell] && $lines ne [dict get $stubs $cell]} {
+            lappend faults "$cell: .subckt in the netlist differs from $cell.spice"
+        }
+    }
+    return $faults
+}
+
+# netlist_faults of the netlist file PATH
+proc bohprim::netlist_file_faults {path dir cells} {
+    if {![file isfile $path]} {
+        return [list "no netlist [file tail $path]"]
+    }
+    set channel [open $path r]
+    set netlist [read $channel]
+    close $channel
+    return [bohprim::netlist_faults $netlist $dir $cells]
 }

@@ -1,8 +1,6 @@
-# gallery.tcl: typical instances of every bohprim primitive, the sizes of the csdvs pixel among
-# them. Run from the repository's root inside Magic with the sg13g2 technology:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gallery/gallery.tcl
-# Writes build/gallery/<cell>.mag, .sym, .spice and build/gds/<cell>.gds. Each cell has its
-# LVS schematic in gallery/<cell>.spice, written apart from this code. Exits 1 on any error.
+#------------------------------------------------------------------------------
+# gallery.tcl  Gallery and size cells, drawn from source
+#------------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root bohprim]
@@ -15,21 +13,56 @@ proc gallery_cell {name proc args} {
     puts "gallery: $name"
 }
 
+# gallery cells
+set gallery {
+    gal_pair_cmp   pair   {-type sg13_lv_pmos -w 1.5 -l 3.2 -fingers 2 -centroid ABBA      -dummies 1}
+    gal_pair_abab  pair   {-type sg13_lv_nmos -w 1   -l 1   -fingers 2 -centroid ABAB      -dummies 1}
+    gal_pair_2d    pair   {-type sg13_lv_nmos -w 1   -l 1   -fingers 4 -centroid ABBA/BAAB -dummies 1}
+    gal_pair_hv    pair   {-type sg13_hv_pmos -w 0.5 -l 0.5 -fingers 2 -centroid ABBA      -dummies 1}
+    gal_mirror_n11 mirror {-type sg13_lv_nmos -ratio {1 1} -dummies 1}
+    gal_mirror_n14 mirror {-type sg13_lv_nmos -ratio {1 4} -dummies 1}
+    gal_mirror_p21 mirror {-type sg13_lv_pmos -ratio {2 1} -dummies 1}
+}
+
+# size cells: each type at its least L and least W, and either side of the
+# width under which the pads move out
+set sizes {}
+foreach {type lmin wmin} {
+    sg13_lv_nmos 0.13 0.15
+    sg13_lv_pmos 0.13 0.15
+    sg13_hv_nmos 0.45 0.3
+    sg13_hv_pmos 0.4  0.3
+} {
+    set short [string range $type 5 end]
+    foreach dummies {0 1 2} {
+        lappend sizes size_${short}_lmin_d$dummies pair \
+            [list -type $type -w 1 -l $lmin -fingers 2 -centroid ABBA -dummies $dummies]
+        lappend sizes size_${short}_wmin_d$dummies mirror \
+            [list -type $type -ratio {1 2} -w $wmin -l 1 -dummies $dummies]
+    }
+    lappend sizes size_${short}_corner pair \
+        [list -type $type -w $wmin -l $lmin -fingers 2 -centroid ABBA -dummies 2]
+    foreach w {0.44 0.43} {
+        lappend sizes size_${short}_w0[string range $w 2 end] pair \
+            [list -type $type -w $w -l $lmin -fingers 2 -centroid ABBA -dummies 1]
+    }
+}
+
+# cells of a random draw that once broke M1.b
+lappend sizes {*}{
+    size_draw_a mirror {-type sg13_lv_nmos -ratio {1 1}   -w 1    -l 0.15 -dummies 2}
+    size_draw_b pair   {-type sg13_lv_nmos -w 1 -l 0.15 -fingers 2 -centroid ABBA -dummies 2}
+    size_draw_c pair   {-type sg13_lv_pmos -w 1 -l 0.13 -fingers 1 -centroid AB   -dummies 2}
+    size_draw_d mirror {-type sg13_lv_nmos -ratio {1 1}   -w 1    -l 0.2  -dummies 2}
+    size_draw_e mirror {-type sg13_lv_nmos -ratio {1 1 2} -w 3.65 -l 0.15 -dummies 2}
+}
+
 set status [catch {
     package require bohprim
     file mkdir [file join $root build gallery] [file join $root build gds]
-    # the pixel's comparator input pair ("bohprimitives: architecture", section 4, item 7), as a user types it
-    gallery_cell gal_pair_cmp pair -type sg13_lv_pmos -w 1.5 -l 3.2 -fingers 2 -centroid ABBA -dummies 1
-    # an nMOS pair in ABAB: interleaved, not common-centroid (its offset is stated by a test)
-    gallery_cell gal_pair_abab pair -type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid ABAB -dummies 1
-    # the 2-D common-centroid pattern
-    gallery_cell gal_pair_2d pair -type sg13_lv_nmos -w 1 -l 1 -fingers 4 -centroid ABBA/BAAB -dummies 1
-    # thick-oxide pMOS, as the hand analysis may put at the amplifier input ("Design review of the architecture", P1)
-    gallery_cell gal_pair_hv pair -type sg13_hv_pmos -w 0.5 -l 0.5 -fingers 2 -centroid ABBA -dummies 1
-    # the comparator bias mirror Mb, as a user types it
-    gallery_cell gal_mirror_n11 mirror -type sg13_lv_nmos -ratio {1 1} -dummies 1
-    gallery_cell gal_mirror_n14 mirror -type sg13_lv_nmos -ratio {1 4} -dummies 1
-    gallery_cell gal_mirror_p21 mirror -type sg13_lv_pmos -ratio {2 1} -dummies 1
+    foreach {name proc options} [concat $gallery $sizes] {
+        gallery_cell $name $proc {*}$options
+    }
 } err]
 if {$status != 0} {
     puts stderr "gallery: $err"

@@ -1,9 +1,7 @@
 #!/usr/bin/env bash
-# run_all.sh: what `make test` runs, in the order the README gives: the unit tests (Tcl inside
-# Magic, Python with pytest), the build of every gallery layout and view from source, the
-# project's sign-off `signoff run signoff/bohprim.toml` (whole), the open rows of
-# signoff/pending, and one closing line "N passed, N failed" over the project's own tests.
-# Exit status: non-zero when a test fails, the build fails, or signoff ends in FAIL or ERROR.
+#------------------------------------------------------------------------------
+# run_all.sh  Everything make test runs
+#------------------------------------------------------------------------------
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build/test
@@ -11,9 +9,16 @@ passed=0
 failed=0
 status=0
 
-# Tcl tests: their closing line is "tcl: N passed, N failed"
+# cells and views from source, first: the symbol tests netlist them
+if ! make --no-print-directory build/gallery/.done png; then
+    echo "run_all: the gallery build failed"
+    status=1
+fi
+
+# Tcl tests, closing line "tcl: N passed, N failed"
 bash tests/tcl/run.sh > build/test/tcl.log 2>&1 || status=1
-tail -n 5 build/test/tcl.log
+grep -E '^(FAILED|listed miss)' build/test/tcl.log
+tail -n 2 build/test/tcl.log
 line=$(grep -E '^tcl: [0-9]+ passed, [0-9]+ failed$' build/test/tcl.log | tail -n 1)
 if [ -n "$line" ]; then
     passed=$((passed + $(echo "$line" | sed -E 's/^tcl: ([0-9]+) passed.*/\1/')))
@@ -23,7 +28,7 @@ else
     failed=$((failed + 1))
 fi
 
-# Python tests: pytest's summary line
+# Python tests
 "${PYTHON_EXE:-python3}" -m pytest -q -p no:cacheprovider tests/py > build/test/py.log 2>&1 || status=1
 tail -n 3 build/test/py.log
 p=$(grep -Eo '[0-9]+ passed' build/test/py.log | tail -n 1 | grep -Eo '[0-9]+')
@@ -35,13 +40,7 @@ fi
 passed=$((passed + ${p:-0}))
 failed=$((failed + ${f:-0}))
 
-# every layout and view from source (`make test` has run the set-up step already)
-if ! make --no-print-directory build/gallery/.done png; then
-    echo "run_all: the gallery build failed"
-    status=1
-fi
-
-# the sign-off, whole; SIGNOFF OPEN exits 0 with every failure on the pending list
+# SIGNOFF OPEN exits 0 with every failure on the pending list
 signoff run signoff/bohprim.toml || { echo "run_all: signoff run signoff/bohprim.toml failed"; status=1; }
 
 echo

@@ -1,5 +1,6 @@
-# The planted cut-spacing fault (tests/faults/cut_spacing.py) on a tiny GDS made here:
-# it must leave two Via1 cuts exactly V1.b minus one grid step apart, and refuse bad input.
+#------------------------------------------------------------------------------
+# test_cut_spacing.py  Tests of the planted Via1 spacing fault
+#------------------------------------------------------------------------------
 
 import json
 import os
@@ -9,28 +10,30 @@ import sys
 import klayout.db as db
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+ROOT   = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SCRIPT = os.path.join(ROOT, "tests", "faults", "cut_spacing.py")
 VIA1, METAL1, METAL2 = (19, 0), (8, 0), (10, 0)
 
 
+# kit rules in nm
 def rules_nm():
     path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
                         "drc", "rule_decks", "sg13g2_tech_default.json")
-    with open(path) as f:
-        r = json.load(f)["drc_rules"]
-    return {k: round(float(r[k]) * 1000) for k in ("V1_a", "V1_b", "V1_c1", "grid")}
+    with open(path) as handle:
+        rules = json.load(handle)["drc_rules"]
+    return {k: round(float(rules[k]) * 1000) for k in ("V1_a", "V1_b", "V1_c1", "grid")}
 
 
+# one Via1 cut under both metals
+# The metal is the cut grown by twice V1.c1 (a 0.39 um square), so it stays above the M1.d and
+# M2.d minimum area.
 def write_gds(path, with_via=True):
-    """One Via1 cut (V1.a square) under Metal1 and Metal2, 1 nm units. The metal is the cut
-    grown by twice the endcap enclosure V1.c1: a 0.39 um square, above the M1.d and M2.d min. area."""
-    r = rules_nm()
+    rules = rules_nm()
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("cut_case")
-    cut = db.Box(0, 0, r["V1_a"], r["V1_a"])
-    metal = cut.enlarged(2 * r["V1_c1"], 2 * r["V1_c1"])
+    cut = db.Box(0, 0, rules["V1_a"], rules["V1_a"])
+    metal = cut.enlarged(2 * rules["V1_c1"], 2 * rules["V1_c1"])
     top.shapes(layout.layer(*METAL1)).insert(metal)
     top.shapes(layout.layer(*METAL2)).insert(metal)
     if with_via:
@@ -45,42 +48,48 @@ def run(path):
 def test_two_cuts_one_grid_step_too_close(tmp_path):
     gds = tmp_path / "cut_case.gds"
     write_gds(gds)
-    res = run(gds)
-    assert res.returncode == 0, res.stderr
+    result = run(gds)
+    assert result.returncode == 0, result.stderr
+
+    # cuts after the fault
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
-    cuts = [p.bbox() for p in db.Region(top.begin_shapes_rec(layout.find_layer(*VIA1))).each()]
+    cuts = [polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(layout.find_layer(*VIA1))).each()]
     assert len(cuts) == 2
-    a, b = cuts
-    # edge to edge, in database units (1 nm): one axis overlaps, the other holds the gap
-    gap = max(b.left - a.right, a.left - b.right, b.bottom - a.top, a.bottom - b.top)
-    r = rules_nm()
-    assert gap == r["V1_b"] - r["grid"]
-    assert a.width() == b.width() and a.height() == b.height()
+    first, second = cuts
+
+    # The gap is taken edge to edge in 1 nm database units, where one axis overlaps and the
+    # other holds the gap.
+    gap = max(second.left - first.right, first.left - second.right,
+              second.bottom - first.top, first.bottom - second.top)
+    rules = rules_nm()
+    assert gap == rules["V1_b"] - rules["grid"]
+    assert first.width() == second.width() and first.height() == second.height()
+
     # both cuts under Metal1 and Metal2
     for layer in (METAL1, METAL2):
         metal = db.Region(top.begin_shapes_rec(layout.find_layer(*layer)))
-        assert (db.Region(a) + db.Region(b) - metal).is_empty()
+        assert (db.Region(first) + db.Region(second) - metal).is_empty()
 
 
 def test_missing_file_fails(tmp_path):
-    res = run(tmp_path / "none.gds")
-    assert res.returncode != 0
-    assert "no such GDS file" in res.stderr
+    result = run(tmp_path / "none.gds")
+    assert result.returncode != 0
+    assert "no such GDS file" in result.stderr
 
 
 def test_garbled_file_fails(tmp_path):
     gds = tmp_path / "garbled.gds"
     gds.write_bytes(b"this is not a GDS stream\n" * 8)
-    res = run(gds)
-    assert res.returncode != 0
-    assert "cannot read" in res.stderr
+    result = run(gds)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
 
 
 def test_no_via1_fails(tmp_path):
     gds = tmp_path / "no_via.gds"
     write_gds(gds, with_via=False)
-    res = run(gds)
-    assert res.returncode != 0
-    assert "no Via1 cut" in res.stderr
+    result = run(gds)
+    assert result.returncode != 0
+    assert "no Via1 cut" in result.stderr

@@ -1,22 +1,15 @@
-# all.tcl: runs every tests/tcl/test_*.tcl with tcltest inside headless Magic.
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tests/tcl/all.tcl
-#
-# (tests/tcl/run.sh finds the magicrc and runs this line.) The test files are sourced one after
-# the other in this interpreter, because the Magic commands the primitives need exist only here.
-# Prints each failure, then the closing line "tcl: N passed, N failed", and exits 1 when a test
-# fails that is not listed in known_misses.txt. A test file that errors while loading, a test that
-# is skipped, and a listed miss that now passes each count as a failure: a check that can't run
-# fails. Magic exits 0 after a script error of its own, so every step here runs under catch and
-# the exit code is set by this file alone.
+#------------------------------------------------------------------------------
+# all.tcl  Tcl test runner inside headless Magic
+#------------------------------------------------------------------------------
 
 namespace eval bohtest {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
-    variable results {}   ;# list of {test-name outcome detail}; outcome pass, fail, skip or twice
-    variable seen {}      ;# dict of test names already run, to catch a name used twice
+    variable results {}   ;# name, outcome and detail
+    variable seen    {}   ;# test names already run
 }
 
+# one test outcome
 proc bohtest::record {name outcome {detail ""}} {
     variable results
     variable seen
@@ -28,20 +21,20 @@ proc bohtest::record {name outcome {detail ""}} {
     lappend results [list $name $outcome $detail]
 }
 
-# Count each tcltest test by the change it makes to tcltest's own counters. Defined before any
-# test file imports tcltest's commands, so the files get this one.
+# Each test is judged by the change it makes to tcltest's own counters. The wrapper must be in
+# place before a test file imports tcltest's commands, or that file gets the unwrapped one.
 proc bohtest::wrap_tcltest {} {
     rename ::tcltest::test ::tcltest::test_uncounted
     proc ::tcltest::test {name args} {
         variable numTests
-        set failed0 $numTests(Failed)
-        set skipped0 $numTests(Skipped)
+        set failed_before  $numTests(Failed)
+        set skipped_before $numTests(Skipped)
         set code [catch {uplevel 1 [list ::tcltest::test_uncounted $name {*}$args]} msg]
         if {$code} {
             bohtest::record $name fail "tcltest could not run it: $msg"
-        } elseif {$numTests(Failed) > $failed0} {
+        } elseif {$numTests(Failed) > $failed_before} {
             bohtest::record $name fail
-        } elseif {$numTests(Skipped) > $skipped0} {
+        } elseif {$numTests(Skipped) > $skipped_before} {
             bohtest::record $name skip "skipped: a check that can't run fails"
         } else {
             bohtest::record $name pass
@@ -50,28 +43,30 @@ proc bohtest::wrap_tcltest {} {
     }
 }
 
-# known_misses.txt: one test name a line, then its reason; # starts a comment.
+# known misses
 proc bohtest::read_misses {path} {
     set misses {}
     if {![file exists $path]} { return $misses }
-    set f [open $path r]
-    set n 0
-    foreach line [split [read $f] \n] {
-        incr n
+    set channel [open $path r]
+    set line_number 0
+    foreach line [split [read $channel] \n] {
+        incr line_number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        set name [lindex [split $line] 0]
+        set name   [lindex [split $line] 0]
         set reason [string trim [string range $line [string length $name] end]]
         if {$reason eq ""} {
-            bohtest::record "known_misses.txt:$n" fail "$name is listed without a reason"
+            bohtest::record "known_misses.txt:$line_number" fail "$name is listed without a reason"
             continue
         }
         dict set misses $name $reason
     }
-    close $f
+    close $channel
     return $misses
 }
 
+# The test files are sourced into this interpreter, because the Magic commands the primitives
+# need exist only here.
 proc bohtest::run_files {} {
     variable here
     set files [lsort [glob -nocomplain -directory $here test_*.tcl]]
@@ -87,16 +82,18 @@ proc bohtest::run_files {} {
     cd $bohtest::root
 }
 
-# Print the outcome and return the number of failures that fail the run.
+# outcome and failure count
+# A file that fails to load, a skipped test and a listed miss that now passes each count as a
+# failure, so no check that cannot run goes unseen.
 proc bohtest::report {misses} {
     variable results
-    set passed 0
-    set failed 0
-    set listed 0
+    set passed      0
+    set failed      0
+    set listed      0
     set load_failed 0
-    set ran {}
-    foreach r $results {
-        lassign $r name outcome detail
+    set ran         {}
+    foreach result $results {
+        lassign $result name outcome detail
         dict set ran $name 1
         set is_listed [dict exists $misses $name]
         if {[string match load:* $name]} { set load_failed 1 }
@@ -116,8 +113,9 @@ proc bohtest::report {misses} {
             puts "FAILED $name[expr {$detail eq "" ? "" : ": $detail"}]"
         }
     }
-    # A listed test that never ran is a stale listing, unless a file failed to load: that
-    # failure is already counted, and the test may live in that file.
+
+    # A listed test that never ran is a stale listing, unless a file failed to load, because
+    # that failure is already counted and the test may live in that file.
     dict for {name reason} $misses {
         if {!$load_failed && ![dict exists $ran $name]} {
             incr failed
@@ -127,25 +125,31 @@ proc bohtest::report {misses} {
     if {$listed > 0} {
         puts "tcl: $listed listed misses (tests/tcl/known_misses.txt)"
     }
+
+    # closing line
     puts "tcl: $passed passed, $failed failed"
     return $failed
 }
 
+# test run
 proc bohtest::main {} {
     variable root
     variable here
     cd $root
-    # tcltest reads ::argv when first configured; Magic's own arguments are not for it.
+
+    # Magic's own arguments are cleared, because tcltest reads ::argv when first configured.
     set ::argv {}
     set ::argc 0
     package require tcltest 2
     bohtest::wrap_tcltest
-    # Scratch files of the tests go to a fresh folder under the system's temporary folder.
-    close [file tempfile tmp bohprim_tests]
-    file delete $tmp
-    file mkdir $tmp
-    tcltest::configure -tmpdir $tmp -testdir $here
 
+    # fresh scratch folder
+    close [file tempfile scratch bohprim_tests]
+    file delete $scratch
+    file mkdir $scratch
+    tcltest::configure -tmpdir $scratch -testdir $here
+
+    # library, helpers, test files
     lappend ::auto_path [file join $root bohprim]
     if {[catch {package require bohprim} msg]} {
         bohtest::record "load:bohprim" fail "package require bohprim: $msg"
@@ -154,11 +158,14 @@ proc bohtest::main {} {
     } else {
         bohtest::run_files
     }
+
     set failed [bohtest::report [bohtest::read_misses [file join $here known_misses.txt]]]
-    file delete -force $tmp
+    file delete -force $scratch
     return $failed
 }
 
+# Every step runs under catch and the exit code is set here, because Magic exits 0 after a
+# script error of its own.
 if {[catch {bohtest::main} failed]} {
     puts "FAILED all.tcl: $::errorInfo"
     puts "tcl: 0 passed, 1 failed"

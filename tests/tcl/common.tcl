@@ -1,9 +1,10 @@
-# common.tcl: helpers shared by the test files, sourced once by all.tcl after
-# `package require bohprim`. Scratch files go under tcltest's temporary folder, never HOME.
+#------------------------------------------------------------------------------
+# common.tcl  Helpers shared by the Tcl tests
+#------------------------------------------------------------------------------
 
 namespace eval bohtest {}
 
-# A fresh, empty folder for one test, under the folder all.tcl made for this run.
+# Scratch folders lie under the folder all.tcl made for this run, never under HOME.
 proc bohtest::scratch {name} {
     set dir [file join [tcltest::temporaryDirectory] $name]
     file delete -force $dir
@@ -11,77 +12,77 @@ proc bohtest::scratch {name} {
     return $dir
 }
 
+# file text
 proc bohtest::write_file {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
     return $path
 }
 
 proc bohtest::read_file {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
     return $text
 }
 
-# Read the kit's real rule files again, after a test pointed bohprim at a broken one.
+# kit rules again
 proc bohtest::reload_rules {} {
     bohprim::rules_load
 }
 
-# --- helpers of test_pair, test_mirror, test_views_agree, test_centroid ---
-
-# Cells in Magic now that were not in BEFORE (a list from [cellname list allcells]).
+# cells and files left
 proc bohtest::new_cells {before} {
     set new {}
-    foreach c [cellname list allcells] {
-        if {[lsearch -exact $before $c] < 0} { lappend new $c }
+    foreach cell [cellname list allcells] {
+        if {[lsearch -exact $before $cell] < 0} { lappend new $cell }
     }
     return $new
 }
 
-# Files NAME.* in DIR, sorted (none when DIR does not exist).
 proc bohtest::cell_files {dir name} {
     return [lsort [glob -nocomplain -tails -directory $dir $name.*]]
 }
 
-# Run SCRIPT in the caller and return {code message new-cells NAME.*-files}: a refusal is
-# {1 "message" {} {}}, nothing left behind (no cell, no file).
+# code, message and leftovers of a call
 proc bohtest::refusal {name dir script} {
     set before [cellname list allcells]
-    set code [catch {uplevel 1 $script} msg]
+    set code   [catch {uplevel 1 $script} msg]
     return [list $code $msg [bohtest::new_cells $before] [bohtest::cell_files $dir $name]]
 }
 
-# A centroid pattern of N fingers of A and N of B: ABBA repeated, AB at the end when N is odd.
+# ABBA pattern of n fingers each
 proc bohtest::pattern {n} {
     return "[string repeat ABBA [expr {$n / 2}]][expr {$n % 2 ? "AB" : ""}]"
 }
 
-# Port labels of a .mag file in port order: a list of {name layer}. Each "port INDEX ..." line
-# must follow an "rlabel LAYER x1 y1 x2 y2 rot NAME" line, or this is an error.
+# port labels of a .mag file
+# A "port" line that follows no "rlabel" line, or an index used twice, is an error rather
+# than a skipped port.
 proc bohtest::mag_ports {path} {
-    set byindex {}
-    set last ""
+    set by_index {}
+    set last     ""
     foreach line [split [bohtest::read_file $path] \n] {
         if {[regexp {^rlabel (\S+) -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ (\S+)$} $line -> layer name]} {
             set last [list $name $layer]
-        } elseif {[regexp {^port (\d+) } $line -> idx]} {
-            if {$last eq ""} { error "$path: port $idx follows no rlabel line" }
-            if {[dict exists $byindex $idx]} { error "$path: port index $idx is used twice" }
-            dict set byindex $idx $last
+        } elseif {[regexp {^port (\d+) } $line -> index]} {
+            if {$last eq ""} { error "$path: port $index follows no rlabel line" }
+            if {[dict exists $by_index $index]} { error "$path: port index $index is used twice" }
+            dict set by_index $index $last
             set last ""
         } else {
             set last ""
         }
     }
-    set out {}
-    foreach idx [lsort -integer [dict keys $byindex]] { lappend out [dict get $byindex $idx] }
-    return $out
+
+    # port order
+    set ports {}
+    foreach index [lsort -integer [dict keys $by_index]] { lappend ports [dict get $by_index $index] }
+    return $ports
 }
 
-# Extract cell NAME with Magic inside DIR (which holds NAME.mag) and return the path of NAME.ext.
+# Magic extraction of one cell
 proc bohtest::extract_cell {dir name} {
     set here [pwd]
     cd $dir
@@ -89,19 +90,20 @@ proc bohtest::extract_cell {dir name} {
         load $name
         extract no all
         extract all
-    } msg opts]
+    } msg options]
     cd $here
-    if {$code} { return -options $opts $msg }
-    set ext [file join $dir $name.ext]
-    if {![file exists $ext]} { error "extraction of $name wrote no $ext" }
-    return $ext
+    if {$code} { return -options $options $msg }
+
+    set ext_file [file join $dir $name.ext]
+    if {![file exists $ext_file]} { error "extraction of $name wrote no $ext_file" }
+    return $ext_file
 }
 
-# Devices of a .ext file: a list of dicts {model x y l w sub gate terms}. Lines read:
-#   device msubckt MODEL x y x+1 y+1 l=.. w=.. "BODY" "GATE" len attr "T1" len attr "T2" len attr
-# (x, y: a point of the gate region, in the file's units).
+# devices of a .ext file
+# Each line reads: device msubckt MODEL x y x+1 y+1 l=.. w=.. "BODY" "GATE" then each terminal
+# as "NAME" length attributes. (x, y) is a point of the gate region in the file's units.
 proc bohtest::ext_devices {path} {
-    set out {}
+    set devices {}
     foreach line [split [bohtest::read_file $path] \n] {
         if {![string match "device *" $line]} continue
         if {![regexp {^device msubckt (\S+) (-?\d+) (-?\d+) \S+ \S+ (.*)$} $line -> model x y rest]} {
@@ -111,23 +113,24 @@ proc bohtest::ext_devices {path} {
             error "$path: device line without l= and w=: $line"
         }
         set names {}
-        foreach {- n} [regexp -all -inline {"([^"]*)"} $rest] { lappend names $n }
-        lassign $names sub gate
-        lappend out [dict create model $model x $x y $y l $l w $w sub $sub gate $gate \
+        foreach {- quoted} [regexp -all -inline {"([^"]*)"} $rest] { lappend names $quoted }
+        lassign $names body gate
+        lappend devices [dict create model $model x $x y $y l $l w $w sub $body gate $gate \
             terms [lrange $names 2 end]]
     }
-    return $out
+    return $devices
 }
 
-# The limit LIM (lmin wmin lmax wmax) of a MOS TYPE as a test case: the option it limits, the
-# rule's name, the value at the limit and one grid step past it (nm), and "below" or "above".
+# limit test case
+# Returns the option, the rule, the value at the limit, one grid step past it (nm) and the
+# word "below" or "above".
 proc limit_case {type lim} {
-    set rule [dict get [bohprim::mos_limits $type] $lim]
-    set at_nm [bohprim::limit $rule]
+    set rule    [dict get [bohprim::mos_limits $type] $lim]
+    set at_nm   [bohprim::limit $rule]
     set grid_nm [bohprim::rule grid]
-    set opt [expr {[string index $lim 0] eq "l" ? "-l" : "-w"}]
+    set option  [expr {[string index $lim 0] eq "l" ? "-l" : "-w"}]
     if {[string match *min $lim]} {
-        return [list $opt $rule $at_nm [expr {$at_nm - $grid_nm}] below]
+        return [list $option $rule $at_nm [expr {$at_nm - $grid_nm}] below]
     }
-    return [list $opt $rule $at_nm [expr {$at_nm + $grid_nm}] above]
+    return [list $option $rule $at_nm [expr {$at_nm + $grid_nm}] above]
 }

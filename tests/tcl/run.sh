@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
-# run.sh: runs the Tcl tests of bohprim (tests/tcl/all.tcl) inside headless Magic with the
-# IHP SG13G2 technology. Entry point for the Makefile; run from anywhere.
-# Exit code: 0 when every test passed or is a listed miss, 1 otherwise, 2 when a tool is missing.
+#------------------------------------------------------------------------------
+# run.sh  Tcl tests of bohprim in headless Magic
+#------------------------------------------------------------------------------
 set -u
 
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 
+# kit and tools
 if [ -z "${PDK_ROOT:-}" ]; then
     echo "tcl: cannot run: PDK_ROOT is not set (the kit is looked for under \$PDK_ROOT/ihp-sg13g2)" >&2
     exit 2
@@ -21,20 +22,22 @@ if ! command -v magic >/dev/null 2>&1; then
     exit 2
 fi
 
-# An empty HOME, so no start-up file of the user's takes part in the run. (Magic 8.3.629 stopped
-# with a segmentation fault when HOME was unset, even on a one-line script.)
+# Magic runs with an empty HOME, so no start-up file of the user's takes part. HOME is not
+# left unset, because Magic 8.3.629 then stopped with a segmentation fault even on a one-line
+# script.
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 mkdir "$scratch/home"
 log="$scratch/magic.log"
 
+# test run
 cd "$root"
 HOME="$scratch/home" magic -dnull -noconsole -rcfile "$magicrc" tests/tcl/all.tcl \
     </dev/null 2>&1 | tee "$log"
 status=${PIPESTATUS[0]}
 
-# Magic exits 0 when a script stops on an error of its own; the closing line shows that
-# all.tcl ran to its end.
+# Magic exits 0 when a script stops on an error of its own, so the closing line of all.tcl is
+# required as proof that it ran to its end.
 if ! grep -Eq '^tcl: [0-9]+ passed, [0-9]+ failed$' "$log"; then
     echo "tcl: FAILED: all.tcl did not reach its closing line (magic exit code $status)"
     exit 1

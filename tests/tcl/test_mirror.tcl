@@ -1,18 +1,17 @@
-# test_mirror.tcl: bohprim::mirror, drawn in Magic.
-# -ratio entries are whole numbers of units of two fingers each; anything else is refused. The
-# -w and -l limits are tried at the limit (drawn) and one grid step past (refused naming the rule)
-# for one type: the checks are the ones bohprim::pair uses, and test_pair.tcl tries all four
-# types. A refusal must leave nothing: no new cell in Magic, no NAME.* file in the folder.
+#------------------------------------------------------------------------------
+# test_mirror.tcl  Tests of the current mirror drawn in Magic
+#------------------------------------------------------------------------------
 
 namespace import -force ::tcltest::*
 
 set grid_nm [bohprim::rule grid]
 set mirror_type sg13_hv_nmos
 
-# --- -ratio, -dummies: refusals of the call itself ---
-# Each case: test name, what it tries, the options after the name, the refusal expected.
+# ratio and dummy refusals
+# A -ratio entry is a whole number of units of two fingers each. A refusal must leave no new
+# cell in Magic and no NAME.* file in the folder.
 
-foreach {tname what opts msg} [list \
+foreach {test_name what options msg} [list \
     mirror-ratio-zero "an output of 0 units is no device" \
         {-ratio {1 0} -dummies 0} \
         "bohprim::mirror: -ratio {1 0}: 0 is not a positive whole number of units" \
@@ -32,43 +31,46 @@ foreach {tname what opts msg} [list \
         {-ratio {1 4}} \
         "bohprim::mirror: option -dummies is required" \
     ] {
-    set name [string map {- _} $tname]
-    test $tname "$what: refused, nothing left" -setup {
+    set name [string map {- _} $test_name]
+    test $test_name "$what: refused, nothing left" -setup {
         set dir [bohtest::scratch $name]
     } -body {
-        bohtest::refusal $name $dir { bohprim::mirror $name -type $mirror_type {*}$opts -dir $dir }
+        bohtest::refusal $name $dir { bohprim::mirror $name -type $mirror_type {*}$options -dir $dir }
     } -result [list 1 $msg {} {}]
 }
 
-# --- -w and -l of one type: at each limit drawn, one grid step past refused ---
+# W and L limits of one type
+# One type is enough here, because the mirror runs the checks of bohprim::pair and
+# test_pair.tcl tries all four types.
 
 set limits [bohprim::mos_limits $mirror_type]
-foreach lim {lmin wmin lmax wmax} {
-    lassign [limit_case $mirror_type $lim] opt rule at_nm past_nm word
-    set name mirror_${lim}_at
-    test mirror-$lim-at "$mirror_type: $opt at $rule = [bohprim::um $at_nm] um is drawn" -setup {
+foreach limit {lmin wmin lmax wmax} {
+    lassign [limit_case $mirror_type $limit] option rule at_nm past_nm word
+    set name mirror_${limit}_at
+    test mirror-$limit-at "$mirror_type: $option at $rule = [bohprim::um $at_nm] um is drawn" -setup {
         set dir [bohtest::scratch $name]
     } -body {
-        bohprim::mirror $name -type $mirror_type -ratio {1 1} $opt [bohprim::um $at_nm] -dummies 0 -dir $dir
+        bohprim::mirror $name -type $mirror_type -ratio {1 1} $option [bohprim::um $at_nm] -dummies 0 -dir $dir
         bohtest::cell_files $dir $name
     } -result [list $name.mag $name.spice $name.sym]
 
-    set name mirror_${lim}_past
-    test mirror-$lim-past "$mirror_type: $opt one grid step past $rule is refused, nothing left" -setup {
+    set name mirror_${limit}_past
+    test mirror-$limit-past "$mirror_type: $option one grid step past $rule is refused, nothing left" -setup {
         set dir [bohtest::scratch $name]
     } -body {
         bohtest::refusal $name $dir {
-            bohprim::mirror $name -type $mirror_type -ratio {1 1} $opt [bohprim::um $past_nm] -dummies 0 -dir $dir
+            bohprim::mirror $name -type $mirror_type -ratio {1 1} $option [bohprim::um $past_nm] -dummies 0 -dir $dir
         }
-    } -result [list 1 "bohprim::mirror: $opt [bohprim::um $past_nm] um is $word $rule = [bohprim::um $at_nm] um" {} {}]
+    } -result [list 1 "bohprim::mirror: $option [bohprim::um $past_nm] um is $word $rule = [bohprim::um $at_nm] um" {} {}]
 }
 
-# --- finger limit: an entry of R units is 2 R fingers of one device, at most nfmax ---
+# finger limit
+# An entry of R units is 2 R fingers of one device, at most nfmax.
 
-set rule [dict get $limits nfmax]
+set rule  [dict get $limits nfmax]
 set nfmax [bohprim::limit $rule]
-set half [expr {$nfmax / 2}]
-set over [expr {$half + 1}]
+set half  [expr {$nfmax / 2}]
+set over  [expr {$half + 1}]
 
 test mirror-ratio-at-nfmax "an output of nfmax / 2 = $half units ($nfmax fingers) is drawn" -setup {
     set name mirror_ratio_at_nfmax
@@ -96,7 +98,7 @@ test mirror-ratio-reference-past-nfmax "a reference of $over units is refused as
     }
 } -result [list 1 "bohprim::mirror: -ratio {$over 1}: $over units are [expr {2 * $over}] fingers, above $rule = $nfmax" {} {}]
 
-# --- -dummies: nfmax dummy fingers at each end drawn, one more refused ---
+# dummy count
 
 test mirror-dummies-at-nfmax "-dummies at $rule = $nfmax is drawn" -setup {
     set name mirror_dummies_at_nfmax

@@ -1,23 +1,24 @@
-# test_options.tcl: options.tcl, reading and judging the options of a bohprim proc.
-# Every MOS limit is tried exactly at its value and one grid step past it (design review R6);
-# the values come from the kit through bohprim::limit, the step from the rule grid.
+#------------------------------------------------------------------------------
+# test_options.tcl  Tests of option parsing and checks
+#------------------------------------------------------------------------------
 
 namespace import -force ::tcltest::*
 
-# --- MOS limits: at the limit accepted, one grid step past refused, naming the rule ---
+# MOS limits, at and past
+# Each limit is taken from the kit and tried exactly at its value and one grid step past it.
 
 set grid_nm [bohprim::rule grid]
 foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
-    foreach lim {lmin wmin lmax wmax} {
-        lassign [limit_case $type $lim] opt rule at_nm past_nm word
-        set lim_args [expr {$word eq "below" ? [list $rule ""] : [list "" $rule]}]
-        test options-$type-$lim-at "$opt at $rule is accepted" -body {
-            bohprim::check_length bohprim::pair $opt [bohprim::um $at_nm] {*}$lim_args
+    foreach limit {lmin wmin lmax wmax} {
+        lassign [limit_case $type $limit] option rule at_nm past_nm word
+        set limit_args [expr {$word eq "below" ? [list $rule ""] : [list "" $rule]}]
+        test options-$type-$limit-at "$option at $rule is accepted" -body {
+            bohprim::check_length bohprim::pair $option [bohprim::um $at_nm] {*}$limit_args
         } -result $at_nm
-        test options-$type-$lim-past "$opt one grid step past $rule is refused" -body {
-            bohprim::check_length bohprim::pair $opt [bohprim::um $past_nm] {*}$lim_args
+        test options-$type-$limit-past "$option one grid step past $rule is refused" -body {
+            bohprim::check_length bohprim::pair $option [bohprim::um $past_nm] {*}$limit_args
         } -returnCodes error \
-          -result "bohprim::pair: $opt [bohprim::um $past_nm] um is $word $rule = [bohprim::um $at_nm] um"
+          -result "bohprim::pair: $option [bohprim::um $past_nm] um is $word $rule = [bohprim::um $at_nm] um"
     }
 }
 
@@ -25,7 +26,7 @@ test options-gat_a-message {the refusal below Gat_a, word for word} -body {
     bohprim::check_length bohprim::pair -l 0.125 Gat_a ""
 } -returnCodes error -result {bohprim::pair: -l 0.125 um is below Gat_a = 0.13 um}
 
-# --- lengths that are not on the grid or not lengths ---
+# off-grid and non-lengths
 
 test options-off-grid-sub-nm {0.1275 um is refused as off the grid} -body {
     bohprim::check_length bohprim::pair -l 0.1275 Gat_a ""
@@ -39,7 +40,7 @@ test options-not-a-number {abc is not a length} -body {
     bohprim::check_length bohprim::pair -w abc Act_a ""
 } -returnCodes error -result {bohprim::pair: -w abc is not a length in um}
 
-# --- option parsing ---
+# option parsing
 
 set pair_spec {-type required -w 1 -l 0.13}
 
@@ -59,7 +60,7 @@ test options-parse-required {a required option left out is refused} -body {
     bohprim::parse_opts bohprim::pair {-w 2} $pair_spec
 } -returnCodes error -result {bohprim::pair: option -type is required}
 
-# --- counts ---
+# counts
 
 test options-count-ok {a whole count within its limits is returned} -body {
     list [bohprim::check_count bohprim::pair -fingers 1 1 nmos_maxNG] \
@@ -94,17 +95,18 @@ test options-count-hex {0x10 is not a count a designer types: refused} -body {
     bohprim::check_count bohprim::pair -fingers 0x10 1 ""
 } -returnCodes error -result {bohprim::pair: -fingers 0x10 is not a whole number}
 
-# --- MOS type ---
+# MOS type
 
 test options-mos-type-kit {every MOS type of the kit is accepted} -body {
-    lmap t {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} { bohprim::check_mos_type bohprim::pair $t }
+    lmap mos_type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} { bohprim::check_mos_type bohprim::pair $mos_type }
 } -result {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
 
 test options-mos-type-nokit {a type from no kit on this machine is refused} -body {
     bohprim::check_mos_type bohprim::pair nokit_nmos
 } -returnCodes error -result {bohprim::pair: -type nokit_nmos is not a MOS type of the kit (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos)}
 
-# --- narrow fingers: under Cnt_a + 2 Cnt_c only a 10 nm step draws contacts ---
+# narrow fingers
+# Under Cnt_a + 2 Cnt_c only a width on a 10 nm step draws contacts.
 
 test options-narrow-0.295 {0.295 um: narrow and not on a 10 nm step, refused} -body {
     bohprim::check_narrow_finger bohprim::pair -w [bohprim::nm 0.295]

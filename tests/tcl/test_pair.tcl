@@ -1,53 +1,51 @@
-# test_pair.tcl: bohprim::pair, drawn in Magic.
-# Every option with a kit limit is tried exactly at the limit, where the cell must be drawn (its
-# three views written), and one grid step past it, where it must be refused naming the rule
-# (design review R6). The values come from the kit through bohprim::limit, the step from the
-# rule grid. A refusal must leave nothing: no new cell in Magic, no NAME.* file in the folder.
+#------------------------------------------------------------------------------
+# test_pair.tcl  Tests of the matched pair drawn in Magic
+#------------------------------------------------------------------------------
 
 namespace import -force ::tcltest::*
 
 set grid_nm [bohprim::rule grid]
 
-# The small pair each limit test starts from (-fingers 1 -centroid AB); TYPE and the options in
-# CHANGES replace its values. Returns the options in the order the proc documents them.
+# small pair with changes
 proc bohtest::pair_opts {type changes} {
-    set o [dict create -type $type -w 1 -l 1 -fingers 1 -centroid AB]
-    foreach {opt val} $changes { dict set o $opt $val }
-    return $o
+    set options [dict create -type $type -w 1 -l 1 -fingers 1 -centroid AB]
+    foreach {option value} $changes { dict set options $option $value }
+    return $options
 }
 
-# --- -w and -l: at each limit drawn, one grid step past refused ---
+# W and L limits
+# Each limit is tried exactly at its value, where the cell and its three views must be drawn,
+# and one grid step past it, where it must be refused naming the rule with nothing left.
 
 foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
-    foreach lim {lmin wmin lmax wmax} {
-        lassign [limit_case $type $lim] opt rule at_nm past_nm word
-        set name pair_${type}_${lim}_at
-        test pair-$type-$lim-at "$type: $opt at $rule = [bohprim::um $at_nm] um is drawn" -setup {
+    foreach limit {lmin wmin lmax wmax} {
+        lassign [limit_case $type $limit] option rule at_nm past_nm word
+        set name pair_${type}_${limit}_at
+        test pair-$type-$limit-at "$type: $option at $rule = [bohprim::um $at_nm] um is drawn" -setup {
             set dir [bohtest::scratch $name]
         } -body {
-            bohprim::pair $name {*}[bohtest::pair_opts $type [list $opt [bohprim::um $at_nm]]] -dir $dir
+            bohprim::pair $name {*}[bohtest::pair_opts $type [list $option [bohprim::um $at_nm]]] -dir $dir
             bohtest::cell_files $dir $name
         } -result [list $name.mag $name.spice $name.sym]
 
-        set name pair_${type}_${lim}_past
-        test pair-$type-$lim-past "$type: $opt one grid step past $rule is refused, nothing left" -setup {
+        set name pair_${type}_${limit}_past
+        test pair-$type-$limit-past "$type: $option one grid step past $rule is refused, nothing left" -setup {
             set dir [bohtest::scratch $name]
         } -body {
             bohtest::refusal $name $dir {
-                bohprim::pair $name {*}[bohtest::pair_opts $type [list $opt [bohprim::um $past_nm]]] -dir $dir
+                bohprim::pair $name {*}[bohtest::pair_opts $type [list $option [bohprim::um $past_nm]]] -dir $dir
             }
-        } -result [list 1 "bohprim::pair: $opt [bohprim::um $past_nm] um is $word $rule = [bohprim::um $at_nm] um" {} {}]
+        } -result [list 1 "bohprim::pair: $option [bohprim::um $past_nm] um is $word $rule = [bohprim::um $at_nm] um" {} {}]
     }
 }
 
-# --- -fingers and -dummies: at the kit's finger limit (nfmax) drawn, one more refused ---
-# -fingers nfmax is 2 x nfmax matched fingers in one row; -dummies nfmax is nfmax dummy fingers
-# at each end. The pattern always has 2 x -fingers letters, so only the count is at fault.
+# finger and dummy counts
+# The pattern always has 2 x -fingers letters, so only the count is at fault.
 
 foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
-    set rule [dict get [bohprim::mos_limits $type] nfmax]
+    set rule  [dict get [bohprim::mos_limits $type] nfmax]
     set nfmax [bohprim::limit $rule]
-    set past [expr {$nfmax + 1}]
+    set past  [expr {$nfmax + 1}]
 
     set name pair_${type}_nfmax_at
     test pair-$type-fingers-at "$type: -fingers at $rule = $nfmax is drawn" -setup {
@@ -84,11 +82,11 @@ foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
     } -result [list 1 "bohprim::pair: -dummies $past is above $rule = $nfmax" {} {}]
 }
 
-# --- refusals of the call itself; each leaves nothing ---
-# Each case: test name, what it tries, the options after the name, the refusal expected.
+# refusals of the call
+# name, intent, options, refusal
 
 set lv sg13_lv_nmos
-foreach {tname what opts msg} [list \
+foreach {test_name what options msg} [list \
     pair-unknown-option "an unknown option (-width) is refused" \
         [list -type $lv -width 1 -l 1 -fingers 1 -centroid AB] \
         "bohprim::pair: unknown option -width (options: -type -w -l -fingers -centroid -dummies -dir)" \
@@ -113,19 +111,19 @@ foreach {tname what opts msg} [list \
     pair-type-nokit "nokit_nmos is no MOS type of this kit" \
         [list -type nokit_nmos -w 1 -l 1 -fingers 1 -centroid AB] \
         "bohprim::pair: -type nokit_nmos is not a MOS type of the kit (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos)" \
-    pair-narrow-0.295 "-w 0.295: under Cnt_a + 2 Cnt_c and off the 10 nm step (design review R6)" \
+    pair-narrow-0.295 "-w 0.295: under Cnt_a + 2 Cnt_c and off the 10 nm step" \
         [list -type $lv -w 0.295 -l 1 -fingers 1 -centroid AB] \
         "bohprim::pair: -w 0.295 um is under Cnt_a + 2 Cnt_c = 0.3 um and not on a 0.01 um step (2 grid); the kit's generator would draw it with no contacts" \
     ] {
-    set name [string map {- _ . _} $tname]
-    test $tname "$what; nothing left" -setup {
+    set name [string map {- _ . _} $test_name]
+    test $test_name "$what; nothing left" -setup {
         set dir [bohtest::scratch $name]
     } -body {
-        bohtest::refusal $name $dir { bohprim::pair $name {*}$opts -dir $dir }
+        bohtest::refusal $name $dir { bohprim::pair $name {*}$options -dir $dir }
     } -result [list 1 $msg {} {}]
 }
 
-test pair-narrow-0.29 {-w 0.29: narrow but on the 10 nm step, drawn (design review R6)} -setup {
+test pair-narrow-0.29 {-w 0.29: narrow but on the 10 nm step, drawn} -setup {
     set name pair_narrow_0_29
     set dir [bohtest::scratch $name]
 } -body {
@@ -152,11 +150,10 @@ test pair-dir-missing {a -dir folder that does not exist is refused, and not mad
     }] [file exists $dir]
 } -match glob -result {1 {bohprim::pair: -dir */missing is not a writable folder} {} {} 0}
 
-# --- what a call leaves in Magic ---
+# what a call leaves in Magic
 
-# AA/BB passes every option check, so it must be drawn, or refused by bohprim::pair naming
-# -centroid; a Tcl error from inside the drawing is neither. Result: 1 when the call was drawn
-# (three views) or refused cleanly, else the code and message it gave.
+# AA/BB passes every option check, so it must be drawn or refused naming -centroid. A Tcl error
+# from inside the drawing is neither and shows as the code and message it gave.
 test pair-pattern-one-device-rows {AA/BB (each row one device): drawn, or refused naming -centroid} -setup {
     set name pair_one_device_rows
     set dir [bohtest::scratch $name]
@@ -173,8 +170,8 @@ test pair-pattern-one-device-rows {AA/BB (each row one device): drawn, or refuse
     }
 } -result 1
 
-# A drawn pair adds one cell to Magic, its own. The name sorts after the kit generator's cell
-# names (sg13_lv_nmos_XXXXXX), so the scratch cell that uses them is listed after them.
+# The cell name sorts after the kit generator's cell names (sg13_lv_nmos_XXXXXX), so that the
+# scratch cell that uses them is listed after them.
 test pair-draw-adds-one-cell {a drawn pair leaves its own cell in Magic and no generator cell} -setup {
     set name zz_pair_one_cell
     set dir [bohtest::scratch $name]

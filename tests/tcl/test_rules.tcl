@@ -1,9 +1,10 @@
-# test_rules.tcl: rules.tcl, the kit's rule values in integer nanometres.
-# Exact decimal conversion (design review R6) and the refusals of a broken or missing rule file.
+#------------------------------------------------------------------------------
+# test_rules.tcl  Tests of the kit rule values
+#------------------------------------------------------------------------------
 
 namespace import -force ::tcltest::*
 
-# --- um text <-> integer nm, never through a double (design review R6) ---
+# um text and integer nm
 
 test rules-nm-0.29 {0.29 um is exactly 290 nm, a multiple of 10 nm} -body {
     set v [bohprim::nm 0.29]
@@ -28,14 +29,14 @@ test rules-nm-finer-than-nm {0.1234 um lies between nanometres and is refused} -
 } -returnCodes error -result {finer than the unit}
 
 test rules-nm-not-a-number {text that is not a decimal number is refused} -body {
-    list [catch {bohprim::nm abc} m1] $m1 [catch {bohprim::nm 1e-1} m2] $m2 [catch {bohprim::nm .} m3] $m3
+    list [catch {bohprim::nm abc} letters] $letters [catch {bohprim::nm 1e-1} exponent] $exponent [catch {bohprim::nm .} dot] $dot
 } -result {1 {not a number} 1 {not a number} 1 {not a number}}
 
 test rules-um-print {integer nm printed as short um text} -body {
     list [bohprim::um 290] [bohprim::um 3200] [bohprim::um 10000] [bohprim::um -130] [bohprim::um 5] [bohprim::um 0]
 } -result {0.29 3.2 10 -0.13 0.005 0}
 
-# --- values read from the kit ---
+# values read from the kit
 
 test rules-grid {the kit grid is read from rule grid} -body {
     bohprim::rule grid
@@ -59,7 +60,8 @@ test rules-not-a-length {a rule whose value is not a number is an error naming i
     bohtest::reload_rules
 } -returnCodes error -match glob -result {bohprim: rule Nokit_a = No value in *text.json is not a length}
 
-# --- broken rule files; each test reads the real files again afterwards ---
+# broken rule files
+# Each test below reads the kit's own files again in its cleanup, so later tests see real rules.
 
 set nokit_rules [file join /nonexistent nokit libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
 test rules-load-missing-file {a rule file under a made-up kit is refused, naming the path} -body {

@@ -1,0 +1,347 @@
+==================================
+bohprimitives: design review table
+==================================
+
+This table answers every finding of "Design review of the architecture". Each row gives the
+failing case, its severity, the fix taken in "bohprimitives: architecture" or the reason for none,
+and the test or run that covers it with its result. A cover that is not built yet is named as what
+will cover it.
+
+
+1. Severity
+-----------
+
+Severity is judged from the failing case alone, on the scale below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Severity
+     - Meaning
+   * - critical
+     - A row of the specification fails at some corner, or a cell that would be signed off is
+       wrong.
+   * - major
+     - A check, bench or figure can be wrong or can hide a fault.
+   * - minor
+     - The finding costs time or CI minutes only.
+   * - none
+     - The finding records a result to keep and holds no fault.
+
+
+2. Findings of the architecture review
+--------------------------------------
+
+The findings table of "Design review of the architecture" (R1 to R11) is answered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 22 19 8
+
+   * - \#
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result
+   * - R1
+     - The surround inverter of "Center-Surround Dynamic Vision Sensor" (pMOS Minv on Vp+) has
+       no bias point at 1.2 V.
+     - The lv nMOS conduct at V_GS = 0 (1.2/1.2 um passes 0.25 nA at 27 C and 2.9 nA at 85 C),
+       so Vpr and Vp+ sit at 0.1 to 0.4 V. A pMOS on Vp+ sees a V_SG of 0.8 to 1.1 V and draws
+       0.17 uA even at 0.15/10 um, up to 17 uA at the sizes of Table I of "Center-Surround
+       Dynamic Vision Sensor". Row 6 (static current) fails by 4x to 400x at every corner.
+     - critical
+     - The stage is turned over. An nMOS Minv on Vp+ with a diode-connected pMOS load to VDD
+       drives an nMOS Msf2 and Mb2, and the inverter current becomes a ratio of the
+       photoreceptor current.
+     - The hand analysis (DC headroom table, every V_DS at least 4 U_T and every branch current
+       at ss_0 and ff_85, at 0.1, 1 and 25 nA) and the schematic static bench at five corners.
+     - Not built yet.
+   * - R2
+     - Mr's well tied to the floating node leaks where no netlist sees it.
+     - At ff_85 and 1 nA the n-well to substrate junction of Mr's well (3 to 5 um^2, about
+       0.85 V reverse) gives 30 to 50 fA in the kit's diode model. The 1 Hz row allows about
+       1 fA (C2 of about 10 fF at 0.1 V/s). Magic extracts no well diode, so row 4 passes while
+       silicon leaks at tens of Hz.
+     - critical
+     - Mr's well is tied to its terminal on the amplifier-output side, still body to drain and
+       in its own well. The floating node keeps only a p+ junction at near-zero bias, which the
+       transistor model covers.
+     - The hand analysis (leak analysis summing every current into the floating node, gate
+       tunnelling included), the leak bench at five corners and the pixel layout's LVS.
+     - Not built yet.
+   * - R3
+     - A single tile cancels its own signal.
+     - In the threshold bench with ``r_e`` and ``r_n`` open, Vs follows the tile's own Vp- (the
+       uniform case). A 2x step moves the amplifier about 36 mV against a trip of about 120 mV,
+       no event fires, and rows 1 to 4 are void.
+     - major
+     - Single-pixel benches hold ``r_e`` and ``r_n`` at the tile's quiescent Vs from a first
+       operating point, which gives a uniform surround at the base photocurrent and no DC
+       current in the network. The hand analysis adds the remaining surround error.
+     - The single-pixel benches on the schematic at five corners, and the hand analysis
+       (remaining surround error in the thresholds).
+     - Not built yet.
+   * - R4
+     - A wildcard pending row hides a regression once one of its items is met.
+     - ``csdvs:spec:*`` stays while the array rows fail. A later miss of ``static_current`` at
+       ff_85 ends SIGNOFF OPEN with exit code 0, and CI stays green.
+     - major
+     - ``signoff/pending`` holds one row per specification row, cell, check and fault. A
+       wildcard stands only for the gallery rows that the locked list allows.
+     - ``signoff lock``, run inside ``signoff run signoff/bohprim.toml``, refuses any pending row
+       that the locked list does not allow.
+     - RESULT-R4
+   * - R5
+     - A fault that names a row it cannot move tests nothing.
+     - C_diff at 10:1 with ON at 28 % and OFF at 22 % moves OFF to 39 %, still inside 15 to
+       45 %. A mis-sized ON sink leaves ``latency_off`` alone, or speeds one edge.
+     - major
+     - Each fault names the exact item that the hand analysis shows crossing a limit at some
+       corner. C_diff 10:1 names ``threshold_on``. Each latency edge gets its own mirror patch,
+       sized so the latency exceeds 50 us while the output still crosses before the bench
+       ends. Layout faults name ``csdvs_pixel``.
+     - The hand analysis (the crossing item of each fault) and the faults ``cdiff_10to1``,
+       ``cmp_mirror_on`` and ``cmp_mirror_off`` on the schematic, each failing its named row.
+     - Not built yet.
+   * - R6
+     - Floating-point rule checks misjudge values exactly at a rule.
+     - ``-w 0.29`` is refused as not a multiple of 10 nm because fmod gives 0.00999. The
+       difference 0.7 - 0.55 fails ``>= 0.15``, and int() snaps 0.58 to 0.575.
+     - major
+     - Every rule and parameter is held in integer nanometres. Sizes off a 10 nm step are now
+       refused, because the kit's generator grows a finger by half its W and half its L from a
+       grid point and drew 0.135 um as 0.14 um.
+     - ``tests/tcl/test_rules.tcl`` and ``tests/tcl/test_options.tcl`` try each limit exactly at
+       its value and one grid step past it. ``tests/tcl/test_pair.tcl`` and
+       ``tests/tcl/test_mirror.tcl`` run the procs for each MOS type.
+     - RESULT-R6
+   * - R7
+     - CI overruns 60 min on 2 cores.
+     - 210 threshold runs at 4.5 to 7 s, 10 array runs at 2.3 to 5.7 min, 6 or 7 faults at 3
+       to 5.5 min each on one core and the DRC of three cells add up to 65 to 70 min.
+     - minor
+     - Fixed step limits (array maximum step 50 us, threshold ramps of at most 20 ms), faults
+       on exact items, and tests that read ``spec/values.csv`` of the run instead of simulating
+       again.
+     - A timed 2-core run with its table in ``doc/budget.md``, after the pixel layout, the Monte
+       Carlo and the array work.
+     - Not built yet.
+   * - R8
+     - The space constant cannot be judged in the 5x5 array.
+     - With 0.2 MOhm links and I_sf2 = 3 nA, L is 6.6 pixels. In a 5x5 array with open edges
+       V(2)/V(0) is 0.845, an apparent L of 11.9 pixels and 80 % off with no fault. Doubling R
+       only moves the ratio to 0.734.
+     - major
+     - L = 1/sqrt(RG) is compared on a DC 1-D chain of at least 41 tiles, with the design L
+       (about 6 pixels) stated in the hand analysis. The 5x5 array serves row 5 only.
+     - The DC 1-D chain of 41 tiles against the hand analysis (space constant).
+     - Not built yet.
+   * - R9
+     - Steps 5, 7 and 9 of the order of work do not fit one three-hour issue each.
+     - Pixel layout, extraction, all rows and two faults need one local csdvs run (about
+       47 min) and one CI run. These take two of the three hours before 10 to 20 DRC and LVS
+       loops.
+     - minor
+     - The work is split into issues that each close one check: placement and DRC, LVS and
+       extraction, corners and Monte Carlo, array layout, and array benches.
+     - Each of those issues closing its own check in CI.
+     - Not built yet.
+   * - R10
+     - ``vs_w`` and ``vs_s`` are one net drawn as two ports.
+     - The tile holds only its east and north resistors, so both ports are its own Vs. A
+       subcircuit cannot join two ports without an element, ideal elements fail LVS, and
+       netgen reports shorted ports.
+     - major
+     - One port ``vs`` is labelled on the west and south edges. Every other net that crosses
+       the tile is one port in the same way.
+     - The pixel layout's LVS, and the array's LVS across abutted tiles.
+     - Not built yet.
+   * - R11
+     - The bandwidth formula leaves out kappa.
+     - Mfb is driven at its gate while the loop holds ``pd``, so the loop sees
+       kappa I_ph / U_T. Taking g_m = I_ph / U_T overstates the bandwidth by 1.3x to 1.45x, so a
+       30 % comparison passes or fails on kappa alone. The OFF edge at 0.5 nA is twice as slow
+       again.
+     - major
+     - g_m = kappa I_ph / U_T with kappa from a named operating point ("Pixel Design of
+       Gain-Boosted Event-Based Vision Sensor to Control Event Noise and Latency at Low
+       Illuminance", section II.2, equation 4).
+     - The hand analysis (photoreceptor bandwidth) against an AC simulation of the
+       photoreceptor at 1 nA and 0.5 nA.
+     - Not built yet.
+
+
+3. Feasibility simulation
+-------------------------
+
+A rough pixel of the turned topology, with ideal bias currents and the MIM capacitors as plain
+capacitors, was simulated with the IHP models as a first estimate of the rows at risk. Its
+findings (P1 to P7) are answered in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 22 19 8
+
+   * - \#
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result
+   * - P1
+     - Gate tunnelling through the lv oxide into the floating node breaks row 4.
+     - At tt and 1 nA about 46 fA flows into the node, a drift of -1.17 V/s against a 73 mV
+       trip, or about 16 Hz. The rate is about 5.4 Hz at ff_85. A 4x larger C2 or a 0.15/0.5 um
+       Mdp still left 6 Hz.
+     - critical
+     - No thin-oxide gate sits on the floating node. Mdp and Mr are thick-oxide sg13_hv_pmos
+       (0.5/0.5 um carries 0.6 nA at V_SG = 0.4 V and 7.6 nA at 0.5 V at tt), whose model gives
+       no gate current. An lv gate of 0.5/0.5 um passes 150 fA at 27 C and 230 fA at 85 C at
+       V_SG = 0.4 V.
+     - The hand analysis (leak analysis listing every current into the node) and the leak bench
+       at five corners.
+     - Not built yet.
+   * - P2
+     - Off-state leakage of lv nMOS breaks row 6 at ff_85.
+     - The pixel draws 36 nA at tt, 41 nA at ff_0 and 79 nA at ff_85 against 40 nA. A 0.15 um
+       wide off nMOS leaks 2 to 3 nA at ff_85, and an lv nMOS of 1/1 um passes 8.6 nA at
+       V_GS = 0 at ff_85.
+     - critical
+     - A per-branch current budget at every corner in the hand analysis, long L, stacked off
+       devices, and as few off devices as the logic allows.
+     - The hand analysis (per-branch budget) and the schematic static bench at five corners.
+     - Not built yet.
+   * - P3
+     - The thresholds leave 15 to 45 % at some corners and light levels.
+     - ON is 34 to 41 % at ss, and 17.5 % falling to 13.6 % at 25 nA and ff_85. OFF gives no
+       event at ff_85 with a 1.2 nA sink, because the reset level VDD - V_SG(Mdp) leaves little
+       swing.
+     - critical
+     - The thresholds are centred in the hand analysis at every corner and at 1 and 25 nA. Mfb
+       stays in weak inversion at 25 nA, and the OFF side is given swing, which also serves R5.
+     - The hand analysis (contrast thresholds) and the threshold bench at five corners, at 1
+       and 25 nA.
+     - Not built yet.
+   * - P4
+     - The photoreceptor has too little headroom.
+     - ``pd`` sits at 0.22 V and Vpr at 0.34 V at tt. Vpr falls to 0.11 V at ff_85, which leaves
+       no room for the cascode.
+     - critical
+     - The DC headroom table of R1 decides L and whether the cascode stays.
+     - The hand analysis (DC headroom table) against the schematic operating point at five
+       corners.
+     - Not built yet.
+   * - P5
+     - Event-heavy benches do not converge.
+     - "Timestep too small ... trouble with node vprb" stopped 30 to 50 % of event runs, with
+       gear or trap and several tolerances. A purely combinational self-timed reset hung
+       half-on for 140 to 220 us with about 15 uA through it.
+     - critical
+     - A latching event stage cleared by the reset, no node without capacitance, and one fixed
+       set of simulator options that every bench shares.
+     - Every bench run on the schematic at all five corners before it gates a row.
+     - Not built yet.
+   * - P6
+     - The capacitors take too much area and the loop gain is low.
+     - C1 of 804 fF, Ch of 1850 fF and C2 of 40.8 fF took about 42 x 42 um of MIM. The
+       amplifier gain was about 11 where 20 was meant, with the floating node at about 66 C2.
+     - major
+     - The capacitors are sized from C2 as one MIM unit. The hand analysis states the
+       open-loop gain the amplifier needs, or sets the thresholds with the real closed-loop
+       gain.
+     - The hand analysis (loop gain and capacitor area), the threshold bench, and the stretch
+       rows ``pixel_width`` and ``pixel_height`` after the pixel layout.
+     - Not built yet.
+   * - P7
+     - Latency, a quiet uniform array and a small threshold spread worked in the rough pixel.
+     - Latency was 15.9 us ON and 34.5 us OFF at 1 nA and tt (17.1 and 36.1 us at 100 pA). A
+       uniform 5x5 sine gave no event in any of the 25 pixels at tt, ff_85 and ss_0, and a
+       centre-only sine gave 4 ON events in 16 ms. The threshold spread over 4 mismatch seeds
+       was about 4 % ON and 1.2 % OFF, and an rhigh of 0.5 x 43.1 um gave 140 kOhm.
+     - none
+     - No fix is needed. The turned inverter and the 2T follower are kept.
+     - The latency bench and the array benches at all five corners.
+     - Not built yet.
+
+
+4. Second review
+----------------
+
+The section "Cases from a second review of the plan" of "Design review of the architecture" holds
+one finding, answered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 22 19 8
+
+   * - \#
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result
+   * - S1
+     - A pixel whose self-timed reset fails passes every row.
+     - Every single-pixel bench forces a reset through ``rst`` before it measures. With ON at
+       +28 % and OFF at -27 %, a pixel that never resets after an OFF event still gives one OFF
+       pulse per cycle of the centre-only sine (row 5 met) and nothing on the uniform one. A
+       reset too short to settle the amplifier is never seen.
+     - critical
+     - The rows ``rearm_on``, ``rearm_off``, ``rearm_on_events`` and ``rearm_off_events`` are in
+       the locked specification (``signoff/csdvs.limits.toml``). Their bench asserts ``rst``
+       only at its start, ramps the photocurrent 4x up and back down at 1 nA, and requires
+       every event within 15 to 45 % of the photocurrent at the previous self-timed reset and
+       at least 3 events each way, at all five corners.
+     - The rearm bench, which comes with the pixel schematic. The four rows stand open in
+       ``signoff/pending``.
+     - Not built yet.
+
+
+5. Random draw of primitive sizes
+---------------------------------
+
+Pair and mirror cells were drawn at random sizes inside the range that section "Known limits" of
+the project README calls clean (every MOS type, W from 0.45 um, L from the type's minimum, 0 to 2
+dummies, every pattern kind) and judged by ``signoff run --only drc,lvs``. Of 44 cells, 43 were
+clean in DRC and 44 in LVS. The two defects found are answered in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 22 19 8
+
+   * - \#
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result
+   * - D1
+     - With ``-dummies 2``, every L of 0.2 um and below breaks M1.b.
+     - The one cell that failed DRC belongs to this family, on pair and mirror alike, in lv nMOS
+       and lv pMOS. With ``-dummies 1`` at L 0.15 um and ``-dummies 2`` at L 0.25 um the cells
+       are clean.
+     - critical
+     - Fixed in the layout. The poly-contact pads of the dummy islands carry Via1 and are wider
+       than the gate, and one Metal1 bar now joins each row of pads. No option was narrowed.
+     - The size cells signed off in ``signoff/bohprim.toml``. These are every MOS type at its
+       minimum L and at its minimum W with ``-dummies`` 0, 1 and 2, and the five cells of the
+       draw.
+     - RESULT-D1
+   * - D2
+     - An xschem schematic that instantiates a written symbol netlists it as an empty
+       ``.subckt``.
+     - The symbol is of type subcircuit and names no netlist, so xschem looks for a schematic of
+       that name and finds none.
+     - major
+     - The symbol carries its stub inline as xschem's ``spice_sym_def`` attribute.
+     - ``tests/tcl/test_symbol_netlist.tcl`` netlists a schematic in ``tests/cases`` that
+       instantiates every gallery symbol, with the kit's xschemrc. It also netlists a planted
+       copy of a symbol without the attribute, which the check must report.
+     - RESULT-D2

@@ -1,0 +1,53 @@
+v {xschem version=3.4.7 file_version=1.2
+*------------------------------------------------------------------------------
+* gallery_symbols.sch  Every gallery symbol placed once
+*------------------------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {gal_pair_cmp.sym} 0 0 0 0 {name=x1}
+C {lab_pin.sym} -60 -20 0 0 {name=l1_1 sig_type=std_logic lab=x1_da}
+C {lab_pin.sym} -60 0 0 0 {name=l1_2 sig_type=std_logic lab=x1_db}
+C {lab_pin.sym} -60 20 0 0 {name=l1_3 sig_type=std_logic lab=x1_ga}
+C {lab_pin.sym} 60 -20 0 1 {name=l1_4 sig_type=std_logic lab=x1_gb}
+C {lab_pin.sym} 60 0 0 1 {name=l1_5 sig_type=std_logic lab=x1_s}
+C {lab_pin.sym} 60 20 0 1 {name=l1_6 sig_type=std_logic lab=x1_b}
+C {gal_pair_abab.sym} 300 0 0 0 {name=x2}
+C {lab_pin.sym} 240 -20 0 0 {name=l2_1 sig_type=std_logic lab=x2_da}
+C {lab_pin.sym} 240 0 0 0 {name=l2_2 sig_type=std_logic lab=x2_db}
+C {lab_pin.sym} 240 20 0 0 {name=l2_3 sig_type=std_logic lab=x2_ga}
+C {lab_pin.sym} 360 -20 0 1 {name=l2_4 sig_type=std_logic lab=x2_gb}
+C {lab_pin.sym} 360 0 0 1 {name=l2_5 sig_type=std_logic lab=x2_s}
+C {lab_pin.sym} 360 20 0 1 {name=l2_6 sig_type=std_logic lab=x2_b}
+C {gal_pair_2d.sym} 600 0 0 0 {name=x3}
+C {lab_pin.sym} 540 -20 0 0 {name=l3_1 sig_type=std_logic lab=x3_da}
+C {lab_pin.sym} 540 0 0 0 {name=l3_2 sig_type=std_logic lab=x3_db}
+C {lab_pin.sym} 540 20 0 0 {name=l3_3 sig_type=std_logic lab=x3_ga}
+C {lab_pin.sym} 660 -20 0 1 {name=l3_4 sig_type=std_logic lab=x3_gb}
+C {lab_pin.sym} 660 0 0 1 {name=l3_5 sig_type=std_logic lab=x3_s}
+C {lab_pin.sym} 660 20 0 1 {name=l3_6 sig_type=std_logic lab=x3_b}
+C {gal_pair_hv.sym} 900 0 0 0 {name=x4}
+C {lab_pin.sym} 840 -20 0 0 {name=l4_1 sig_type=std_logic lab=x4_da}
+C {lab_pin.sym} 840 0 0 0 {name=l4_2 sig_type=std_logic lab=x4_db}
+C {lab_pin.sym} 840 20 0 0 {name=l4_3 sig_type=std_logic lab=x4_ga}
+C {lab_pin.sym} 960 -20 0 1 {name=l4_4 sig_type=std_logic lab=x4_gb}
+C {lab_pin.sym} 960 0 0 1 {name=l4_5 sig_type=std_logic lab=x4_s}
+C {lab_pin.sym} 960 20 0 1 {name=l4_6 sig_type=std_logic lab=x4_b}
+C {gal_mirror_n11.sym} 0 200 0 0 {name=x5}
+C {lab_pin.sym} -60 190 0 0 {name=l5_1 sig_type=std_logic lab=x5_d0}
+C {lab_pin.sym} -60 210 0 0 {name=l5_2 sig_type=std_logic lab=x5_d1}
+C {lab_pin.sym} 60 190 0 1 {name=l5_3 sig_type=std_logic lab=x5_s}
+C {lab_pin.sym} 60 210 0 1 {name=l5_4 sig_type=std_logic lab=x5_b}
+C {gal_mirror_n14.sym} 300 200 0 0 {name=x6}
+C {lab_pin.sym} 240 190 0 0 {name=l6_1 sig_type=std_logic lab=x6_d0}
+C {lab_pin.sym} 240 210 0 0 {name=l6_2 sig_type=std_logic lab=x6_d1}
+C {lab_pin.sym} 360 190 0 1 {name=l6_3 sig_type=std_logic lab=x6_s}
+C {lab_pin.sym} 360 210 0 1 {name=l6_4 sig_type=std_logic lab=x6_b}
+C {gal_mirror_p21.sym} 600 200 0 0 {name=x7}
+C {lab_pin.sym} 540 190 0 0 {name=l7_1 sig_type=std_logic lab=x7_d0}
+C {lab_pin.sym} 540 210 0 0 {name=l7_2 sig_type=std_logic lab=x7_d1}
+C {lab_pin.sym} 660 190 0 1 {name=l7_3 sig_type=std_logic lab=x7_s}
+C {lab_pin.sym} 660 210 0 1 {name=l7_4 sig_type=std_logic lab=x7_b}
