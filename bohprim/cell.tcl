@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# cell.tcl  Cell name checks and the build of a cell
+# cell.tcl  Cell checks and the build of one cell
 #------------------------------------------------------------------------------
 
 namespace eval bohprim {}
@@ -22,13 +22,12 @@ proc bohprim::check_dir {procname dir} {
 }
 
 # draw, flatten and save one cell
-# A failed step deletes every cell made on the way and its .mag file, then raises the error
-# again, so a refusal leaves nothing half-drawn.
 proc bohprim::build_cell {name dir drawscript} {
     set before  [cellname list allcells]
     set here    [cellname list self]
     set scratch ${name}__draw
 
+    # drawing in a scratch cell
     set code [catch {
         cellname create $scratch
         load $scratch
@@ -60,6 +59,7 @@ proc bohprim::build_cell {name dir drawscript} {
         }
     }
 
+    # nothing half-drawn left
     if {$code != 0} {
         catch {file delete [file join $dir $name.mag]}
         return -options $options $result

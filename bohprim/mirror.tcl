@@ -25,7 +25,7 @@ proc bohprim::mirror_check {name argv} {
     set nfmax   [bohprim::limit [dict get $limits nfmax]]
     set decimal {}
     foreach units $ratio {
-        if {![regexp {^[0-9]+$} $units] || [set units [scan $units %d]] < 1} {
+        if {![regexp {^[0-9]+$} $units] || [set units [bohprim::decimal $units]] < 1} {
             bohprim::fail $procname "-ratio {$ratio}: $units is not a positive whole number of units"
         }
         if {2 * $units > $nfmax} {
@@ -86,9 +86,8 @@ proc bohprim::mirror {name args} {
     set spec [dict create type $type w_nm $w_nm l_nm $l_nm dummies $dummies rows [list $letters] \
         gatenet $gatenet drainnet $drainnet src S body B sides $sides \
         ports [bohprim::mirror_ports $n_out]]
-    set drawn [bohprim::build_cell $name $dir {bohprim::draw_rows $spec}]
 
-    # views
+    # views, judged before the drawing so a refusal leaves nothing
     set devices [list [dict create name XR model $type nets {D0 D0 S B} w_nm $w_nm l_nm $l_nm ng 1 \
         m [expr {2 * [lindex $ratio 0]}]]]
     for {set i 1} {$i <= $n_out} {incr i} {
@@ -99,6 +98,9 @@ proc bohprim::mirror {name args} {
         lappend devices [dict create name XDUM model $type nets {B B B B} w_nm $w_nm l_nm $l_nm ng 1 \
             m [expr {2 * $dummies}]]
     }
+    bohprim::views_check $name [bohprim::mirror_ports $n_out] $devices
+
+    set drawn [bohprim::build_cell $name $dir {bohprim::draw_rows $spec}]
     bohprim::write_views $name $dir [bohprim::mirror_ports $n_out] $devices bohprim::mirror
     return $drawn
 }

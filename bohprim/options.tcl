@@ -10,7 +10,7 @@ proc bohprim::fail {procname msg} {
 }
 
 # option pairs against their defaults
-# A default of "required" makes the option compulsory. Keys lose their dash.
+# A default of "required" makes the option compulsory.
 proc bohprim::parse_opts {procname argv spec} {
     set known   {}
     set options {}
@@ -46,6 +46,7 @@ proc bohprim::parse_opts {procname argv spec} {
 
 # length in um against rule names
 proc bohprim::check_length {procname opt value minname maxname} {
+    # um text to nm
     if {[catch {bohprim::nm $value} length_nm]} {
         if {$length_nm eq "finer than the unit"} {
             bohprim::fail $procname "$opt $value um is off the grid = [bohprim::um [bohprim::rule grid]] um"
@@ -53,6 +54,7 @@ proc bohprim::check_length {procname opt value minname maxname} {
         bohprim::fail $procname "$opt $value is not a length in um"
     }
 
+    # manufacturing grid
     set grid [bohprim::rule grid]
     if {$length_nm % $grid != 0} {
         bohprim::fail $procname "$opt $value um is off the grid = [bohprim::um $grid] um"
@@ -69,14 +71,28 @@ proc bohprim::check_length {procname opt value minname maxname} {
 }
 
 # whole count within limits
+# Decimal digits as a whole number of any size: leading zeros go first, since
+# expr reads 010 as octal, and scan %d would clamp a huge count.
+proc bohprim::decimal {digits} {
+    set sign ""
+    if {[string index $digits 0] eq "-"} {
+        set sign   -
+        set digits [string range $digits 1 end]
+    }
+    set digits [string trimleft $digits 0]
+    if {$digits eq ""} { return 0 }
+    return [expr "$sign$digits"]
+}
+
 proc bohprim::check_count {procname opt value min maxname} {
     # Only decimal digits are accepted, because Tcl would read 010 as octal 8 and accept 0x10
     # and " 5".
     if {![regexp {^-?[0-9]+$} $value]} {
         bohprim::fail $procname "$opt $value is not a whole number"
     }
-    set value [scan $value %d]
+    set value [bohprim::decimal $value]
 
+    # range
     if {$value < $min} {
         bohprim::fail $procname "$opt $value is below $min"
     }

@@ -61,9 +61,8 @@ proc bohprim::pair {name args} {
     set spec [dict create type $type w_nm $w_nm l_nm $l_nm dummies $dummies rows $rows \
         gatenet {A GA B GB} drainnet {A DA B DB} src S body B sides $sides \
         ports [bohprim::pair_ports]]
-    set drawn [bohprim::build_cell $name $dir {bohprim::draw_rows $spec}]
 
-    # views
+    # views, judged before the drawing so a refusal leaves nothing
     set devices [list \
         [dict create name XA model $type nets {DA GA S B} w_nm $w_nm l_nm $l_nm ng 1 m $nf] \
         [dict create name XB model $type nets {DB GB S B} w_nm $w_nm l_nm $l_nm ng 1 m $nf]]
@@ -72,6 +71,9 @@ proc bohprim::pair {name args} {
         lappend devices [dict create name XDUM model $type nets {B B B B} w_nm $w_nm l_nm $l_nm \
             ng 1 m $dummy_count]
     }
+    bohprim::views_check $name [bohprim::pair_ports] $devices
+
+    set drawn [bohprim::build_cell $name $dir {bohprim::draw_rows $spec}]
     bohprim::write_views $name $dir [bohprim::pair_ports] $devices bohprim::pair
     return $drawn
 }

@@ -27,6 +27,7 @@ proc bohprim::kit_paths {{pdk_root ""}} {
 
 # rule and limit loading
 proc bohprim::rules_load {{rulefile ""} {techfile ""}} {
+    # kit files by default
     if {$rulefile eq "" || $techfile eq ""} {
         lassign [bohprim::kit_paths] default_rulefile default_techfile
         if {$rulefile eq ""} { set rulefile $default_rulefile }
@@ -151,9 +152,8 @@ proc bohprim::techparam {name} {
 }
 
 # MOS limits as rule names
-# Names are returned rather than values, so a refusal can name its rule. Minimum L is Gat.a,
-# Gat.a3 or Gat.a4 of the "SG13G2 Layout Rules" and thin-oxide minimum W is Act.a. The
-# thick-oxide minimum W and every maximum are PCell limits, the models' valid range.
+# Names are returned rather than values, so a refusal can name its rule. The thick-oxide
+# minimum W and every maximum are PCell limits, the models' valid range.
 proc bohprim::mos_limits {type} {
     switch -- $type {
         sg13_lv_nmos { return {well p hv 0 lmin Gat_a wmin Act_a lmax nmos_maxL wmax nmos_maxW nfmax nmos_maxNG} }

@@ -59,8 +59,7 @@ def test_two_cuts_one_grid_step_too_close(tmp_path):
     assert len(cuts) == 2
     first, second = cuts
 
-    # The gap is taken edge to edge in 1 nm database units, where one axis overlaps and the
-    # other holds the gap.
+    # edge-to-edge gap in nm
     gap = max(second.left - first.right, first.left - second.right,
               second.bottom - first.top, first.bottom - second.top)
     rules = rules_nm()

@@ -92,6 +92,8 @@ proc bohtest::report {misses} {
     set listed      0
     set load_failed 0
     set ran         {}
+
+    # tally
     foreach result $results {
         lassign $result name outcome detail
         dict set ran $name 1

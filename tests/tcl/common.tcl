@@ -4,7 +4,7 @@
 
 namespace eval bohtest {}
 
-# Scratch folders lie under the folder all.tcl made for this run, never under HOME.
+# fresh folder for one test
 proc bohtest::scratch {name} {
     set dir [file join [tcltest::temporaryDirectory] $name]
     file delete -force $dir
@@ -58,8 +58,6 @@ proc bohtest::pattern {n} {
 }
 
 # port labels of a .mag file
-# A "port" line that follows no "rlabel" line, or an index used twice, is an error rather
-# than a skipped port.
 proc bohtest::mag_ports {path} {
     set by_index {}
     set last     ""
@@ -94,6 +92,7 @@ proc bohtest::extract_cell {dir name} {
     cd $here
     if {$code} { return -options $options $msg }
 
+    # extracted netlist
     set ext_file [file join $dir $name.ext]
     if {![file exists $ext_file]} { error "extraction of $name wrote no $ext_file" }
     return $ext_file
@@ -122,8 +121,6 @@ proc bohtest::ext_devices {path} {
 }
 
 # limit test case
-# Returns the option, the rule, the value at the limit, one grid step past it (nm) and the
-# word "below" or "above".
 proc limit_case {type lim} {
     set rule    [dict get [bohprim::mos_limits $type] $lim]
     set at_nm   [bohprim::limit $rule]

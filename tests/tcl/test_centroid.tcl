@@ -5,9 +5,8 @@
 namespace import -force ::tcltest::*
 
 # gates of an extracted cell
-# The scale in .ext units per um is taken from the l= of the first device and the drawn L, so
-# the test does not assume Magic's units. Dummy devices (gate B) are left out, and the drain is
-# the terminal that is not S.
+# The .ext scale comes from the l= of the first device and the drawn L, so that Magic's units
+# are not assumed.
 proc bohtest::gates_of {dir name l_nm} {
     set devices [bohtest::ext_devices [bohtest::extract_cell $dir $name]]
     if {[llength $devices] == 0} { error "$name.ext has no device line" }
@@ -15,6 +14,7 @@ proc bohtest::gates_of {dir name l_nm} {
     if {($l_units * 1000) % $l_nm != 0} { error "$name.ext: l=$l_units is not a whole number of units per um" }
     set per_um [expr {$l_units * 1000 / $l_nm}]
 
+    # matched gates, no dummies
     set gates {}
     foreach device $devices {
         if {[dict get $device l] != $l_units} { error "$name.ext: gates of unequal length" }

@@ -8,8 +8,6 @@ set grid_nm [bohprim::rule grid]
 set mirror_type sg13_hv_nmos
 
 # ratio and dummy refusals
-# A -ratio entry is a whole number of units of two fingers each. A refusal must leave no new
-# cell in Magic and no NAME.* file in the folder.
 
 foreach {test_name what options msg} [list \
     mirror-ratio-zero "an output of 0 units is no device" \
@@ -64,8 +62,7 @@ foreach limit {lmin wmin lmax wmax} {
     } -result [list 1 "bohprim::mirror: $option [bohprim::um $past_nm] um is $word $rule = [bohprim::um $at_nm] um" {} {}]
 }
 
-# finger limit
-# An entry of R units is 2 R fingers of one device, at most nfmax.
+# finger limit of an entry
 
 set rule  [dict get $limits nfmax]
 set nfmax [bohprim::limit $rule]
@@ -116,3 +113,22 @@ test mirror-dummies-past-nfmax "-dummies $rule + 1 is refused, nothing left" -se
         bohprim::mirror $name -type $mirror_type -ratio {1 1} -dummies [expr {$nfmax + 1}] -dir $dir
     }
 } -result [list 1 "bohprim::mirror: -dummies [expr {$nfmax + 1}] is above $rule = $nfmax" {} {}]
+
+test mirror-ratio-decimal {-ratio {1 010} is ten units, drawn and written as 20 fingers} -setup {
+    set name mirror_ratio_decimal
+    set dir [bohtest::scratch $name]
+} -body {
+    bohprim::mirror $name -type sg13_lv_nmos -ratio {1 010} -dummies 0 -dir $dir
+    set stub [bohtest::read_file [file join $dir $name.spice]]
+    set ext  [bohtest::ext_devices [bohtest::extract_cell $dir $name]]
+    list [regexp -line {^XO1 .* m=20$} $stub] [llength $ext]
+} -result {1 22}
+
+test mirror-ratio-huge {an output of 20 digits is refused quoting it whole} -setup {
+    set name mirror_ratio_huge
+    set dir [bohtest::scratch $name]
+} -body {
+    bohtest::refusal $name $dir {
+        bohprim::mirror $name -type sg13_lv_nmos -ratio {1 99999999999999999999} -dummies 0 -dir $dir
+    }
+} -result [list 1 "bohprim::mirror: -ratio {1 99999999999999999999}: 99999999999999999999 units are 199999999999999999998 fingers, above nmos_maxNG = 100" {} {}]

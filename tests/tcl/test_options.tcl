@@ -5,7 +5,6 @@
 namespace import -force ::tcltest::*
 
 # MOS limits, at and past
-# Each limit is taken from the kit and tried exactly at its value and one grid step past it.
 
 set grid_nm [bohprim::rule grid]
 foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
@@ -106,7 +105,6 @@ test options-mos-type-nokit {a type from no kit on this machine is refused} -bod
 } -returnCodes error -result {bohprim::pair: -type nokit_nmos is not a MOS type of the kit (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos)}
 
 # narrow fingers
-# Under Cnt_a + 2 Cnt_c only a width on a 10 nm step draws contacts.
 
 test options-narrow-0.295 {0.295 um: narrow and not on a 10 nm step, refused} -body {
     bohprim::check_narrow_finger bohprim::pair -w [bohprim::nm 0.295]
@@ -115,3 +113,7 @@ test options-narrow-0.295 {0.295 um: narrow and not on a 10 nm step, refused} -b
 test options-narrow-accepted {0.29 (10 nm step), 0.3 (at Cnt_a + 2 Cnt_c) and 0.305 (wider) are accepted} -body {
     lmap w {0.29 0.3 0.305} { catch {bohprim::check_narrow_finger bohprim::pair -w [bohprim::nm $w]} }
 } -result {0 0 0}
+
+test options-count-huge {a count of 20 digits is refused quoting it whole} -body {
+    bohprim::check_count bohprim::pair -fingers 99999999999999999999 1 nmos_maxNG
+} -returnCodes error -result {bohprim::pair: -fingers 99999999999999999999 is above nmos_maxNG = 100}

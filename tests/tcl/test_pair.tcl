@@ -13,9 +13,7 @@ proc bohtest::pair_opts {type changes} {
     return $options
 }
 
-# W and L limits
-# Each limit is tried exactly at its value, where the cell and its three views must be drawn,
-# and one grid step past it, where it must be refused naming the rule with nothing left.
+# W and L limits, at and past
 
 foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
     foreach limit {lmin wmin lmax wmax} {

@@ -110,13 +110,3 @@ test sizes-area-rule-not-area {an area rule whose value is text is an error nami
 test sizes-area-rule-value {M1.d reads as square nanometres} -body {
     bohprim::area_rule_nm2 M1_d
 } -result 90000
-
-test sizes-mirror-ratio-decimal {-ratio {1 010} is ten units, drawn and written as 20 fingers} -setup {
-    set name sizes_mirror_ratio_decimal
-    set dir [bohtest::scratch $name]
-} -body {
-    bohprim::mirror $name -type sg13_lv_nmos -ratio {1 010} -dummies 0 -dir $dir
-    set stub [bohtest::read_file [file join $dir $name.spice]]
-    set ext  [bohtest::ext_devices [bohtest::extract_cell $dir $name]]
-    list [regexp -line {^XO1 .* m=20$} $stub] [llength $ext]
-} -result {1 22}

@@ -1,122 +1,163 @@
 # bohprimitives
 
-**bohprim** is a Tcl library of Magic layout primitives for the IHP SG13G2 1.2 V CMOS kit: one
-proc per primitive, each drawing its cell through the kit's own device generators, writing an
-xschem symbol and a SPICE stub beside it, and refusing a parameter outside the kit's rules with an
-error that names the rule. It is proved on a real block, the pixel of a center-surround dynamic
-vision sensor (csdvs) with fast ON/OFF comparators (the plan: `docs/` and the specification
-`signoff/csdvs.limits.toml`).
+**bohprim** is a Tcl library of Magic layout primitives for the IHP SG13G2 1.2 V CMOS kit. Each
+primitive is one proc that draws its cell through the kit's own device generators, writes an
+xschem symbol and a SPICE stub beside it, and refuses a parameter outside the kit's rules with an
+error that names the rule. The library is proved on a real block, the pixel of a center-surround
+dynamic vision sensor (csdvs) with fast ON/OFF comparators, whose specification is
+`signoff/csdvs.limits.toml`.
 
-Built so far: `bohprim::pair` and `bohprim::mirror`, the cells of the pixel's ON/OFF comparators,
-with a gallery of seven cells signed off for DRC, LVS and extraction. The pixel itself, the
-hand analysis, the guard ring, capacitor array, resistor and photodiode primitives are not built
-yet; `signoff/pending` lists every such item.
+Two primitives are built, `bohprim::pair` and `bohprim::mirror`, the cells of the pixel's ON/OFF
+comparators. Seven gallery cells and 41 size cells are signed off for DRC, LVS and extraction in
+CI. The pixel, the hand analysis and the guard ring, capacitor array, resistor and photodiode
+primitives are not built yet, and every such item stands in `signoff/pending`.
 
-## Gallery
+## 1. Gallery
 
-Sizes are the bounding boxes of the GDS that `make gallery` built on 2026-12-20, read with KLayout;
-their products are the `CELL.area_um2` figures of the `signoff run signoff/bohprim.toml` of the
-same day, which passed DRC, LVS and extraction for every cell.
+The gallery holds typical instances of each primitive, the comparator sizes of the pixel among
+them. Sizes are the bounding boxes of the GDS that `make gallery` built on 2026-12-20, read with
+KLayout. Their products are the `CELL.area_um2` figures of `signoff run signoff/bohprim.toml` of
+the same day, which passed DRC, LVS and extraction for every gallery and size cell.
 
 | cell | what it is | size (um) |
 |---|---|---|
-| gal_pair_cmp | comparator input pair: sg13_lv_pmos 1.5/3.2 um, 2 fingers each, ABBA, 1 dummy each end | 25.735 x 5.350 |
-| gal_pair_abab | sg13_lv_nmos 1/1 um, 2 fingers each, ABAB (not common-centroid) | 10.625 x 4.290 |
-| gal_pair_2d | sg13_lv_nmos 1/1 um, 4 fingers each, ABBA over BAAB | 12.165 x 8.220 |
-| gal_pair_hv | sg13_hv_pmos 0.5/0.5 um, 2 fingers each, ABBA | 12.015 x 5.155 |
-| gal_mirror_n11 | comparator bias mirror: sg13_lv_nmos 1/2 um units, ratio 1:1 | 16.525 x 4.295 |
-| gal_mirror_n14 | sg13_lv_nmos 1/2 um units, ratio 1:4 | 30.805 x 4.295 |
-| gal_mirror_p21 | sg13_lv_pmos 1/2 um units, ratio 2:1 | 23.705 x 4.850 |
+| gal_pair_cmp   | comparator input pair, sg13_lv_pmos 1.5/3.2 um, 2 fingers each, ABBA, 1 dummy each end | 25.735 x 5.350 |
+| gal_pair_abab  | sg13_lv_nmos 1/1 um, 2 fingers each, ABAB (not common-centroid)                       | 10.625 x 4.290 |
+| gal_pair_2d    | sg13_lv_nmos 1/1 um, 4 fingers each, ABBA over BAAB                                    | 12.165 x 8.220 |
+| gal_pair_hv    | sg13_hv_pmos 0.5/0.5 um, 2 fingers each, ABBA                                          | 12.015 x 5.155 |
+| gal_mirror_n11 | comparator bias mirror, sg13_lv_nmos 1/2 um units, ratio 1:1                           | 16.525 x 4.295 |
+| gal_mirror_n14 | sg13_lv_nmos 1/2 um units, ratio 1:4                                                   | 30.805 x 4.295 |
+| gal_mirror_p21 | sg13_lv_pmos 1/2 um units, ratio 2:1                                                   | 23.705 x 4.850 |
 
-## Set-up and the two commands
+The size cells (`gallery/sizes.spice` holds their LVS references) cover each MOS type at its
+least L and at its least W, each with `-dummies 0`, 1 and 2, a pair at the least W and L
+together, pairs at 0.44 um and 0.43 um either side of the width under which the pads move out
+(section 4), and the five cells of a random draw that once broke M1.b.
 
-Needed on the machine: the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, KLayout (and
-`$PYTHON_EXE`, a Python with the klayout module), ngspice, xschem, tcllib, and **`signoff`**, the
-sign-off command of this machine. Both commands below first run `.ci/install`, which installs
+## 2. Set-up and commands
+
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, KLayout (with
+`$PYTHON_EXE`, a Python that has the klayout module), ngspice, xschem, tcllib and **`signoff`**,
+the sign-off command of this machine. Both commands below first run `.ci/install`, which installs
 what comes from Debian's packages and PyPI (make, rsync, tcl, tcllib, pytest) and checks that the
-rest is on PATH, so on a fresh machine of this kind these two commands do all the set-up. CI runs
-`bash .ci/run`, which is `make test` with an empty HOME.
+rest is on PATH, so on a fresh machine of this kind these two commands do all the set-up.
 
-    make gallery    # every gallery cell: build/gallery/<cell>.mag .sym .spice, build/gds/<cell>.gds,
-                    # and a picture of each in build/png/<cell>.png
-    make test       # everything CI runs: Tcl and Python unit tests, the gallery built from source,
-                    # signoff run signoff/bohprim.toml (whole), the open rows of signoff/pending,
-                    # and a closing line "N passed, N failed" over the project's own tests
+| command | what it does |
+|---|---|
+| `make gallery` | draws every gallery and size cell into `build/gallery/` (`.mag`, `.sym`, `.spice`) and `build/gds/`, and a picture of each gallery cell into `build/png/` |
+| `make test`    | everything CI runs: the cells from source, the Tcl tests inside Magic (among them an xschem netlist of every gallery symbol), the Python tests, `signoff run signoff/bohprim.toml` whole, the open rows of `signoff/pending`, and a closing line "N passed, N failed" |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending` with its reason; it is not a sign-off.
+everything that failed stands in `signoff/pending` with its reason, and it is not a sign-off.
+CI runs `bash .ci/run`, which is `make test` with an empty HOME. `make lock` copies the locked
+specification from the shared folder (a developer's step that CI never runs), and `make clean`
+removes `build/`.
 
-`make lock` copies the locked specification from `../shared/lock` (a developer's step; CI never
-runs it). `make clean` removes `build/`.
+## 3. Primitives
 
-## Using the primitives
-
-Inside `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`:
+The procs run inside `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`:
 
     lappend auto_path /path/to/bohprimitives/bohprim
     package require bohprim
     bohprim::pair Mcmp -type sg13_lv_pmos -w 1.5 -l 3.2 -fingers 2 -centroid ABBA -dummies 1 -dir build
     bohprim::mirror Mb -type sg13_lv_nmos -ratio {1 1} -dummies 1 -dir build
 
-Every option is judged before anything is drawn; a refusal is a Tcl error naming the option, the
-value and the rule, and leaves no cell or file behind:
+Every option is judged before anything is drawn. A refusal is a Tcl error naming the option, the
+value and the rule, and it leaves no cell or file behind, for example
+`bohprim::pair: -l 0.125 um is below Gat_a = 0.13 um`. Rules are read from the kit's KLayout rule
+values (`sg13g2_tech_default.json`, key `drc_rules`) and the device limits of its PCell library
+(`sg13g2_tech.json`, key `techParams`), and are held in integer nanometres.
 
-    bohprim::pair: -l 0.125 um is below Gat_a = 0.13 um
-
-Rules are read from the kit's KLayout rule values (`sg13g2_tech_default.json`, key `drc_rules`)
-and the device limits of its PCell library (`sg13g2_tech.json`, key `techParams`), and are held
-in integer nanometres.
-
-### bohprim::pair
+### 3.1 bohprim::pair
 
     bohprim::pair NAME -type TYPE -w UM -l UM -fingers N -centroid PATTERN [-dummies N] [-dir DIR]
 
-Two matched devices A and B. TYPE is any MOS of the kit: `sg13_lv_nmos`, `sg13_lv_pmos`,
-`sg13_hv_nmos`, `sg13_hv_pmos`, each with its own limits (minimum L: Gat.a for thin oxide,
-Gat.a3 and Gat.a4 for thick oxide). `-w` is the width of one finger, `-l` its length; A and B
-have `-fingers` fingers each. PATTERN gives the fingers left to right: `ABBA`, `ABAB`, or rows
-joined by `/`, top row first (`ABBA/BAAB`); its length is 2 x fingers. Sources are shared;
-drains and gates are routed to ports. `-dummies N` adds N dummy fingers at each end of every
-row, each in its own diffusion, tied to the body. Ports in order: `DA DB GA GB S B` (B: the n-well
-tie of a pMOS, the substrate tie of an nMOS).
+Two matched devices A and B share their source. Their options are listed below.
 
-### bohprim::mirror
+| option | meaning | default |
+|---|---|---|
+| `-type`     | `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` or `sg13_hv_pmos` | required |
+| `-w`, `-l`  | width and length of one finger, in um (section 4)                | required |
+| `-fingers`  | fingers of each device, 1 to the type's finger limit             | required |
+| `-centroid` | fingers left to right, `ABBA`, `ABAB`, or rows joined by `/` with the top row first (`ABBA/BAAB`); 2 x fingers letters | required |
+| `-dummies`  | dummy fingers at each end of every row, tied to the body         | 0 |
+| `-dir`      | folder of the three views                                        | `.` |
+
+The ports come in the order below.
+
+| port | net |
+|---|---|
+| DA, DB | drains of A and B |
+| GA, GB | gates of A and B |
+| S      | common source |
+| B      | body (the n-well tie of a pMOS, the substrate tie of an nMOS) |
+
+### 3.2 bohprim::mirror
 
     bohprim::mirror NAME -type TYPE -ratio {R0 R1 ...} [-w UM] [-l UM] -dummies N [-dir DIR]
 
-R0 is the diode-connected reference, R1... the outputs, in whole units; a unit is two fingers of
-`-w` x `-l` (default 1 um x 2 um) sharing a drain. The fingers form a palindrome with the
-reference in the middle, so each output's units lie symmetrically about the reference's centre.
-Ports in order: `D0` (the reference's drain and the common gate), `D1` ... `DN`, `S`, `B`.
+A diode-connected reference and one or more outputs are drawn in one row. A unit is two fingers
+that share a drain, and the fingers form a palindrome with the reference in the middle, so each
+output's centroid lies on the reference's. The options are listed below.
 
-Each proc writes `NAME.mag` (flat layout, ports labelled on metal), `NAME.sym` (xschem symbol, pins
-in port order) and `NAME.spice` (the stub: `.subckt NAME ports` with the kit devices) into DIR.
+| option | meaning | default |
+|---|---|---|
+| `-type`    | as for `pair`                                                      | required |
+| `-ratio`   | units of the reference, then of each output, whole decimal numbers | required |
+| `-w`, `-l` | width and length of one finger, in um                              | 1, 2 |
+| `-dummies` | dummy fingers at each end of the row                               | required |
+| `-dir`     | folder of the three views                                          | `.` |
 
-## Known limits
+The ports are `D0` (the reference's drain and the common gate), `D1` to `DN` (the outputs'
+drains), `S` and `B`, in that order.
 
-The procs accept every value inside the kit's limits, but the layout of a row is not DRC-clean at
-every size. A study on 2026-12-20 drew cells at other sizes and ran `signoff run --only drc,lvs`
-on them in a scratch project (not part of CI, not a sign-off). LVS passed for all 19 cells; DRC:
+### 3.3 Views
 
-- clean: sg13_lv_nmos W 0.5 um with L 0.13, 0.18, 0.22, 0.26, 0.30, 0.34 um (ABBA, 1 dummy);
-  sg13_lv_pmos L 0.5 um with W 0.45 and 0.5 um; sg13_lv_pmos 0.5/0.13 um in ABBA/BAAB;
-  sg13_hv_nmos 0.5/0.45 um; an sg13_lv_nmos mirror {1 1 2} of 0.5/0.5 um with 2 dummies; a
-  10/10 um sg13_lv_pmos pair with dummies;
-- not clean: fingers of W 0.43 um and narrower, on every type tried (M1.d: a source/drain
-  column of one or two contacts holds less Metal1 than the minimum area, and the row cannot
-  lengthen it without coming nearer than M1.b to the gate pads), and with them M1.b at the
-  thick-oxide dogbone of W 0.3 um and V1.b on the dummies of 0.15/0.13 um fingers.
+Each proc writes three views of NAME into its folder. They name the same ports in the same order.
 
-So for now: fingers of at least 0.45 um wide, and the gallery's sizes, which CI signs off.
-`signoff`'s DRC of the cell is the judge; refusing the widths the row cannot draw, with a limit
-derived from M1.d and M1.b, is open work.
+| file | view |
+|---|---|
+| `NAME.mag`   | flat layout, ports labelled on metal |
+| `NAME.sym`   | xschem symbol, pins in port order, carrying the stub as its `spice_sym_def`, so a schematic that places it netlists the devices with no `NAME.sch` |
+| `NAME.spice` | stub, `.subckt NAME ports` with the kit devices and their W, L, ng and m |
 
-## Layout of the repository
+## 4. Size range
 
-    bohprim/     the Tcl package: rules, options, unit (one generator device), route (wires, vias,
-                 labels), views (symbol and stub), cell, mosrow (rows of fingers), pair, mirror
-    gallery/     gallery.tcl, the reference netlist of each gallery cell, gallery_png.py
-    signoff/     bohprim.toml, the locked *.limits.toml copies, pending
-    tests/       tcl/ (tcltest inside Magic), py/ (pytest), faults/ (deliberate test bugs), cases/
-    docs/        review.md (the review table)
-    .ci/run      installs what it uses, then make test
+Every W from the type's least width to 10 um and every L from the type's least length to 10 um
+is drawn, on a 10 nm step, as the table below gives.
+
+| type | least W (rule) | least L (rule) |
+|---|---|---|
+| sg13_lv_nmos | 0.15 um (Act_a)       | 0.13 um (Gat_a) |
+| sg13_lv_pmos | 0.15 um (Act_a)       | 0.13 um (Gat_a) |
+| sg13_hv_nmos | 0.30 um (nmosHV_minW) | 0.45 um (Gat_a3) |
+| sg13_hv_pmos | 0.30 um (pmosHV_minW) | 0.40 um (Gat_a4) |
+
+A W or L off the 10 nm step is refused naming the grid, because the kit's generator grows a
+finger by half its size each way from a grid point and would draw 5 nm more than asked (0.135 um
+came out as 0.14 um). A finger narrower than 0.44 um holds less source/drain Metal1 than M1.d, so
+its poly-contact pads are moved out from the gate until a column of M1.d area fits M1.b clear of
+both. Such cells are taller, for example 18.85 um2 for the 0.43 um lv nMOS pair against 18.26 um2
+at 0.44 um. The pads of dummies with more than one finger are joined by a Metal1 bar, since at
+short L neighbouring pads come closer than M1.b.
+
+The size cells of section 1 pass DRC, LVS and extraction in CI. Two random draws were run
+outside CI on 2026-12-20 in a scratch project, with the cells' own stubs as LVS references. The
+first, 180 cells under `signoff run --only drc,lvs`, was clean in DRC and showed that sizes off
+the 10 nm step fail LVS, which led to the refusal above. The second, 240 cells under
+`signoff run --only drc,lvs,pex` with the refusal in place, was clean in all three checks. It
+held pairs of every pattern kind and mirrors of up to three outputs, of every type, with W and L
+from the least to 10 um and 0 to 3 dummies.
+
+## 5. Repository layout
+
+The folders hold the parts below.
+
+| folder | contents |
+|---|---|
+| `bohprim/` | the Tcl package: rules, options, unit (one generator device), route, views, cell, mosrow (rows of fingers), pair, mirror |
+| `gallery/` | `gallery.tcl`, the LVS reference of each gallery cell, `sizes.spice` for the size cells, `gallery_png.py` |
+| `signoff/` | `bohprim.toml`, the locked `*.limits.toml` copies, `pending` |
+| `tests/`   | `tcl/` (tcltest inside Magic), `py/` (pytest), `faults/` (deliberate test bugs), `cases/` (an xschem schematic of every gallery symbol) |
+| `doc/`     | `design_review.rst`, the review table |
+| `.ci/`     | `run` (CI), `install` (set-up) |
