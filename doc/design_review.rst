@@ -94,7 +94,8 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
        wildcard stands only for the gallery rows that the locked list allows.
      - ``signoff lock``, run inside ``signoff run signoff/bohprim.toml``, refuses any pending row
        that the locked list does not allow.
-     - RESULT-R4
+     - ``bash .ci/run`` on a clean clone, 2026-12-20: the lock passed 3 of 3, and the run
+       ended SIGNOFF OPEN with one open row, ``bohprim:spec:run``.
    * - R5
      - A fault that names a row it cannot move tests nothing.
      - C_diff at 10:1 with ON at 28 % and OFF at 22 % moves OFF to 39 %, still inside 15 to
@@ -117,8 +118,10 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
        grid point and drew 0.135 um as 0.14 um.
      - ``tests/tcl/test_rules.tcl`` and ``tests/tcl/test_options.tcl`` try each limit exactly at
        its value and one grid step past it. ``tests/tcl/test_pair.tcl`` and
-       ``tests/tcl/test_mirror.tcl`` run the procs for each MOS type.
-     - RESULT-R6
+       ``tests/tcl/test_mirror.tcl`` run the procs for each MOS type, and
+       ``tests/tcl/test_sizes.tcl`` tries the 10 nm step on L and W.
+     - ``bash .ci/run`` on a clean clone, 2026-12-20: 202 Tcl tests passed, 0 failed, the
+       cases at and past every limit and the 10 nm step among them.
    * - R7
      - CI overruns 60 min on 2 cores.
      - 210 threshold runs at 4.5 to 7 s, 10 array runs at 2.3 to 5.7 min, 6 or 7 faults at 3
@@ -306,8 +309,8 @@ one finding, answered below.
 5. Random draw of primitive sizes
 ---------------------------------
 
-Pair and mirror cells were drawn at random sizes inside the range that section "Known limits" of
-the project README calls clean (every MOS type, W from 0.45 um, L from the type's minimum, 0 to 2
+Pair and mirror cells were drawn at random sizes inside the range that the project README then
+called clean (every MOS type, W from 0.45 um, L from the type's minimum, 0 to 2
 dummies, every pattern kind) and judged by ``signoff run --only drc,lvs``. Of 44 cells, 43 were
 clean in DRC and 44 in LVS. The two defects found are answered in the table below.
 
@@ -333,7 +336,8 @@ clean in DRC and 44 in LVS. The two defects found are answered in the table belo
      - The size cells signed off in ``signoff/bohprim.toml``. These are every MOS type at its
        minimum L and at its minimum W with ``-dummies`` 0, 1 and 2, and the five cells of the
        draw.
-     - RESULT-D1
+     - ``signoff run signoff/bohprim.toml`` in ``bash .ci/run`` on a clean clone, 2026-12-20:
+       DRC, LVS and extraction passed for 48 of 48 cells, the 41 size cells among them.
    * - D2
      - An xschem schematic that instantiates a written symbol netlists it as an empty
        ``.subckt``.
@@ -344,4 +348,6 @@ clean in DRC and 44 in LVS. The two defects found are answered in the table belo
      - ``tests/tcl/test_symbol_netlist.tcl`` netlists a schematic in ``tests/cases`` that
        instantiates every gallery symbol, with the kit's xschemrc. It also netlists a planted
        copy of a symbol without the attribute, which the check must report.
-     - RESULT-D2
+     - ``bash .ci/run`` on a clean clone, 2026-12-20: the 12 tests of
+       ``test_symbol_netlist.tcl`` passed. Run once outside CI with the old symbol writer, the
+       gallery case reported all seven cells as empty subcircuits.
