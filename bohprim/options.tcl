@@ -70,7 +70,6 @@ proc bohprim::check_length {procname opt value minname maxname} {
     return $length_nm
 }
 
-# whole count within limits
 # Decimal digits as a whole number of any size: leading zeros go first, since
 # expr reads 010 as octal, and scan %d would clamp a huge count.
 proc bohprim::decimal {digits} {
@@ -84,6 +83,7 @@ proc bohprim::decimal {digits} {
     return [expr "$sign$digits"]
 }
 
+# whole count within limits
 proc bohprim::check_count {procname opt value min maxname} {
     # Only decimal digits are accepted, because Tcl would read 010 as octal 8 and accept 0x10
     # and " 5".
