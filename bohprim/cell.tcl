@@ -21,6 +21,21 @@ proc bohprim::check_dir {procname dir} {
     }
 }
 
+# Every cell made since BEFORE goes, but KEEP. A cell in use cannot be deleted,
+# so the passes repeat while one deletes something.
+proc bohprim::delete_new_cells {before {keep ""}} {
+    set deleted 1
+    while {$deleted} {
+        set deleted 0
+        foreach cell [cellname list allcells] {
+            if {[lsearch -exact $before $cell] >= 0 || $cell eq $keep} continue
+            if {![catch {cellname delete $cell}] && [lsearch -exact [cellname list allcells] $cell] < 0} {
+                set deleted 1
+            }
+        }
+    }
+}
+
 # draw, flatten and save one cell
 proc bohprim::build_cell {name dir drawscript} {
     set before  [cellname list allcells]
@@ -43,21 +58,10 @@ proc bohprim::build_cell {name dir drawscript} {
         set result
     } result options]
 
-    # The scratch cell goes first, since it holds the generator cells, and the passes repeat
-    # while one deletes something, because a cell in use cannot be deleted.
+    # the scratch cell first: it holds the generator cells
     catch {load $here}
     catch {cellname delete $scratch}
-    set deleted 1
-    while {$deleted} {
-        set deleted 0
-        foreach cell [cellname list allcells] {
-            if {[lsearch -exact $before $cell] >= 0} continue
-            if {$code == 0 && $cell eq $name} continue
-            if {![catch {cellname delete $cell}] && [lsearch -exact [cellname list allcells] $cell] < 0} {
-                set deleted 1
-            }
-        }
-    }
+    bohprim::delete_new_cells $before [expr {$code == 0 ? $name : ""}]
 
     # nothing half-drawn left
     if {$code != 0} {

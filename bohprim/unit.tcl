@@ -61,19 +61,9 @@ proc bohprim::probe_geometry {type w_nm l_nm gap} {
     load $probe
     set code [catch {bohprim::probe_measure $type $w_nm $l_nm $gap $probe} result options]
 
-    # scratch cells go, also after a failed draw; a cell in use cannot go, so
-    # passes repeat while one deletes something
+    # scratch cells go, also after a failed draw
     load $here
-    set deleted 1
-    while {$deleted} {
-        set deleted 0
-        foreach c [cellname list allcells] {
-            if {[lsearch -exact $before $c] >= 0} continue
-            if {![catch {cellname delete $c}] && [lsearch -exact [cellname list allcells] $c] < 0} {
-                set deleted 1
-            }
-        }
-    }
+    bohprim::delete_new_cells $before
     return -options $options $result
 }
 
@@ -112,6 +102,18 @@ proc bohprim::probe_measure {type w_nm l_nm gap probe} {
         column_hi  [expr {$cy2 - $y0}]]
 }
 
+# generator's Metal1 on a source/drain column
+proc bohprim::column_area_nm2 {geometry} {
+    return [expr {[dict get $geometry column_w] \
+        * ([dict get $geometry column_hi] - [dict get $geometry column_lo])}]
+}
+
+# pad centre to pad centre for a column of M1.d area, M1.b clear of pads with Via1
+proc bohprim::pad_span_nm {} {
+    set metal [bohprim::wire_width_nm 1]
+    return [expr {[bohprim::min_length_nm 1 $metal] + 2 * [bohprim::rule M1_b] + $metal}]
+}
+
 # Width of one finger (w1), finger pitch (p), height (h), pad centres (pc_lo,
 # pc_hi) and the gate-to-poly-contact distance to draw with (gap).
 #
@@ -125,11 +127,8 @@ proc bohprim::mos_geometry {type w_nm l_nm} {
     if {[dict exists $geometry_cache $key]} { return [dict get $geometry_cache $key] }
 
     set g [bohprim::probe_geometry $type $w_nm $l_nm ""]
-    set area_nm2 [expr {[dict get $g column_w] * ([dict get $g column_hi] - [dict get $g column_lo])}]
-    if {$area_nm2 < [bohprim::area_rule_nm2 M1_d]} {
-        set column_metal [bohprim::wire_width_nm 1]
-        set wanted [expr {[bohprim::min_length_nm 1 $column_metal] \
-            + 2 * [bohprim::rule M1_b] + $column_metal}]
+    if {[bohprim::column_area_nm2 $g] < [bohprim::area_rule_nm2 M1_d]} {
+        set wanted [bohprim::pad_span_nm]
         # The generator adds its own growth for narrow fingers at the default
         # distance only, so the move is measured again and topped up.
         set grid [bohprim::rule grid]
@@ -169,9 +168,4 @@ proc bohprim::mos_island {type inst w_nm l_nm nf x_nm y_nm dummy} {
         lappend cols [expr {$x0 + $w1 / 2 + $j * $p - $p / 2}]
     }
     return [dict create bbox $bb gates $gates cols $cols]
-}
-
-proc bohprim::island_width {type w_nm l_nm nf} {
-    set g [bohprim::mos_geometry $type $w_nm $l_nm]
-    return [expr {[dict get $g w1] + ($nf - 1) * [dict get $g p]}]
 }

@@ -196,37 +196,22 @@ proc bohprim::read_sym_pins {path} {
     return $pins
 }
 
-# ports of the first .subckt line
+# ports of the first .subckt line, parameters dropped
 proc bohprim::read_stub_ports {path} {
     set channel [open $path r]
-    set lines [split [read $channel] \n]
+    set text [read $channel]
     close $channel
-    set found 0
-    set words {}
-    foreach line $lines {
-        if {$found} {
-            if {[regexp {^\+(.*)$} $line -> rest]} {
-                lappend words {*}$rest
-                continue
-            }
-            break
+    foreach statement [bohprim::spice_statements $text] {
+        set words [lindex $statement 1]
+        if {[string tolower [lindex $words 0]] ne ".subckt"} continue
+        set ports {}
+        foreach word [lrange $words 2 end] {
+            if {[string match -nocase params:* $word] || [string match *=* $word]} { break }
+            lappend ports $word
         }
-        if {[regexp -nocase {^\s*\.subckt\s+(.*)$} $line -> rest]} {
-            set found 1
-            set words $rest
-        }
+        return $ports
     }
-    if {!$found} {
-        error "bohprim: $path has no .subckt line"
-    }
-
-    # cell name and parameters dropped
-    set ports {}
-    foreach word [lrange $words 1 end] {
-        if {[string match -nocase params:* $word] || [string match *=* $word]} { break }
-        lappend ports $word
-    }
-    return $ports
+    error "bohprim: $path has no .subckt line"
 }
 
 # SPICE statements as {line-number words}, continuations joined

@@ -73,24 +73,19 @@ foreach type $types {
     test sizes-$type-pads-stay "$type: 0.44 um fingers keep the generator's pads" -body {
         set g [bohprim::mos_geometry $type 440 $lmin_nm]
         list [dict get $g gap] \
-             [expr {[dict get $g column_w] * ([dict get $g column_hi] - [dict get $g column_lo]) \
-                 >= [bohprim::area_rule_nm2 M1_d]}]
+             [expr {[bohprim::column_area_nm2 $g] >= [bohprim::area_rule_nm2 M1_d]}]
     } -result {{} 1}
 
     test sizes-$type-pads-move "$type: 0.43 um fingers move the pads out, room for an M1.d column" -body {
-        set g      [bohprim::mos_geometry $type 430 $lmin_nm]
-        set metal  [bohprim::wire_width_nm 1]
-        set wanted [expr {[bohprim::min_length_nm 1 $metal] + 2 * [bohprim::rule M1_b] + $metal}]
+        set g [bohprim::mos_geometry $type 430 $lmin_nm]
         list [expr {[dict get $g gap] > [bohprim::gen_default_gap]}] \
-             [expr {[dict get $g pc_hi] - [dict get $g pc_lo] >= $wanted}]
+             [expr {[dict get $g pc_hi] - [dict get $g pc_lo] >= [bohprim::pad_span_nm]}]
     } -result {1 1}
 }
 
 test sizes-pads-least-width {0.15 um lv fingers at 1 um: pads far enough apart for an M1.d column} -body {
-    set g      [bohprim::mos_geometry sg13_lv_nmos 150 1000]
-    set metal  [bohprim::wire_width_nm 1]
-    set wanted [expr {[bohprim::min_length_nm 1 $metal] + 2 * [bohprim::rule M1_b] + $metal}]
-    expr {[dict get $g pc_hi] - [dict get $g pc_lo] >= $wanted}
+    set g [bohprim::mos_geometry sg13_lv_nmos 150 1000]
+    expr {[dict get $g pc_hi] - [dict get $g pc_lo] >= [bohprim::pad_span_nm]}
 } -result 1
 
 test sizes-geometry-nokit {a type the kit's generator does not know is an error, not a geometry} -body {
