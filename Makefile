@@ -9,7 +9,7 @@ GALLERY  := $(basename $(notdir $(wildcard gallery/gal_*.spice)))
 SIZES    := $(shell sed -n 's/^\.subckt \([A-Za-z0-9_]*\).*/\1/p' gallery/sizes.spice)
 SOURCES  := $(wildcard bohprim/*.tcl) gallery/gallery.tcl
 
-.PHONY: setup gallery png test tcltest pytest signoff pending lock clean
+.PHONY: setup gallery png bias test tcltest pytest devices analysis analysistest signoff pending lock clean
 
 # packages from Debian and PyPI
 setup:
@@ -31,11 +31,28 @@ png: build/gallery/.done
 	@for c in $(GALLERY); do $(PYTHON) gallery/gallery_png.py build/gds/$$c.gds build/png/$$c.png || exit 1; done
 	@echo "gallery: pictures in build/png/"
 
+# bias set as SPICE parameters and JSON
+bias: build/bias/typ.spice build/bias/typ.json
+
+build/bias/typ.spice build/bias/typ.json &: bias/typ.tcl bias/render.tcl
+	tclsh bias/render.tcl bias/typ.tcl build/bias
+
 tcltest: build/gallery/.done
 	bash tests/tcl/run.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests/py
+
+# device and kit table of the hand analysis
+devices:
+	tclsh analysis/measure.tcl
+
+# hand analysis: doc/analysis.md and every expected figure
+analysis: bias
+	tclsh analysis/document.tcl
+
+analysistest: bias
+	tclsh tests/analysis/all.tcl
 
 signoff: gallery
 	signoff run signoff/bohprim.toml

@@ -28,6 +28,40 @@ else
     failed=$((failed + 1))
 fi
 
+# hand analysis tests, closing line "analysis: N passed, N failed"
+make --no-print-directory bias > build/test/bias.log 2>&1 || { cat build/test/bias.log; status=1; }
+tclsh tests/analysis/all.tcl > build/test/analysis.log 2>&1 || status=1
+grep -E '^(FAILED|listed miss|compare:)' build/test/analysis.log
+tail -n 1 build/test/analysis.log
+line=$(grep -E '^analysis: [0-9]+ passed, [0-9]+ failed$' build/test/analysis.log | tail -n 1)
+if [ -n "$line" ]; then
+    passed=$((passed + $(echo "$line" | sed -E 's/^analysis: ([0-9]+) passed.*/\1/')))
+    failed=$((failed + $(echo "$line" | sed -E 's/.* ([0-9]+) failed$/\1/')))
+else
+    echo "run_all: the analysis tests printed no closing line: counted as one failure"
+    failed=$((failed + 1))
+fi
+
+# generated files of the analysis are current
+if tclsh analysis/measure.tcl --check > build/test/devices.log 2>&1; then
+    passed=$((passed + 1))
+    tail -n 1 build/test/devices.log
+else
+    cat build/test/devices.log
+    echo "FAILED devices: analysis/devices.tcl is not what make devices measures"
+    failed=$((failed + 1))
+fi
+mkdir -p build/analysis
+if tclsh analysis/document.tcl build/analysis/analysis.md > build/test/document.log 2>&1 \
+        && cmp -s build/analysis/analysis.md doc/analysis.md; then
+    passed=$((passed + 1))
+    echo "analysis: doc/analysis.md matches make analysis"
+else
+    tail -n 3 build/test/document.log
+    echo "FAILED analysis: doc/analysis.md is not what make analysis writes"
+    failed=$((failed + 1))
+fi
+
 # Python tests
 "${PYTHON_EXE:-python3}" -m pytest -q -p no:cacheprovider tests/py > build/test/py.log 2>&1 || status=1
 tail -n 3 build/test/py.log

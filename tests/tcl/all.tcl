@@ -5,65 +5,8 @@
 namespace eval bohtest {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
-    variable results {}   ;# name, outcome and detail
-    variable seen    {}   ;# test names already run
 }
-
-# one test outcome
-proc bohtest::record {name outcome {detail ""}} {
-    variable results
-    variable seen
-    if {[dict exists $seen $name]} {
-        lappend results [list $name twice "test name used twice; known_misses.txt could not tell them apart"]
-        return
-    }
-    dict set seen $name 1
-    lappend results [list $name $outcome $detail]
-}
-
-# Each test is judged by the change it makes to tcltest's own counters. The wrapper must be in
-# place before a test file imports tcltest's commands, or that file gets the unwrapped one.
-proc bohtest::wrap_tcltest {} {
-    rename ::tcltest::test ::tcltest::test_uncounted
-    proc ::tcltest::test {name args} {
-        variable numTests
-        set failed_before  $numTests(Failed)
-        set skipped_before $numTests(Skipped)
-        set code [catch {uplevel 1 [list ::tcltest::test_uncounted $name {*}$args]} msg]
-        if {$code} {
-            bohtest::record $name fail "tcltest could not run it: $msg"
-        } elseif {$numTests(Failed) > $failed_before} {
-            bohtest::record $name fail
-        } elseif {$numTests(Skipped) > $skipped_before} {
-            bohtest::record $name skip "skipped: a check that can't run fails"
-        } else {
-            bohtest::record $name pass
-        }
-        return
-    }
-}
-
-# known misses
-proc bohtest::read_misses {path} {
-    set misses {}
-    if {![file exists $path]} { return $misses }
-    set channel [open $path r]
-    set line_number 0
-    foreach line [split [read $channel] \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        set name   [lindex [split $line] 0]
-        set reason [string trim [string range $line [string length $name] end]]
-        if {$reason eq ""} {
-            bohtest::record "known_misses.txt:$line_number" fail "$name is listed without a reason"
-            continue
-        }
-        dict set misses $name $reason
-    }
-    close $channel
-    return $misses
-}
+source [file join $bohtest::root tests harness.tcl]
 
 # The test files are sourced into this interpreter, because the Magic commands the primitives
 # need exist only here.
@@ -80,57 +23,6 @@ proc bohtest::run_files {} {
         }
     }
     cd $bohtest::root
-}
-
-# outcome and failure count
-# A file that fails to load, a skipped test and a listed miss that now passes each count as a
-# failure, so no check that cannot run goes unseen.
-proc bohtest::report {misses} {
-    variable results
-    set passed      0
-    set failed      0
-    set listed      0
-    set load_failed 0
-    set ran         {}
-
-    # tally
-    foreach result $results {
-        lassign $result name outcome detail
-        dict set ran $name 1
-        set is_listed [dict exists $misses $name]
-        if {[string match load:* $name]} { set load_failed 1 }
-        if {$outcome eq "twice"} {
-            incr failed
-            puts "FAILED $name: $detail"
-        } elseif {$outcome eq "pass" && !$is_listed} {
-            incr passed
-        } elseif {$outcome eq "pass"} {
-            incr failed
-            puts "FAILED $name: listed miss now passes: remove it from the list"
-        } elseif {$is_listed} {
-            incr listed
-            puts "listed miss $name: [dict get $misses $name]"
-        } else {
-            incr failed
-            puts "FAILED $name[expr {$detail eq "" ? "" : ": $detail"}]"
-        }
-    }
-
-    # A listed test that never ran is a stale listing, unless a file failed to load, because
-    # that failure is already counted and the test may live in that file.
-    dict for {name reason} $misses {
-        if {!$load_failed && ![dict exists $ran $name]} {
-            incr failed
-            puts "FAILED $name: listed in known_misses.txt but no such test ran: remove it from the list"
-        }
-    }
-    if {$listed > 0} {
-        puts "tcl: $listed listed misses (tests/tcl/known_misses.txt)"
-    }
-
-    # closing line
-    puts "tcl: $passed passed, $failed failed"
-    return $failed
 }
 
 # test run

@@ -1,0 +1,263 @@
+#------------------------------------------------------------------------------
+# analysis.tcl  Hand analysis inputs and device laws
+#------------------------------------------------------------------------------
+
+namespace eval analysis {
+    variable here [file dirname [file normalize [info script]]]
+    variable bias     {}   ;# bias name to value
+    variable sizes    {}   ;# device name to type, size and count
+    variable passives {}   ;# passive name to value
+    variable corners  {}   ;# corner name to process, vdd, temp, res, cap
+}
+
+source [file join $analysis::here table.tcl]
+source [file join [file dirname $analysis::here] bias render.tcl]
+foreach stage {photoreceptor follower surround differencing comparator leak budget mismatch figures} {
+    source [file join $analysis::here $stage.tcl]
+}
+unset stage
+
+#------------------------------------------------------------------------------
+# inputs
+#------------------------------------------------------------------------------
+
+# sizes, passives, bias set and device table
+proc analysis::setup {args} {
+    variable root
+    variable here
+    set options [dict merge [dict create \
+        -sizes   [file join $here sizes.tcl] \
+        -devices [file join $here devices.tcl] \
+        -bias    [file join $root bias typ.tcl] \
+        -limits  [file join $root signoff csdvs.limits.toml]] $args]
+
+    # sizes and passives
+    set path [dict get $options -sizes]
+    if {[catch {open $path r} channel]} {
+        error "analysis: cannot read the sizes file: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set child [interp create -safe]
+    try {
+        if {[catch {interp eval $child $text} message]} {
+            error "analysis: $path: $message"
+        }
+        foreach name {sizes passives} {
+            if {![interp eval $child [list info exists $name]]} {
+                error "analysis: [dict get $options -sizes] sets no $name"
+            }
+        }
+        set sizes    [interp eval $child {set sizes}]
+        set passives [interp eval $child {set passives}]
+    } finally {
+        interp delete $child
+    }
+    dict for {name entry} $sizes {
+        foreach key {type w l m} {
+            if {![dict exists $entry $key]} {
+                error "analysis: device $name has no $key in [dict get $options -sizes]"
+            }
+        }
+        set units [dict get $entry m]
+        if {![string is digit -strict $units] || [scan $units %d] < 1} {
+            error "analysis: device $name has m $units in [dict get $options -sizes]; a unit count is a positive integer"
+        }
+    }
+
+    # bias set
+    set bias [bias::load [dict get $options -bias]]
+    bias::check $bias [dict get $options -bias]
+
+    # corners and device table
+    set corners [analysis::read_corners [dict get $options -limits]]
+    set devices [analysis::load_devices [dict get $options -devices] $sizes $corners]
+
+    set analysis::sizes    $sizes
+    set analysis::passives $passives
+    set analysis::bias     $bias
+    set analysis::corners  $corners
+    return
+}
+
+# bias reference by name
+proc analysis::b {name} {
+    variable bias
+    if {![dict exists $bias $name]} {
+        error "analysis: the bias set has no $name"
+    }
+    return [dict get $bias $name]
+}
+
+# passive value by name
+proc analysis::passive {name} {
+    variable passives
+    if {![dict exists $passives $name]} {
+        error "analysis: no passive value $name"
+    }
+    return [dict get $passives $name value]
+}
+
+# device size entry
+proc analysis::size {device key} {
+    variable sizes
+    if {![dict exists $sizes $device $key]} {
+        error "analysis: device $device has no $key"
+    }
+    return [dict get $sizes $device $key]
+}
+
+# measured device value
+proc analysis::dev {corner device key} {
+    variable devices
+    if {![dict exists $devices $corner $device $key]} {
+        error "analysis: the device table has no $key of $device at $corner"
+    }
+    return [dict get $devices $corner $device $key]
+}
+
+# measured kit value
+proc analysis::kit {corner key} {
+    variable devices
+    if {![dict exists $devices $corner kit $key]} {
+        error "analysis: the device table has no kit value $key at $corner"
+    }
+    return [dict get $devices $corner kit $key]
+}
+
+# supply voltage of a corner
+proc analysis::vdd {corner} {
+    variable corners
+    if {![dict exists $corners $corner]} {
+        error "analysis: no corner $corner"
+    }
+    return [dict get $corners $corner vdd]
+}
+
+# corner names in file order
+proc analysis::corner_names {} {
+    variable corners
+    return [dict keys $corners]
+}
+
+#------------------------------------------------------------------------------
+# device laws
+#------------------------------------------------------------------------------
+
+# thermal voltage
+proc analysis::ut {corner} {
+    return [analysis::kit $corner ut]
+}
+
+# value at a source-bulk voltage, linear between 0, 0.4 and 0.8 V
+proc analysis::at_vsb {corner device key vsb} {
+    set points [list 0.0 [analysis::dev $corner $device $key] \
+                     0.4 [analysis::dev $corner $device ${key}_sb4] \
+                     0.8 [analysis::dev $corner $device ${key}_sb8]]
+    return [analysis::interpolate $points $vsb]
+}
+
+# piecewise-linear value, extended from the end segments
+proc analysis::interpolate {points x} {
+    set count [expr {[llength $points] / 2}]
+    if {$count < 2} {
+        error "analysis: interpolation needs two points"
+    }
+    set segment 0
+    while {$segment < $count - 2 && $x > [lindex $points [expr {2 * ($segment + 1)}]]} {
+        incr segment
+    }
+    lassign [lrange $points [expr {2 * $segment}] [expr {2 * $segment + 3}]] x0 y0 x1 y1
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# gate-source voltage at a drain current, weak inversion
+proc analysis::vgs {corner device current {vsb 0.0}} {
+    set units [analysis::size $device m]
+    set kappa [analysis::at_vsb $corner $device kappa $vsb]
+    set vgs1  [analysis::at_vsb $corner $device vgs_1n $vsb]
+    return [expr {$vgs1 + [analysis::ut $corner] / $kappa * log($current / (1e-9 * $units))}]
+}
+
+# drain current at a gate-source voltage, weak inversion
+proc analysis::current {corner device vgs {vsb 0.0}} {
+    set units [analysis::size $device m]
+    set kappa [analysis::at_vsb $corner $device kappa $vsb]
+    set vgs1  [analysis::at_vsb $corner $device vgs_1n $vsb]
+    return [expr {1e-9 * $units * exp($kappa * ($vgs - $vgs1) / [analysis::ut $corner])}]
+}
+
+# current of an off device, V_GS 0 and saturated V_DS
+proc analysis::off_current {corner device} {
+    set squares [expr {[analysis::size $device w] / [analysis::size $device l] * [analysis::size $device m]}]
+    return [expr {[analysis::dev $corner $device i0_sq] * $squares}]
+}
+
+# inversion coefficient
+proc analysis::inversion {corner device current} {
+    set squares [expr {[analysis::size $device w] / [analysis::size $device l] * [analysis::size $device m]}]
+    return [expr {$current / ([analysis::dev $corner $device ispec_sq] * $squares)}]
+}
+
+# MIM unit capacitance
+proc analysis::unit_cap {corner} {
+    set side [analysis::passive unit_w]
+    return [expr {[analysis::kit $corner mim_area] * $side * $side
+                  + [analysis::kit $corner mim_perimeter] * 4.0 * $side}]
+}
+
+# solution of value = f(value) by repeated substitution
+proc analysis::fixed_point {script start {limit 50}} {
+    set value $start
+    for {set count 0} {$count < $limit} {incr count} {
+        set next [uplevel 1 [list apply [list {x} $script] $value]]
+        if {abs($next - $value) < 1e-7} {
+            return $next
+        }
+        set value $next
+    }
+    error "analysis: no fixed point after $limit steps (last $value)"
+}
+
+#------------------------------------------------------------------------------
+# judgements
+#------------------------------------------------------------------------------
+
+# margin of a value against min and/or max, in the limit's own unit; negative fails
+proc analysis::margin {value {least ""} {most ""}} {
+    if {$least eq "" && $most eq ""} {
+        error "analysis: a margin needs a least or a most value"
+    }
+    set margins {}
+    if {$least ne ""} { lappend margins [expr {$value - $least}] }
+    if {$most  ne ""} { lappend margins [expr {$most - $value}] }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
+# key of the least value in a dict; the first one wins a tie
+proc analysis::least {values} {
+    if {[dict size $values] == 0} {
+        error "analysis: no values to pick from"
+    }
+    set best ""
+    dict for {key value} $values {
+        if {$best eq "" || $value < [dict get $values $best]} {
+            set best $key
+        }
+    }
+    return $best
+}
+
+# key of the greatest value in a dict; the first one wins a tie
+proc analysis::greatest {values} {
+    if {[dict size $values] == 0} {
+        error "analysis: no values to pick from"
+    }
+    set best ""
+    dict for {key value} $values {
+        if {$best eq "" || $value > [dict get $values $best]} {
+            set best $key
+        }
+    }
+    return $best
+}

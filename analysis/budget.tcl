@@ -1,0 +1,70 @@
+#------------------------------------------------------------------------------
+# budget.tcl  Static supply current per branch
+#------------------------------------------------------------------------------
+
+namespace eval analysis::budget {}
+
+# branch name to DC current from vdd, in A, at a photocurrent, no events
+proc analysis::budget::branches {corner iph} {
+    set per_unit [expr {[analysis::b i_dn] / [analysis::size Mdp m]}]
+    set on  [expr {min($per_unit * [analysis::size Mcon m],  [analysis::b i_on])}]
+    set off [expr {min($per_unit * [analysis::size Mcoff m], [analysis::b i_off])}]
+    set logic [expr {[analysis::passive logic_off] * ([analysis::off_current $corner Mlogn] + [analysis::off_current $corner Mlogp])}]
+    return [dict create \
+        photodiode    [analysis::photoreceptor::total $corner $iph] \
+        photoreceptor [analysis::b i_pr] \
+        centre        [analysis::b i_sf1] \
+        inverter      [analysis::surround::inverter_current $corner $iph] \
+        surround      [analysis::b i_sf2] \
+        amplifier     [analysis::b i_dn] \
+        on            $on \
+        off           $off \
+        logic         $logic]
+}
+
+# total static current in A
+proc analysis::budget::total {corner iph} {
+    set total 0.0
+    dict for {name current} [analysis::budget::branches $corner $iph] {
+        set total [expr {$total + $current}]
+    }
+    return $total
+}
+
+# device name to {V_DS current} at a photocurrent, every branch device in its working state
+proc analysis::budget::headroom {corner iph} {
+    set vdd    [analysis::vdd $corner]
+    set levels [analysis::photoreceptor::levels $corner $iph]
+    set pd     [dict get $levels pd]
+    set vpr    [dict get $levels vpr]
+    set vpp    [analysis::follower::vpp $corner $iph]
+    set vpm    [analysis::surround::vpm $corner $iph]
+    set vs     [analysis::surround::vs $corner $iph]
+    set reset  [analysis::differencing::reset_level $corner]
+    set on     [expr {$reset - [analysis::comparator::trip $corner on]}]
+    set off    [expr {$reset + [analysis::comparator::trip $corner off]}]
+    set inverter [analysis::surround::inverter_current $corner $iph]
+    return [dict create \
+        Mfb  [list [expr {$vdd - $pd}]  $iph] \
+        Mn   [list $vpr                 [analysis::b i_pr]] \
+        Mpr  [list [expr {$vdd - $vpr}] [analysis::b i_pr]] \
+        Msf1 [list [expr {$vdd - $vpp}] [analysis::b i_sf1]] \
+        Mb1  [list $vpp                 [analysis::b i_sf1]] \
+        Minv [list $vpm                 $inverter] \
+        Md   [list [expr {$vdd - $vpm}] $inverter] \
+        Msf2 [list [expr {$vdd - $vs}]  [analysis::b i_sf2]] \
+        Mb2  [list $vs                  [analysis::b i_sf2]] \
+        Mdp  [list [expr {$vdd - $off}] [analysis::b i_dn]] \
+        Mdn  [list $on                  [analysis::b i_dn]]]
+}
+
+# least headroom over 4 U_T, as {device margin}
+proc analysis::budget::worst_headroom {corner iph} {
+    set limit [expr {4.0 * [analysis::ut $corner]}]
+    set margins {}
+    dict for {device entry} [analysis::budget::headroom $corner $iph] {
+        dict set margins $device [expr {[lindex $entry 0] - $limit}]
+    }
+    set device [analysis::least $margins]
+    return [list $device [dict get $margins $device]]
+}

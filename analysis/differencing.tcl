@@ -1,0 +1,88 @@
+#------------------------------------------------------------------------------
+# differencing.tcl  Switched-capacitor differencing amplifier
+#------------------------------------------------------------------------------
+
+namespace eval analysis::differencing {}
+
+# C1, Ch or C2 from its unit count
+proc analysis::differencing::capacitance {corner name} {
+    return [expr {[analysis::passive ${name}_units] * [analysis::unit_cap $corner]}]
+}
+
+# everything on the floating node
+proc analysis::differencing::input_capacitance {corner} {
+    set total 0.0
+    foreach name {c1 ch c2} {
+        set total [expr {$total + [analysis::differencing::capacitance $corner $name]}]
+    }
+    return [expr {$total + [analysis::dev $corner Mdp cgg] * [analysis::size Mdp m]}]
+}
+
+# load of the amplifier output: comparator gates and C2 against the floating node
+proc analysis::differencing::output_capacitance {corner} {
+    set c2 [analysis::differencing::capacitance $corner c2]
+    set input [analysis::differencing::input_capacitance $corner]
+    set gates [expr {[analysis::dev $corner Mcon cgg] * [analysis::size Mcon m]
+                     + [analysis::dev $corner Mcoff cgg] * [analysis::size Mcoff m]}]
+    return [expr {$gates + $c2 * ($input - $c2) / $input}]
+}
+
+# Ch that cancels a uniform stimulus, in units: C1 / surround gain
+proc analysis::differencing::ch_units_needed {corner iph} {
+    return [expr {[analysis::passive c1_units] / [analysis::surround::gain $corner $iph]}]
+}
+
+# open-loop gain of the single stage Mdp against Mdn
+proc analysis::differencing::open_loop_gain {corner} {
+    set current [analysis::b i_dn]
+    set gm [expr {[analysis::dev $corner Mdp kappa] * $current / [analysis::ut $corner]}]
+    set go [expr {$current / [analysis::dev $corner Mdp early] + $current / [analysis::dev $corner Mdn early]}]
+    return [expr {$gm / $go}]
+}
+
+# feedback factor C2 / C_in
+proc analysis::differencing::feedback {corner} {
+    return [expr {[analysis::differencing::capacitance $corner c2] / [analysis::differencing::input_capacitance $corner]}]
+}
+
+# closed-loop gain from Vp+ to the output, with the finite open-loop gain
+proc analysis::differencing::closed_loop_gain {corner} {
+    set ratio [expr {[analysis::passive c1_units] / double([analysis::passive c2_units])}]
+    set loop  [expr {[analysis::differencing::open_loop_gain $corner] * [analysis::differencing::feedback $corner]}]
+    return [expr {$ratio / (1.0 + 1.0 / $loop)}]
+}
+
+# open-loop gain for a closed-loop gain within a share of C1 / C2
+proc analysis::differencing::gain_needed {corner share} {
+    return [expr {$share / (1.0 - $share) / [analysis::differencing::feedback $corner]}]
+}
+
+# Gain from Vp+ to the output in a single-pixel bench: the held network lets a share of the
+# surround through Ch, against C1.
+proc analysis::differencing::bench_gain {corner iph} {
+    set c1 [analysis::passive c1_units]
+    set ch [analysis::passive ch_units]
+    set surround [expr {[analysis::surround::gain $corner $iph] * [analysis::surround::held_share $corner]}]
+    return [expr {[analysis::differencing::closed_loop_gain $corner] * ($c1 - $ch * $surround) / $c1}]
+}
+
+# reset level: the output and the floating node joined, Mdp carrying i_dn
+proc analysis::differencing::reset_level {corner} {
+    return [expr {[analysis::vdd $corner] - [analysis::vgs $corner Mdp [analysis::b i_dn]]}]
+}
+
+# closed-loop time constant of the output
+proc analysis::differencing::time_constant {corner} {
+    set gm [expr {[analysis::dev $corner Mdp kappa] * [analysis::b i_dn] / [analysis::ut $corner]}]
+    return [expr {[analysis::differencing::output_capacitance $corner] / ([analysis::differencing::feedback $corner] * $gm)}]
+}
+
+# MIM area of the amplifier in um^2, units only
+proc analysis::differencing::area {} {
+    set units 0
+    foreach name {c1 ch c2} {
+        incr units [analysis::passive ${name}_units]
+    }
+    set side [analysis::passive unit_w]
+    return [expr {$units * $side * $side}]
+}

@@ -1,0 +1,659 @@
+#------------------------------------------------------------------------------
+# measure.tcl  Device and kit table measured with ngspice
+#------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
+namespace eval analysis {
+    variable decks   [file join $root analysis decks]
+    variable output  [file join $root analysis devices.tcl]
+    variable build   [file join $root build analysis devices]
+    variable workers 5
+
+    # device bias in volts
+    variable device_values {
+        SWEEP_START  -0.3
+        SWEEP_STEP   0.001
+        VDS          0.6
+        VDS_EARLY    0.3
+        VDS_OFF      0.1
+        VDS_LEAK     0.01
+    }
+
+    # kit geometry in um, bias in volts, frequency in Hz
+    variable kit_values {
+        MIM_SMALL       2
+        MIM_LARGE       6
+        RHIGH_WIDTH     0.5
+        RHIGH_SHORT     10
+        RHIGH_LONG      40
+        RHIGH_BIAS      0.1
+        GATE_SIDE       10
+        P_REVERSE       0.1
+        P_REVERSE_HIGH  0.5
+        N_REVERSE       0.4
+        DIODE_SIDE      10
+        FREQUENCY       1e3
+    }
+    variable gate_drive 0.5   ;# V_SG of the gate current pmos
+
+    # exact SI values
+    variable boltzmann 1.380649e-23
+    variable charge    1.602176634e-19
+
+    # run state
+    variable jobs     {}   ;# corner to decks not yet run
+    variable waiting  {}   ;# corners not yet started
+    variable running  0    ;# corners being run
+    variable results  {}   ;# corner to kit and device values
+    variable failures {}
+    variable texts    {}   ;# ngspice output so far, by corner and deck
+}
+
+#------------------------------------------------------------------------------
+# values
+#------------------------------------------------------------------------------
+
+# thermal voltage at a temperature in Celsius
+proc analysis::thermal_voltage {temp} {
+    variable boltzmann
+    variable charge
+    return [expr {$boltzmann * ($temp + 273.15) / $charge}]
+}
+
+# key to its deck and section
+proc analysis::cite {} {
+    variable device_values
+    set device "analysis/decks/device.cir.in"
+    set kit    "analysis/decks/kit.cir.in"
+    set sweep  "$device, sweep at [dict get $device_values VDS] V"
+    set op     "$device, op at 1 nA"
+    return [list \
+        vgs_1n        $sweep \
+        kappa         $op \
+        i0_sq         $sweep \
+        ispec_sq      "$device, inversion coefficient 2 on the first sweep" \
+        early         "$device, op at 1 nA and [dict get $device_values VDS_EARLY] V" \
+        cgg           $op \
+        cgd           $op \
+        cgd_off       "$device, op switched off at [dict get $device_values VDS_OFF] V" \
+        ioff_small    "$device, op held off at [dict get $device_values VDS_LEAK] V" \
+        ijunction_small "$device, op held off at [dict get $device_values VDS_LEAK] V, bulk current" \
+        vgs_1n_sb4    "$device, body effect sweep at 0.4 V" \
+        kappa_sb4     "$device, body effect op at 0.4 V" \
+        vgs_1n_sb8    "$device, body effect sweep at 0.8 V" \
+        kappa_sb8     "$device, body effect op at 0.8 V" \
+        ut            "analysis/measure.tcl, k T / q" \
+        mim_area      "$kit, ac at one frequency" \
+        mim_perimeter "$kit, ac at one frequency" \
+        rhigh_sheet   "$kit, op" \
+        rhigh_end     "$kit, op" \
+        tunnel_lv     "$kit, op" \
+        tunnel_hv     "$kit, op" \
+        junction_p    "$kit, op" \
+        junction_p_05 "$kit, op" \
+        dantenna_c    "$kit, ac at one frequency" \
+        junction_n    "$kit, op" \
+        dantenna_leak "$kit, op" \
+        avt_lv_nmos   "kit mismatch library, delvto_mm" \
+        avt_lv_pmos   "kit mismatch library, delvto_mm" \
+        avt_hv_nmos   "kit mismatch library, delvto_mm" \
+        avt_hv_pmos   "kit mismatch library, delvto_mm"]
+}
+
+#------------------------------------------------------------------------------
+# decks
+#------------------------------------------------------------------------------
+
+# kit folders
+proc analysis::kit_paths {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "analysis: PDK_ROOT is not set; cannot find the kit's ngspice models"
+    }
+    set ngspice [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set models  [file join $ngspice models]
+    set osdi    [file join $ngspice osdi]
+    foreach path [list [file join $osdi psp103.osdi] [file join $osdi r3_cmc.osdi] $models] {
+        if {![file readable $path]} {
+            error "analysis: kit file $path is missing"
+        }
+    }
+    return [list $models $osdi]
+}
+
+# model sections of a corner
+proc analysis::sections {conditions} {
+    set process [dict get $conditions process]
+    return [list \
+        cornerMOSlv.lib mos_$process \
+        cornerMOShv.lib mos_$process \
+        cornerRES.lib   res_[dict get $conditions res] \
+        cornerCAP.lib   cap_[dict get $conditions cap] \
+        cornerDIO.lib   dio_$process]
+}
+
+# every section present in the kit
+proc analysis::check_sections {corner conditions models} {
+    foreach {file section} [analysis::sections $conditions] {
+        set path [file join $models $file]
+        if {[catch {open $path r} channel]} {
+            error "analysis: corner $corner: cannot read $path: $channel"
+        }
+        set text [read $channel]
+        close $channel
+        if {![regexp -nocase -line "^\\s*\\.lib\\s+$section\\s*\$" $text]} {
+            error "analysis: corner $corner: $file has no section $section"
+        }
+    }
+}
+
+# template with every placeholder filled
+proc analysis::fill {name values} {
+    variable decks
+    set path [file join $decks $name]
+    if {[catch {open $path r} channel]} {
+        error "analysis: cannot read the deck template: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set map {}
+    dict for {key value} $values {
+        lappend map @$key@ $value
+    }
+    set text [string map $map $text]
+    if {[regexp {@[A-Z_0-9]+@} $text left]} {
+        error "analysis: $name: placeholder $left has no value"
+    }
+    return $text
+}
+
+# corner values shared by both decks
+proc analysis::corner_values {corner conditions} {
+    return [list \
+        CORNER  $corner \
+        PROCESS [dict get $conditions process] \
+        RES     [dict get $conditions res] \
+        CAP     [dict get $conditions cap] \
+        TEMP    [dict get $conditions temp] \
+        VDD     [dict get $conditions vdd]]
+}
+
+# deck of one device
+proc analysis::device_deck {corner conditions name size} {
+    variable device_values
+    set type [dict get $size type]
+    if {[string match *pmos $type]} {
+        set polarity [list SOURCE [dict get $conditions vdd] GATE "s g" DRAIN "s d" BULK "b s"]
+    } else {
+        set polarity [list SOURCE 0 GATE "g s" DRAIN "d s" BULK "s b"]
+    }
+    set values [dict merge [analysis::corner_values $corner $conditions] $device_values $polarity]
+    dict set values DEVICE $name
+    dict set values TYPE   $type
+    dict set values W      [dict get $size w]
+    dict set values L      [dict get $size l]
+    dict set values UT     [format %.6g [analysis::thermal_voltage [dict get $conditions temp]]]
+    return [analysis::fill device.cir.in $values]
+}
+
+# deck of the kit values
+proc analysis::kit_deck {corner conditions} {
+    variable kit_values
+    variable gate_drive
+    set values [dict merge [analysis::corner_values $corner $conditions] $kit_values]
+    dict set values GATE_BIAS [expr {[dict get $conditions vdd] - $gate_drive}]
+    return [analysis::fill kit.cir.in $values]
+}
+
+# ngspice start file of a run folder
+proc analysis::spiceinit {models osdi} {
+    return [join [list \
+        "set ngbehavior=hsa" \
+        "set num_threads=1" \
+        "setcs sourcepath = ( \$sourcepath $models )" \
+        "osdi '[file join $osdi psp103.osdi]'" \
+        "osdi '[file join $osdi r3_cmc.osdi]'"] \n]\n
+}
+
+# text into a file
+proc analysis::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+#------------------------------------------------------------------------------
+# output
+#------------------------------------------------------------------------------
+
+# printed measures of one deck
+proc analysis::parse_measures {text keys corner deck} {
+    set where "analysis: corner $corner, deck $deck"
+    set values {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[regexp -nocase {\m(error|fatal|failed|aborted)\M} $line]} {
+            error "$where: ngspice reports on output line $line_number: [string trim $line]"
+        }
+        if {![string match measure:* $line]} { continue }
+        set fields [regexp -all -inline {\S+} [string range $line 8 end]]
+        lassign $fields key value
+        if {[llength $fields] == 1 && $key in $keys} {
+            error "$where: no value for $key on output line $line_number"
+        }
+        if {[llength $fields] != 2 || ![string is double -strict $value]
+                || [catch {expr {double($value)}} number] || abs($number) > 1e300} {
+            error "$where: output line $line_number cannot be read: [string trim $line]"
+        }
+        if {$key ni $keys} {
+            error "$where: output line $line_number gives $key, which no deck prints"
+        }
+        if {[dict exists $values $key]} {
+            error "$where: output line $line_number gives $key twice"
+        }
+        dict set values $key $value
+    }
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "$where: no value for $key in the output"
+        }
+    }
+    return $values
+}
+
+# device values of a device deck
+proc analysis::device_result {text corner deck} {
+    variable device_keys
+    set values [analysis::parse_measures $text [concat $device_keys vgs_ic2] $corner $deck]
+    if {[dict get $values vgs_ic2] <= [dict get $values vgs_1n]} {
+        error "analysis: corner $corner, deck $deck: inversion coefficient 2 is found at\
+               [dict get $values vgs_ic2] V, not above the 1 nA point at [dict get $values vgs_1n] V"
+    }
+    return [dict remove $values vgs_ic2]
+}
+
+# kit values of a kit deck
+proc analysis::kit_result {text corner deck conditions} {
+    variable kit_keys
+    set measured [lsearch -all -inline -not -glob [lrange $kit_keys 1 end] avt_*]
+    set values [analysis::parse_measures $text $measured $corner $deck]
+    set values [dict merge $values [analysis::pelgrom [lindex [analysis::kit_paths] 0]]]
+    return [dict merge [list ut [analysis::thermal_voltage [dict get $conditions temp]]] $values]
+}
+
+# Pelgrom A_VT in V um of each MOS type, read from the kit's mismatch parameters
+proc analysis::pelgrom {models} {
+    set values {}
+    foreach {file kind} {sg13g2_moslv_mismatch.lib lv sg13g2_moshv_mismatch.lib hv} {
+        set path [file join $models $file]
+        if {[catch {open $path r} channel]} {
+            error "analysis: cannot read the kit's mismatch parameters: $channel"
+        }
+        set text [read $channel]
+        close $channel
+        foreach type {nmos pmos} {
+            set name sg13g2_${kind}_${type}_delvto_mm
+            set pattern [format {^\s*\.param\s+%s\s*=\s*(\S+)\s*$} $name]
+            if {![regexp -line $pattern $text -> value]
+                    || ![string is double -strict $value]} {
+                error "analysis: $path has no readable $name"
+            }
+            dict set values avt_${kind}_$type $value
+        }
+    }
+    return $values
+}
+
+#------------------------------------------------------------------------------
+# runs
+#------------------------------------------------------------------------------
+
+# every corner, at most one ngspice per worker
+proc analysis::run_corners {corners sizes} {
+    variable build
+    variable workers
+    variable jobs     {}
+    variable waiting  {}
+    variable running  0
+    variable results  {}
+    variable failures {}
+    variable texts    {}
+    lassign [analysis::kit_paths] models osdi
+    if {[auto_execok ngspice] eq ""} {
+        error "analysis: ngspice is not on the PATH"
+    }
+
+    # run folders
+    dict for {corner conditions} $corners {
+        analysis::check_sections $corner $conditions $models
+        set folder [file join $build $corner]
+        file delete -force $folder
+        file mkdir $folder
+        analysis::write_file [file join $folder .spiceinit] [analysis::spiceinit $models $osdi]
+        analysis::write_file [file join $folder kit.cir] [analysis::kit_deck $corner $conditions]
+        set decks [list kit.cir]
+        dict for {name size} $sizes {
+            analysis::write_file [file join $folder $name.cir] \
+                [analysis::device_deck $corner $conditions $name $size]
+            lappend decks $name.cir
+        }
+        dict set jobs $corner $decks
+        lappend waiting $corner
+    }
+
+    # workers
+    while {$running < $workers && [llength $waiting] > 0} {
+        analysis::start_corner $corners
+    }
+    while {$running > 0} {
+        vwait analysis::running
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+    return $results
+}
+
+# next corner on a free worker
+proc analysis::start_corner {corners} {
+    variable waiting
+    variable running
+    set corner  [lindex $waiting 0]
+    set waiting [lrange $waiting 1 end]
+    incr running
+    analysis::next_deck $corners $corner
+}
+
+# next deck of a corner, or the worker freed
+proc analysis::next_deck {corners corner} {
+    variable build
+    variable jobs
+    variable waiting
+    variable running
+    variable failures
+    set decks [dict get $jobs $corner]
+    if {[llength $decks] == 0} {
+        incr running -1
+        if {[llength $waiting] > 0} {
+            analysis::start_corner $corners
+        }
+        return
+    }
+    set deck [lindex $decks 0]
+    dict set jobs $corner [lrange $decks 1 end]
+
+    # ngspice reads .spiceinit from its working folder, which a child takes from its parent.
+    set here [pwd]
+    cd [file join $build $corner]
+    set code [catch {open |[list ngspice -b $deck 2>@1] r} channel]
+    cd $here
+    if {$code} {
+        lappend failures "analysis: corner $corner, deck $deck: ngspice cannot be started: $channel"
+        dict set jobs $corner {}
+        after idle [list analysis::next_deck $corners $corner]
+        return
+    }
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list analysis::deck_output $corners $corner $deck $channel]
+}
+
+# output of a running deck, judged at its end
+proc analysis::deck_output {corners corner deck channel} {
+    variable build
+    variable jobs
+    variable texts
+    variable results
+    variable failures
+    dict append texts $corner,$deck [read $channel]
+    if {![eof $channel]} { return }
+    fconfigure $channel -blocking 1
+    set code [catch {close $channel} message]
+    set text [dict get $texts $corner,$deck]
+    set log  [file join $build $corner [file rootname $deck].log]
+    analysis::write_file $log $text
+
+    # A failed deck ends its corner; the other corners run on.
+    if {$code} {
+        lappend failures "analysis: corner $corner, deck $deck: ngspice failed ($message); see $log"
+        dict set jobs $corner {}
+    } elseif {[catch {
+        if {$deck eq "kit.cir"} {
+            dict set results $corner kit \
+                [analysis::kit_result $text $corner $deck [dict get $corners $corner]]
+        } else {
+            dict set results $corner [file rootname $deck] \
+                [analysis::device_result $text $corner $deck]
+        }
+    } message]} {
+        lappend failures "$message; see $log"
+        dict set jobs $corner {}
+    }
+    analysis::next_deck $corners $corner
+}
+
+#------------------------------------------------------------------------------
+# table
+#------------------------------------------------------------------------------
+
+# number to four significant digits
+proc analysis::number {value} {
+    if {$value == 0} { return 0 }
+    return [string trimright [format %#.4g $value] .]
+}
+
+# rows with every column padded to its widest cell
+proc analysis::columns {rows indent} {
+    set widths {}
+    foreach row $rows {
+        set column 0
+        foreach cell $row {
+            set width [string length $cell]
+            if {$column >= [llength $widths]} {
+                lappend widths $width
+            } elseif {$width > [lindex $widths $column]} {
+                lset widths $column $width
+            }
+            incr column
+        }
+    }
+    set lines {}
+    foreach row $rows {
+        set line $indent
+        set column 0
+        foreach cell $row {
+            append line [format "%-*s " [lindex $widths $column] $cell]
+            incr column
+        }
+        lappend lines [string trimright $line]
+    }
+    return $lines
+}
+
+# text of devices.tcl
+proc analysis::format_table {sizes corners results} {
+    variable device_keys
+    variable kit_keys
+    variable device_values
+    variable kit_values
+    variable gate_drive
+    set rule "#[string repeat - 78]"
+    set vds  [dict get $device_values VDS]
+    dict with kit_values {}
+
+    # header
+    set lines [list $rule "# devices.tcl  Measured device and kit values per corner" $rule]
+    lappend lines "# generated by analysis/measure.tcl (make devices) from analysis/decks/*.cir.in\
+                   and analysis/sizes.tcl; do not edit" ""
+    lappend lines "# device keys, one unit (ng=1, m=1) at its own W and L, source at its rail, bulk on source,"
+    lappend lines "# |V_DS| $vds V unless given"
+    lappend lines {*}[analysis::columns [list \
+        [list vgs_1n   V "|V_GS| at |I_D| 1 nA, in the device's own sense"] \
+        [list kappa    -   "gm / (gm + gmb) at 1 nA"] \
+        [list i0_sq    A   "|I_D| at V_GS 0, per square (W/L)"] \
+        [list ispec_sq A   "specific current per square, half the |I_D| at gm U_T / (kappa I_D) = 0.5"] \
+        [list early    V   "I_D / gds at 1 nA and |V_DS| [dict get $device_values VDS_EARLY] V"] \
+        [list cgg      F   "gate capacitance at 1 nA, overlaps included"] \
+        [list cgd      F   "gate-drain capacitance at 1 nA, overlap included"] \
+        [list cgd_off  F   "gate-drain capacitance at V_GS 0 and |V_DS| [dict get $device_values VDS_OFF] V"] \
+        [list ioff_small A "|I_D| with the gate 0.4 V past the source on the off side, |V_DS| [dict get $device_values VDS_LEAK] V"] \
+        [list ijunction_small A "bulk current in the same op: the drain junction"] \
+        [list vgs_1n_sb4 V "vgs_1n with the source 0.4 V from the bulk"] \
+        [list kappa_sb4  - "kappa with the source 0.4 V from the bulk"] \
+        [list vgs_1n_sb8 V "vgs_1n with the source 0.8 V from the bulk"] \
+        [list kappa_sb8  - "kappa with the source 0.8 V from the bulk"]] \
+        "#   "]
+    lappend lines "# kit keys"
+    lappend lines {*}[analysis::columns [list \
+        [list ut            V      "k T / q at the corner temperature, computed"] \
+        [list mim_area      F/um^2 "cap_cmim, from $MIM_SMALL x $MIM_SMALL and $MIM_LARGE x $MIM_LARGE um by ac"] \
+        [list mim_perimeter F/um   "cap_cmim, from the same two"] \
+        [list rhigh_sheet   ohm    "rhigh per drawn square at w $RHIGH_WIDTH um, from l $RHIGH_SHORT and $RHIGH_LONG um"] \
+        [list rhigh_end     ohm    "rhigh, both ends of one resistor"] \
+        [list tunnel_lv     A/um^2 "gate current of a $GATE_SIDE x $GATE_SIDE um sg13_lv_pmos, V_SG and V_SD $gate_drive V"] \
+        [list tunnel_hv     A/um^2 "the same for sg13_hv_pmos"] \
+        [list junction_p    A/um^2 "dpantenna (p+/n-well) at $P_REVERSE V reverse"] \
+        [list junction_p_05 A/um^2 "dpantenna at $P_REVERSE_HIGH V reverse"] \
+        [list dantenna_c    F/um^2 "dantenna (n+/p-substrate) capacitance at $N_REVERSE V reverse"] \
+        [list junction_n    A/um^2 "dantenna leakage at $N_REVERSE V reverse"] \
+        [list dantenna_leak A      "dantenna leakage at $N_REVERSE V reverse, whole diode"] \
+        [list avt_lv_nmos   V*um   "Pelgrom A_VT, the kit's delvto_mm; the same at every corner"] \
+        [list avt_lv_pmos   V*um   "the same for sg13_lv_pmos"] \
+        [list avt_hv_nmos   V*um   "the same for sg13_hv_nmos"] \
+        [list avt_hv_pmos   V*um   "the same for sg13_hv_pmos"]] \
+        "#   "]
+    lappend lines "# Junction values are the whole current or capacitance of one $DIODE_SIDE x $DIODE_SIDE um\
+                   diode over its area."
+
+    # model notes
+    lappend lines "# The kit has no model of the n-well to p-substrate junction (diodes.lib holds only the"
+    lappend lines "# antenna diodes and the isolbox), so junction_nwell is left out."
+    set zero {}
+    dict for {corner conditions} $corners {
+        if {[dict get $results $corner kit tunnel_hv] == 0} { lappend zero $corner }
+    }
+    if {[llength $zero] == [dict size $corners]} {
+        lappend lines "# tunnel_hv is exactly 0 because the sg13_hv_pmos model has no gate current."
+    } elseif {[llength $zero] > 0} {
+        lappend lines "# tunnel_hv is exactly 0 at [join $zero {, }], where the sg13_hv_pmos model gives no\
+                       gate current."
+    }
+    lappend lines "# The dantenna leakage at $N_REVERSE V is nearly all soft-breakdown current, which the model"
+    lappend lines "# does not scale with area, so junction_n holds for the $DIODE_SIDE x $DIODE_SIDE um diode only."
+    set negative {}
+    dict for {corner conditions} $corners {
+        dict for {name size} $sizes {
+            if {[dict get $results $corner $name vgs_1n] <= 0} { lappend negative $name@$corner }
+        }
+    }
+    if {[llength $negative] > 0} {
+        lappend lines "# vgs_1n is at or below zero where the device passes 1 nA with its gate on its source:"
+        lappend lines "# [join $negative {, }]."
+    }
+    lappend lines "" "set devices \{"
+
+    # sizes
+    lappend lines "    sizes \{"
+    set rows {}
+    dict for {name size} $sizes {
+        lappend rows [list $name "\{type [dict get $size type]" \
+            "w [dict get $size w]" "l [dict get $size l]\}"]
+    }
+    lappend lines {*}[analysis::columns $rows "        "] "    \}"
+
+    # citations
+    lappend lines "    cite \{"
+    set rows {}
+    foreach {key text} [analysis::cite] {
+        lappend rows [list $key "\"$text\""]
+    }
+    lappend lines {*}[analysis::columns $rows "        "] "    \}"
+
+    # device rows aligned over every corner
+    set rows {}
+    dict for {corner conditions} $corners {
+        dict for {name size} $sizes {
+            set row [list $name]
+            set first 1
+            foreach key $device_keys {
+                set value [analysis::number [dict get $results $corner $name $key]]
+                lappend row [expr {$first ? "\{$key" : $key}] $value
+                set first 0
+            }
+            lset row end "[lindex $row end]\}"
+            lappend rows $row
+        }
+    }
+    set device_lines [analysis::columns $rows "        "]
+
+    # corners
+    set index 0
+    dict for {corner conditions} $corners {
+        lappend lines "    $corner \{"
+        lappend lines "        conditions \{$conditions\}"
+        lappend lines "        kit \{"
+        set rows {}
+        foreach key $kit_keys {
+            lappend rows [list $key [analysis::number [dict get $results $corner kit $key]]]
+        }
+        lappend lines {*}[analysis::columns $rows "            "] "        \}"
+        foreach name [dict keys $sizes] {
+            lappend lines [lindex $device_lines $index]
+            incr index
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+#------------------------------------------------------------------------------
+# main
+#------------------------------------------------------------------------------
+
+proc analysis::main {{mode write}} {
+    variable build
+    variable output
+    if {$mode ni {write check}} {
+        error "analysis: usage: tclsh analysis/measure.tcl ?--check?"
+    }
+    set start   [clock milliseconds]
+    set corners [analysis::read_corners]
+    set sizes   [analysis::read_sizes]
+    set results [analysis::run_corners $corners $sizes]
+
+    # The table is checked by the reader before it replaces the committed one.
+    set text  [analysis::format_table $sizes $corners $results]
+    set draft [file join $build devices.tcl]
+    analysis::write_file $draft $text
+    analysis::load_devices $draft $sizes $corners
+    set name [string range $output [string length $analysis::root/] end]
+
+    # A check compares the measured table with the committed one, text for text, because
+    # ngspice repeats its numbers exactly on the same models.
+    if {$mode eq "check"} {
+        set channel [open $output r]
+        set committed [read $channel]
+        close $channel
+        if {$committed ne $text} {
+            error "analysis: $name differs from a new measurement ($draft); run make devices and commit it"
+        }
+        puts "devices: $name matches a new measurement"
+        return
+    }
+    file copy -force $draft $output
+
+    set runs    [expr {[dict size $corners] * ([dict size $sizes] + 1)}]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts [format "devices: %d corners, %d devices, %d ngspice runs in %.1f s, table in %s" \
+        [dict size $corners] [dict size $sizes] $runs $seconds $name]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set mode [expr {$argv eq "--check" ? "check" : ($argv eq "" ? "write" : $argv)}]
+    if {[catch {analysis::main $mode} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,62 @@
+#------------------------------------------------------------------------------
+# all.tcl  Tests of the hand analysis and bias set, in tclsh
+#------------------------------------------------------------------------------
+
+namespace eval bohtest {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $here]]
+}
+source [file join $bohtest::root tests harness.tcl]
+set bohtest::label       analysis
+set bohtest::misses_file tests/analysis/known_misses.txt
+
+# test files
+proc bohtest::run_files {} {
+    variable here
+    variable root
+    set files [lsort [glob -nocomplain -directory $here test_*.tcl]]
+    if {[llength $files] == 0} {
+        bohtest::record "tests/analysis" fail "no test_*.tcl file found"
+    }
+    foreach file $files {
+        cd $root
+        if {[catch {uplevel #0 [list source $file]} msg]} {
+            bohtest::record "load:[file tail $file]" fail "error while loading: $msg\n$::errorInfo"
+        }
+    }
+    cd $root
+}
+
+# test run
+proc bohtest::main {} {
+    variable root
+    variable here
+    cd $root
+    set ::argv {}
+    set ::argc 0
+    package require tcltest 2
+    bohtest::wrap_tcltest
+
+    # fresh scratch folder
+    close [file tempfile scratch bohprim_analysis]
+    file delete $scratch
+    file mkdir $scratch
+    tcltest::configure -tmpdir $scratch -testdir $here
+
+    if {[catch {uplevel #0 [list source [file join $here common.tcl]]} msg]} {
+        bohtest::record "load:common.tcl" fail "error while loading: $msg"
+    } else {
+        bohtest::run_files
+    }
+
+    set failed [bohtest::report [bohtest::read_misses [file join $here known_misses.txt]]]
+    file delete -force $scratch
+    return $failed
+}
+
+if {[catch {bohtest::main} failed]} {
+    puts "FAILED all.tcl: $::errorInfo"
+    puts "analysis: 0 passed, 1 failed"
+    exit 1
+}
+exit [expr {$failed > 0 ? 1 : 0}]

@@ -9,8 +9,10 @@ dynamic vision sensor (csdvs) with fast ON/OFF comparators, whose specification 
 
 Two primitives are built, `bohprim::pair` and `bohprim::mirror`, the cells of the pixel's ON/OFF
 comparators. Seven gallery cells and 41 size cells are signed off for DRC, LVS and extraction in
-CI. The pixel, the hand analysis and the guard ring, capacitor array, resistor and photodiode
-primitives are not built yet, and every such item stands in `signoff/pending`.
+CI. The hand analysis of the pixel at 1.2 V (section 5) sets its operating point, sizes and the
+expected value of every row. The pixel's schematic and layout and the guard ring, capacitor array,
+resistor and photodiode primitives are not built yet, and every such item stands in
+`signoff/pending`.
 
 ## 1. Gallery
 
@@ -45,7 +47,15 @@ rest is on PATH, so on a fresh machine of this kind these two commands do all th
 | command | what it does |
 |---|---|
 | `make gallery` | draws every gallery and size cell into `build/gallery/` (`.mag`, `.sym`, `.spice`) and `build/gds/`, and a picture of each gallery cell into `build/png/` |
-| `make test`    | everything CI runs: the cells from source, the Tcl tests inside Magic (among them an xschem netlist of every gallery symbol), the Python tests, `signoff run signoff/bohprim.toml` whole, the open rows of `signoff/pending`, and a closing line "N passed, N failed" |
+| `make test`    | everything CI runs: the cells from source, the Tcl tests inside Magic (among them an xschem netlist of every gallery symbol), the hand-analysis tests and their comparisons with ngspice, a check that `analysis/devices.tcl` and `doc/analysis.md` are what their generators write, the Python tests, `signoff run signoff/bohprim.toml` whole, the open rows of `signoff/pending`, and a closing line "N passed, N failed" |
+
+Three more commands serve the hand analysis; their products are committed.
+
+| command | what it does |
+|---|---|
+| `make devices`  | measures the device and kit table `analysis/devices.tcl` at the five corners with the ngspice decks of `analysis/decks/` |
+| `make bias`     | renders `bias/typ.tcl` into `build/bias/typ.spice` (.param lines) and `build/bias/typ.json` |
+| `make analysis` | writes `doc/analysis.md` and prints the expected figure and margin of every row at every corner |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending` with its reason, and it is not a sign-off.
@@ -149,7 +159,26 @@ the 10 nm step fail LVS, which led to the refusal above. The second, 240 cells u
 held pairs of every pattern kind and mirrors of up to three outputs, of every type, with W and L
 from the least to 10 um and 0 to 3 dummies.
 
-## 5. Repository layout
+## 5. Hand analysis
+
+`analysis/` computes, in Tcl, the operating point of the pixel and the expected value of every
+row of the specification at the five corners, from the sizes in `analysis/sizes.tcl`, the bias
+set `bias/typ.tcl` and the measured table `analysis/devices.tcl`. One file holds each stage:
+photoreceptor, follower, surround, differencing, comparator, leak, budget and mismatch.
+`doc/analysis.md` gives the decisions, the headroom and static-current tables, the expected
+figures with their margins, and the rows at risk. The bias set is the following.
+
+| reference | current | role |
+|---|---|---|
+| `i_pr`   | 4 nA    | photoreceptor load |
+| `i_sf1`  | 3 nA    | centre follower sink |
+| `i_sf2`  | 3 nA    | surround follower sink, G = i_sf2 / U_T |
+| `i_dn`   | 8 nA    | differencing amplifier sink |
+| `i_on`   | 80 nA   | ON comparator sink |
+| `i_off`  | 0.9 nA  | OFF comparator sink (four input units) |
+| `i_refr` | 100 pA  | refractory bias of the self-timed reset |
+
+## 6. Repository layout
 
 The folders hold the parts below.
 
@@ -157,7 +186,9 @@ The folders hold the parts below.
 |---|---|
 | `bohprim/` | the Tcl package: rules, options, unit (one generator device), route, views, cell, mosrow (rows of fingers), pair, mirror |
 | `gallery/` | `gallery.tcl`, the LVS reference of each gallery cell, `sizes.spice` for the size cells, `gallery_png.py` |
+| `analysis/` | the hand analysis: one Tcl file per stage, `sizes.tcl`, the generated device table `devices.tcl` with its generator `measure.tcl`, `document.tcl` (writes `doc/analysis.md`), the ngspice decks in `decks/` |
+| `bias/`    | `typ.tcl`, the bias set, and `render.tcl`, its writer to SPICE and JSON |
 | `signoff/` | `bohprim.toml`, the locked `*.limits.toml` copies, `pending` |
-| `tests/`   | `tcl/` (tcltest inside Magic), `py/` (pytest), `faults/` (deliberate test bugs), `cases/` (an xschem schematic of every gallery symbol) |
-| `doc/`     | `design_review.rst`, the review table |
+| `tests/`   | `tcl/` (tcltest inside Magic), `analysis/` (tcltest in tclsh), `py/` (pytest), `faults/` (deliberate test bugs), `cases/` (our own inputs: an xschem schematic of every gallery symbol, the analysis fixtures) |
+| `doc/`     | `analysis.md`, the hand analysis (generated), and `design_review.rst`, the review table |
 | `.ci/`     | `run` (CI), `install` (set-up) |
