@@ -55,6 +55,19 @@ proc analysis::document::with_passives {changes script} {
 # sections
 #------------------------------------------------------------------------------
 
+# cases of corner and photocurrent where C1 halved puts a threshold past a limit
+proc analysis::document::count_past {edge limit} {
+    set count 0
+    foreach corner [analysis::corner_names] {
+        foreach iph {1e-9 25e-9} {
+            if {[analysis::comparator::threshold $corner $edge $iph {c1_scale 0.5}] > $limit} {
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
 # C2 against area and leak rate
 proc analysis::document::c2_table {} {
     set header [list "C2 units" "C1, Ch, C2" "MIM area (um^2)"]
@@ -92,6 +105,18 @@ proc analysis::document::off_table {} {
     return [analysis::report::table {device type "W / L (um)" role "off current at ff_85"} $rows]
 }
 
+# A row is at risk when its margin is under a quarter of its window, or of its one limit's
+# size where it has one limit (a limit of 0 counts as 1).
+proc analysis::document::at_risk {margin least most} {
+    if {$least ne "" && $most ne ""} {
+        set span [expr {$most - $least}]
+    } else {
+        set span [expr {abs($most ne "" ? $most : $least)}]
+    }
+    if {$span == 0} { set span 1.0 }
+    return [expr {$margin < 0.25 * $span}]
+}
+
 # rows the hand analysis shows short of margin
 proc analysis::document::risks {} {
     set items {}
@@ -107,9 +132,7 @@ proc analysis::document::risks {} {
             }
             continue
         }
-        set span [expr {$least ne "" && $most ne "" ? $most - $least : ($most ne "" ? abs($most) : abs($least))}]
-        if {$span == 0} { set span 1.0 }
-        if {$margin < 0.25 * $span} {
+        if {[analysis::document::at_risk $margin $least $most]} {
             set limit [expr {$most ne "" ? "at most $most" : "at least $least"}]
             set kind [expr {$margin < 0 ? "missed" : "inside by less than a quarter of its limit"}]
             if {$stretch} { append kind " (stretch row)" }
@@ -269,9 +292,12 @@ proc analysis::document::build {} {
          [analysis::document::span {expr {100 * (1 - [analysis::differencing::bench_gain $corner 1e-9] / [analysis::differencing::closed_loop_gain $corner])}} %.2f] %\
          below the closed-loop gain."
 
+    set on_out  [analysis::document::count_past on 45]
+    set off_out [analysis::document::count_past off 45]
     analysis::document::add "### 5.9 Planted faults" \
-        "C_diff 10:1 halves C1 to [expr {[analysis::passive c1_units] / 2}] units. Both thresholds then leave\
-         15 to 45 % at every corner, so the fault cdiff_10to1 fails threshold_on everywhere." \
+        "C_diff 10:1 halves C1 to [expr {[analysis::passive c1_units] / 2}] units. The ON threshold then\
+         passes 45 % in $on_out of the 10 corner and photocurrent cases and the OFF threshold in $off_out,\
+         so the fault cdiff_10to1 names threshold_on." \
         [analysis::report::fault_table] \
         "For the latency faults the bias mirror of one comparator sink is mis-sized by ten (an L typed 10x\
          in the master gives ten times the current, in the pixel's sink a tenth). Only the change that\

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# figures.tcl  Expected value of every specification row
+# figures.tcl  Expected value of every row at every corner
 #------------------------------------------------------------------------------
 
 namespace eval analysis::figures {

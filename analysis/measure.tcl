@@ -612,6 +612,19 @@ proc analysis::format_table {sizes corners results} {
 # main
 #------------------------------------------------------------------------------
 
+# committed table against the text of a new measurement
+proc analysis::check_table {path text draft} {
+    if {[catch {open $path r} channel]} {
+        error "analysis: cannot read the committed table: $channel"
+    }
+    set committed [read $channel]
+    close $channel
+    if {$committed ne $text} {
+        set name [file tail $path]
+        error "analysis: $name differs from a new measurement ($draft); run make devices and commit it"
+    }
+}
+
 proc analysis::main {{mode write}} {
     variable build
     variable output
@@ -633,12 +646,7 @@ proc analysis::main {{mode write}} {
     # A check compares the measured table with the committed one, text for text, because
     # ngspice repeats its numbers exactly on the same models.
     if {$mode eq "check"} {
-        set channel [open $output r]
-        set committed [read $channel]
-        close $channel
-        if {$committed ne $text} {
-            error "analysis: $name differs from a new measurement ($draft); run make devices and commit it"
-        }
+        analysis::check_table $output $text $draft
         puts "devices: $name matches a new measurement"
         return
     }

@@ -2,8 +2,7 @@
 # simulate.tcl  Single ngspice runs against the hand analysis
 #------------------------------------------------------------------------------
 
-# measure.tcl sources table.tcl again, which empties a loaded device table, so it is
-# sourced only when its procs are missing, and this file must come before analysis::setup.
+# deck helpers of the device table
 if {[info procs ::analysis::fill] eq ""} {
     source [file join [file dirname [file normalize [info script]]] measure.tcl]
 }

@@ -57,9 +57,15 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
      - The stage is turned over. An nMOS Minv on Vp+ with a diode-connected pMOS load to VDD
        drives an nMOS Msf2 and Mb2, and the inverter current becomes a ratio of the
        photoreceptor current.
-     - The hand analysis (DC headroom table, every V_DS at least 4 U_T and every branch current
-       at ss_0 and ff_85, at 0.1, 1 and 25 nA) and the schematic static bench at five corners.
-     - Not built yet.
+     - The hand analysis: ``doc/analysis.md`` sections 5.1 (inverter current at every corner and
+       at 0.1, 1 and 25 nA), 6 (every V_DS against 4 U_T at all five corners) and 7 (static
+       current per branch). ``compare-inverter-tt``, ``compare-inverter-ff85``,
+       ``compare-static-tt`` and ``compare-static-ff85`` in ``tests/analysis/test_compare.tcl``
+       hold them against an operating point of ``analysis/decks/pixel_dc.cir.in``. The schematic
+       static bench at five corners comes with the pixel schematic.
+     - ``make analysis``, 2026-12-20: inverter 0.70 to 0.85 nA at 1 nA, every V_DS at least
+       117 mV above 4 U_T, static current 29.2 to 29.7 nA against 40 nA. ``bash .ci/run`` on a clean clone, 2026-12-20: the four
+       comparisons within 1.5 %.
    * - R2
      - Mr's well tied to the floating node leaks where no netlist sees it.
      - At ff_85 and 1 nA the n-well to substrate junction of Mr's well (3 to 5 um^2, about
@@ -70,9 +76,13 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
      - Mr's well is tied to its terminal on the amplifier-output side, still body to drain and
        in its own well. The floating node keeps only a p+ junction at near-zero bias, which the
        transistor model covers.
-     - The hand analysis (leak analysis summing every current into the floating node, gate
-       tunnelling included), the leak bench at five corners and the pixel layout's LVS.
-     - Not built yet.
+     - The hand analysis (``doc/analysis.md`` sections 5.2 and 5.3: every current into the
+       floating node, gate current included) and ``compare-leak-ff85``, which holds the sum
+       against an operating point of ``analysis/decks/leak_op.cir.in`` at ff_85. The leak bench
+       at five corners and the pixel layout's LVS come later. The kit has no model of the
+       n-well to substrate junction, so no simulation can show the fault this row prevents.
+     - ``bash .ci/run`` on a clean clone, 2026-12-20: the sum into the node at ff_85 was 1.34 fA simulated against 1.45 fA
+       in the hand analysis (ratio 0.93).
    * - R3
      - A single tile cancels its own signal.
      - In the threshold bench with ``r_e`` and ``r_n`` open, Vs follows the tile's own Vp- (the
@@ -82,9 +92,11 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
      - Single-pixel benches hold ``r_e`` and ``r_n`` at the tile's quiescent Vs from a first
        operating point, which gives a uniform surround at the base photocurrent and no DC
        current in the network. The hand analysis adds the remaining surround error.
-     - The single-pixel benches on the schematic at five corners, and the hand analysis
-       (remaining surround error in the thresholds).
-     - Not built yet.
+     - The hand analysis: the held network lets G / (G + 2/R) of the follower's drive reach Vs,
+       and the bench gain of ``doc/analysis.md`` section 5.6 counts it (section 5.8). The
+       single-pixel benches on the schematic come with the pixel schematic.
+     - ``make analysis``, 2026-12-20: 1.26 % of the drive reaches Vs at tt_27, and the bench
+       gain is 0.7 to 1.8 % below the closed-loop gain. Benches not built yet.
    * - R4
      - A wildcard pending row hides a regression once one of its items is met.
      - ``csdvs:spec:*`` stays while the array rows fail. A later miss of ``static_current`` at
@@ -105,9 +117,14 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
        corner. C_diff 10:1 names ``threshold_on``. Each latency edge gets its own mirror patch,
        sized so the latency exceeds 50 us while the output still crosses before the bench
        ends. Layout faults name ``csdvs_pixel``.
-     - The hand analysis (the crossing item of each fault) and the faults ``cdiff_10to1``,
-       ``cmp_mirror_on`` and ``cmp_mirror_off`` on the schematic, each failing its named row.
-     - Not built yet.
+     - The hand analysis (``doc/analysis.md`` section 5.9: thresholds with C1 halved at every
+       corner, latency with each comparator sink ten times off). The faults on the schematic,
+       each failing its named row, come with the benches.
+     - ``make analysis``, 2026-12-20: with C1 halved, ON is 62.5 to 80.2 % and OFF 41.8 to
+       53.1 % (past 45 % only at 85 C and 1 nA), so ``threshold_on`` fails at every corner.
+       ``i_off`` / 10 takes ``latency_off`` to 79 to 219 us, and the output still crosses. For ``i_on`` x 10 the estimate is under 50 us at 0 and
+       27 C and gives no crossing at 85 C, so the ON fault is not yet shown to meet the
+       condition; the latency bench must decide it.
    * - R6
      - Floating-point rule checks misjudge values exactly at a rule.
      - ``-w 0.29`` is refused as not a multiple of 10 nm because fmod gives 0.00999. The
@@ -141,8 +158,13 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
      - major
      - L = 1/sqrt(RG) is compared on a DC 1-D chain of at least 41 tiles, with the design L
        (about 6 pixels) stated in the hand analysis. The 5x5 array serves row 5 only.
-     - The DC 1-D chain of 41 tiles against the hand analysis (space constant).
-     - Not built yet.
+     - ``compare-space-constant`` in ``tests/analysis/test_compare.tcl``: a DC 1-D chain of 41
+       nodes of the 2T follower and one rhigh link each (``analysis/decks/chain.cir.in``), L fitted
+       over nodes 1 to 10, against the hand analysis. ``doc/analysis.md`` section 9 gives L over
+       the resistor corners and half and twice ``i_sf2``. The chain of laid-out tiles comes with
+       the array.
+     - ``bash .ci/run`` on a clean clone, 2026-12-20: 6.54 pixels simulated against 6.26 in the hand analysis (ratio 1.045). L is
+       5.2 to 8.4 pixels over the corners at 3 nA.
    * - R9
      - Steps 5, 7 and 9 of the order of work do not fit one three-hour issue each.
      - Pixel layout, extraction, all rows and two faults need one local csdvs run (about
@@ -173,9 +195,11 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
      - g_m = kappa I_ph / U_T with kappa from a named operating point ("Pixel Design of
        Gain-Boosted Event-Based Vision Sensor to Control Event Noise and Latency at Low
        Illuminance", section II.2, equation 4).
-     - The hand analysis (photoreceptor bandwidth) against an AC simulation of the
-       photoreceptor at 1 nA and 0.5 nA.
-     - Not built yet.
+     - ``compare-bandwidth-1n`` and ``compare-bandwidth-500p``: the hand bandwidth, with kappa of
+       Mfb from the device table's operating point at its own source voltage, against an AC
+       simulation of ``analysis/decks/photoreceptor_ac.cir.in`` at tt_27.
+     - ``bash .ci/run`` on a clean clone, 2026-12-20: 495 kHz simulated against 456 kHz at 1 nA, 258 kHz against 239 kHz at
+       0.5 nA (ratio 1.08 both).
 
 
 3. Feasibility simulation
@@ -202,43 +226,61 @@ findings (P1 to P7) are answered in the table below.
        trip, or about 16 Hz. The rate is about 5.4 Hz at ff_85. A 4x larger C2 or a 0.15/0.5 um
        Mdp still left 6 Hz.
      - critical
-     - No thin-oxide gate sits on the floating node. Mdp and Mr are thick-oxide sg13_hv_pmos
+     - No thin-oxide gate sits on the floating node. Mdp, Mr and the reset dummy Mx are thick-oxide sg13_hv_pmos
        (0.5/0.5 um carries 0.6 nA at V_SG = 0.4 V and 7.6 nA at 0.5 V at tt), whose model gives
        no gate current. An lv gate of 0.5/0.5 um passes 150 fA at 27 C and 230 fA at 85 C at
        V_SG = 0.4 V.
-     - The hand analysis (leak analysis listing every current into the node) and the leak bench
-       at five corners.
-     - Not built yet.
+     - The hand analysis (``doc/analysis.md`` section 5.3, every current into the node and the
+       leak rate at each corner) and ``compare-leak-ff85``. The leak bench at five corners comes
+       with the pixel schematic.
+     - ``make analysis``, 2026-12-20: an lv gate of Mdp's size would pass 9.2 pA at ff_85; with
+       thick oxide the sum is 1.45 fA and the leak rate 0.61 Hz at ff_85, 0.28 Hz at ss_85 and
+       under 0.01 Hz elsewhere, for the estimated reset charge. The rate reaches 1 Hz at ff_85 for
+       a pedestal of 6.5 mV against the 3.9 mV estimated.
    * - P2
      - Off-state leakage of lv nMOS breaks row 6 at ff_85.
      - The pixel draws 36 nA at tt, 41 nA at ff_0 and 79 nA at ff_85 against 40 nA. A 0.15 um
        wide off nMOS leaks 2 to 3 nA at ff_85, and an lv nMOS of 1/1 um passes 8.6 nA at
        V_GS = 0 at ff_85.
      - critical
-     - A per-branch current budget at every corner in the hand analysis, long L, stacked off
-       devices, and as few off devices as the logic allows.
-     - The hand analysis (per-branch budget) and the schematic static bench at five corners.
-     - Not built yet.
+     - A per-branch current budget at every corner in the hand analysis. Every device that must
+       be off (Mr and the logic) and every bias sink is thick oxide; thin-oxide nMOS carry bias
+       current only.
+     - The hand analysis (``doc/analysis.md`` sections 5.7 and 7: the off devices and their type,
+       the per-branch budget at every corner) and ``compare-static-tt`` and
+       ``compare-static-ff85``. The schematic static bench at five corners comes later.
+     - ``make analysis``, 2026-12-20: 29.2 to 29.7 nA at 1 nA over the corners. Every device
+       that is off is thick oxide (2 to 8 pA each at ff_85, against 7.6 nA for the logic size in
+       thin oxide). ``bash .ci/run`` on a clean clone, 2026-12-20: 29.5 nA simulated against 29.3 nA at tt_27, 30.1 against
+       29.7 nA at ff_85.
    * - P3
      - The thresholds leave 15 to 45 % at some corners and light levels.
      - ON is 34 to 41 % at ss, and 17.5 % falling to 13.6 % at 25 nA and ff_85. OFF gives no
        event at ff_85 with a 1.2 nA sink, because the reset level VDD - V_SG(Mdp) leaves little
        swing.
      - critical
-     - The thresholds are centred in the hand analysis at every corner and at 1 and 25 nA. Mfb
-       stays in weak inversion at 25 nA, and the OFF side is given swing, which also serves R5.
-     - The hand analysis (contrast thresholds) and the threshold bench at five corners, at 1
-       and 25 nA.
-     - Not built yet.
+     - The thresholds are centred in the hand analysis at every corner and at 1 and 25 nA. Each
+       trip is a ratio of sink currents against ``i_dn`` on inputs that are units of Mdp, so U_T
+       cancels. The OFF comparator has four units, so its sink carries four times the current
+       for the same trip, and Mdp is sized so the OFF trip keeps 131 mV over 4 U_T at ff_85.
+     - The hand analysis (``doc/analysis.md`` sections 5.5 and 8: trips from bias ratios,
+       thresholds at every corner at 1 and 25 nA, the photodiode's dark current counted). The
+       threshold bench at five corners comes with the pixel schematic.
+     - ``make analysis``, 2026-12-20: ON 27.5 to 35.0 %, OFF 23.7 to 30.3 % over the corners at
+       1 and 25 nA, each at least 8.7 points inside 15 to 45 %.
    * - P4
      - The photoreceptor has too little headroom.
      - ``pd`` sits at 0.22 V and Vpr at 0.34 V at tt. Vpr falls to 0.11 V at ff_85, which leaves
        no room for the cascode.
      - critical
-     - The DC headroom table of R1 decides L and whether the cascode stays.
-     - The hand analysis (DC headroom table) against the schematic operating point at five
-       corners.
-     - Not built yet.
+     - The DC headroom table of R1 decides L and whether the cascode stays. Mn is made thick
+       oxide, and the cascode is left out.
+     - The hand analysis (``doc/analysis.md`` sections 4, 5.4 and 6) and the operating point of
+       ``analysis/decks/pixel_dc.cir.in`` in ``compare-static-*``. The schematic operating point at
+       five corners comes later.
+     - ``make analysis``, 2026-12-20: Mn is thick oxide, pd sits at 0.35 to 0.55 V and Vpr at
+       0.29 V or more at 0.1 nA; the cascode is left out (its window is 40 mV at ff_85 and
+       0.1 nA).
    * - P5
      - Event-heavy benches do not converge.
      - "Timestep too small ... trouble with node vprb" stopped 30 to 50 % of event runs, with
@@ -254,12 +296,15 @@ findings (P1 to P7) are answered in the table below.
      - C1 of 804 fF, Ch of 1850 fF and C2 of 40.8 fF took about 42 x 42 um of MIM. The
        amplifier gain was about 11 where 20 was meant, with the floating node at about 66 C2.
      - major
-     - The capacitors are sized from C2 as one MIM unit. The hand analysis states the
-       open-loop gain the amplifier needs, or sets the thresholds with the real closed-loop
-       gain.
-     - The hand analysis (loop gain and capacitor area), the threshold bench, and the stretch
-       rows ``pixel_width`` and ``pixel_height`` after the pixel layout.
-     - Not built yet.
+     - The capacitors are counts of one MIM unit. The hand analysis states the open-loop gain
+       the amplifier needs and sets the thresholds with the real closed-loop gain. C2 is three
+       units rather than one, because the reset's residual charge over C2 sets the leak rate.
+     - The hand analysis (``doc/analysis.md`` section 5.6: units, area, open-loop gain needed and
+       available, C2 against area and leak rate), the threshold bench, and the stretch rows
+       ``pixel_width`` and ``pixel_height`` after the pixel layout.
+     - ``make analysis``, 2026-12-20: C1, Ch, C2 are 60, 58 and 3 units of 2 x 2 um (484 um^2
+       of MIM); the single stage gives an open-loop gain of 405 to 470 against 365 for 90 % of
+       C1 / C2, a closed-loop gain near 18. C2 of three units is chosen for row 4.
    * - P7
      - Latency, a quiet uniform array and a small threshold spread worked in the rough pixel.
      - Latency was 15.9 us ON and 34.5 us OFF at 1 nA and tt (17.1 and 36.1 us at 100 pA). A

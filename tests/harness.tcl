@@ -9,6 +9,33 @@ namespace eval bohtest {
     variable misses_file tests/tcl/known_misses.txt   ;# listed misses
 }
 
+# Test files are sourced into this interpreter, so they share the loaded packages.
+proc bohtest::run_files {} {
+    variable here
+    variable root
+    set files [lsort [glob -nocomplain -directory $here test_*.tcl]]
+    if {[llength $files] == 0} {
+        bohtest::record [string range $here [string length $root/] end] fail "no test_*.tcl file found"
+    }
+    foreach file $files {
+        cd $root
+        if {[catch {uplevel #0 [list source $file]} msg]} {
+            bohtest::record "load:[file tail $file]" fail "error while loading: $msg\n$::errorInfo"
+        }
+    }
+    cd $root
+}
+
+# fresh scratch folder as tcltest's temporary directory
+proc bohtest::scratch_dir {prefix} {
+    variable here
+    close [file tempfile scratch $prefix]
+    file delete $scratch
+    file mkdir $scratch
+    tcltest::configure -tmpdir $scratch -testdir $here
+    return $scratch
+}
+
 # one test outcome
 proc bohtest::record {name outcome {detail ""}} {
     variable results

@@ -15,32 +15,31 @@ if ! make --no-print-directory build/gallery/.done png; then
     status=1
 fi
 
-# Tcl tests, closing line "tcl: N passed, N failed"
+# counts of a closing line "LABEL: N passed, N failed" in a log
+count_closing() {
+    local label=$1 log=$2 line
+    line=$(grep -E "^$label: [0-9]+ passed, [0-9]+ failed\$" "$log" | tail -n 1)
+    if [ -n "$line" ]; then
+        passed=$((passed + $(echo "$line" | sed -E "s/^$label: ([0-9]+) passed.*/\1/")))
+        failed=$((failed + $(echo "$line" | sed -E 's/.* ([0-9]+) failed$/\1/')))
+    else
+        echo "run_all: the $label tests printed no closing line: counted as one failure"
+        failed=$((failed + 1))
+    fi
+}
+
+# Tcl tests
 bash tests/tcl/run.sh > build/test/tcl.log 2>&1 || status=1
 grep -E '^(FAILED|listed miss)' build/test/tcl.log
 tail -n 2 build/test/tcl.log
-line=$(grep -E '^tcl: [0-9]+ passed, [0-9]+ failed$' build/test/tcl.log | tail -n 1)
-if [ -n "$line" ]; then
-    passed=$((passed + $(echo "$line" | sed -E 's/^tcl: ([0-9]+) passed.*/\1/')))
-    failed=$((failed + $(echo "$line" | sed -E 's/.* ([0-9]+) failed$/\1/')))
-else
-    echo "run_all: the Tcl tests printed no closing line: counted as one failure"
-    failed=$((failed + 1))
-fi
+count_closing tcl build/test/tcl.log
 
-# hand analysis tests, closing line "analysis: N passed, N failed"
+# hand analysis tests
 make --no-print-directory bias > build/test/bias.log 2>&1 || { cat build/test/bias.log; status=1; }
 tclsh tests/analysis/all.tcl > build/test/analysis.log 2>&1 || status=1
 grep -E '^(FAILED|listed miss|compare:)' build/test/analysis.log
 tail -n 1 build/test/analysis.log
-line=$(grep -E '^analysis: [0-9]+ passed, [0-9]+ failed$' build/test/analysis.log | tail -n 1)
-if [ -n "$line" ]; then
-    passed=$((passed + $(echo "$line" | sed -E 's/^analysis: ([0-9]+) passed.*/\1/')))
-    failed=$((failed + $(echo "$line" | sed -E 's/.* ([0-9]+) failed$/\1/')))
-else
-    echo "run_all: the analysis tests printed no closing line: counted as one failure"
-    failed=$((failed + 1))
-fi
+count_closing analysis build/test/analysis.log
 
 # generated files of the analysis are current
 if tclsh analysis/measure.tcl --check > build/test/devices.log 2>&1; then

@@ -10,23 +10,6 @@ source [file join $bohtest::root tests harness.tcl]
 set bohtest::label       analysis
 set bohtest::misses_file tests/analysis/known_misses.txt
 
-# test files
-proc bohtest::run_files {} {
-    variable here
-    variable root
-    set files [lsort [glob -nocomplain -directory $here test_*.tcl]]
-    if {[llength $files] == 0} {
-        bohtest::record "tests/analysis" fail "no test_*.tcl file found"
-    }
-    foreach file $files {
-        cd $root
-        if {[catch {uplevel #0 [list source $file]} msg]} {
-            bohtest::record "load:[file tail $file]" fail "error while loading: $msg\n$::errorInfo"
-        }
-    }
-    cd $root
-}
-
 # test run
 proc bohtest::main {} {
     variable root
@@ -37,11 +20,7 @@ proc bohtest::main {} {
     package require tcltest 2
     bohtest::wrap_tcltest
 
-    # fresh scratch folder
-    close [file tempfile scratch bohprim_analysis]
-    file delete $scratch
-    file mkdir $scratch
-    tcltest::configure -tmpdir $scratch -testdir $here
+    set scratch [bohtest::scratch_dir bohprim_analysis]
 
     if {[catch {uplevel #0 [list source [file join $here common.tcl]]} msg]} {
         bohtest::record "load:common.tcl" fail "error while loading: $msg"

@@ -6,7 +6,8 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 
 namespace eval anatest {
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable root  [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable cases [file join $root tests cases analysis]
 }
 
 # scratch file with given text
@@ -30,4 +31,14 @@ proc anatest::error_of {script} {
 # relative difference
 proc anatest::within {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# analysis on the round fixtures, any option replaced
+proc anatest::fixture_setup {args} {
+    variable cases
+    analysis::setup {*}[dict merge [dict create \
+        -sizes   [file join $cases sizes.tcl] \
+        -devices [file join $cases devices.tcl] \
+        -bias    [file join $cases bias.tcl] \
+        -limits  [file join $cases limits.toml]] $args]
 }

@@ -15,12 +15,10 @@ namespace eval anatest {
     variable comparisons   {}   ;# test name to simulated, hand and ratio
 }
 
-# Another test file may have set the analysis up, or emptied its device table by sourcing
-# measure.tcl again, so setup runs only when something is missing.
-if {[dict size $analysis::bias] == 0 || [dict size $analysis::devices] == 0} {
-    if {[catch {analysis::setup} message]} {
-        set anatest::compare_setup $message
-    }
+# Setup runs here whatever ran before, because other test files set the analysis up on their
+# fixtures.
+if {[catch {analysis::setup} message]} {
+    set anatest::compare_setup $message
 }
 
 #------------------------------------------------------------------------------

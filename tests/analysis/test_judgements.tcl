@@ -5,16 +5,7 @@
 namespace import -force ::tcltest::*
 source [file join $anatest::root analysis analysis.tcl]
 
-set judge_cases [file join $anatest::root tests cases analysis]
-
-# fixture setup, any option replaced
-proc anatest::judge_setup {args} {
-    analysis::setup {*}[dict merge [dict create \
-        -sizes   [file join $::judge_cases sizes.tcl] \
-        -devices [file join $::judge_cases devices.tcl] \
-        -bias    [file join $::judge_cases bias.tcl] \
-        -limits  [file join $::judge_cases limits.toml]] $args]
-}
+set judge_cases $anatest::cases
 
 # fixture variable with one change, as a scratch file
 proc anatest::judge_variant {file name script} {
@@ -93,7 +84,7 @@ test judge-greatest-empty {an empty dict is refused} -body {
 # Mdp: 1.2 - (0.80 + 0.084704) - 4 x 0.025 = 0.215296 V, below Md at 0.224755 V and
 # Mb2 at 0.466884 - 0.1 = 0.366884 V
 test judge-headroom-amplifier {Mdp, late in the list, has the least headroom} -setup {
-    anatest::judge_setup
+    anatest::fixture_setup
 } -body {
     lassign [analysis::budget::worst_headroom hand 1e-9] device margin
     list $device [format %.6g $margin]
@@ -102,7 +93,7 @@ test judge-headroom-amplifier {Mdp, late in the list, has the least headroom} -s
 # Md at vgs_1n 0.60 V: Vp- 1.2 - (0.60 + 0.025/0.70 ln 2) = 0.575245 V,
 # Vs (0.575245 - 0.30) / 1.25 = 0.220196 V; Mb2: 0.220196 - 0.1 = 0.120196 V
 test judge-headroom-surround {Mb2, early in the list, has the least headroom} -setup {
-    anatest::judge_setup -devices [anatest::judge_variant devices.tcl devices {
+    anatest::fixture_setup -devices [anatest::judge_variant devices.tcl devices {
         dict set devices hand Md vgs_1n     0.60
         dict set devices hand Md vgs_1n_sb4 0.80
         dict set devices hand Md vgs_1n_sb8 0.90
@@ -125,7 +116,7 @@ test judge-figures-past-limit {a row just past its limit shows a negative margin
         static_current  static.idd_na  1e-9  {}   8.4  nA  0
         static_current  static.idd_na  1e-9  8.4  {}   nA  0
     }
-    anatest::judge_setup
+    anatest::fixture_setup
 } -body {
     lmap line [analysis::figures::table] {
         lassign $line row corner iph value least most margin
@@ -140,38 +131,38 @@ test judge-figures-past-limit {a row just past its limit shows a negative margin
 #------------------------------------------------------------------------------
 
 test judge-setup-corners {the device table is checked against the corners of the limits given} -body {
-    anatest::judge_setup
+    anatest::fixture_setup
     analysis::corner_names
 } -result {hand hot}
 
 test judge-setup-no-sizes {a missing sizes file is refused naming it} -body {
-    anatest::error_of { anatest::judge_setup -sizes [file join [temporaryDirectory] judge_absent.tcl] }
+    anatest::error_of { anatest::fixture_setup -sizes [file join [temporaryDirectory] judge_absent.tcl] }
 } -match glob -result {*judge_absent.tcl*no such file*}
 
 test judge-setup-no-passives {a sizes file without passives is refused} -body {
     set path [anatest::scratch_file judge_sizes_only.tcl \
         "set sizes [list [analysis::read_variable [file join $judge_cases sizes.tcl] sizes]]\n"]
-    anatest::error_of { anatest::judge_setup -sizes $path }
+    anatest::error_of { anatest::fixture_setup -sizes $path }
 } -result "analysis: [file join [temporaryDirectory] judge_sizes_only.tcl] sets no passives"
 
 test judge-setup-no-units {a device without its m is refused naming it} -body {
     set path [anatest::judge_variant sizes.tcl sizes { dict unset sizes Mr m }]
-    string map [list $path SIZES] [anatest::error_of { anatest::judge_setup -sizes $path }]
+    string map [list $path SIZES] [anatest::error_of { anatest::fixture_setup -sizes $path }]
 } -result {analysis: device Mr has no m in SIZES}
 
 test judge-setup-zero-units {a device of zero units is refused naming it} -body {
     set path [anatest::judge_variant sizes.tcl sizes { dict set sizes Mcoff m 0 }]
-    string map [list $path SIZES] [anatest::error_of { anatest::judge_setup -sizes $path }]
+    string map [list $path SIZES] [anatest::error_of { anatest::fixture_setup -sizes $path }]
 } -result {analysis: device Mcoff has m 0 in SIZES; a unit count is a positive integer}
 
 test judge-setup-garbled-sizes {a sizes file that errors is refused naming it} -body {
     set path [anatest::scratch_file judge_garbled.tcl "set sizes \{\n"]
-    string map [list $path SIZES] [anatest::error_of { anatest::judge_setup -sizes $path }]
+    string map [list $path SIZES] [anatest::error_of { anatest::fixture_setup -sizes $path }]
 } -match glob -result {analysis: SIZES: *}
 
 test judge-events-fires-at-reset {an ON trip at the reset level gives no event count} -setup {
     set path [anatest::judge_variant bias.tcl bias { dict set bias i_on [dict get $bias i_dn] }]
-    anatest::judge_setup -bias $path
+    anatest::fixture_setup -bias $path
 } -body {
     anatest::error_of { analysis::figures::ramp_events hand on 1e-9 }
 } -cleanup {
@@ -180,7 +171,7 @@ test judge-events-fires-at-reset {an ON trip at the reset level gives no event c
 
 test judge-setup-bias-missing {a bias file without one reference is refused naming it} -body {
     set path [anatest::judge_variant bias.tcl bias { dict unset bias i_refr }]
-    string map [list $path BIAS] [anatest::error_of { anatest::judge_setup -bias $path }]
+    string map [list $path BIAS] [anatest::error_of { anatest::fixture_setup -bias $path }]
 } -result {BIAS: no value for i_refr}
 
 #------------------------------------------------------------------------------
@@ -188,7 +179,7 @@ test judge-setup-bias-missing {a bias file without one reference is refused nami
 #------------------------------------------------------------------------------
 
 test judge-unknown-device {a device or key not in the table is refused naming it} -setup {
-    anatest::judge_setup
+    anatest::fixture_setup
 } -body {
     list [anatest::error_of { analysis::dev hand Mzz kappa }] \
         [anatest::error_of { analysis::dev hand Mfb gamma }]
@@ -196,31 +187,31 @@ test judge-unknown-device {a device or key not in the table is refused naming it
               {analysis: the device table has no gamma of Mfb at hand}]
 
 test judge-unknown-kit {a kit value not in the table is refused naming it} -setup {
-    anatest::judge_setup
+    anatest::fixture_setup
 } -body {
     anatest::error_of { analysis::kit hand sheet }
 } -result {analysis: the device table has no kit value sheet at hand}
 
 test judge-unknown-bias {a bias name not in the set is refused naming it} -setup {
-    anatest::judge_setup
+    anatest::fixture_setup
 } -body {
     anatest::error_of { analysis::b i_cas }
 } -result {analysis: the bias set has no i_cas}
 
 test judge-unknown-passive {a passive not in the sizes file is refused naming it} -setup {
-    anatest::judge_setup
+    anatest::fixture_setup
 } -body {
     anatest::error_of { analysis::passive c3_units }
 } -result {analysis: no passive value c3_units}
 
 test judge-unknown-size {a device or key not in the sizes is refused naming it} -setup {
-    anatest::judge_setup
+    anatest::fixture_setup
 } -body {
     list [anatest::error_of { analysis::size Mzz w }] [anatest::error_of { analysis::size Mfb nf }]
 } -result {{analysis: device Mzz has no w} {analysis: device Mfb has no nf}}
 
 test judge-unknown-corner {a corner not in the limits is refused naming it} -setup {
-    anatest::judge_setup
+    anatest::fixture_setup
 } -body {
     anatest::error_of { analysis::vdd tt_27 }
 } -result {analysis: no corner tt_27}

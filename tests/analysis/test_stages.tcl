@@ -5,16 +5,7 @@
 namespace import -force ::tcltest::*
 source [file join $anatest::root analysis analysis.tcl]
 
-set stage_cases [file join $anatest::root tests cases analysis]
-
-# fixture setup, any option replaced
-proc anatest::stage_setup {args} {
-    analysis::setup {*}[dict merge [dict create \
-        -sizes   [file join $::stage_cases sizes.tcl] \
-        -devices [file join $::stage_cases devices.tcl] \
-        -bias    [file join $::stage_cases bias.tcl] \
-        -limits  [file join $::stage_cases limits.toml]] $args]
-}
+set stage_cases $anatest::cases
 
 # fixture table with one change, as a scratch file
 proc anatest::stage_table {name script} {
@@ -29,14 +20,14 @@ proc anatest::stage_table {name script} {
 
 # 10 nA at vgs_1n 0.40 V, kappa 0.75, U_T 0.025: 0.40 + 0.025/0.75 ln 10 = 0.476753 V
 test stage-vgs-plain {V_GS of Mb1 at 10 nA with its source on the bulk} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.6g [analysis::vgs hand Mb1 10e-9]
 } -result 0.476753
 
 # V_SB 0.2 V: vgs_1n 0.45 V, kappa 0.775; 0.45 + 0.025/0.775 ln 10 = 0.524277 V
 test stage-vgs-body {V_GS of Mb1 at 10 nA and V_SB 0.2 V, halfway along the first segment} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.6g [analysis::vgs hand Mb1 10e-9 0.2]
 } -result 0.524277
@@ -44,28 +35,28 @@ test stage-vgs-body {V_GS of Mb1 at 10 nA and V_SB 0.2 V, halfway along the firs
 # V_SB 1.0 V on the 0.4-0.8 V segment: vgs_1n 0.55 + 0.2 x 0.125 = 0.575 V,
 # kappa 0.82 + 0.2 x 0.05 = 0.83; 0.575 + 0.025/0.83 ln 10 = 0.644355 V
 test stage-vgs-beyond {V_GS of Mb1 at V_SB 1.0 V extends the last segment} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.6g [analysis::vgs hand Mb1 10e-9 1.0]
 } -result 0.644355
 
 # Minv has two units, 0.5 nA each: 0.40 + 0.025/0.75 ln 0.5 = 0.376895 V
 test stage-vgs-units {V_GS of Minv at 1 nA shares the current over its two units} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.6g [analysis::vgs hand Minv 1e-9]
 } -result 0.376895
 
 # 0.45 V on Mb1: 1 nA exp(0.75 x 0.05/0.025) = 1 nA e^1.5 = 4.48169 nA
 test stage-current-plain {drain current of Mb1 at V_GS 0.45 V} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.6g [analysis::current hand Mb1 0.45]
 } -result 4.48169e-09
 
 # V_GS of 3 nA at V_SB 0.3 V is 0.509877 V, which gives back 3 nA
 test stage-current-inverse {current at the V_GS of a current gives that current} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     list [format %.6g [analysis::vgs hand Mb1 3e-9 0.3]] \
         [format %.6g [analysis::current hand Mb1 [analysis::vgs hand Mb1 3e-9 0.3] 0.3]]
@@ -89,21 +80,21 @@ test stage-interpolate-short {a single point is refused} -body {
 
 # i0_sq 1e-15 A: Mlogn 1.0/0.5 x 1 = 2 squares, 2e-15 A; Minv 1.0/4.0 x 2 = 0.5 square, 5e-16 A
 test stage-off-current {off current scales with W/L and units} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     list [format %.6g [analysis::off_current hand Mlogn]] [format %.6g [analysis::off_current hand Minv]]
 } -result {2e-15 5e-16}
 
 # Minv: 1 nA / (2e-7 x 0.25 x 2) = 0.01; Mdp: 10 nA / (1e-7 x 1) = 0.1
 test stage-inversion {inversion coefficient over the specific current of all squares} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     list [format %.6g [analysis::inversion hand Minv 1e-9]] [format %.6g [analysis::inversion hand Mdp 10e-9]]
 } -result {0.01 0.1}
 
 # 1.5e-15 x 2^2 + 4e-17 x 4 x 2 = 6.32e-15 F
 test stage-unit-cap {MIM unit from area and perimeter} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.6g [analysis::unit_cap hand]
 } -result 6.32e-15
@@ -124,7 +115,7 @@ test stage-fixed-point-none {a script without a fixed point stops with an error}
 
 # pd is V_GS of Mn at i_pr 1 nA, 0.40 V; Mfb at V_SB 0.40 V: 0.40 + 0.40 + 0.025/0.80 ln 10 = 0.871956 V
 test stage-photoreceptor-levels {pd and Vpr at 10 nA} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     set levels [analysis::photoreceptor::levels hand 10e-9]
     list [format %.6g [dict get $levels pd]] [format %.6g [dict get $levels vpr]]
@@ -132,14 +123,14 @@ test stage-photoreceptor-levels {pd and Vpr at 10 nA} -setup {
 
 # kappa of Mfb at its source, pd 0.40 V, is 0.80: 0.80 x 1 nA / 0.025 = 3.2e-8 S
 test stage-photoreceptor-gm {feedback transconductance takes kappa at pd} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::photoreceptor::gm hand 1e-9]
 } -result 3.2e-08
 
 # (0.75 / 0.025) / (1/20 + 1/20) = 300, i_pr cancels
 test stage-photoreceptor-loop-gain {loop gain of Mn against Mpr} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::photoreceptor::loop_gain hand]
 } -result 300
@@ -147,7 +138,7 @@ test stage-photoreceptor-loop-gain {loop gain of Mn against Mpr} -setup {
 # C_pr 2 x 6.32 fF, C_pd 1e-15 x 4^2 + 4 fF = 20 fF:
 # 3.2e-8 / (2 pi (12.64 fF + 20 fF / 301)) = 4.0082e5 Hz
 test stage-photoreceptor-bandwidth {bandwidth at 1 nA} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::photoreceptor::bandwidth hand 1e-9]
 } -result 4.0082e+05
@@ -155,7 +146,7 @@ test stage-photoreceptor-bandwidth {bandwidth at 1 nA} -setup {
 # Vpr 0.871956 V; above 0.4 V the V_GS of Msf1 at 1 nA is 0.35 + 0.125 Vp+:
 # (0.871956 - 0.35) / 1.125 = 0.463961 V
 test stage-follower-vpp {Vp+ at 10 nA with Msf1's body effect} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.6g [analysis::follower::vpp hand 10e-9]
 } -result 0.463961
@@ -163,7 +154,7 @@ test stage-follower-vpp {Vp+ at 10 nA with Msf1's body effect} -setup {
 # at 0.1 nA Vpr = 0.80 + 0.03125 ln 0.1 = 0.728044 V, Vp+ = (0.728044 - 0.30) / 1.25 = 0.342435 V,
 # kappa of Msf1 0.75 + 0.125 x 0.342435 = 0.792804: 0.025 x 0.792804 / 0.80 = 0.0247751 V
 test stage-follower-slope {Vp+ per e-fold of current, kappa of Msf1 over kappa of Mfb} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.6g [analysis::follower::slope hand 0.1e-9]
 } -result 0.0247751
@@ -174,35 +165,35 @@ test stage-follower-slope {Vp+ per e-fold of current, kappa of Msf1 over kappa o
 
 # Vp+ 0.40 V at 1 nA: 2 units x 1 nA exp(0.75 (0.40 - 0.40) / 0.025) = 2 nA
 test stage-surround-inverter {inverter current at 1 nA} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::surround::inverter_current hand 1e-9]
 } -result 2e-09
 
 # 1.2 - (0.30 + 0.025/0.70 ln 2) = 0.875245 V
 test stage-surround-vpm {Vp- across the diode load at 2 nA} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.6g [analysis::surround::vpm hand 1e-9]
 } -result 0.875245
 
 # Vs = 0.875245 - (0.35 + 0.125 Vs): (0.875245 - 0.35) / 1.125 = 0.466884 V
 test stage-surround-vs {Vs with Msf2's body effect} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.6g [analysis::surround::vs hand 1e-9]
 } -result 0.466884
 
 # kappa of Minv over Md times kappa of Msf2 at Vs: 0.75 / 0.70 x 0.80 = 0.857143
 test stage-surround-gain {gain from Vp+ to Vs} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.6g [analysis::surround::gain hand 1e-9]
 } -result 0.857143
 
 # hand: 1000 x 199/1 + 1000 = 2e5 ohm; hot: 1200 x 199 + 2200 = 2.41e5 ohm
 test stage-surround-link {link resistance from squares and ends} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     list [format %.6g [analysis::surround::link_resistance hand]] \
         [format %.6g [analysis::surround::link_resistance hot]]
@@ -210,7 +201,7 @@ test stage-surround-link {link resistance from squares and ends} -setup {
 
 # 1 nA / 0.025 = 4e-8 S; 3 nA / 0.025 = 1.2e-7 S
 test stage-surround-conductance {G = i_sf2 / U_T, or of a given current} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     list [format %.6g [analysis::surround::conductance hand]] \
         [format %.6g [analysis::surround::conductance hand 3e-9]]
@@ -241,7 +232,7 @@ test stage-surround-chain-exact {chain constant from lambda + 1/lambda = 2 + R G
 
 # 4e-8 / (4e-8 + 2 / 2e5) = 3.9841e-3
 test stage-surround-held {share of the drive reaching Vs with two held links} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::surround::held_share hand]
 } -result 0.0039841
@@ -252,7 +243,7 @@ test stage-surround-held {share of the drive reaching Vs with two held links} -s
 
 # C1 20 x 6.32 fF = 126.4 fF, C2 2 x 6.32 fF = 12.64 fF
 test stage-differencing-capacitance {capacitors from their unit counts} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     list [format %.6g [analysis::differencing::capacitance hand c1]] \
         [format %.6g [analysis::differencing::capacitance hand c2]]
@@ -260,49 +251,49 @@ test stage-differencing-capacitance {capacitors from their unit counts} -setup {
 
 # (20 + 20 + 2) x 6.32 fF + 2 fF of Mdp = 267.44 fF
 test stage-differencing-input {floating node capacitance} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.6g [analysis::differencing::input_capacitance hand]
 } -result 2.6744e-13
 
 # (0.70 / 0.025) / (1/20 + 1/20) = 280
 test stage-differencing-open-loop {open-loop gain of Mdp against Mdn} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::differencing::open_loop_gain hand]
 } -result 280
 
 # feedback 12.64 / 267.44 = 0.047263: 10 / (1 + 1 / (280 x 0.047263)) = 9.2974
 test stage-differencing-closed-loop {closed-loop gain with the finite open-loop gain} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::differencing::closed_loop_gain hand]
 } -result 9.2974
 
 # 0.9 / 0.1 / 0.047263 = 190.42
 test stage-differencing-gain-needed {open-loop gain for 90 % of C1 / C2} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::differencing::gain_needed hand 0.9]
 } -result 190.42
 
 # 9.2974 x (20 - 20 x 0.857143 x 0.0039841) / 20 = 9.2657
 test stage-differencing-bench {single-pixel bench gain} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::differencing::bench_gain hand 1e-9]
 } -result 9.2657
 
 # 1.2 - (0.40 + 0.025/0.70 ln 1) = 0.80 V
 test stage-differencing-reset {reset level, Mdp carrying i_dn} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.6g [analysis::differencing::reset_level hand]
 } -result 0.8
 
 # (20 + 20 + 2) x 2^2 = 168 um^2
 test stage-differencing-area {MIM area of the amplifier} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.6g [analysis::differencing::area]
 } -result 168
@@ -329,14 +320,14 @@ test stage-comparator-drive-zero {a zero inversion coefficient is refused} -body
 # ispec of Mdp 1e-7 A; IC 10 nA / 1e-7 = 0.1 against 1 nA / 1e-7 = 0.01:
 # 0.025/0.70 x (2 ln(e^0.316228 - 1) - 2 ln(e^0.1 - 1)) = 0.035714 x (-1.97803 + 4.50434) = 0.090225 V
 test stage-comparator-trip-on {ON trip, downwards from the reset level} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::comparator::trip hand on]
 } -result 0.090225
 
 # OFF sink 0.4 nA over 4 units, IC 0.001: -0.035714 x (-6.87605 + 4.50434) = 0.084704 V
 test stage-comparator-trip-off {OFF trip, upwards from the reset level} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::comparator::trip hand off]
 } -result 0.084704
@@ -344,21 +335,21 @@ test stage-comparator-trip-off {OFF trip, upwards from the reset level} -setup {
 # volts per e-fold 9.2657 x 0.025 = 0.231642 V: x = 0.090225 / 0.231642 = 0.389502,
 # (e^x - 1) x 100 = 47.625 %
 test stage-comparator-threshold-on {ON threshold without dark current} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::comparator::threshold hand on 1e-9]
 } -result 47.625
 
 # x = 0.084704 / 0.231642 = 0.365667, (1 - e^-x) x 100 = 30.627 %
 test stage-comparator-threshold-off {OFF threshold without dark current} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::comparator::threshold hand off 1e-9]
 } -result 30.627
 
 # 0.1 nA dark at 1 nA leaves x as is and scales by 1.1: 47.625 x 1.1 = 52.387, 30.627 x 1.1 = 33.689
 test stage-comparator-threshold-dark {thresholds with dark current} -setup {
-    anatest::stage_setup -devices [anatest::stage_table dark {
+    anatest::fixture_setup -devices [anatest::stage_table dark {
         dict set devices hand kit dantenna_leak 1e-10
     }]
 } -body {
@@ -387,7 +378,7 @@ test stage-comparator-cascade-ends {no share takes no time, a whole share is nev
 # and 16.657 us settle in 15.949 us; slew 10 fF x 1.2 V / (10 nA (e^1.96943 - 1)) = 0.19460 us;
 # 16.143 us
 test stage-comparator-latency-on {ON latency of a 2x step at 1 nA} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::comparator::latency hand on 1e-9]
 } -result 16.143
@@ -395,14 +386,14 @@ test stage-comparator-latency-on {ON latency of a 2x step at 1 nA} -setup {
 # share 0.084704 / 0.160562 = 0.52755 settles in 14.688 us;
 # slew 10 fF x 1.2 V / (0.4 nA (1 - e^-2.12403)) = 34.073 us; 48.762 us
 test stage-comparator-latency-off {OFF latency of a halving step at 1 nA} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::comparator::latency hand off 1e-9]
 } -result 48.762
 
 # i_on 100 nA, IC 1: 0.035714 x (1.08265 + 4.50434) = 0.19954 V, past the 0.160562 V step
 test stage-comparator-latency-unreached {latency is Inf when the trip exceeds the step} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     analysis::comparator::latency hand on 1e-9 {i_on 100e-9}
 } -result Inf
@@ -414,14 +405,14 @@ test stage-comparator-latency-unreached {latency is Inf when the trip exceeds th
 # at the 10 mV of the table the share is 1: Mr 1e-16 A, Mx 2 junctions x 2 units x 1e-17 A,
 # gate 0; total 1.4e-16 A
 test stage-leak-currents {currents into the floating node at a 10 mV step} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     lmap {name current} [analysis::leak::currents hand 0.01] { format %.5g $current }
 } -result {1e-16 4e-17 0 1.4e-16}
 
 # tunnel_hv 1e-19 A/um^2 over 2 x 2 um of Mdp = 4e-19 A
 test stage-leak-gate {gate current of Mdp from its area} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [dict get [analysis::leak::currents hot 0.025] gate]
 } -result 4e-19
@@ -429,7 +420,7 @@ test stage-leak-gate {gate current of Mdp from its area} -setup {
 # share (1 - e^-1) / (1 - e^-0.4) = 1.917376: 2.68433e-16 A / 12.64 fF = 0.0212368 V/s down,
 # over the ON trip 0.090225 V: 0.23538 Hz
 test stage-leak-rate-on {a positive step drives the output down to the ON trip} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::leak::rate hand 0.025]
 } -result 0.23538
@@ -437,7 +428,7 @@ test stage-leak-rate-on {a positive step drives the output down to the ON trip} 
 # share (1 - e) / (1 - e^-0.4) = -5.211969: -7.29676e-16 A, 0.0577275 V/s up,
 # over the OFF trip 0.084704 V: 0.68152 Hz
 test stage-leak-rate-off {a negative step drives the output up to the OFF trip} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::leak::rate hand -0.025]
 } -result 0.68152
@@ -445,7 +436,7 @@ test stage-leak-rate-off {a negative step drives the output up to the OFF trip} 
 # pedestal 1e-16 C / 12.64 fF = 7.9114 mV, share 0.271272 / 0.329680 = 0.822837:
 # 1.15197e-16 A, 9.1137e-3 V/s over 0.090225 V = 0.10101 Hz
 test stage-leak-rate-pedestal {leak rate at the reset pedestal} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::leak::rate hand]
 } -result 0.10101
@@ -453,7 +444,7 @@ test stage-leak-rate-pedestal {leak rate at the reset pedestal} -setup {
 # inverter 2 nA; ON min(1 nA x 1, 10 nA), OFF min(1 nA x 4, 0.4 nA);
 # logic 10 x (1e-15 x 2 + 1e-15 x 1) = 3e-14 A
 test stage-budget-branches {branch currents at 1 nA} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     set branches [analysis::budget::branches hand 1e-9]
     lmap name {inverter on off logic} { format %.5g [dict get $branches $name] }
@@ -461,7 +452,7 @@ test stage-budget-branches {branch currents at 1 nA} -setup {
 
 # 1 + 1 + 1 + 2 + 1 + 1 + 1 + 0.4 nA + 30 fA = 8.40003 nA
 test stage-budget-total {static current at 1 nA} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.6g [analysis::budget::total hand 1e-9]
 } -result 8.40003e-09
@@ -469,7 +460,7 @@ test stage-budget-total {static current at 1 nA} -setup {
 # Mdp 1.2 - (0.80 + 0.084704) = 0.315296 V, Mdn 0.80 - 0.090225 = 0.709775 V,
 # Md 1.2 - 0.875245 = 0.324755 V, Mb2 on Vs 0.466884 V
 test stage-budget-headroom {V_DS of the amplifier, load and sink devices} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     set headroom [analysis::budget::headroom hand 1e-9]
     lmap name {Mdp Mdn Md Mb2} { format %.6g [lindex [dict get $headroom $name] 0] }
@@ -478,7 +469,7 @@ test stage-budget-headroom {V_DS of the amplifier, load and sink devices} -setup
 # Mdp 0.004 / sqrt(2 x 2) = 0.002 V, Mcoff 0.004 / sqrt(2 x 2 x 4) = 0.001 V,
 # Msf1 0.003 / 1 = 0.003 V, Mdn 0.006 / sqrt(4) = 0.003 V
 test stage-mismatch-sigma-vt {Pelgrom spread from type, area and units} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     lmap device {Mdp Mcoff Msf1 Mdn} { format %.6g [analysis::mismatch::sigma_vt hand $device] }
 } -result {0.002 0.001 0.003 0.003}
@@ -486,14 +477,14 @@ test stage-mismatch-sigma-vt {Pelgrom spread from type, area and units} -setup {
 # pMOS hypot(2, 2) mV = 2.8284 mV; sinks 0.025/0.70 x 0.75/0.025 x hypot(3, 3) mV = 4.5457 mV;
 # hypot = 5.3538 mV
 test stage-mismatch-trip-on {ON trip spread} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::mismatch::trip_sigma hand on]
 } -result 0.0053538
 
 # pMOS hypot(2, 1) mV = 2.2361 mV, sinks 4.5457 mV: 5.0659 mV
 test stage-mismatch-trip-off {OFF trip spread} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     format %.5g [analysis::mismatch::trip_sigma hand off]
 } -result 0.0050659
@@ -501,7 +492,7 @@ test stage-mismatch-trip-off {OFF trip spread} -setup {
 # spread in ln I 5.3538 / 231.642 = 0.0231124 and 5.0659 / 231.642 = 0.0218695;
 # ON 1.47625 x 2.31124 = 3.4120 %, OFF (1 - 0.30627) x 2.18695 = 1.5172 %
 test stage-mismatch-threshold-sigma {threshold spread without dark current} -setup {
-    anatest::stage_setup
+    anatest::fixture_setup
 } -body {
     list [format %.5g [analysis::mismatch::threshold_sigma hand on 1e-9]] \
         [format %.5g [analysis::mismatch::threshold_sigma hand off 1e-9]]
@@ -510,7 +501,7 @@ test stage-mismatch-threshold-sigma {threshold spread without dark current} -set
 # With dark factor d 1.1 the threshold is (e^x - 1) d, whose slope e^x d is d + 0.52387:
 # ON 1.62387 x 2.31124 = 3.7532 %; OFF slope e^-x d = 1.1 - 0.33689, 0.76311 x 2.18695 = 1.6689 %
 test stage-mismatch-threshold-sigma-dark {threshold spread with dark current} -setup {
-    anatest::stage_setup -devices [anatest::stage_table dark {
+    anatest::fixture_setup -devices [anatest::stage_table dark {
         dict set devices hand kit dantenna_leak 1e-10
     }]
 } -body {

@@ -8,23 +8,6 @@ namespace eval bohtest {
 }
 source [file join $bohtest::root tests harness.tcl]
 
-# The test files are sourced into this interpreter, because the Magic commands the primitives
-# need exist only here.
-proc bohtest::run_files {} {
-    variable here
-    set files [lsort [glob -nocomplain -directory $here test_*.tcl]]
-    if {[llength $files] == 0} {
-        bohtest::record "tests/tcl" fail "no test_*.tcl file found"
-    }
-    foreach file $files {
-        cd $bohtest::root
-        if {[catch {uplevel #0 [list source $file]} msg]} {
-            bohtest::record "load:[file tail $file]" fail "error while loading: $msg\n$::errorInfo"
-        }
-    }
-    cd $bohtest::root
-}
-
 # test run
 proc bohtest::main {} {
     variable root
@@ -37,11 +20,7 @@ proc bohtest::main {} {
     package require tcltest 2
     bohtest::wrap_tcltest
 
-    # fresh scratch folder
-    close [file tempfile scratch bohprim_tests]
-    file delete $scratch
-    file mkdir $scratch
-    tcltest::configure -tmpdir $scratch -testdir $here
+    set scratch [bohtest::scratch_dir bohprim_tests]
 
     # library, helpers, test files
     lappend ::auto_path [file join $root bohprim]

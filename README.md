@@ -178,6 +178,26 @@ figures with their margins, and the rows at risk. The bias set is the following.
 | `i_off`  | 0.9 nA  | OFF comparator sink (four input units) |
 | `i_refr` | 100 pA  | refractory bias of the self-timed reset |
 
+The table below gives the expected values over the five corners, from `make analysis` of
+2026-12-20, with the limits of the specification. They are hand values; the schematic's benches
+have not run yet.
+
+| row | at | expected over the corners | limit |
+|---|---|---|---|
+| threshold_on        | 1 nA, 25 nA | 28.1 to 35.0 %, 27.5 to 29.1 % | 15 to 45 % |
+| threshold_off       | 1 nA, 25 nA | 24.2 to 30.3 %, 23.7 to 25.2 % | 15 to 45 % |
+| threshold_on_sigma  | 1 nA        | 2.0 to 2.2 %                   | at most 6 % |
+| threshold_off_sigma | 1 nA        | 1.1 to 1.2 %                   | at most 6 % |
+| latency_on          | 1 nA        | 4.6 to 8.3 us                  | at most 50 us |
+| latency_off         | 1 nA        | 11.6 to 17.6 us                | at most 50 us |
+| leak_rate           | 1 nA        | 0.002 to 0.61 Hz               | at most 1 Hz |
+| static_current      | 1 nA        | 29.2 to 29.7 nA                | at most 40 nA |
+| rearm events ON, OFF | 1 nA       | 4 to 5, 3 to 4                 | at least 3 |
+
+The leak rate rests on an estimate of the charge a reset leaves on the floating node, and the OFF
+count of 3 at ss_85 is the least that thresholds inside their window give; `doc/analysis.md`
+section 12 lists these rows.
+
 ## 6. Repository layout
 
 The folders hold the parts below.

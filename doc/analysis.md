@@ -168,7 +168,7 @@ A single-pixel bench holds r_e and r_n at the tile's quiescent Vs, taken from a 
 
 ### 5.9 Planted faults
 
-C_diff 10:1 halves C1 to 30 units. Both thresholds then leave 15 to 45 % at every corner, so the fault cdiff_10to1 fails threshold_on everywhere.
+C_diff 10:1 halves C1 to 30 units. The ON threshold then passes 45 % in 10 of the 10 corner and photocurrent cases and the OFF threshold in 2, so the fault cdiff_10to1 names threshold_on.
 
 | corner | I_ph | ON (%) | threshold_on | OFF (%) | threshold_off |
 |--------|------|--------|--------------|---------|---------------|
