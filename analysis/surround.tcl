@@ -37,7 +37,8 @@ proc analysis::surround::link_resistance {corner} {
     return [expr {[analysis::kit $corner rhigh_sheet] * $squares + [analysis::kit $corner rhigh_end]}]
 }
 
-# vertical conductance G = i_sf2 / U_T of the 2T follower
+# Vertical conductance of the 2T follower, from "Center-Surround Dynamic Vision Sensor",
+# section II.A: G_2T = I_G / U_T.
 proc analysis::surround::conductance {corner {current ""}} {
     if {$current eq ""} { set current [analysis::b i_sf2] }
     return [expr {$current / [analysis::ut $corner]}]

@@ -289,7 +289,10 @@ findings (P1 to P7) are answered in the table below.
      - critical
      - A latching event stage cleared by the reset, no node without capacitance, and one fixed
        set of simulator options that every bench shares.
-     - Every bench run on the schematic at all five corners before it gates a row.
+     - Every bench run on the schematic at all five corners before it gates a row. The hand
+       analysis (``doc/analysis.md`` section 5.11) shows that the leak bench's drift is a current
+       of femtoamperes, far below ngspice's default current tolerance, so the shared option set
+       must be chosen for it.
      - Not built yet.
    * - P6
      - The capacitors take too much area and the loop gain is low.
