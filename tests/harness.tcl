@@ -145,3 +145,23 @@ proc bohtest::report {misses} {
     return $failed
 }
 
+
+# outcome of the files against the known misses, then the scratch folder removed
+proc bohtest::finish {scratch} {
+    variable here
+    set failed [bohtest::report [bohtest::read_misses [file join $here known_misses.txt]]]
+    file delete -force $scratch
+    return $failed
+}
+
+# Every step runs under catch and the exit code is set here, because Magic exits 0 after a
+# script error of its own.
+proc bohtest::exit_after {script} {
+    variable label
+    if {[catch {uplevel #0 $script} failed]} {
+        puts "FAILED all.tcl: $::errorInfo"
+        puts "$label: 0 passed, 1 failed"
+        exit 1
+    }
+    exit [expr {$failed > 0 ? 1 : 0}]
+}

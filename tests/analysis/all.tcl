@@ -28,14 +28,7 @@ proc bohtest::main {} {
         bohtest::run_files
     }
 
-    set failed [bohtest::report [bohtest::read_misses [file join $here known_misses.txt]]]
-    file delete -force $scratch
-    return $failed
+    return [bohtest::finish $scratch]
 }
 
-if {[catch {bohtest::main} failed]} {
-    puts "FAILED all.tcl: $::errorInfo"
-    puts "analysis: 0 passed, 1 failed"
-    exit 1
-}
-exit [expr {$failed > 0 ? 1 : 0}]
+bohtest::exit_after bohtest::main

@@ -32,16 +32,7 @@ proc bohtest::main {} {
         bohtest::run_files
     }
 
-    set failed [bohtest::report [bohtest::read_misses [file join $here known_misses.txt]]]
-    file delete -force $scratch
-    return $failed
+    return [bohtest::finish $scratch]
 }
 
-# Every step runs under catch and the exit code is set here, because Magic exits 0 after a
-# script error of its own.
-if {[catch {bohtest::main} failed]} {
-    puts "FAILED all.tcl: $::errorInfo"
-    puts "tcl: 0 passed, 1 failed"
-    exit 1
-}
-exit [expr {$failed > 0 ? 1 : 0}]
+bohtest::exit_after bohtest::main
