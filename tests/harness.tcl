@@ -26,9 +26,16 @@ proc bohtest::run_files {} {
     cd $root
 }
 
-# fresh scratch folder as tcltest's temporary directory
-proc bohtest::scratch_dir {prefix} {
+# tcltest loaded and counted, in a fresh scratch folder
+# The caller's arguments are cleared, because tcltest reads ::argv when first configured.
+proc bohtest::start {prefix} {
+    variable root
     variable here
+    cd $root
+    set ::argv {}
+    set ::argc 0
+    package require tcltest 2
+    bohtest::wrap_tcltest
     close [file tempfile scratch $prefix]
     file delete $scratch
     file mkdir $scratch

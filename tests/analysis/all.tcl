@@ -14,13 +14,7 @@ set bohtest::misses_file tests/analysis/known_misses.txt
 proc bohtest::main {} {
     variable root
     variable here
-    cd $root
-    set ::argv {}
-    set ::argc 0
-    package require tcltest 2
-    bohtest::wrap_tcltest
-
-    set scratch [bohtest::scratch_dir bohprim_analysis]
+    set scratch [bohtest::start bohprim_analysis]
 
     if {[catch {uplevel #0 [list source [file join $here common.tcl]]} msg]} {
         bohtest::record "load:common.tcl" fail "error while loading: $msg"

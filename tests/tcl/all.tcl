@@ -12,15 +12,7 @@ source [file join $bohtest::root tests harness.tcl]
 proc bohtest::main {} {
     variable root
     variable here
-    cd $root
-
-    # Magic's own arguments are cleared, because tcltest reads ::argv when first configured.
-    set ::argv {}
-    set ::argc 0
-    package require tcltest 2
-    bohtest::wrap_tcltest
-
-    set scratch [bohtest::scratch_dir bohprim_tests]
+    set scratch [bohtest::start bohprim_tests]
 
     # library, helpers, test files
     lappend ::auto_path [file join $root bohprim]
