@@ -12,7 +12,6 @@ set bohtest::misses_file tests/analysis/known_misses.txt
 
 # test run
 proc bohtest::main {} {
-    variable root
     variable here
     set scratch [bohtest::start bohprim_analysis]
 
