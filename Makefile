@@ -9,7 +9,7 @@ GALLERY  := $(basename $(notdir $(wildcard gallery/gal_*.spice)))
 SIZES    := $(shell sed -n 's/^\.subckt \([A-Za-z0-9_]*\).*/\1/p' gallery/sizes.spice)
 SOURCES  := $(wildcard bohprim/*.tcl) gallery/gallery.tcl
 
-.PHONY: setup gallery png bias test tcltest pytest devices analysis analysistest signoff pending lock clean
+.PHONY: setup gallery png bias test tcltest pytest guardcheck devices analysis analysistest signoff pending lock clean
 
 # packages from Debian and PyPI
 setup:
@@ -42,6 +42,10 @@ tcltest: build/gallery/.done
 
 pytest:
 	$(PYTHON) -m pytest -q tests/py
+
+# guard ring check of every built GDS that places a listed cell
+guardcheck:
+	$(PYTHON) rules/guard_ring.py --find build/gds
 
 # device and kit table of the hand analysis
 devices:

@@ -165,9 +165,15 @@ proc bohprim::views_write_file {path text} {
 # ng 2 m 1}, nets in the kit's order d g s b.
 proc bohprim::write_views {name dir ports devices {generator ""}} {
     bohprim::views_check $name $ports $devices
-    set definition [bohprim::views_subckt $name $ports $devices]
-    set spice      [bohprim::views_spice $name $definition $generator]
-    set sym        [bohprim::views_sym $name $ports $definition $generator]
+    return [bohprim::write_definition_views $name $dir $ports \
+        [bohprim::views_subckt $name $ports $devices] $generator]
+}
+
+# Writes the views of a cell whose .subckt .. .ends lines are given, as a cell
+# that holds another cell's devices under its own name.
+proc bohprim::write_definition_views {name dir ports definition {generator ""}} {
+    set spice [bohprim::views_spice $name $definition $generator]
+    set sym   [bohprim::views_sym $name $ports $definition $generator]
 
     file mkdir $dir
     set spice_path [file join $dir $name.spice]

@@ -316,8 +316,13 @@ findings (P1 to P7) are answered in the table below.
        was about 4 % ON and 1.2 % OFF, and an rhigh of 0.5 x 43.1 um gave 140 kOhm.
      - none
      - No fix is needed. The turned inverter and the 2T follower are kept.
-     - The latency bench and the array benches at all five corners.
-     - Not built yet.
+     - The latency bench and the array benches at all five corners. The comparator pair's own
+       offset spread is the row ``pair_offset_sigma`` of ``signoff/bohprim.toml`` (the ringed
+       pair ``gal_cmp_ring``, extracted, 40 samples at each corner), compared with its Pelgrom
+       estimate by ``gallery-figure-offset-sigma`` in ``tests/analysis/test_gallery_figures.tcl``.
+     - ``signoff run signoff/bohprim.toml``, 2026-12-20: offset spread 1.05 mV at every corner
+       against 1.005 mV by the Pelgrom estimate and a 1.5 mV limit. Pixel benches not built
+       yet.
 
 
 4. Second review

@@ -13,6 +13,24 @@ proc gallery_cell {name proc args} {
     puts "gallery: $name"
 }
 
+# pair drawn and placed in a new cell, which is left as the edit cell
+proc gallery_place {name pair options} {
+    global root
+    bohprim::pair $pair {*}$options -dir [file join $root build gallery]
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    getcell $pair
+}
+
+# GDS of a cell with its subcells
+proc gallery_write {name} {
+    global root
+    load $name
+    gds write [file join $root build gds $name.gds]
+    puts "gallery: $name"
+}
+
 # gallery cells
 set gallery {
     gal_pair_cmp   pair   {-type sg13_lv_pmos -w 1.5 -l 3.2 -fingers 2 -centroid ABBA      -dummies 1}
@@ -63,6 +81,17 @@ set status [catch {
     foreach {name proc options} [concat $gallery $sizes] {
         gallery_cell $name $proc {*}$options
     }
+    set dir [file join $root build gallery]
+
+    # comparator pair in its ptap ring
+    gallery_place gal_cmp_ring gal_cmp_pair {-type sg13_lv_pmos -w 1.5 -l 3.2 -fingers 2 -centroid ABBA -dummies 1}
+    bohprim::guardring -around gal_cmp_pair -type ptap -dir $dir
+    gallery_write gal_cmp_ring
+
+    # nMOS pair in an ntap ring and its n-well
+    gallery_place gal_nring gal_nring_pair {-type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid ABBA -dummies 1}
+    bohprim::guardring -around gal_nring_pair -type ntap -dir $dir
+    gallery_write gal_nring
 } err]
 if {$status != 0} {
     puts stderr "gallery: $err"

@@ -15,6 +15,16 @@ if ! make --no-print-directory build/gallery/.done png; then
     status=1
 fi
 
+# guard rings of the built cells
+if make --no-print-directory guardcheck > build/test/guardcheck.log 2>&1; then
+    passed=$((passed + 1))
+    tail -n 1 build/test/guardcheck.log
+else
+    cat build/test/guardcheck.log
+    echo "FAILED guardcheck: make guardcheck found a fault or could not judge"
+    failed=$((failed + 1))
+fi
+
 # counts of a closing line "LABEL: N passed, N failed" in a log
 count_closing() {
     local label=$1 log=$2 line
@@ -33,6 +43,10 @@ bash tests/tcl/run.sh > build/test/tcl.log 2>&1 || status=1
 grep -E '^(FAILED|listed miss)' build/test/tcl.log
 tail -n 2 build/test/tcl.log
 count_closing tcl build/test/tcl.log
+
+# SIGNOFF OPEN exits 0 with every failure on the pending list. The run comes before the
+# analysis tests, because the gallery figures are read from its spec/values.csv.
+signoff run signoff/bohprim.toml || { echo "run_all: signoff run signoff/bohprim.toml failed"; status=1; }
 
 # hand analysis tests
 make --no-print-directory bias > build/test/bias.log 2>&1 || { cat build/test/bias.log; status=1; }
@@ -73,8 +87,6 @@ fi
 passed=$((passed + ${p:-0}))
 failed=$((failed + ${f:-0}))
 
-# SIGNOFF OPEN exits 0 with every failure on the pending list
-signoff run signoff/bohprim.toml || { echo "run_all: signoff run signoff/bohprim.toml failed"; status=1; }
 
 echo
 echo "signoff/pending, the rows still open:"

@@ -51,3 +51,19 @@ C {lab_pin.sym} 540 190 0 0 {name=l7_1 sig_type=std_logic lab=x7_d0}
 C {lab_pin.sym} 540 210 0 0 {name=l7_2 sig_type=std_logic lab=x7_d1}
 C {lab_pin.sym} 660 190 0 1 {name=l7_3 sig_type=std_logic lab=x7_s}
 C {lab_pin.sym} 660 210 0 1 {name=l7_4 sig_type=std_logic lab=x7_b}
+C {gal_cmp_ring.sym} 900 200 0 0 {name=x8}
+C {lab_pin.sym} 830 170 0 0 {name=l8_1 sig_type=std_logic lab=x8_da}
+C {lab_pin.sym} 830 190 0 0 {name=l8_2 sig_type=std_logic lab=x8_db}
+C {lab_pin.sym} 830 210 0 0 {name=l8_3 sig_type=std_logic lab=x8_ga}
+C {lab_pin.sym} 830 230 0 0 {name=l8_4 sig_type=std_logic lab=x8_gb}
+C {lab_pin.sym} 970 170 0 1 {name=l8_5 sig_type=std_logic lab=x8_s}
+C {lab_pin.sym} 970 190 0 1 {name=l8_6 sig_type=std_logic lab=x8_b}
+C {lab_pin.sym} 970 210 0 1 {name=l8_7 sig_type=std_logic lab=x8_sub}
+C {gal_nring.sym} 1200 200 0 0 {name=x9}
+C {lab_pin.sym} 1120 170 0 0 {name=l9_1 sig_type=std_logic lab=x9_da}
+C {lab_pin.sym} 1120 190 0 0 {name=l9_2 sig_type=std_logic lab=x9_db}
+C {lab_pin.sym} 1120 210 0 0 {name=l9_3 sig_type=std_logic lab=x9_ga}
+C {lab_pin.sym} 1120 230 0 0 {name=l9_4 sig_type=std_logic lab=x9_gb}
+C {lab_pin.sym} 1280 170 0 1 {name=l9_5 sig_type=std_logic lab=x9_s}
+C {lab_pin.sym} 1280 190 0 1 {name=l9_6 sig_type=std_logic lab=x9_b}
+C {lab_pin.sym} 1280 210 0 1 {name=l9_7 sig_type=std_logic lab=x9_guard}

@@ -1,0 +1,276 @@
+#------------------------------------------------------------------------------
+# guardring.tcl  Tap ring around a placed instance
+#------------------------------------------------------------------------------
+
+namespace eval bohprim {}
+
+proc bohprim::guardring_defaults {} {
+    return {-around required -type required -width "" -space "" -net "" -dir .}
+}
+
+# layers of a ring type: tap, its contact, and whether it sits in its own n-well
+proc bohprim::guardring_layers {type} {
+    switch -- $type {
+        ptap { return {psubdiff psubdiffcont 0} }
+        ntap { return {nsubdiff nsubdiffcont 1} }
+    }
+}
+
+# Use of the edit cell named by -around: a use name, or a cell placed exactly once. The edit
+# cell is the window's, because "cellname list self" names the cell of a fresh getcell, and
+# its uses are listed with the top cell selected.
+proc bohprim::guardring_use {procname around} {
+    set parent [cellname list window]
+    select top cell
+    set uses [instance list children]
+    select clear
+    if {$around in $uses} {
+        return $around
+    }
+    set found {}
+    foreach use $uses {
+        if {[bohprim::guardring_use_info $use celldef] eq $around} { lappend found $use }
+    }
+    if {[llength $found] == 0} {
+        bohprim::fail $procname "-around $around: no instance or cell of that name is placed in $parent"
+    }
+    if {[llength $found] > 1} {
+        bohprim::fail $procname "-around $around: the cell is placed [llength $found] times in $parent ([join $found {, }]); name one instance"
+    }
+    return [lindex $found 0]
+}
+
+# port labels of a cell's .mag file in port order, as {name layer x1 y1 x2 y2} in nm
+# The file's coordinates are Magic internal units, one grid step each ("magscale 1 2").
+proc bohprim::guardring_labels {procname path} {
+    if {[catch {open $path r} channel]} {
+        bohprim::fail $procname "cannot read the layout of the enclosed cell: $channel"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[lsearch -exact $lines "magscale 1 2"] < 0} {
+        bohprim::fail $procname "[file tail $path] is not in the units this proc reads (magscale 1 2)"
+    }
+    set grid [bohprim::rule grid]
+    set labels {}
+    set last ""
+    foreach line $lines {
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
+            set last [list $name $layer [expr {$x1 * $grid}] [expr {$y1 * $grid}] [expr {$x2 * $grid}] [expr {$y2 * $grid}]]
+        } elseif {[regexp {^port (\d+) } $line -> index] && $last ne ""} {
+            dict set labels $index $last
+            set last ""
+        }
+    }
+    set ordered {}
+    foreach index [lsort -integer [dict keys $labels]] {
+        lappend ordered [dict get $labels $index]
+    }
+    return $ordered
+}
+
+# Cell or orientation of a use, asked of the selection: "instance list" given a use name looks
+# for it in Magic's edit cell, which a load of another cell can leave behind.
+proc bohprim::guardring_use_info {use what} {
+    select cell $use
+    set value [instance list $what]
+    select clear
+    return $value
+}
+
+# least ring width: a contact row in its enclosure (Cnt_a, Cnt_c); Metal1 and Activ fit it
+proc bohprim::guardring_min_width {} {
+    set width [expr {[bohprim::rule Cnt_a] + 2 * [bohprim::rule Cnt_c]}]
+    return [list [expr {max($width, [bohprim::rule Act_a], [bohprim::rule M1_a])}] "Cnt_a + 2 Cnt_c"]
+}
+
+# Least space from the enclosed cell's box to the ring's tap, and the rule that sets it. A
+# ptap ring keeps NW_f (NW_f1 by thick oxide) from the cell's n-well; an ntap ring's own well
+# encloses its tap by NW_e and keeps NW_d and NW_f (NW_d1, NW_f1) from the cell's taps and
+# devices, and NW_b from another well.
+proc bohprim::guardring_min_space {type thick} {
+    set suffix [expr {$thick ? "1" : ""}]
+    if {$type eq "ptap"} {
+        set candidates [list NW_f$suffix [bohprim::rule NW_f$suffix] Act_b [bohprim::rule Act_b] \
+            M1_b [bohprim::rule M1_b]]
+    } else {
+        set well [expr {max([bohprim::rule NW_d$suffix], [bohprim::rule NW_f$suffix], [bohprim::rule NW_b])}]
+        set candidates [list "NW_e + max(NW_d$suffix, NW_f$suffix, NW_b)" [expr {[bohprim::rule NW_e] + $well}] \
+            M1_b [bohprim::rule M1_b]]
+    }
+    set best ""
+    set value 0
+    foreach {name space} $candidates {
+        if {$space > $value} {
+            set best  $name
+            set value $space
+        }
+    }
+    return [list $value $best]
+}
+
+proc bohprim::guardring_check {argv} {
+    set procname bohprim::guardring
+    set options [bohprim::parse_opts $procname $argv [bohprim::guardring_defaults]]
+    set type [dict get $options type]
+    if {$type ni {ptap ntap}} {
+        bohprim::fail $procname "-type $type is not a ring type (ptap, ntap)"
+    }
+
+    # net name
+    set net [dict get $options net]
+    if {$net eq ""} {
+        set net [expr {$type eq "ptap" ? "SUB" : "GUARD"}]
+    }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
+        bohprim::fail $procname "-net $net is not a plain name (letters, digits, _)"
+    }
+    bohprim::check_dir $procname [dict get $options dir]
+
+    # enclosed instance and its cell
+    set use [bohprim::guardring_use $procname [dict get $options around]]
+    set cell [bohprim::guardring_use_info $use celldef]
+    set orientation [bohprim::guardring_use_info $use orientation]
+    if {$orientation ne "0"} {
+        bohprim::fail $procname "-around $use is placed with orientation $orientation; its port labels are copied unturned, so place it unturned"
+    }
+    # The enclosed cell's views are looked for where Magic keeps its file, else in -dir.
+    set folder [cellname filepath $cell]
+    if {$folder eq "" || ![file isfile [file join $folder $cell.spice]]} {
+        set folder [dict get $options dir]
+    }
+    set stub [file join $folder $cell.spice]
+    if {![file isfile $stub]} {
+        bohprim::fail $procname "-around $use: its cell $cell has no SPICE stub $stub"
+    }
+    set ports [bohprim::read_stub_ports $stub]
+    if {$net in $ports} {
+        bohprim::fail $procname "-net $net is already a port of $cell"
+    }
+    set magfile [file join $folder $cell.mag]
+    set labels [bohprim::guardring_labels $procname $magfile]
+    set names {}
+    foreach label $labels { lappend names [lindex $label 0] }
+    if {$names ne $ports} {
+        bohprim::fail $procname "the port labels of $cell ($names) differ from its stub's ports ($ports)"
+    }
+
+    # thick oxide in the enclosed cell
+    set channel [open $magfile r]
+    set thick [regexp -line {^<< hv} [read $channel]]
+    close $channel
+
+    # width and space against the kit's rules
+    lassign [bohprim::guardring_min_width] min_width width_rule
+    set width $min_width
+    if {[dict get $options width] ne ""} {
+        set width [bohprim::check_length $procname -width [dict get $options width] "" ""]
+        if {$width < $min_width} {
+            bohprim::fail $procname "-width [dict get $options width] um is below $width_rule = [bohprim::um $min_width] um"
+        }
+    }
+    lassign [bohprim::guardring_min_space $type $thick] min_space space_rule
+    set space $min_space
+    if {[dict get $options space] ne ""} {
+        set space [bohprim::check_length $procname -space [dict get $options space] "" ""]
+        if {$space < $min_space} {
+            bohprim::fail $procname "-space [dict get $options space] um is below $space_rule = [bohprim::um $min_space] um"
+        }
+    }
+
+    return [dict create type $type net $net use $use cell $cell ports $ports labels $labels \
+        stub $stub width $width space $space dir [dict get $options dir]]
+}
+
+# the ring's four sides, outer box given, as boxes in nm
+proc bohprim::guardring_sides {x1 y1 x2 y2 width} {
+    return [list \
+        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
+        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
+        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
+        [list [expr {$x2 - $width}] $y1 $x2 $y2]]
+}
+
+# Draws a closed tap ring around an instance of the edit cell, copies the instance's port
+# labels up, labels the ring's net, saves the edit cell and writes its views.
+proc bohprim::guardring {args} {
+    set checked [bohprim::guardring_check $args]
+    dict with checked {}
+    set parent [cellname list window]
+    lassign [bohprim::guardring_layers $type] diffusion contact_type in_well
+
+    # instance box and the offset of the cell's own coordinates
+    select cell $use
+    lassign [box values] ux1 uy1 ux2 uy2
+    set ux1 [bohprim::nm $ux1]
+    set uy1 [bohprim::nm $uy1]
+    set ux2 [bohprim::nm $ux2]
+    set uy2 [bohprim::nm $uy2]
+    load $cell
+    select top cell
+    lassign [box values] cx1 cy1
+    load $parent
+    select clear
+    set dx [expr {$ux1 - [bohprim::nm $cx1]}]
+    set dy [expr {$uy1 - [bohprim::nm $cy1]}]
+
+    # ring
+    set x1 [expr {$ux1 - $space - $width}]
+    set y1 [expr {$uy1 - $space - $width}]
+    set x2 [expr {$ux2 + $space + $width}]
+    set y2 [expr {$uy2 + $space + $width}]
+    foreach side [bohprim::guardring_sides $x1 $y1 $x2 $y2 $width] {
+        bohprim::paint_nm $diffusion {*}$side
+        bohprim::paint_nm metal1 {*}$side
+    }
+
+    # An ntap ring sits in its own n-well annulus, NW_e past the tap on both edges.
+    if {$in_well} {
+        set enclosure [bohprim::rule NW_e]
+        set well_width [expr {$width + 2 * $enclosure}]
+        foreach side [bohprim::guardring_sides [expr {$x1 - $enclosure}] [expr {$y1 - $enclosure}] \
+                [expr {$x2 + $enclosure}] [expr {$y2 + $enclosure}] $well_width] {
+            bohprim::paint_nm nwell {*}$side
+        }
+    }
+
+    # Contact rows stop a cut space short of the corners, because Magic fills each painted
+    # rectangle with its own cut array and two arrays meeting at a corner break Cnt_b.
+    set enclosure [bohprim::rule Cnt_c]
+    set cut_space [bohprim::rule Cnt_b]
+    set inner [expr {$width - 2 * $enclosure}]
+    bohprim::paint_nm $contact_type [expr {$x1 + $enclosure}] [expr {$y1 + $enclosure}] \
+        [expr {$x2 - $enclosure}] [expr {$y1 + $enclosure + $inner}]
+    bohprim::paint_nm $contact_type [expr {$x1 + $enclosure}] [expr {$y2 - $enclosure - $inner}] \
+        [expr {$x2 - $enclosure}] [expr {$y2 - $enclosure}]
+    set column_bottom [expr {$y1 + $width + $cut_space}]
+    set column_top    [expr {$y2 - $width - $cut_space}]
+    if {$column_top > $column_bottom} {
+        bohprim::paint_nm $contact_type [expr {$x1 + $enclosure}] $column_bottom \
+            [expr {$x1 + $enclosure + $inner}] $column_top
+        bohprim::paint_nm $contact_type [expr {$x2 - $enclosure - $inner}] $column_bottom \
+            [expr {$x2 - $enclosure}] $column_top
+    }
+
+    # The instance's port labels go on paint of the parent laid over the instance's own, so
+    # each port net is the parent's as well.
+    set index 1
+    foreach label $labels {
+        lassign $label name layer lx1 ly1 lx2 ly2
+        set box [list [expr {$lx1 + $dx}] [expr {$ly1 + $dy}] [expr {$lx2 + $dx}] [expr {$ly2 + $dy}]]
+        bohprim::paint_nm $layer {*}$box
+        bohprim::port_nm $name $layer $index {*}$box
+        incr index
+    }
+    bohprim::port_nm $net metal1 $index $x1 $y1 [expr {$x1 + $width}] [expr {$y1 + $width}]
+
+    # save and views
+    cellname filepath $parent [file normalize $dir]
+    save
+    set definition [bohprim::read_stub_definition $stub]
+    set body [lrange $definition 1 end]
+    set ring_ports [concat $ports [list $net]]
+    bohprim::write_definition_views $parent $dir $ring_ports \
+        [linsert $body 0 ".subckt $parent [join $ring_ports { }]"] "bohprim::guardring"
+    return [dict create cell $parent use $use net $net width_nm $width space_nm $space]
+}

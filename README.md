@@ -7,11 +7,12 @@ error that names the rule. The library is proved on a real block, the pixel of a
 dynamic vision sensor (csdvs) with fast ON/OFF comparators, whose specification is
 `signoff/csdvs.limits.toml`.
 
-Two primitives are built, `bohprim::pair` and `bohprim::mirror`, the cells of the pixel's ON/OFF
-comparators. Seven gallery cells and 41 size cells are signed off for DRC, LVS and extraction in
-CI. The hand analysis of the pixel at 1.2 V (section 5) sets its operating point, sizes and the
-expected value of every row. The pixel's schematic and layout and the guard ring, capacitor array,
-resistor and photodiode primitives are not built yet, and every such item stands in
+Three primitives are built: `bohprim::pair` and `bohprim::mirror`, the cells of the pixel's ON/OFF
+comparators, and `bohprim::guardring`, the tap ring around a placed cell. Nine gallery cells and 41
+size cells are signed off for DRC, LVS and extraction in CI, and the project's own rule check
+(`make guardcheck`) requires a guard ring around every listed cell. The hand analysis of the pixel at 1.2 V (section 5) sets its operating point, sizes and the
+expected value of every row. The pixel's schematic and layout and the capacitor array, resistor and
+photodiode primitives are not built yet, and every such item stands in
 `signoff/pending`.
 
 ## 1. Gallery
@@ -30,6 +31,8 @@ the same day, which passed DRC, LVS and extraction for every gallery and size ce
 | gal_mirror_n11 | comparator bias mirror, sg13_lv_nmos 1/2 um units, ratio 1:1                           | 16.525 x 4.295 |
 | gal_mirror_n14 | sg13_lv_nmos 1/2 um units, ratio 1:4                                                   | 30.805 x 4.295 |
 | gal_mirror_p21 | sg13_lv_pmos 1/2 um units, ratio 2:1                                                   | 23.705 x 4.850 |
+| gal_cmp_ring   | gal_cmp_pair (the comparator pair above, its own cell) placed in a ptap ring            | 26.875 x 6.490 |
+| gal_nring      | gal_nring_pair (sg13_lv_nmos 1/1 um, 2 fingers each, ABBA) in an ntap ring and its n-well | 12.855 x 7.030 |
 
 The size cells (`gallery/sizes.spice` holds their LVS references) cover each MOS type at its
 least L and at its least W, each with `-dummies 0`, 1 and 2, a pair at the least W and L
@@ -71,6 +74,10 @@ The procs run inside `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.
     package require bohprim
     bohprim::pair Mcmp -type sg13_lv_pmos -w 1.5 -l 3.2 -fingers 2 -centroid ABBA -dummies 1 -dir build
     bohprim::mirror Mb -type sg13_lv_nmos -ratio {1 1} -dummies 1 -dir build
+    cellname create Mcmp_ring
+    load Mcmp_ring
+    getcell Mcmp
+    bohprim::guardring -around Mcmp -type ptap -dir build
 
 Every option is judged before anything is drawn. A refusal is a Tcl error naming the option, the
 value and the rule, and it leaves no cell or file behind, for example
@@ -121,13 +128,43 @@ output's centroid lies on the reference's. The options are listed below.
 The ports are `D0` (the reference's drain and the common gate), `D1` to `DN` (the outputs'
 drains), `S` and `B`, in that order.
 
-### 3.3 Views
+A thin-oxide mirror copies its ratio only with its output drain near the reference's. The lv nMOS
+of 1/2 um has an Early voltage of about 1.2 V at 1 nA, and at ff_85 it passes 6.4 nA a unit at
+V_GS = 0, more than a 1 nA reference (`analysis/devices.tcl`). The pixel's sinks are therefore
+thick oxide (`doc/analysis.md`).
+
+### 3.3 bohprim::guardring
+
+    bohprim::guardring -around CELL -type ptap|ntap [-width UM] [-space UM] [-net NAME] [-dir DIR]
+
+A closed tap ring is drawn in the edit cell around the bounding box of one placed instance. It is
+contacted along every side and covered by Metal1 all round, and an ntap ring sits in its own
+n-well annulus. The instance's port labels are copied into the edit cell over its wires, so the
+edit cell's ports are the instance's and then the ring's net. The edit cell is saved and its views
+are written with the instance's devices. The options are listed below.
+
+| option | meaning | default |
+|---|---|---|
+| `-around` | an instance of the edit cell, or a cell placed there exactly once, unturned | required |
+| `-type`   | `ptap` (p+ substrate tie) or `ntap` (n+ tie in an n-well ring) | required |
+| `-width`  | ring width in um, at least Cnt_a + 2 Cnt_c (0.3 um) | 0.3 |
+| `-space`  | from the instance's box to the tap, in um, at least NW_f for ptap (NW_f1 = 0.62 um around thick oxide), NW_e + max(NW_d, NW_f, NW_b) for ntap | the least |
+| `-net`    | name of the ring's port | `SUB` (ptap), `GUARD` (ntap) |
+| `-dir`    | folder of the views; the instance's stub is looked for there when Magic holds no path for it | `.` |
+
+`rules/guard_ring.py` (KLayout Python, `make guardcheck` on every built GDS that places a cell of
+`rules/guard_ring.toml`) finds each instance of a listed cell and requires its box in a hole of
+the merged tap of the right type, the ring at least 0.3 um wide all round, a contact along every
+side and Metal1 over the ring. It prints one line per instance and per fault, exits 1 on a fault
+and 2 when it cannot judge (a missing or garbled file, a listed cell absent, no instance of any).
+
+### 3.4 Views
 
 Each proc writes three views of NAME into its folder. They name the same ports in the same order.
 
 | file | view |
 |---|---|
-| `NAME.mag`   | flat layout, ports labelled on metal |
+| `NAME.mag`   | layout, ports labelled on metal (flat, but for a ringed cell, which holds its instance) |
 | `NAME.sym`   | xschem symbol, pins in port order, carrying the stub as its `spice_sym_def`, so a schematic that places it netlists the devices with no `NAME.sch` |
 | `NAME.spice` | stub, `.subckt NAME ports` with the kit devices and their W, L, ng and m |
 
@@ -204,7 +241,8 @@ The folders hold the parts below.
 
 | folder | contents |
 |---|---|
-| `bohprim/` | the Tcl package: rules, options, unit (one generator device), route, views, cell, mosrow (rows of fingers), pair, mirror |
+| `bohprim/` | the Tcl package: rules, options, unit (one generator device), route, views, cell, mosrow (rows of fingers), pair, mirror, guardring |
+| `rules/`   | `guard_ring.py`, the project's guard-ring rule check, and `guard_ring.toml`, the cells it guards |
 | `gallery/` | `gallery.tcl`, the LVS reference of each gallery cell, `sizes.spice` for the size cells, `gallery_png.py` |
 | `analysis/` | the hand analysis: one Tcl file per stage, `sizes.tcl`, the generated device table `devices.tcl` with its generator `measure.tcl`, `document.tcl` (writes `doc/analysis.md`), the ngspice decks in `decks/` |
 | `bias/`    | `typ.tcl`, the bias set, and `render.tcl`, its writer to SPICE and JSON |
