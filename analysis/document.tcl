@@ -382,9 +382,9 @@ proc analysis::document::build {} {
     }
     analysis::document::add \
         "An event count of 3 on the rearm ramp is the least that thresholds inside 15 to 45 % give, as the\
-         specification's own comment on the rearm rows shows (1.45^3 < 4), so it meets its row; it is\
-         listed because one more percent on the OFF threshold at that corner would not lose it, while a\
-         later reset on the rising ramp could." \
+         specification's own comment on the rearm rows shows (1.45^3 < 4), so it meets its row. It is\
+         listed because it has no event to spare: an ON reset that ends lower on the rising ramp leaves\
+         the falling ramp less to cover." \
         "The leak row rests on the residual reset charge, an estimate that the schematic's leak bench must\
          confirm: section 5.3 gives the pedestal at which each corner reaches 1 Hz. The cmp_mirror_on\
          fault rests on the latency bench (section 5.9)."

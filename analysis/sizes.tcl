@@ -27,7 +27,7 @@ set sizes {
 
 # name   value, then the reason
 set passives {
-    unit_w       {value 2.0   reason "MIM unit side in um; every capacitor of the amplifier is a count of this unit"}
+    unit_w       {value 2.2   reason "MIM unit side in um, the least with which bohprim::capcc can change net within a column; every capacitor of the amplifier is a count of this unit"}
     c1_units     {value 60    reason "C1 = 20 C2"}
     ch_units     {value 58    reason "Ch = C1 / (surround gain), rounded to a unit"}
     c2_units     {value 3     reason "three units, so the reset step and the drift it drives keep the leak rate under 1 Hz"}

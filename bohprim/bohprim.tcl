@@ -7,7 +7,7 @@ namespace eval bohprim {
 }
 
 # parts in load order
-foreach part {rules options unit route views cell mosrow pair mirror guardring} {
+foreach part {rules options unit route views cell mosrow pair mirror guardring capcc} {
     source [file join $bohprim::home $part.tcl]
 }
 

@@ -40,6 +40,8 @@ set gallery {
     gal_mirror_n11 mirror {-type sg13_lv_nmos -ratio {1 1} -dummies 1}
     gal_mirror_n14 mirror {-type sg13_lv_nmos -ratio {1 4} -dummies 1}
     gal_mirror_p21 mirror {-type sg13_lv_pmos -ratio {2 1} -dummies 1}
+    gal_capcc_2    capcc  {-unit cap_cmim -ratio {20 1} -dummies 1 -rows 3}
+    gal_capcc_3    capcc  {-unit cap_cmim -ratio {60 58 3} -dummies 1 -rows 7}
 }
 
 # size cells: each type at its least L and least W, and either side of the

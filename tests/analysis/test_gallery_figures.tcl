@@ -20,6 +20,10 @@ namespace eval anatest::gallery {
     # mirror
     variable ratio       4.0   ;# output units over reference units
 
+    # MIM array, units of C1 over units of C2
+    variable cap_ratio        20.0
+    variable cap_tolerance    0.15
+
     # tolerances on the hand estimates
     variable offset_tolerance 0.30
     variable ratio_tolerance  0.10
@@ -223,3 +227,11 @@ test gallery-figure-ratio-1n {mirror ratio at 1 nA, tt_27, within 10 % of the ha
         [anatest::gallery::figure $anatest::gallery::values mirror_n14_ratio_1n tt_27] \
         [anatest::gallery::mirror_ratio 1e-9] $anatest::gallery::ratio_tolerance ""
 } -result {within 10 %}
+
+# The bench reads each top plate against the bottom plate, so by hand the ratio is that of the
+# unit counts; wiring lowers it a little, a swapped plate or a lost unit by far more.
+test gallery-figure-cap-ratio {MIM array C1/C2, tt_27, within 15 % of the unit counts} -body {
+    anatest::gallery::judge \
+        [anatest::gallery::figure $anatest::gallery::values capcc_ratio tt_27] \
+        $anatest::gallery::cap_ratio $anatest::gallery::cap_tolerance ""
+} -result {within 15 %}

@@ -67,3 +67,12 @@ C {lab_pin.sym} 1120 230 0 0 {name=l9_4 sig_type=std_logic lab=x9_gb}
 C {lab_pin.sym} 1280 170 0 1 {name=l9_5 sig_type=std_logic lab=x9_s}
 C {lab_pin.sym} 1280 190 0 1 {name=l9_6 sig_type=std_logic lab=x9_b}
 C {lab_pin.sym} 1280 210 0 1 {name=l9_7 sig_type=std_logic lab=x9_guard}
+C {gal_capcc_2.sym} 0 400 0 0 {name=x10}
+C {lab_pin.sym} -60 390 0 0 {name=l10_1 sig_type=std_logic lab=x10_c1}
+C {lab_pin.sym} -60 410 0 0 {name=l10_2 sig_type=std_logic lab=x10_c2}
+C {lab_pin.sym} 60 390 0 1 {name=l10_3 sig_type=std_logic lab=x10_b}
+C {gal_capcc_3.sym} 300 400 0 0 {name=x11}
+C {lab_pin.sym} 240 390 0 0 {name=l11_1 sig_type=std_logic lab=x11_c1}
+C {lab_pin.sym} 240 410 0 0 {name=l11_2 sig_type=std_logic lab=x11_c2}
+C {lab_pin.sym} 360 390 0 1 {name=l11_3 sig_type=std_logic lab=x11_c3}
+C {lab_pin.sym} 360 410 0 1 {name=l11_4 sig_type=std_logic lab=x11_b}

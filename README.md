@@ -33,6 +33,8 @@ the same day, which passed DRC, LVS and extraction for every gallery and size ce
 | gal_mirror_p21 | sg13_lv_pmos 1/2 um units, ratio 2:1                                                   | 23.705 x 4.850 |
 | gal_cmp_ring   | gal_cmp_pair (the comparator pair above, its own cell) placed in a ptap ring            | 26.875 x 6.490 |
 | gal_nring      | gal_nring_pair (sg13_lv_nmos 1/1 um, 2 fingers each, ABBA) in an ntap ring and its n-well | 12.855 x 7.030 |
+| gal_capcc_2    | MIM array 20:1 of 2.2 um units, 3 rows, a dummy column at each end                      | 37.960 x 18.480 |
+| gal_capcc_3    | MIM array of the pixel's C1, Ch and C2 (60, 58, 3 units of 2.2 um), 7 rows               | 80.200 x 30.040 |
 
 The size cells (`gallery/sizes.spice` holds their LVS references) cover each MOS type at its
 least L and at its least W, each with `-dummies 0`, 1 and 2, a pair at the least W and L
@@ -158,7 +160,33 @@ the merged tap of the right type, the ring at least 0.3 um wide all round, a con
 side and Metal1 over the ring. It prints one line per instance and per fault, exits 1 on a fault
 and 2 when it cannot judge (a missing or garbled file, a listed cell absent, no instance of any).
 
-### 3.4 Views
+### 3.4 bohprim::capcc
+
+    bohprim::capcc NAME -unit cap_cmim -ratio {N1 N2 ...} [-size UM] -dummies N [-rows R] [-dir DIR]
+
+Two or three capacitors in integer ratio are drawn as one array of equal MIM units on one shared
+Metal5 bottom plate. Each column of units carries one TopMetal1 stripe. A capacitor whose units
+do not fill its last column shares that column with dummy units; the pads are trimmed where the
+net changes, so TopMetal1 keeps TM1_b. The columns are laid symmetrically about the middle,
+each side taking the capacitors in proportion to their columns. The capacitor with the most
+columns is joined on a TopMetal1 bus below the array, the next on one above it, and a third on a
+TopMetal2 bus, its units placed in the middle of their column. A dummy column stands at each end,
+and every dummy unit's top plate is tied to the bottom plate through TopVia1 outside the MIM. Each
+capacitor's centroid lies within one unit pitch of the array's centre, or the call is refused.
+The options are listed below.
+
+| option | meaning | default |
+|---|---|---|
+| `-unit`    | `cap_cmim` (a `cap_rfcmim` is refused) | `cap_cmim` |
+| `-ratio`   | units of each capacitor, two or three positive whole numbers | required |
+| `-size`    | side of one unit in um, at least TM1_a (1.64 um), and 2.16 um where a column changes net | 2.2 |
+| `-dummies` | dummy columns at each end | required |
+| `-rows`    | rows of units | 3 |
+| `-dir`     | folder of the three views | `.` |
+
+The ports are `C1` to `CN` (the top plates, in the order of `-ratio`) and `B` (the bottom plate).
+
+### 3.5 Views
 
 Each proc writes three views of NAME into its folder. They name the same ports in the same order.
 
@@ -241,7 +269,7 @@ The folders hold the parts below.
 
 | folder | contents |
 |---|---|
-| `bohprim/` | the Tcl package: rules, options, unit (one generator device), route, views, cell, mosrow (rows of fingers), pair, mirror, guardring |
+| `bohprim/` | the Tcl package: rules, options, unit (one generator device), route, views, cell, mosrow (rows of fingers), pair, mirror, guardring, capcc |
 | `rules/`   | `guard_ring.py`, the project's guard-ring rule check, and `guard_ring.toml`, the cells it guards |
 | `gallery/` | `gallery.tcl`, the LVS reference of each gallery cell, `sizes.spice` for the size cells, `gallery_png.py` |
 | `analysis/` | the hand analysis: one Tcl file per stage, `sizes.tcl`, the generated device table `devices.tcl` with its generator `measure.tcl`, `document.tcl` (writes `doc/analysis.md`), the ngspice decks in `decks/` |

@@ -50,19 +50,19 @@ Each device is listed with its type, size, count of parallel units and the reaso
 
 The passive values and the estimates the analysis takes are these.
 
-| name         | value   | reason                                                                                              |
-|--------------|---------|-----------------------------------------------------------------------------------------------------|
-| unit_w       | 2.0     | MIM unit side in um; every capacitor of the amplifier is a count of this unit                       |
-| c1_units     | 60      | C1 = 20 C2                                                                                          |
-| ch_units     | 58      | Ch = C1 / (surround gain), rounded to a unit                                                        |
-| c2_units     | 3       | three units, so the reset step and the drift it drives keep the leak rate under 1 Hz                |
-| cpr_units    | 2       | C_pr between pd and Vpr dominates the pd node, so the Miller result holds                           |
-| pd_side      | 4.0     | photodiode side in um (dantenna)                                                                    |
-| rhigh_w      | 0.5     | rhigh link width in um                                                                              |
-| rhigh_l      | 68.0    | rhigh link length in um, two 34 um segments along a 35 um tile                                      |
-| cnode        | 8e-15   | comparator output node capacitance in F: the drains of four input units, the sink and the next gate |
-| reset_charge | 6.6e-17 | estimate in C of the charge a reset leaves on the floating node, Mr against the dummy Mx            |
-| logic_off    | 12      | off devices of each type in the event and reset logic, before its schematic                         |
+| name         | value   | reason                                                                                                                                            |
+|--------------|---------|---------------------------------------------------------------------------------------------------------------------------------------------------|
+| unit_w       | 2.2     | MIM unit side in um, the least with which bohprim::capcc can change net within a column; every capacitor of the amplifier is a count of this unit |
+| c1_units     | 60      | C1 = 20 C2                                                                                                                                        |
+| ch_units     | 58      | Ch = C1 / (surround gain), rounded to a unit                                                                                                      |
+| c2_units     | 3       | three units, so the reset step and the drift it drives keep the leak rate under 1 Hz                                                              |
+| cpr_units    | 2       | C_pr between pd and Vpr dominates the pd node, so the Miller result holds                                                                         |
+| pd_side      | 4.0     | photodiode side in um (dantenna)                                                                                                                  |
+| rhigh_w      | 0.5     | rhigh link width in um                                                                                                                            |
+| rhigh_l      | 68.0    | rhigh link length in um, two 34 um segments along a 35 um tile                                                                                    |
+| cnode        | 8e-15   | comparator output node capacitance in F: the drains of four input units, the sink and the next gate                                               |
+| reset_charge | 6.6e-17 | estimate in C of the charge a reset leaves on the floating node, Mr against the dummy Mx                                                          |
+| logic_off    | 12      | off devices of each type in the event and reset logic, before its schematic                                                                       |
 
 ## 4. Operating point
 
@@ -108,15 +108,15 @@ Mr sits in its own n-well, tied to its terminal on the amplifier output. The flo
 
 ### 5.3 No thin oxide on the floating node
 
-Mdp, Mr and the dummy Mx are sg13_hv_pmos. The thin oxide tunnels 9.19 pA through an lv gate of Mdp's size at ff_85 (tunnel_lv of the device table), against 1.45 fA for the sum of every current into the node with thick oxide, where the model's hv gate current is zero. Each current into the floating node after a reset, at the pedestal the residual reset charge leaves on C2, is listed below with the drift it gives and the pedestal at which the leak rate would reach 1 Hz.
+Mdp, Mr and the dummy Mx are sg13_hv_pmos. The thin oxide tunnels 9.19 pA through an lv gate of Mdp's size at ff_85 (tunnel_lv of the device table), against 1.22 fA for the sum of every current into the node with thick oxide, where the model's hv gate current is zero. Each current into the floating node after a reset, at the pedestal the residual reset charge leaves on C2, is listed below with the drift it gives and the pedestal at which the leak rate would reach 1 Hz.
 
 | corner | Mr      | Mx        | Mdp gate | sum     | drift (V/s) | rate (Hz) | pedestal (mV) | pedestal for 1 Hz (mV) |
 |--------|---------|-----------|----------|---------|-------------|-----------|---------------|------------------------|
-| tt_27  | 5.22 aA | 1.79 aA   | 0 A      | 7.01 aA | 0.000       | 0.003     | 3.48          | above 100              |
-| ff_0   | 4.47 aA | 0 A       | 0 A      | 4.47 aA | 0.000       | 0.003     | 3.85          | above 100              |
-| ff_85  | 729 aA  | 720 aA    | 0 A      | 1.45 fA | 0.084       | 0.614     | 3.85          | 6.53                   |
-| ss_0   | 3.69 aA | 0.0791 aA | 0 A      | 3.77 aA | 0.000       | 0.002     | 3.18          | above 100              |
-| ss_85  | 298 aA  | 528 aA    | 0 A      | 826 aA  | 0.040       | 0.283     | 3.18          | 13.13                  |
+| tt_27  | 4.39 aA | 1.5 aA    | 0 A      | 5.89 aA | 0.000       | 0.002     | 2.89          | above 100              |
+| ff_0   | 3.77 aA | 0 A       | 0 A      | 3.77 aA | 0.000       | 0.002     | 3.19          | above 100              |
+| ff_85  | 612 aA  | 604 aA    | 0 A      | 1.22 fA | 0.059       | 0.428     | 3.19          | 8.05                   |
+| ss_0   | 3.09 aA | 0.0664 aA | 0 A      | 3.16 aA | 0.000       | 0.001     | 2.64          | above 100              |
+| ss_85  | 250 aA  | 442 aA    | 0 A      | 691 aA  | 0.028       | 0.196     | 2.64          | 16.67                  |
 
 ### 5.4 Photoreceptor without cascode
 
@@ -130,26 +130,26 @@ The ON threshold is 28.1 to 35.0 % at 1 nA and 27.5 to 29.1 % at 25 nA; the OFF 
 
 ### 5.6 Capacitors and loop gain
 
-C1, Ch and C2 are 60, 58 and 3 MIM units of 2.0 x 2.0 um (6.32 fF each at tt_27), 484 um^2 of MIM before spacing and dummies. Ch cancels a uniform stimulus when Ch = C1 / g_s, with g_s the gain from Vp+ to Vs; g_s is 1.026 to 1.041, so Ch is the rounded 58.2 units of tt_27. Over the corners the rounding and the spread of g_s leave 0.0 to 4.4 % of the nearer trip on the output for the uniform 5 nA +- 2.5 nA sine of row 5.
+C1, Ch and C2 are 60, 58 and 3 MIM units of 2.2 x 2.2 um (7.61 fF each at tt_27), 586 um^2 of MIM before spacing and dummies. Ch cancels a uniform stimulus when Ch = C1 / g_s, with g_s the gain from Vp+ to Vs; g_s is 1.026 to 1.041, so Ch is the rounded 58.2 units of tt_27. Over the corners the rounding and the spread of g_s leave 0.0 to 4.4 % of the nearer trip on the output for the uniform 5 nA +- 2.5 nA sine of row 5.
 
-The floating node carries 769 fF, so the feedback factor is 0.0247 and the closed-loop gain is within 10 % of C1 / C2 only for an open-loop gain above 365. The single stage gives 405 to 470 from the measured Early voltages of Mdp and Mdn, so the thresholds are designed with the real closed-loop gain. The amplifier's figures per corner are these: open-loop gain, the gain needed for 90 % of C1 / C2, the closed-loop and single-pixel bench gains, the surround gain, the Ch it asks for, and the two trips.
+The floating node carries 925 fF, so the feedback factor is 0.0247 and the closed-loop gain is within 10 % of C1 / C2 only for an open-loop gain above 365. The single stage gives 405 to 470 from the measured Early voltages of Mdp and Mdn, so the thresholds are designed with the real closed-loop gain. The amplifier's figures per corner are these: open-loop gain, the gain needed for 90 % of C1 / C2, the closed-loop and single-pixel bench gains, the surround gain, the Ch it asks for, and the two trips.
 
 | corner | A0  | A0 for 90 % | C1/C2 closed | bench gain | surround gain | Ch units needed | ON trip (mV) | OFF trip (mV) | MIM unit |
 |--------|-----|-------------|--------------|------------|---------------|-----------------|--------------|---------------|----------|
-| tt_27  | 453 | 365         | 18.36        | 18.13      | 1.030         | 58.2            | 115.8        | 129.7         | 6.32 fF  |
-| ff_0   | 470 | 365         | 18.41        | 18.21      | 1.029         | 58.3            | 104.2        | 116.0         | 5.72 fF  |
-| ff_85  | 412 | 365         | 18.21        | 18.08      | 1.041         | 57.6            | 137.4        | 156.9         | 5.72 fF  |
-| ss_0   | 461 | 365         | 18.38        | 18.05      | 1.026         | 58.5            | 106.9        | 118.4         | 6.92 fF  |
-| ss_85  | 405 | 365         | 18.18        | 17.97      | 1.037         | 57.9            | 140.8        | 160.0         | 6.92 fF  |
+| tt_27  | 453 | 365         | 18.36        | 18.13      | 1.030         | 58.2            | 115.8        | 129.7         | 7.61 fF  |
+| ff_0   | 470 | 365         | 18.41        | 18.21      | 1.029         | 58.3            | 104.2        | 116.0         | 6.89 fF  |
+| ff_85  | 412 | 365         | 18.21        | 18.08      | 1.041         | 57.6            | 137.4        | 156.9         | 6.89 fF  |
+| ss_0   | 461 | 364         | 18.39        | 18.05      | 1.026         | 58.5            | 106.9        | 118.4         | 8.34 fF  |
+| ss_85  | 405 | 364         | 18.18        | 17.97      | 1.037         | 57.9            | 140.8        | 160.0         | 8.34 fF  |
 
 C2 is where area and row 4 pull apart: the reset leaves a fixed charge on the floating node, so the pedestal falls as 1 / C2 and the drift it drives as 1 / C2^2, while the MIM area grows with C2. The table gives the area and the leak rate at each corner for C2 of one to four units; three units keep the leak rate under 1 Hz at ff_85 with the residual charge estimate of section 3.
 
 | C2 units | C1, Ch, C2 | MIM area (um^2) | tt_27 (Hz) | ff_0 (Hz) | ff_85 (Hz) | ss_0 (Hz) | ss_85 (Hz) |
 |----------|------------|-----------------|------------|-----------|------------|-----------|------------|
-| 1        | 20, 19, 1  | 160             | 0.025      | 0.019     | 4.906      | 0.013     | 2.302      |
-| 2        | 40, 39, 2  | 324             | 0.007      | 0.005     | 1.341      | 0.004     | 0.620      |
-| 3        | 60, 58, 3  | 484             | 0.003      | 0.003     | 0.614      | 0.002     | 0.283      |
-| 4        | 80, 78, 4  | 648             | 0.002      | 0.001     | 0.351      | 0.001     | 0.161      |
+| 1        | 20, 19, 1  | 194             | 0.018      | 0.014     | 3.488      | 0.010     | 1.626      |
+| 2        | 40, 39, 2  | 392             | 0.005      | 0.004     | 0.940      | 0.003     | 0.433      |
+| 3        | 60, 58, 3  | 586             | 0.002      | 0.002     | 0.428      | 0.001     | 0.196      |
+| 4        | 80, 78, 4  | 784             | 0.001      | 0.001     | 0.244      | 0.001     | 0.112      |
 
 ### 5.7 Devices that must be off
 
@@ -187,11 +187,11 @@ For the latency faults the bias mirror of one comparator sink is mis-sized by te
 
 | corner | ON (us) | ON, i_on x10 | ON, i_on /10 | OFF (us) | OFF, i_off /10 | OFF, i_off x10 |
 |--------|---------|--------------|--------------|----------|----------------|----------------|
-| tt_27  | 5.7     | 25.2         | 0.0          | 13.0     | 86.2           | 3.0            |
-| ff_0   | 4.6     | 18.9         | 0.0          | 11.6     | 79.2           | 2.5            |
-| ff_85  | 7.2     | none         | 0.0          | 16.2     | 174.3          | 3.7            |
-| ss_0   | 5.4     | 26.0         | 0.0          | 12.5     | 82.3           | 2.8            |
-| ss_85  | 8.3     | none         | 0.0          | 17.6     | 218.8          | 4.2            |
+| tt_27  | 6.4     | 27.9         | 0.0          | 13.8     | 87.6           | 3.3            |
+| ff_0   | 5.2     | 20.9         | 0.0          | 12.3     | 80.3           | 2.8            |
+| ff_85  | 8.1     | none         | 0.0          | 17.3     | 176.7          | 4.1            |
+| ss_0   | 6.2     | 28.9         | 0.0          | 13.3     | 83.8           | 3.2            |
+| ss_85  | 9.4     | none         | 0.0          | 19.0     | 222.1          | 4.7            |
 
 ### 5.10 Dark current of the photodiode
 
@@ -199,7 +199,7 @@ The kit's dantenna model leaks 47.8 pA at tt_27, 19.4 pA at ff_0, 209 pA at ff_8
 
 ### 5.11 Reset pedestal and the leak bench
 
-Mr leaves part of its channel charge on the floating node when it opens. The dummy Mx, driven by the inverted reset, takes up most of it; the analysis takes an estimated residual of 66 aC, 3.5 mV on C2 at tt_27. After a reset the output relaxes from this pedestal through Mr's off conductance, and the leak bench reads that relaxation as drift. The currents involved are femtoamperes, far below ngspice's default current tolerance (abstol, 1 pA), so a transient at default tolerances does not resolve them; the leak bench must set its tolerances for that.
+Mr leaves part of its channel charge on the floating node when it opens. The dummy Mx, driven by the inverted reset, takes up most of it; the analysis takes an estimated residual of 66 aC, 2.9 mV on C2 at tt_27. After a reset the output relaxes from this pedestal through Mr's off conductance, and the leak bench reads that relaxation as drift. The currents involved are femtoamperes, far below ngspice's default current tolerance (abstol, 1 pA), so a transient at default tolerances does not resolve them; the leak bench must set its tolerances for that.
 
 ## 6. Headroom
 
@@ -297,21 +297,21 @@ The expected value of every row at every corner and its margin to the limit, in 
 | threshold_off_sigma | ff_85  | 1nA   | 1.1      | %      | <= 6        | 4.9    | met              |
 | threshold_off_sigma | ss_0   | 1nA   | 1.2      | %      | <= 6        | 4.8    | met              |
 | threshold_off_sigma | ss_85  | 1nA   | 1.1      | %      | <= 6        | 4.9    | met              |
-| latency_on          | tt_27  | 1nA   | 5.7      | us     | <= 50       | 44.3   | met              |
-| latency_on          | ff_0   | 1nA   | 4.6      | us     | <= 50       | 45.4   | met              |
-| latency_on          | ff_85  | 1nA   | 7.2      | us     | <= 50       | 42.8   | met              |
-| latency_on          | ss_0   | 1nA   | 5.4      | us     | <= 50       | 44.6   | met              |
-| latency_on          | ss_85  | 1nA   | 8.3      | us     | <= 50       | 41.7   | met              |
-| latency_off         | tt_27  | 1nA   | 13.0     | us     | <= 50       | 37.0   | met              |
-| latency_off         | ff_0   | 1nA   | 11.6     | us     | <= 50       | 38.4   | met              |
-| latency_off         | ff_85  | 1nA   | 16.2     | us     | <= 50       | 33.8   | met              |
-| latency_off         | ss_0   | 1nA   | 12.5     | us     | <= 50       | 37.5   | met              |
-| latency_off         | ss_85  | 1nA   | 17.6     | us     | <= 50       | 32.4   | met              |
-| leak_rate           | tt_27  | 1nA   | 0.003    | Hz     | <= 1        | 0.997  | met              |
-| leak_rate           | ff_0   | 1nA   | 0.003    | Hz     | <= 1        | 0.997  | met              |
-| leak_rate           | ff_85  | 1nA   | 0.614    | Hz     | <= 1        | 0.386  | met              |
-| leak_rate           | ss_0   | 1nA   | 0.002    | Hz     | <= 1        | 0.998  | met              |
-| leak_rate           | ss_85  | 1nA   | 0.283    | Hz     | <= 1        | 0.717  | met              |
+| latency_on          | tt_27  | 1nA   | 6.4      | us     | <= 50       | 43.6   | met              |
+| latency_on          | ff_0   | 1nA   | 5.2      | us     | <= 50       | 44.8   | met              |
+| latency_on          | ff_85  | 1nA   | 8.1      | us     | <= 50       | 41.9   | met              |
+| latency_on          | ss_0   | 1nA   | 6.2      | us     | <= 50       | 43.8   | met              |
+| latency_on          | ss_85  | 1nA   | 9.4      | us     | <= 50       | 40.6   | met              |
+| latency_off         | tt_27  | 1nA   | 13.8     | us     | <= 50       | 36.2   | met              |
+| latency_off         | ff_0   | 1nA   | 12.3     | us     | <= 50       | 37.7   | met              |
+| latency_off         | ff_85  | 1nA   | 17.3     | us     | <= 50       | 32.7   | met              |
+| latency_off         | ss_0   | 1nA   | 13.3     | us     | <= 50       | 36.7   | met              |
+| latency_off         | ss_85  | 1nA   | 19.0     | us     | <= 50       | 31.0   | met              |
+| leak_rate           | tt_27  | 1nA   | 0.002    | Hz     | <= 1        | 0.998  | met              |
+| leak_rate           | ff_0   | 1nA   | 0.002    | Hz     | <= 1        | 0.998  | met              |
+| leak_rate           | ff_85  | 1nA   | 0.428    | Hz     | <= 1        | 0.572  | met              |
+| leak_rate           | ss_0   | 1nA   | 0.001    | Hz     | <= 1        | 0.999  | met              |
+| leak_rate           | ss_85  | 1nA   | 0.196    | Hz     | <= 1        | 0.804  | met              |
 | static_current      | tt_27  | 1nA   | 29.3     | nA     | <= 40       | 10.7   | met              |
 | static_current      | ff_0   | 1nA   | 29.2     | nA     | <= 40       | 10.8   | met              |
 | static_current      | ff_85  | 1nA   | 29.7     | nA     | <= 40       | 10.3   | met              |
@@ -347,15 +347,15 @@ The expected value of every row at every corner and its margin to the limit, in 
 | array_centre        | ff_85  | 5nA   | 3        | events | >= 1        | 2      | met              |
 | array_centre        | ss_0   | 5nA   | 3        | events | >= 1        | 2      | met              |
 | array_centre        | ss_85  | 5nA   | 3        | events | >= 1        | 2      | met              |
-| latency_on_100p     | tt_27  | 100pA | 9.4      | us     | <= 50       | 40.6   | met (stretch)    |
-| latency_on_100p     | ff_0   | 100pA | 7.1      | us     | <= 50       | 42.9   | met (stretch)    |
-| latency_on_100p     | ff_85  | 100pA | 24.3     | us     | <= 50       | 25.7   | met (stretch)    |
-| latency_on_100p     | ss_0   | 100pA | 8.4      | us     | <= 50       | 41.6   | met (stretch)    |
-| latency_on_100p     | ss_85  | 100pA | 29.6     | us     | <= 50       | 20.4   | met (stretch)    |
-| latency_off_100p    | tt_27  | 100pA | 21.7     | us     | <= 50       | 28.3   | met (stretch)    |
-| latency_off_100p    | ff_0   | 100pA | 15.4     | us     | <= 50       | 34.6   | met (stretch)    |
+| latency_on_100p     | tt_27  | 100pA | 10.7     | us     | <= 50       | 39.3   | met (stretch)    |
+| latency_on_100p     | ff_0   | 100pA | 8.1      | us     | <= 50       | 41.9   | met (stretch)    |
+| latency_on_100p     | ff_85  | 100pA | 26.9     | us     | <= 50       | 23.1   | met (stretch)    |
+| latency_on_100p     | ss_0   | 100pA | 9.6      | us     | <= 50       | 40.4   | met (stretch)    |
+| latency_on_100p     | ss_85  | 100pA | 33.1     | us     | <= 50       | 16.9   | met (stretch)    |
+| latency_off_100p    | tt_27  | 100pA | 23.6     | us     | <= 50       | 26.4   | met (stretch)    |
+| latency_off_100p    | ff_0   | 100pA | 16.6     | us     | <= 50       | 33.4   | met (stretch)    |
 | latency_off_100p    | ff_85  | 100pA | none     | us     | <= 50       | none   | MISSED (stretch) |
-| latency_off_100p    | ss_0   | 100pA | 16.9     | us     | <= 50       | 33.1   | met (stretch)    |
+| latency_off_100p    | ss_0   | 100pA | 18.4     | us     | <= 50       | 31.6   | met (stretch)    |
 | latency_off_100p    | ss_85  | 100pA | none     | us     | <= 50       | none   | MISSED (stretch) |
 
 ## 9. Space constant
@@ -376,11 +376,11 @@ The bandwidth g_m / (2 pi (C_pr + C_pd / (1 + G_m R_o))) ("Pixel Design of Gain-
 
 | corner | G_m R_o | at 1 nA | at 0.5 nA | at 100 pA |
 |--------|---------|---------|-----------|-----------|
-| tt_27  | 334     | 456 kHz | 239 kHz   | 64.4 kHz  |
-| ff_0   | 342     | 541 kHz | 275 kHz   | 63.3 kHz  |
-| ff_85  | 299     | 481 kHz | 282 kHz   | 123 kHz   |
-| ss_0   | 338     | 448 kHz | 228 kHz   | 52.4 kHz  |
-| ss_85  | 298     | 400 kHz | 234 kHz   | 102 kHz   |
+| tt_27  | 334     | 379 kHz | 198 kHz   | 53.5 kHz  |
+| ff_0   | 342     | 449 kHz | 229 kHz   | 52.6 kHz  |
+| ff_85  | 299     | 399 kHz | 234 kHz   | 102 kHz   |
+| ss_0   | 338     | 372 kHz | 189 kHz   | 43.5 kHz  |
+| ss_85  | 298     | 332 kHz | 195 kHz   | 84.9 kHz  |
 
 ## 11. Mismatch
 
@@ -402,7 +402,7 @@ These rows are missed or fall inside a quarter of their limit at some corner.
 - latency_off_100p at ff_85, 100pA: expected none us against at most 50, missed (stretch row).
 - latency_off_100p at ss_85, 100pA: expected none us against at most 50, missed (stretch row).
 
-An event count of 3 on the rearm ramp is the least that thresholds inside 15 to 45 % give, as the specification's own comment on the rearm rows shows (1.45^3 < 4), so it meets its row; it is listed because one more percent on the OFF threshold at that corner would not lose it, while a later reset on the rising ramp could.
+An event count of 3 on the rearm ramp is the least that thresholds inside 15 to 45 % give, as the specification's own comment on the rearm rows shows (1.45^3 < 4), so it meets its row. It is listed because it has no event to spare: an ON reset that ends lower on the rising ramp leaves the falling ramp less to cover.
 
 The leak row rests on the residual reset charge, an estimate that the schematic's leak bench must confirm: section 5.3 gives the pedestal at which each corner reaches 1 Hz. The cmp_mirror_on fault rests on the latency bench (section 5.9).
 
