@@ -7,7 +7,8 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON   ?= $(PYTHON_EXE)
 GALLERY  := $(basename $(notdir $(wildcard gallery/gal_*.spice)))
 SIZES    := $(shell sed -n 's/^\.subckt \([A-Za-z0-9_]*\).*/\1/p' gallery/sizes.spice)
-SOURCES  := $(wildcard bohprim/*.tcl) gallery/gallery.tcl
+SOURCES  := $(wildcard bohprim/*.tcl) gallery/gallery.tcl gallery/gds_fix.py
+RHIGH    := $(filter gal_rhigh_%,$(GALLERY))
 
 .PHONY: setup gallery png bias test tcltest pytest guardcheck devices analysis analysistest signoff pending lock clean
 
@@ -24,6 +25,7 @@ build/gallery/.done: $(SOURCES)
 	    || { cat build/gallery.log; echo "gallery: magic failed"; exit 1; }
 	@grep -c '^gallery:' build/gallery.log | sed 's/$$/ cells drawn/'
 	@for c in $(GALLERY) $(SIZES); do test -s build/gds/$$c.gds || { echo "gallery: no GDS for $$c"; exit 1; }; done
+	$(PYTHON) gallery/gds_fix.py $(RHIGH:%=build/gds/%.gds)
 	@touch $@
 
 png: build/gallery/.done

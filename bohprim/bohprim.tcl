@@ -7,7 +7,7 @@ namespace eval bohprim {
 }
 
 # parts in load order
-foreach part {rules options unit route views cell mosrow pair mirror guardring capcc} {
+foreach part {rules options unit route views cell mosrow pair mirror guardring capcc photodiode rhigh} {
     source [file join $bohprim::home $part.tcl]
 }
 

@@ -81,8 +81,8 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
        against an operating point of ``analysis/decks/leak_op.cir.in`` at ff_85. The leak bench
        at five corners and the pixel layout's LVS come later. The kit has no model of the
        n-well to substrate junction, so no simulation can show the fault this row prevents.
-     - ``bash .ci/run`` on a clean clone, 2026-12-20: the sum into the node at ff_85 was 1.34 fA simulated against 1.45 fA
-       in the hand analysis (ratio 0.93).
+     - ``bash .ci/run`` on a clean clone, 2026-12-20: the sum into the node at ff_85 was 1.12 fA simulated against 1.22 fA
+       in the hand analysis (ratio 0.92).
    * - R3
      - A single tile cancels its own signal.
      - In the threshold bench with ``r_e`` and ``r_n`` open, Vs follows the tile's own Vp- (the
@@ -122,7 +122,7 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
        each failing its named row, come with the benches.
      - ``make analysis``, 2026-12-20: with C1 halved, ON is 62.5 to 80.2 % and OFF 41.8 to
        53.1 % (past 45 % only at 85 C and 1 nA), so ``threshold_on`` fails at every corner.
-       ``i_off`` / 10 takes ``latency_off`` to 79 to 219 us, and the output still crosses. For ``i_on`` x 10 the estimate is under 50 us at 0 and
+       ``i_off`` / 10 takes ``latency_off`` to 80 to 222 us, and the output still crosses. For ``i_on`` x 10 the estimate is under 50 us at 0 and
        27 C and gives no crossing at 85 C, so the ON fault is not yet shown to meet the
        condition; the latency bench must decide it.
    * - R6
@@ -163,8 +163,8 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
        over nodes 1 to 10, against the hand analysis. ``doc/analysis.md`` section 9 gives L over
        the resistor corners and half and twice ``i_sf2``. The chain of laid-out tiles comes with
        the array.
-     - ``bash .ci/run`` on a clean clone, 2026-12-20: 6.54 pixels simulated against 6.26 in the hand analysis (ratio 1.045). L is
-       5.2 to 8.4 pixels over the corners at 3 nA.
+     - ``bash .ci/run`` on a clean clone, 2026-12-20: 6.53 pixels simulated against 6.25 in the hand analysis (ratio 1.045). L is
+       5.2 to 8.4 pixels over the corners at 3 nA, with the link of ``gal_rhigh_2``.
    * - R9
      - Steps 5, 7 and 9 of the order of work do not fit one three-hour issue each.
      - Pixel layout, extraction, all rows and two faults need one local csdvs run (about
@@ -198,8 +198,8 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
      - ``compare-bandwidth-1n`` and ``compare-bandwidth-500p``: the hand bandwidth, with kappa of
        Mfb from the device table's operating point at its own source voltage, against an AC
        simulation of ``analysis/decks/photoreceptor_ac.cir.in`` at tt_27.
-     - ``bash .ci/run`` on a clean clone, 2026-12-20: 495 kHz simulated against 456 kHz at 1 nA, 258 kHz against 239 kHz at
-       0.5 nA (ratio 1.08 both).
+     - ``bash .ci/run`` on a clean clone, 2026-12-20: 428 kHz simulated against 379 kHz at 1 nA, 212 kHz against 198 kHz at
+       0.5 nA (ratio 1.13 and 1.07).
 
 
 3. Feasibility simulation
@@ -234,9 +234,9 @@ findings (P1 to P7) are answered in the table below.
        leak rate at each corner) and ``compare-leak-ff85``. The leak bench at five corners comes
        with the pixel schematic.
      - ``make analysis``, 2026-12-20: an lv gate of Mdp's size would pass 9.2 pA at ff_85; with
-       thick oxide the sum is 1.45 fA and the leak rate 0.61 Hz at ff_85, 0.28 Hz at ss_85 and
+       thick oxide the sum is 1.22 fA and the leak rate 0.43 Hz at ff_85, 0.20 Hz at ss_85 and
        under 0.01 Hz elsewhere, for the estimated reset charge. The rate reaches 1 Hz at ff_85 for
-       a pedestal of 6.5 mV against the 3.9 mV estimated.
+       a pedestal of 8.1 mV against the 3.2 mV estimated.
    * - P2
      - Off-state leakage of lv nMOS breaks row 6 at ff_85.
      - The pixel draws 36 nA at tt, 41 nA at ff_0 and 79 nA at ff_85 against 40 nA. A 0.15 um
@@ -305,9 +305,12 @@ findings (P1 to P7) are answered in the table below.
      - The hand analysis (``doc/analysis.md`` section 5.6: units, area, open-loop gain needed and
        available, C2 against area and leak rate), the threshold bench, and the stretch rows
        ``pixel_width`` and ``pixel_height`` after the pixel layout.
-     - ``make analysis``, 2026-12-20: C1, Ch, C2 are 60, 58 and 3 units of 2 x 2 um (484 um^2
-       of MIM); the single stage gives an open-loop gain of 405 to 470 against 365 for 90 % of
+     - ``make analysis``, 2026-12-20: C1, Ch, C2 are 60, 58 and 3 units of 2.2 x 2.2 um (586 um^2
+       of MIM, the gallery array ``gal_capcc_3`` is 80.2 x 30.0 um); the single stage gives an open-loop gain of 405 to 470 against 365 for 90 % of
        C1 / C2, a closed-loop gain near 18. C2 of three units is chosen for row 4.
+       ``signoff run signoff/bohprim.toml``, 2026-12-20: the array ``gal_capcc_3`` of those units
+       (``bohprim::capcc``) is clean in DRC, LVS and extraction; the 20:1 array's extracted C1/C2,
+       wiring included, is 18.9 at tt_27 (row ``capcc_ratio``, 18 to 22).
    * - P7
      - Latency, a quiet uniform array and a small threshold spread worked in the rough pixel.
      - Latency was 15.9 us ON and 34.5 us OFF at 1 nA and tt (17.1 and 36.1 us at 100 pA). A
@@ -321,8 +324,10 @@ findings (P1 to P7) are answered in the table below.
        pair ``gal_cmp_ring``, extracted, 40 samples at each corner), compared with its Pelgrom
        estimate by ``gallery-figure-offset-sigma`` in ``tests/analysis/test_gallery_figures.tcl``.
      - ``signoff run signoff/bohprim.toml``, 2026-12-20: offset spread 1.05 mV at every corner
-       against 1.005 mV by the Pelgrom estimate and a 1.5 mV limit. Pixel benches not built
-       yet.
+       against 1.005 mV by the Pelgrom estimate and a 1.5 mV limit. The rhigh link of the pixel,
+       ``gal_rhigh_2`` (two 0.5 x 34.14 um segments), extracts to 221.7 kOhm at tt_27 and 145.4 to
+       294.6 kOhm over the corners, within 0.04 % of sheet times squares (rows ``rhigh_*``). Pixel
+       benches not built yet.
 
 
 4. Second review

@@ -42,6 +42,9 @@ set gallery {
     gal_mirror_p21 mirror {-type sg13_lv_pmos -ratio {2 1} -dummies 1}
     gal_capcc_2    capcc  {-unit cap_cmim -ratio {20 1} -dummies 1 -rows 3}
     gal_capcc_3    capcc  {-unit cap_cmim -ratio {60 58 3} -dummies 1 -rows 7}
+    gal_photodiode photodiode {-w 4 -l 4}
+    gal_rhigh_1    rhigh  {-segments 1 -pitch pixel}
+    gal_rhigh_2    rhigh  {-segments 2 -pitch pixel}
 }
 
 # size cells: each type at its least L and least W, and either side of the

@@ -47,6 +47,8 @@ count_closing tcl build/test/tcl.log
 # SIGNOFF OPEN exits 0 with every failure on the pending list. The run comes before the
 # analysis tests, because the gallery figures are read from its spec/values.csv.
 signoff run signoff/bohprim.toml || { echo "run_all: signoff run signoff/bohprim.toml failed"; status=1; }
+signoff extract signoff/bohprim.toml gal_photodiode > build/test/extract.log 2>&1 \
+    || { cat build/test/extract.log; echo "run_all: signoff extract of gal_photodiode failed"; status=1; }
 
 # hand analysis tests
 make --no-print-directory bias > build/test/bias.log 2>&1 || { cat build/test/bias.log; status=1; }

@@ -76,3 +76,12 @@ C {lab_pin.sym} 240 390 0 0 {name=l11_1 sig_type=std_logic lab=x11_c1}
 C {lab_pin.sym} 240 410 0 0 {name=l11_2 sig_type=std_logic lab=x11_c2}
 C {lab_pin.sym} 360 390 0 1 {name=l11_3 sig_type=std_logic lab=x11_c3}
 C {lab_pin.sym} 360 410 0 1 {name=l11_4 sig_type=std_logic lab=x11_b}
+C {gal_photodiode.sym} 600 400 0 0 {name=x12}
+C {lab_pin.sym} 530 400 0 0 {name=l12_1 sig_type=std_logic lab=x12_k}
+C {lab_pin.sym} 670 400 0 1 {name=l12_2 sig_type=std_logic lab=x12_sub}
+C {gal_rhigh_1.sym} 0 600 0 0 {name=x13}
+C {lab_pin.sym} -60 600 0 0 {name=l13_1 sig_type=std_logic lab=x13_a}
+C {lab_pin.sym} 60 600 0 1 {name=l13_2 sig_type=std_logic lab=x13_b}
+C {gal_rhigh_2.sym} 300 600 0 0 {name=x14}
+C {lab_pin.sym} 240 600 0 0 {name=l14_1 sig_type=std_logic lab=x14_a}
+C {lab_pin.sym} 360 600 0 1 {name=l14_2 sig_type=std_logic lab=x14_b}

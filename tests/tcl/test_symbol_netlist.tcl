@@ -79,7 +79,7 @@ test symbol-netlist-gallery {every gallery symbol netlists to its instance line 
     lassign [bohtest::xschem_netlist $symbol_schematic $symbol_views $dir] code path
     list $code [llength [bohtest::gallery_cells]] \
         [bohprim::netlist_file_faults $path $symbol_views [bohtest::gallery_cells]]
-} -result {0 11 {}}
+} -result {0 14 {}}
 
 #------------------------------------------------------------------------------
 # Faults of xschem runs
@@ -128,7 +128,7 @@ test symbol-netlist-truncated {a netlist cut before its last .ends is a fault} -
     set text [bohtest::gallery_netlist symbol_truncated]
     set text [string range $text 0 [string last .ends $text]-1]
     bohprim::netlist_faults $text $symbol_views [bohtest::gallery_cells]
-} -result {{netlist not read: .subckt gal_capcc_3 has no .ends}}
+} -result {{netlist not read: .subckt gal_rhigh_2 has no .ends}}
 
 test symbol-netlist-foreign-line {a line of no known kind is a fault} -body {
     set text [bohtest::gallery_netlist symbol_foreign]

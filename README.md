@@ -7,12 +7,12 @@ error that names the rule. The library is proved on a real block, the pixel of a
 dynamic vision sensor (csdvs) with fast ON/OFF comparators, whose specification is
 `signoff/csdvs.limits.toml`.
 
-Three primitives are built: `bohprim::pair` and `bohprim::mirror`, the cells of the pixel's ON/OFF
-comparators, and `bohprim::guardring`, the tap ring around a placed cell. Nine gallery cells and 41
+Six primitives are built: `bohprim::pair` and `bohprim::mirror`, the cells of the pixel's ON/OFF
+comparators, `bohprim::guardring`, the tap ring around a placed cell, `bohprim::capcc`, the
+common-centroid MIM array, `bohprim::photodiode` and `bohprim::rhigh`. Fourteen gallery cells and 41
 size cells are signed off for DRC, LVS and extraction in CI, and the project's own rule check
 (`make guardcheck`) requires a guard ring around every listed cell. The hand analysis of the pixel at 1.2 V (section 5) sets its operating point, sizes and the
-expected value of every row. The pixel's schematic and layout and the capacitor array, resistor and
-photodiode primitives are not built yet, and every such item stands in
+expected value of every row. The pixel's schematic and layout are not built yet, and every such item stands in
 `signoff/pending`.
 
 ## 1. Gallery
@@ -35,6 +35,9 @@ the same day, which passed DRC, LVS and extraction for every gallery and size ce
 | gal_nring      | gal_nring_pair (sg13_lv_nmos 1/1 um, 2 fingers each, ABBA) in an ntap ring and its n-well | 12.855 x 7.030 |
 | gal_capcc_2    | MIM array 20:1 of 2.2 um units, 3 rows, a dummy column at each end                      | 37.960 x 18.480 |
 | gal_capcc_3    | MIM array of the pixel's C1, Ch and C2 (60, 58, 3 units of 2.2 um), 7 rows               | 80.200 x 30.040 |
+| gal_photodiode | the pixel's photodiode, dantenna 4 x 4 um in a ptap ring                                  | 5.080 x 5.080 |
+| gal_rhigh_1    | rhigh, one 0.5 x 34.14 um segment along the 35 um pixel pitch, 110.9 kohm at tt_27       | 0.900 x 35.360 |
+| gal_rhigh_2    | rhigh, two such segments in series, 221.7 kohm at tt_27                                  | 2.220 x 35.360 |
 
 The size cells (`gallery/sizes.spice` holds their LVS references) cover each MOS type at its
 least L and at its least W, each with `-dummies 0`, 1 and 2, a pair at the least W and L
@@ -80,6 +83,8 @@ The procs run inside `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.
     load Mcmp_ring
     getcell Mcmp
     bohprim::guardring -around Mcmp -type ptap -dir build
+    bohprim::capcc Cdiff -unit cap_cmim -ratio {20 1} -dummies 1 -dir build
+    bohprim::photodiode Dpd -w 4 -l 4 -dir build
 
 Every option is judged before anything is drawn. A refusal is a Tcl error naming the option, the
 value and the rule, and it leaves no cell or file behind, for example
@@ -186,7 +191,81 @@ The options are listed below.
 
 The ports are `C1` to `CN` (the top plates, in the order of `-ratio`) and `B` (the bottom plate).
 
-### 3.5 Views
+### 3.5 bohprim::photodiode
+
+    bohprim::photodiode NAME -w UM -l UM [-dir DIR]
+
+One n+ to p-substrate diode, the kit's `dantenna`, is drawn in a contacted ptap ring. It is drawn
+from Magic's ndiode layer rather than through the kit's generator, because the generator contacts
+the whole diode and covers it with Metal1 and Metal2, which would shade it. The cathode is
+contacted by one column of cuts along the diode's left edge, with Metal1 grown M1_c1 (0.05 um) past
+the cuts all round. The ring is 0.3 um wide and keeps max(Act_b, pSD_d + pSD_c1) = 0.21 um from the
+diode. The options are listed below.
+
+| option | meaning | default |
+|---|---|---|
+| `-w`   | diode width (x) in um, dantenna_minW (0.48 um) to dantenna_maxW (1000 um), on the 5 nm grid  | required |
+| `-l`   | diode length (y) in um, dantenna_minL (0.48 um) to dantenna_maxL (1000 um), on the 5 nm grid | required |
+| `-dir` | folder of the three views | `.` |
+
+The ports come in the order below.
+
+| port | net |
+|---|---|
+| K   | cathode, the n+ diffusion, on the Metal1 column over its contacts |
+| SUB | anode, the p-substrate through the ptap ring |
+
+The stub holds `XD SUB K dantenna w=W l=L`, anode first as in the kit's model. The substrate is a
+labelled port, because Magic otherwise extracts the anode onto a node inside the subcircuit,
+which leaves the diode floating in simulation. Sign-off LVS compares a dantenna by its area only,
+so W and L are held against the extraction by the Tcl tests. The diode's n+ is salicided, because
+Magic writes SalBlock only for its resistor types, which lowers the light it collects; a
+SalBlock over the diode is not drawn yet.
+
+### 3.6 bohprim::rhigh
+
+    bohprim::rhigh NAME -segments N -pitch UM|pixel [-w UM] [-l UM] [-dir DIR]
+
+A resistor of straight rhigh segments in series is drawn for a tile of the given pitch, so no
+poly is bent. Each segment comes from the kit's generator with single contact cuts (`bar 0`,
+because bar contacts break CntB.h1) and spans the pitch with its two contact heads of 0.43 um.
+Its body is therefore the pitch less 0.86 um, rounded down to the 10 nm step. The segments stand
+side by side, 0.82 um apart, and Metal1 joins them at alternate ends. `-pitch pixel` takes the
+tile pitch of the csdvs pixel from `bohprim/pixel.tcl`, which the pixel's analysis can read as
+well (35 um, a body of 34.14 um). The options are listed below.
+
+| option | meaning | default |
+|---|---|---|
+| `-segments` | segments in series, a whole number from 1 | required |
+| `-pitch`    | span of each segment with its heads in um, or `pixel` | required |
+| `-w`        | body width in um, Rhi_a (0.5 um) to rhigh_maxW (1000 um), on a 10 nm step | 0.5 |
+| `-l`        | body length in um, rhigh_minL (0.96 um) to rhigh_maxL (1000 um), on a 10 nm step; refused if it and its heads are longer than the pitch | the pitch less two heads |
+| `-dir`      | folder of the three views | `.` |
+
+The ports come in the order below.
+
+| port | net |
+|---|---|
+| A | bottom head of the first (left) segment |
+| B | free end of the last segment, its top head for an odd count and its bottom head for an even one |
+
+The stub holds one `rhigh` a segment in series from A to B (`XR1 A J1 sub! rhigh w=W l=L`, and so
+on). Each bulk is the kit's global substrate `sub!`, the default of the PCell's `bn`, because the
+cell holds no tap. Sign-off LVS does not compare that terminal, and its extraction ties the cell's
+substrate to ground; a schematic that places the symbol must tie `sub!` itself. The space of
+0.82 um lets each segment keep its own SalBlock, pSD and nSD (Sal_b, pSD_b) and its EXTBlock
+EXTB_b from the next. A segment fills its pitch exactly, so segments of tiles abutted along the
+pitch must not share a column, or their heads touch; a shorter `-l` leaves room.
+
+Magic writes an rhigh without EXTBlock (111/0) and nSD (7/0), and sign-off LVS then finds no
+device. `gallery/gds_fix.py FILE.gds ...` (KLayout Python, run by `make gallery` on every
+`gal_rhigh_*` GDS) adds both layers in place, as the kit's rhigh PCell draws them. nSD is the
+body grown by Rhi_c (0.18 um) across and each head grown by Rhi_c all round, which is the PCell's
+pSD. EXTBlock is the body grown by Sal_c (0.2 um) across and each head as for nSD. Magic writes an
+rppd in the same layers as an rhigh, so the script takes every resistor body as rhigh and must
+not be given a GDS that holds an rppd. A file without a resistor body is left unchanged.
+
+### 3.7 Views
 
 Each proc writes three views of NAME into its folder. They name the same ports in the same order.
 
@@ -253,9 +332,9 @@ have not run yet.
 | threshold_off       | 1 nA, 25 nA | 24.2 to 30.3 %, 23.7 to 25.2 % | 15 to 45 % |
 | threshold_on_sigma  | 1 nA        | 2.0 to 2.2 %                   | at most 6 % |
 | threshold_off_sigma | 1 nA        | 1.1 to 1.2 %                   | at most 6 % |
-| latency_on          | 1 nA        | 4.6 to 8.3 us                  | at most 50 us |
-| latency_off         | 1 nA        | 11.6 to 17.6 us                | at most 50 us |
-| leak_rate           | 1 nA        | 0.002 to 0.61 Hz               | at most 1 Hz |
+| latency_on          | 1 nA        | 5.2 to 9.4 us                  | at most 50 us |
+| latency_off         | 1 nA        | 12.3 to 19.0 us                | at most 50 us |
+| leak_rate           | 1 nA        | 0.001 to 0.43 Hz               | at most 1 Hz |
 | static_current      | 1 nA        | 29.2 to 29.7 nA                | at most 40 nA |
 | rearm events ON, OFF | 1 nA       | 4 to 5, 3 to 4                 | at least 3 |
 
@@ -269,9 +348,9 @@ The folders hold the parts below.
 
 | folder | contents |
 |---|---|
-| `bohprim/` | the Tcl package: rules, options, unit (one generator device), route, views, cell, mosrow (rows of fingers), pair, mirror, guardring, capcc |
+| `bohprim/` | the Tcl package: rules, options, unit (one generator device), route, views, cell, mosrow (rows of fingers), pair, mirror, guardring, capcc, photodiode, rhigh (series rhigh segments), pixel.tcl (the pixel's tile pitch) |
 | `rules/`   | `guard_ring.py`, the project's guard-ring rule check, and `guard_ring.toml`, the cells it guards |
-| `gallery/` | `gallery.tcl`, the LVS reference of each gallery cell, `sizes.spice` for the size cells, `gallery_png.py` |
+| `gallery/` | `gallery.tcl`, the LVS reference of each gallery cell, `sizes.spice` for the size cells, `gallery_png.py`, `gds_fix.py` (EXTBlock and nSD over rhigh bodies) |
 | `analysis/` | the hand analysis: one Tcl file per stage, `sizes.tcl`, the generated device table `devices.tcl` with its generator `measure.tcl`, `document.tcl` (writes `doc/analysis.md`), the ngspice decks in `decks/` |
 | `bias/`    | `typ.tcl`, the bias set, and `render.tcl`, its writer to SPICE and JSON |
 | `signoff/` | `bohprim.toml`, the locked `*.limits.toml` copies, `pending` |

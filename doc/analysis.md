@@ -59,7 +59,7 @@ The passive values and the estimates the analysis takes are these.
 | cpr_units    | 2       | C_pr between pd and Vpr dominates the pd node, so the Miller result holds                                                                         |
 | pd_side      | 4.0     | photodiode side in um (dantenna)                                                                                                                  |
 | rhigh_w      | 0.5     | rhigh link width in um                                                                                                                            |
-| rhigh_l      | 68.0    | rhigh link length in um, two 34 um segments along a 35 um tile                                                                                    |
+| rhigh_l      | 68.28   | rhigh link length in um, the two 34.14 um bodies of bohprim::rhigh -segments 2 at the 35 um pitch                                                 |
 | cnode        | 8e-15   | comparator output node capacitance in F: the drains of four input units, the sink and the next gate                                               |
 | reset_charge | 6.6e-17 | estimate in C of the charge a reset leaves on the floating node, Mr against the dummy Mx                                                          |
 | logic_off    | 12      | off devices of each type in the event and reset logic, before its schematic                                                                       |
@@ -164,7 +164,7 @@ In normal operation only Mr, between resets, and the logic of the event and rese
 
 ### 5.8 Single-pixel bench condition
 
-A single-pixel bench holds r_e and r_n at the tile's quiescent Vs, taken from a first operating point with them open. Vs is then held through two links of 221 kOhm, and only 1.26 % of the follower's drive reaches it at tt_27. The surround error is counted in the bench gain of section 5.6, which lies 0.70 to 1.82 % below the closed-loop gain.
+A single-pixel bench holds r_e and r_n at the tile's quiescent Vs, taken from a first operating point with them open. Vs is then held through two links of 221 kOhm, and only 1.27 % of the follower's drive reaches it at tt_27. The surround error is counted in the bench gain of section 5.6, which lies 0.70 to 1.83 % below the closed-loop gain.
 
 ### 5.9 Planted faults
 
@@ -191,7 +191,7 @@ For the latency faults the bias mirror of one comparator sink is mis-sized by te
 | ff_0   | 5.2     | 20.9         | 0.0          | 12.3     | 80.3           | 2.8            |
 | ff_85  | 8.1     | none         | 0.0          | 17.3     | 176.7          | 4.1            |
 | ss_0   | 6.2     | 28.9         | 0.0          | 13.3     | 83.8           | 3.2            |
-| ss_85  | 9.4     | none         | 0.0          | 19.0     | 222.1          | 4.7            |
+| ss_85  | 9.4     | none         | 0.0          | 19.0     | 222.2          | 4.7            |
 
 ### 5.10 Dark current of the photodiode
 
@@ -360,15 +360,15 @@ The expected value of every row at every corner and its margin to the limit, in 
 
 ## 9. Space constant
 
-L = 1 / sqrt(R G) ("Center-Surround Dynamic Vision Sensor", section III.D), with R one rhigh link of 0.5 x 68.0 um and G = i_sf2 / U_T, over the resistor corners and half and twice i_sf2.
+L = 1 / sqrt(R G) ("Center-Surround Dynamic Vision Sensor", section III.D), with R one rhigh link of 0.5 x 68.28 um and G = i_sf2 / U_T, over the resistor corners and half and twice i_sf2.
 
 | corner | R link (kOhm) | L at 1.5 nA (pixels) | L at 3 nA (pixels) | L at 6 nA (pixels) |
 |--------|---------------|----------------------|--------------------|--------------------|
-| tt_27  | 220.5         | 8.84                 | 6.25               | 4.42               |
-| ff_0   | 176.1         | 9.44                 | 6.68               | 4.72               |
-| ff_85  | 144.6         | 11.93                | 8.44               | 5.96               |
-| ss_0   | 293.1         | 7.32                 | 5.17               | 3.66               |
-| ss_85  | 240.7         | 9.24                 | 6.54               | 4.62               |
+| tt_27  | 221.4         | 8.82                 | 6.24               | 4.41               |
+| ff_0   | 176.8         | 9.42                 | 6.66               | 4.71               |
+| ff_85  | 145.2         | 11.90                | 8.42               | 5.95               |
+| ss_0   | 294.4         | 7.30                 | 5.16               | 3.65               |
+| ss_85  | 241.7         | 9.23                 | 6.52               | 4.61               |
 
 ## 10. Photoreceptor bandwidth
 
