@@ -5,7 +5,7 @@ Capacitance ratio of the 20:1 MIM array
 
 * The shared bottom plate is driven and each top plate held at ground, so each current reads
 * the whole capacitance between that top-plate net and the bottom plate, MIM and wiring
-* together, and nothing to the substrate. By hand the units alone give 20. Each column's stripe
+* together, and nothing to the substrate. The unit counts alone give 20. Each column's stripe
 * and bus add wiring of their own, and C2 has one column for one unit where C1 has seven for
 * twenty, so the extracted ratio is lower. The row holds it to 20 +- 10 %: the pixel's
 * thresholds move by the same share of their value, and they keep more than 25 % of it

@@ -4,7 +4,7 @@ Current ratio of the nMOS mirror
 *------------------------------------------------------------------------------
 
 * The output drain follows the diode's drain, so reference and output units share V_GS and
-* V_DS and the ratio is the layout's own: 4 by hand, at any current and corner, less only what
+* V_DS and the ratio is the layout's own: 4 from the unit counts, at any current and corner, less only what
 * extraction adds. The rows hold it to 4 +- 5 %. At another output voltage the Early voltage of
 * the lv nMOS (about 1.2 V at L 2 um) moves the ratio by several percent per 0.1 V, which is the
 * circuit's affair, not the cell's.

@@ -2,11 +2,13 @@
 # gds_fix.py  EXTBlock and nSD over the rhigh bodies of a GDS
 #------------------------------------------------------------------------------
 
-import json
 import os
 import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kitgds import fail, flat_region, kit_rules_um, load, to_dbu
 
 # kit layers (layers_def.drc)
 GATPOLY  = (5, 0)
@@ -15,59 +17,6 @@ PSD      = (14, 0)
 SALBLOCK = (28, 0)
 EXTBLOCK = (111, 0)
 POLYRES  = (128, 0)
-
-
-def fail(message):
-    print(f"gds_fix: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-# kit rule values in um
-def kit_rules_um():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        fail("PDK_ROOT is not set; the rule values come from the kit")
-    path = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc",
-                        "rule_decks", "sg13g2_tech_default.json")
-    try:
-        with open(path) as handle:
-            return json.load(handle)["drc_rules"]
-    except (OSError, ValueError, KeyError) as error:
-        fail(f"cannot read the kit's rule values {path}: {error}")
-
-
-# rule value in database units
-def to_dbu(rules, key, dbu_um):
-    if key not in rules:
-        fail(f"rule {key} is missing from the kit's rule values")
-    units = float(rules[key]) / dbu_um
-    count = round(units)
-    if abs(units - count) > 1e-6:
-        fail(f"rule {key} = {rules[key]} um is not a whole number of {dbu_um} um database units")
-    return count
-
-
-# layout with one top cell
-def load(path):
-    if not os.path.isfile(path):
-        fail(f"no such GDS file: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail(f"cannot read {path} as a layout: {error}")
-    top_cells = layout.top_cells()
-    if len(top_cells) != 1:
-        fail(f"{path} has {len(top_cells)} top cells; one is needed")
-    return layout, top_cells[0]
-
-
-# flat shapes of one layer
-def flat_region(layout, top, layer):
-    layer_index = layout.find_layer(*layer)
-    if layer_index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(layer_index)).merged()
 
 
 # Bodies are found as the kit's LVS deck finds an rhigh, less the nSD that Magic leaves out:

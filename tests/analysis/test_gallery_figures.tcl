@@ -228,7 +228,7 @@ test gallery-figure-ratio-1n {mirror ratio at 1 nA, tt_27, within 10 % of the ha
         [anatest::gallery::mirror_ratio 1e-9] $anatest::gallery::ratio_tolerance ""
 } -result {within 10 %}
 
-# The bench reads each top plate against the bottom plate, so by hand the ratio is that of the
+# The bench reads each top plate against the bottom plate, so the expected ratio is that of the
 # unit counts; wiring lowers it a little, a swapped plate or a lost unit by far more.
 test gallery-figure-cap-ratio {MIM array C1/C2, tt_27, within 15 % of the unit counts} -body {
     anatest::gallery::judge \

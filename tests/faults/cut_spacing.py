@@ -4,68 +4,17 @@
 # DELIBERATE TEST BUG: a planted fault, not part of the library. It damages the GDS in place
 # so that signoff's drc must fail on V1.b.
 
-import json
 import os
 import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "gallery"))
+from kitgds import fail, flat_region, kit_rules_um, load, to_dbu
+
 VIA1   = (19, 0)   # via1_drw of the kit's layers_def.drc
 METAL1 = (8, 0)    # Metal1 drawing
 METAL2 = (10, 0)   # Metal2 drawing
-
-
-def fail(message):
-    print(f"cut_spacing: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-# kit rule values in um
-def kit_rules_um():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        fail("PDK_ROOT is not set; the rule values come from the kit")
-    path = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc",
-                        "rule_decks", "sg13g2_tech_default.json")
-    try:
-        with open(path) as handle:
-            return json.load(handle)["drc_rules"]
-    except (OSError, ValueError, KeyError) as error:
-        fail(f"cannot read the kit's rule values {path}: {error}")
-
-
-# rule value in database units
-def to_dbu(rules, key, dbu_um):
-    if key not in rules:
-        fail(f"rule {key} is missing from the kit's rule values")
-    units = float(rules[key]) / dbu_um
-    count = round(units)
-    if abs(units - count) > 1e-6:
-        fail(f"rule {key} = {rules[key]} um is not a whole number of {dbu_um} um database units")
-    return count
-
-
-# layout with one top cell
-def load(path):
-    if not os.path.isfile(path):
-        fail(f"no such GDS file: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail(f"cannot read {path} as a layout: {error}")
-    top_cells = layout.top_cells()
-    if len(top_cells) != 1:
-        fail(f"{path} has {len(top_cells)} top cells; one is needed")
-    return layout, top_cells[0]
-
-
-# flat shapes of one layer
-def flat_region(layout, top, layer):
-    layer_index = layout.find_layer(*layer)
-    if layer_index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(layer_index))
 
 
 # second cut beside a first
