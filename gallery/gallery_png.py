@@ -5,24 +5,19 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kitgds import fail, load
 
 WIDTH_PX      = 1000
 MAX_HEIGHT_PX = 2000   # a taller cell is cut to this height, still zoomed to fit
-
-
-def fail(message):
-    print(f"gallery_png: {message}", file=sys.stderr)
-    sys.exit(1)
 
 
 def main(argv):
     if len(argv) != 3:
         fail("usage: gallery_png.py IN.gds OUT.png")
     gds, png = argv[1], argv[2]
-    if not os.path.isfile(gds):
-        fail(f"no such GDS file: {gds}")
 
     # kit layer properties
     pdk_root = os.environ.get("PDK_ROOT")
@@ -34,17 +29,10 @@ def main(argv):
 
     # The GDS is read once with klayout.db first, because LayoutView.load_layout reports a bad
     # file less plainly.
-    layout = db.Layout()
-    try:
-        layout.read(gds)
-    except RuntimeError as error:
-        fail(f"cannot read {gds} as a layout: {error}")
-    top_cells = layout.top_cells()
-    if len(top_cells) != 1:
-        fail(f"{gds} has {len(top_cells)} top cells; one is needed")
-    box = top_cells[0].dbbox()
+    layout, top = load(gds)
+    box = top.dbbox()
     if box.empty():
-        fail(f"top cell {top_cells[0].name} of {gds} is empty")
+        fail(f"top cell {top.name} of {gds} is empty")
 
     # height from the aspect ratio
     height_px = max(1, min(MAX_HEIGHT_PX, round(WIDTH_PX * box.height() / max(box.width(), 1e-9))))
@@ -66,7 +54,7 @@ def main(argv):
     view.save_image(png, WIDTH_PX, height_px)
     if not os.path.isfile(png) or os.path.getsize(png) == 0:
         fail(f"no picture written to {png}")
-    print(f"gallery_png: {top_cells[0].name} -> {png} ({WIDTH_PX} x {height_px} px)")
+    print(f"gallery_png: {top.name} -> {png} ({WIDTH_PX} x {height_px} px)")
     return 0
 
 
