@@ -7,7 +7,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON   ?= $(PYTHON_EXE)
 GALLERY  := $(basename $(notdir $(wildcard gallery/gal_*.spice)))
 SIZES    := $(shell sed -n 's/^\.subckt \([A-Za-z0-9_]*\).*/\1/p' gallery/sizes.spice)
-SOURCES  := $(wildcard bohprim/*.tcl) gallery/gallery.tcl gallery/gds_fix.py
+SOURCES  := $(wildcard bohprim/*.tcl) gallery/gallery.tcl gallery/gds_fix.py gallery/kitgds.py
 RHIGH    := $(filter gal_rhigh_%,$(GALLERY))
 
 .PHONY: setup gallery png bias test tcltest pytest guardcheck devices analysis analysistest signoff pending lock clean
