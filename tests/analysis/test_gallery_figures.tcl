@@ -33,74 +33,7 @@ namespace eval anatest::gallery {
 # values of the last run
 #------------------------------------------------------------------------------
 
-# fields of one CSV line, quotes removed
-proc anatest::gallery::split_csv {line} {
-    set fields {}
-    set field  ""
-    set quoted 0
-    set length [string length $line]
-    for {set i 0} {$i < $length} {incr i} {
-        set char [string index $line $i]
-        if {$quoted} {
-            if {$char eq "\"" && [string index $line [expr {$i + 1}]] eq "\""} {
-                append field "\""
-                incr i
-            } elseif {$char eq "\""} {
-                set quoted 0
-            } else {
-                append field $char
-            }
-        } elseif {$char eq "\""} {
-            set quoted 1
-        } elseif {$char eq ","} {
-            lappend fields $field
-            set field ""
-        } else {
-            append field $char
-        }
-    }
-    lappend fields $field
-    return $fields
-}
 
-# value of a row at a corner
-proc anatest::gallery::figure {path row corner} {
-    if {![file exists $path]} {
-        error "gallery: no $path; run signoff run signoff/bohprim.toml first"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-
-    # header
-    set header [anatest::gallery::split_csv [string trim [lindex $lines 0]]]
-    foreach column {row where value} {
-        set index($column) [lsearch -exact $header $column]
-        if {$index($column) < 0} {
-            error "gallery: $path has no $column column"
-        }
-    }
-
-    # The where field starts with the corner, then a comma or the values of at.
-    set found {}
-    foreach line [lrange $lines 1 end] {
-        set fields [anatest::gallery::split_csv [string trim $line]]
-        if {[lindex $fields $index(row)] ne $row} { continue }
-        if {![regexp {^([^ ,]+)} [lindex $fields $index(where)] -> place] || $place ne $corner} { continue }
-        lappend found [lindex $fields $index(value)]
-    }
-    if {[llength $found] == 0} {
-        error "gallery: $path has no value of $row at $corner"
-    }
-    if {[llength $found] > 1} {
-        error "gallery: $path has [llength $found] values of $row at $corner"
-    }
-    set value [lindex $found 0]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        error "gallery: $path gives $row at $corner as \"$value\", which is no number"
-    }
-    return $value
-}
 
 #------------------------------------------------------------------------------
 # hand estimates
@@ -156,17 +89,6 @@ proc anatest::gallery::mirror_ratio {iref} {
     return $ratio
 }
 
-# verdict of a signed-off value against its hand estimate
-proc anatest::gallery::judge {value hand tolerance unit} {
-    set ratio   [expr {$value / $hand}]
-    set percent [expr {round(100 * $tolerance)}]
-    if {abs($ratio - 1.0) <= $tolerance} {
-        return "within $percent %"
-    }
-    return [format "signed off %s, hand %s, ratio %.3f, outside %d %%" \
-        [string trim [format "%.4g %s" $value $unit]] \
-        [string trim [format "%.4g %s" $hand $unit]] $ratio $percent]
-}
 
 #------------------------------------------------------------------------------
 # reading values.csv
@@ -179,31 +101,31 @@ test gallery-figure-read {a row at a corner is read past quoted commas and other
         "pair_offset_sigma,\"ff_0, sigma of 40 samples\",0.95,mV,layout\n" \
         "pair_offset_sigma,\"tt_27, sigma of 40 samples\",0.948,mV,layout\n" \
         "mirror_n14_ratio_1n,tt_27 iref=1n,5.81,-,layout\n"]]
-    list [anatest::gallery::figure $path pair_offset_sigma tt_27] \
-        [anatest::gallery::figure $path mirror_n14_ratio_1n tt_27]
+    list [anatest::figure $path pair_offset_sigma tt_27] \
+        [anatest::figure $path mirror_n14_ratio_1n tt_27]
 } -result {0.948 5.81}
 
 test gallery-figure-read-missing-file {a run without values.csv is refused naming the file} -body {
     set path [file join [tcltest::temporaryDirectory] none values.csv]
-    string equal [anatest::error_of {anatest::gallery::figure $path pair_offset_sigma tt_27}] \
-        "gallery: no $path; run signoff run signoff/bohprim.toml first"
+    string equal [anatest::error_of {anatest::figure $path pair_offset_sigma tt_27}] \
+        "figures: no $path; the signoff run writes it"
 } -result 1
 
 test gallery-figure-read-missing-row {a row absent at the corner is refused naming both} -body {
     set path [anatest::scratch_file row/values.csv [string cat $gallery_header \
         "pair_offset_sigma,\"ff_0, sigma of 40 samples\",0.95,mV,layout\n"]]
-    string equal [anatest::error_of {anatest::gallery::figure $path pair_offset_sigma tt_27}] \
-        "gallery: $path has no value of pair_offset_sigma at tt_27"
+    string equal [anatest::error_of {anatest::figure $path pair_offset_sigma tt_27}] \
+        "figures: $path has no value of pair_offset_sigma at tt_27"
 } -result 1
 
 test gallery-figure-read-garbled {a value that is no number, nan among them, is refused quoting it} -body {
     set path [anatest::scratch_file garbled/values.csv [string cat $gallery_header \
         "mirror_n14_ratio_1n,tt_27 iref=1n,5.8.1,-,layout\n" \
         "mirror_n14_ratio_100n,tt_27 iref=100n,nan,-,layout\n"]]
-    list [string equal [anatest::error_of {anatest::gallery::figure $path mirror_n14_ratio_1n tt_27}] \
-            "gallery: $path gives mirror_n14_ratio_1n at tt_27 as \"5.8.1\", which is no number"] \
-        [string equal [anatest::error_of {anatest::gallery::figure $path mirror_n14_ratio_100n tt_27}] \
-            "gallery: $path gives mirror_n14_ratio_100n at tt_27 as \"nan\", which is no number"]
+    list [string equal [anatest::error_of {anatest::figure $path mirror_n14_ratio_1n tt_27}] \
+            "figures: $path gives mirror_n14_ratio_1n at tt_27 as \"5.8.1\", which is no number"] \
+        [string equal [anatest::error_of {anatest::figure $path mirror_n14_ratio_100n tt_27}] \
+            "figures: $path gives mirror_n14_ratio_100n at tt_27 as \"nan\", which is no number"]
 } -result {1 1}
 
 #------------------------------------------------------------------------------
@@ -211,27 +133,27 @@ test gallery-figure-read-garbled {a value that is no number, nan among them, is 
 #------------------------------------------------------------------------------
 
 test gallery-figure-offset-sigma {pair offset spread, tt_27, within 30 % of the Pelgrom estimate} -body {
-    anatest::gallery::judge \
-        [anatest::gallery::figure $anatest::gallery::values pair_offset_sigma tt_27] \
+    anatest::judge_figure \
+        [anatest::figure $anatest::gallery::values pair_offset_sigma tt_27] \
         [anatest::gallery::offset_sigma] $anatest::gallery::offset_tolerance mV
 } -result {within 30 %}
 
 test gallery-figure-ratio-100n {mirror ratio at 100 nA, tt_27, within 10 % of the hand ratio} -body {
-    anatest::gallery::judge \
-        [anatest::gallery::figure $anatest::gallery::values mirror_n14_ratio_100n tt_27] \
+    anatest::judge_figure \
+        [anatest::figure $anatest::gallery::values mirror_n14_ratio_100n tt_27] \
         [anatest::gallery::mirror_ratio 100e-9] $anatest::gallery::ratio_tolerance ""
 } -result {within 10 %}
 
 test gallery-figure-ratio-1n {mirror ratio at 1 nA, tt_27, within 10 % of the hand ratio} -body {
-    anatest::gallery::judge \
-        [anatest::gallery::figure $anatest::gallery::values mirror_n14_ratio_1n tt_27] \
+    anatest::judge_figure \
+        [anatest::figure $anatest::gallery::values mirror_n14_ratio_1n tt_27] \
         [anatest::gallery::mirror_ratio 1e-9] $anatest::gallery::ratio_tolerance ""
 } -result {within 10 %}
 
 # The bench reads each top plate against the bottom plate, so the expected ratio is that of the
 # unit counts; wiring lowers it a little, a swapped plate or a lost unit by far more.
 test gallery-figure-cap-ratio {MIM array C1/C2, tt_27, within 15 % of the unit counts} -body {
-    anatest::gallery::judge \
-        [anatest::gallery::figure $anatest::gallery::values capcc_ratio tt_27] \
+    anatest::judge_figure \
+        [anatest::figure $anatest::gallery::values capcc_ratio tt_27] \
         $anatest::gallery::cap_ratio $anatest::gallery::cap_tolerance ""
 } -result {within 15 %}

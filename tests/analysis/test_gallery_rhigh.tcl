@@ -18,27 +18,6 @@ namespace eval anatest::rhigh {
     variable tolerance 0.20
 }
 
-# The values.csv reader and the verdict are those of test_gallery_figures.tcl, whose procs alone
-# are taken from it when this file runs by itself, so that its tests do not run twice.
-proc anatest::rhigh::load_figure_procs {} {
-    set path [file join $anatest::root tests analysis test_gallery_figures.tcl]
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set command ""
-    foreach line [split $text \n] {
-        append command $line \n
-        if {![info complete $command]} continue
-        if {[lindex $command 0] in {if namespace proc}} {
-            uplevel #0 $command
-        }
-        set command ""
-    }
-}
-
-if {[info procs ::anatest::gallery::figure] eq ""} {
-    anatest::rhigh::load_figure_procs
-}
 
 # hand resistance in kohm: segments x (sheet x squares + both ends)
 proc anatest::rhigh::hand {segments corner} {
@@ -56,15 +35,15 @@ proc anatest::rhigh::hand {segments corner} {
 
 test gallery-rhigh-factor-two {a value twice or half the hand value falls outside the tolerance} -body {
     set hand [anatest::rhigh::hand 1 tt_27]
-    list [string match "signed off*" [anatest::gallery::judge [expr {2 * $hand}] $hand $anatest::rhigh::tolerance kohm]] \
-        [string match "signed off*" [anatest::gallery::judge [expr {$hand / 2}] $hand $anatest::rhigh::tolerance kohm]]
+    list [string match "signed off*" [anatest::judge_figure [expr {2 * $hand}] $hand $anatest::rhigh::tolerance kohm]] \
+        [string match "signed off*" [anatest::judge_figure [expr {$hand / 2}] $hand $anatest::rhigh::tolerance kohm]]
 } -result {1 1}
 
 test gallery-rhigh-missing-row {a run without the rhigh rows is refused naming the row} -body {
     set path [anatest::scratch_file rhigh/values.csv [string cat "row,where,value,unit,netlist\n" \
         "mirror_n14_ratio_1n,tt_27 iref=1n,4.01,-,layout\n"]]
-    string equal [anatest::error_of {anatest::gallery::figure $path rhigh_1_tt_27 tt_27}] \
-        "gallery: $path has no value of rhigh_1_tt_27 at tt_27"
+    string equal [anatest::error_of {anatest::figure $path rhigh_1_tt_27 tt_27}] \
+        "figures: $path has no value of rhigh_1_tt_27 at tt_27"
 } -result 1
 
 #------------------------------------------------------------------------------
@@ -75,7 +54,7 @@ test gallery-rhigh-missing-row {a run without the rhigh rows is refused naming t
 proc anatest::rhigh::judge_row {row segments} {
     variable values
     variable tolerance
-    anatest::gallery::judge [anatest::gallery::figure $values $row tt_27] \
+    anatest::judge_figure [anatest::figure $values $row tt_27] \
         [anatest::rhigh::hand $segments tt_27] $tolerance kohm
 }
 
