@@ -9,8 +9,11 @@ GALLERY  := $(basename $(notdir $(wildcard gallery/gal_*.spice)))
 SIZES    := $(shell sed -n 's/^\.subckt \([A-Za-z0-9_]*\).*/\1/p' gallery/sizes.spice)
 SOURCES  := $(wildcard bohprim/*.tcl) gallery/gallery.tcl gallery/gds_fix.py gallery/kitgds.py
 RHIGH    := $(filter gal_rhigh_%,$(GALLERY))
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+BENCHES  := $(basename $(notdir $(wildcard benches/*.sch)))
 
-.PHONY: setup gallery png bias test tcltest pytest guardcheck devices analysis analysistest signoff pending lock clean
+.PHONY: setup gallery png bias netlists test tcltest pytest guardcheck devices analysis analysistest signoff pending lock clean
 
 # packages from Debian and PyPI
 setup:
@@ -39,6 +42,31 @@ bias: build/bias/typ.spice build/bias/typ.json
 build/bias/typ.spice build/bias/typ.json &: bias/typ.tcl bias/render.tcl
 	tclsh bias/render.tcl bias/typ.tcl build/bias
 
+# schematics as SPICE: each cell a .subckt, each bench a deck
+netlists: $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice)
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	$(call xschem_netlist,$<,$@,1)
+
+build/benches/%.spice: benches/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	$(call xschem_netlist,$<,$@,0)
+
+# The kit's xschemrc reads PDK, which must name this kit. xschem needs a
+# .xschem folder in HOME, and a symbol it cannot find is only a line in the
+# netlist, so that line fails the run.
+xschem_work = build/xschem/$(lastword $(subst /, ,$(dir $(1))))/$(basename $(notdir $(1)))
+define xschem_netlist
+	@rm -rf $(2) $(call xschem_work,$(2)) && mkdir -p $(call xschem_work,$(2))/home/.xschem $(dir $(2))
+	PDK=ihp-sg13g2 HOME=$(CURDIR)/$(call xschem_work,$(2))/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
+	    timeout 120 xschem -n -s -q -x --rcfile $(XSCHEMRC) -l $(CURDIR)/$(call xschem_work,$(2)).log \
+	    --tcl 'set undo_type memory; set top_is_subckt $(3)' \
+	    -o $(CURDIR)/$(call xschem_work,$(2)) $(CURDIR)/$(1) </dev/null \
+	    || { cat $(call xschem_work,$(2)).log; echo "netlists: xschem failed on $(1)"; exit 1; }
+	@test -s $(call xschem_work,$(2))/$(notdir $(2)) || { echo "netlists: xschem wrote no netlist of $(1)"; exit 1; }
+	@! grep 'IS MISSING' $(call xschem_work,$(2))/$(notdir $(2)) || { echo "netlists: $(1) places a symbol xschem cannot find"; exit 1; }
+	@mv $(call xschem_work,$(2))/$(notdir $(2)) $(2)
+endef
+
 tcltest: build/gallery/.done
 	bash tests/tcl/run.sh
 
@@ -57,7 +85,7 @@ devices:
 analysis: bias
 	tclsh analysis/document.tcl
 
-analysistest: bias
+analysistest: bias netlists
 	tclsh tests/analysis/all.tcl
 
 signoff: gallery

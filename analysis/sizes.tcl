@@ -21,6 +21,7 @@ set sizes {
     Mcoff  {type sg13_hv_pmos  w 1.5  l 1.5   m 4  reason "OFF comparator input, four units of Mdp, so the OFF sink carries 4x the current"}
     Mson   {type sg13_hv_nmos  w 1.0  l 4.0   m 1  reason "ON comparator sink, mirror of i_on"}
     Msoff  {type sg13_hv_nmos  w 1.0  l 4.0   m 1  reason "OFF comparator sink, mirror of i_off"}
+    Mrefr  {type sg13_hv_pmos  w 0.3  l 2.0   m 1  reason "refractory source of the self-timed reset, mirror of i_refr"}
     Mlogn  {type sg13_hv_nmos  w 0.3  l 0.5   m 1  reason "event and reset logic nMOS; thick oxide leaks pA when off at ff_85"}
     Mlogp  {type sg13_hv_pmos  w 0.3  l 0.5   m 1  reason "event and reset logic pMOS"}
 }

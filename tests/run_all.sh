@@ -50,6 +50,9 @@ signoff run signoff/bohprim.toml || { echo "run_all: signoff run signoff/bohprim
 signoff extract signoff/bohprim.toml gal_photodiode > build/test/extract.log 2>&1 \
     || { cat build/test/extract.log; echo "run_all: signoff extract of gal_photodiode failed"; status=1; }
 
+# schematics and benches as SPICE
+make --no-print-directory netlists > build/test/netlists.log 2>&1 || { cat build/test/netlists.log; status=1; }
+
 # hand analysis tests
 make --no-print-directory bias > build/test/bias.log 2>&1 || { cat build/test/bias.log; status=1; }
 tclsh tests/analysis/all.tcl > build/test/analysis.log 2>&1 || status=1

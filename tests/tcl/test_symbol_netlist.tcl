@@ -19,7 +19,8 @@ proc bohtest::gallery_cells {} {
 # Netlists SCHEMATIC with the symbols of SYMBOLS into DIR and returns
 # {exit-code netlist-path}. xschem fails at random without a .xschem folder in
 # HOME, so it gets an empty one of its own. The timeout turns a hung xschem
-# into a failed test instead of a stalled run.
+# into a failed test instead of a stalled run. The kit's xschemrc reads PDK,
+# which must name this kit whatever the shell holds.
 proc bohtest::xschem_netlist {schematic symbols dir} {
     set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
     if {![file isfile $rcfile]} {
@@ -31,7 +32,7 @@ proc bohtest::xschem_netlist {schematic symbols dir} {
     set script "set undo_type memory; append XSCHEM_LIBRARY_PATH :[file normalize $symbols];\
         set netlist_dir $out"
     set code [catch {
-        exec env HOME=$home timeout 60 xschem -n -s -q -x --rcfile $rcfile --tcl $script \
+        exec env HOME=$home PDK=ihp-sg13g2 timeout 60 xschem -n -s -q -x --rcfile $rcfile --tcl $script \
             -o $out [file normalize $schematic] >& [file join $dir xschem.log]
     } message options]
     if {$code} {

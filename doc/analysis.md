@@ -45,6 +45,7 @@ Each device is listed with its type, size, count of parallel units and the reaso
 | Mcoff  | sg13_hv_pmos | 1.5    | 1.5    | 4     | OFF comparator input, four units of Mdp, so the OFF sink carries 4x the current                            |
 | Mson   | sg13_hv_nmos | 1.0    | 4.0    | 1     | ON comparator sink, mirror of i_on                                                                         |
 | Msoff  | sg13_hv_nmos | 1.0    | 4.0    | 1     | OFF comparator sink, mirror of i_off                                                                       |
+| Mrefr  | sg13_hv_pmos | 0.3    | 2.0    | 1     | refractory source of the self-timed reset, mirror of i_refr                                                |
 | Mlogn  | sg13_hv_nmos | 0.3    | 0.5    | 1     | event and reset logic nMOS; thick oxide leaks pA when off at ff_85                                         |
 | Mlogp  | sg13_hv_pmos | 0.3    | 0.5    | 1     | event and reset logic pMOS                                                                                 |
 
