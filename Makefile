@@ -88,8 +88,9 @@ analysis: bias
 analysistest: bias netlists
 	tclsh tests/analysis/all.tcl
 
-signoff: gallery
+signoff: gallery bias netlists
 	signoff run signoff/bohprim.toml
+	signoff run signoff/csdvs.toml
 
 pending:
 	@echo "signoff/pending (open rows):"; cat signoff/pending

@@ -199,6 +199,19 @@ proc analysis::inversion {corner device current} {
     return [expr {$current / ([analysis::dev $corner $device ispec_sq] * $squares)}]
 }
 
+# EKV slope of V_GS against ln I_D, in units of U_T / kappa: sqrt(IC) / (1 - exp(-sqrt(IC))),
+# which is 1 in weak inversion
+proc analysis::log_slope {inversion} {
+    if {$inversion <= 0} {
+        error "analysis: an inversion coefficient must be positive, not $inversion"
+    }
+    set root [expr {sqrt($inversion)}]
+    if {$root < 1e-6} {
+        return 1.0
+    }
+    return [expr {$root / (1.0 - exp(-$root))}]
+}
+
 # MIM unit capacitance
 proc analysis::unit_cap {corner} {
     set side [analysis::passive unit_w]

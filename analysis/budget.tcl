@@ -10,6 +10,10 @@ proc analysis::budget::branches {corner iph} {
     set on  [expr {min($per_unit * [analysis::size Mcon m],  [analysis::b i_on])}]
     set off [expr {min($per_unit * [analysis::size Mcoff m], [analysis::b i_off])}]
     set logic [expr {[analysis::passive logic_off] * ([analysis::off_current $corner Mlogn] + [analysis::off_current $corner Mlogp])}]
+
+    # clear pull-up, a mirror of the refractory master, on against rstb at rest
+    set clear [expr {[analysis::b i_refr] * [analysis::size Mclr w] / [analysis::size Mclr l] \
+        / ([analysis::size Mrefr w] / [analysis::size Mrefr l])}]
     return [dict create \
         photodiode    [analysis::photoreceptor::total $corner $iph] \
         photoreceptor [analysis::b i_pr] \
@@ -19,7 +23,8 @@ proc analysis::budget::branches {corner iph} {
         amplifier     [analysis::b i_dn] \
         on            $on \
         off           $off \
-        logic         $logic]
+        logic         $logic \
+        clear         $clear]
 }
 
 # total static current in A

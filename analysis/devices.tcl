@@ -65,6 +65,9 @@ set devices {
         Mson  {type sg13_hv_nmos w 1.0 l 4.0}
         Msoff {type sg13_hv_nmos w 1.0 l 4.0}
         Mrefr {type sg13_hv_pmos w 0.3 l 2.0}
+        Mclr  {type sg13_hv_pmos w 0.3 l 2.0}
+        Mlatp {type sg13_hv_pmos w 0.3 l 2.0}
+        Mset  {type sg13_hv_nmos w 0.6 l 0.5}
         Mlogn {type sg13_hv_nmos w 0.3 l 0.5}
         Mlogp {type sg13_hv_pmos w 0.3 l 0.5}
     }
@@ -138,6 +141,9 @@ set devices {
         Mson  {vgs_1n 0.4411   kappa 0.7442 i0_sq 2.309e-14 ispec_sq 2.129e-07 early 31.25 cgg 5.162e-15 cgd 3.806e-16 cgd_off 3.829e-16 vgs_1n_sb4 0.5643   kappa_sb4 0.7816 vgs_1n_sb8 0.6682  kappa_sb8 0.8043 ioff_small 2.226e-17 ijunction_small 1.218e-17}
         Msoff {vgs_1n 0.4411   kappa 0.7442 i0_sq 2.309e-14 ispec_sq 2.129e-07 early 31.25 cgg 5.162e-15 cgd 3.806e-16 cgd_off 3.829e-16 vgs_1n_sb4 0.5643   kappa_sb4 0.7816 vgs_1n_sb8 0.6682  kappa_sb8 0.8043 ioff_small 2.226e-17 ijunction_small 1.218e-17}
         Mrefr {vgs_1n 0.5227   kappa 0.6501 i0_sq 2.881e-14 ispec_sq 1.287e-07 early 54.67 cgg 1.220e-15 cgd 5.580e-17 cgd_off 5.588e-17 vgs_1n_sb4 0.7172   kappa_sb4 0.6923 vgs_1n_sb8 0.8835  kappa_sb8 0.7188 ioff_small 1.252e-17 ijunction_small 2.277e-18}
+        Mclr  {vgs_1n 0.5227   kappa 0.6501 i0_sq 2.881e-14 ispec_sq 1.287e-07 early 54.67 cgg 1.220e-15 cgd 5.580e-17 cgd_off 5.588e-17 vgs_1n_sb4 0.7172   kappa_sb4 0.6923 vgs_1n_sb8 0.8835  kappa_sb8 0.7188 ioff_small 1.252e-17 ijunction_small 2.277e-18}
+        Mlatp {vgs_1n 0.5227   kappa 0.6501 i0_sq 2.881e-14 ispec_sq 1.287e-07 early 54.67 cgg 1.220e-15 cgd 5.580e-17 cgd_off 5.588e-17 vgs_1n_sb4 0.7172   kappa_sb4 0.6923 vgs_1n_sb8 0.8835  kappa_sb8 0.7188 ioff_small 1.252e-17 ijunction_small 2.277e-18}
+        Mset  {vgs_1n 0.4331   kappa 0.7703 i0_sq 7.709e-15 ispec_sq 4.005e-07 early 1.754 cgg 7.037e-16 cgd 2.244e-16 cgd_off 2.255e-16 vgs_1n_sb4 0.5350   kappa_sb4 0.8180 vgs_1n_sb8 0.6161  kappa_sb8 0.8428 ioff_small 1.732e-17 ijunction_small 7.276e-18}
         Mlogn {vgs_1n 0.4658   kappa 0.7675 i0_sq 8.425e-15 ispec_sq 4.458e-07 early 1.517 cgg 3.421e-16 cgd 1.102e-16 cgd_off 1.102e-16 vgs_1n_sb4 0.5676   kappa_sb4 0.8200 vgs_1n_sb8 0.6471  kappa_sb8 0.8461 ioff_small 1.360e-17 ijunction_small 3.600e-18}
         Mlogp {vgs_1n 0.4227   kappa 0.6625 i0_sq 5.080e-14 ispec_sq 1.245e-07 early 4.158 cgg 3.527e-16 cgd 5.425e-17 cgd_off 5.465e-17 vgs_1n_sb4 0.6066   kappa_sb4 0.7042 vgs_1n_sb8 0.7637  kappa_sb8 0.7304 ioff_small 1.344e-17 ijunction_small 2.277e-18}
     }
@@ -179,6 +185,9 @@ set devices {
         Mson  {vgs_1n 0.4334   kappa 0.7557 i0_sq 8.630e-15 ispec_sq 1.917e-07 early 27.82 cgg 5.223e-15 cgd 3.909e-16 cgd_off 3.937e-16 vgs_1n_sb4 0.5498   kappa_sb4 0.7906 vgs_1n_sb8 0.6485  kappa_sb8 0.8121 ioff_small 1.562e-17 ijunction_small 5.616e-18}
         Msoff {vgs_1n 0.4334   kappa 0.7557 i0_sq 8.630e-15 ispec_sq 1.917e-07 early 27.82 cgg 5.223e-15 cgd 3.909e-16 cgd_off 3.937e-16 vgs_1n_sb4 0.5498   kappa_sb4 0.7906 vgs_1n_sb8 0.6485  kappa_sb8 0.8121 ioff_small 1.562e-17 ijunction_small 5.616e-18}
         Mrefr {vgs_1n 0.5097   kappa 0.6629 i0_sq 1.122e-14 ispec_sq 1.217e-07 early 52.73 cgg 1.238e-15 cgd 5.814e-17 cgd_off 5.822e-17 vgs_1n_sb4 0.6941   kappa_sb4 0.7029 vgs_1n_sb8 0.8525  kappa_sb8 0.7282 ioff_small 1.012e-17 ijunction_small 2.168e-19}
+        Mclr  {vgs_1n 0.5097   kappa 0.6629 i0_sq 1.122e-14 ispec_sq 1.217e-07 early 52.73 cgg 1.238e-15 cgd 5.814e-17 cgd_off 5.822e-17 vgs_1n_sb4 0.6941   kappa_sb4 0.7029 vgs_1n_sb8 0.8525  kappa_sb8 0.7282 ioff_small 1.012e-17 ijunction_small 2.168e-19}
+        Mlatp {vgs_1n 0.5097   kappa 0.6629 i0_sq 1.122e-14 ispec_sq 1.217e-07 early 52.73 cgg 1.238e-15 cgd 5.814e-17 cgd_off 5.822e-17 vgs_1n_sb4 0.6941   kappa_sb4 0.7029 vgs_1n_sb8 0.8525  kappa_sb8 0.7282 ioff_small 1.012e-17 ijunction_small 2.168e-19}
+        Mset  {vgs_1n 0.4030   kappa 0.7796 i0_sq 4.996e-15 ispec_sq 3.988e-07 early 1.621 cgg 7.170e-16 cgd 2.301e-16 cgd_off 2.320e-16 vgs_1n_sb4 0.4999   kappa_sb4 0.8248 vgs_1n_sb8 0.5774  kappa_sb8 0.8486 ioff_small 1.331e-17 ijunction_small 3.265e-18}
         Mlogn {vgs_1n 0.4323   kappa 0.7761 i0_sq 5.511e-15 ispec_sq 4.437e-07 early 1.406 cgg 3.489e-16 cgd 1.128e-16 cgd_off 1.133e-16 vgs_1n_sb4 0.5295   kappa_sb4 0.8264 vgs_1n_sb8 0.6057  kappa_sb8 0.8515 ioff_small 1.150e-17 ijunction_small 1.503e-18}
         Mlogp {vgs_1n 0.3916   kappa 0.6734 i0_sq 3.409e-14 ispec_sq 1.153e-07 early 3.883 cgg 3.602e-16 cgd 5.656e-17 cgd_off 5.700e-17 vgs_1n_sb4 0.5670   kappa_sb4 0.7136 vgs_1n_sb8 0.7172  kappa_sb8 0.7389 ioff_small 1.035e-17 ijunction_small 1.084e-19}
     }
@@ -220,6 +229,9 @@ set devices {
         Mson  {vgs_1n 0.3058   kappa 0.7295 i0_sq 3.681e-12 ispec_sq 2.859e-07 early 37.63 cgg 5.419e-15 cgd 3.835e-16 cgd_off 3.899e-16 vgs_1n_sb4 0.4355   kappa_sb4 0.7759 vgs_1n_sb8 0.5419  kappa_sb8 0.8021 ioff_small 2.358e-16 ijunction_small 1.492e-16}
         Msoff {vgs_1n 0.3058   kappa 0.7295 i0_sq 3.681e-12 ispec_sq 2.859e-07 early 37.63 cgg 5.419e-15 cgd 3.835e-16 cgd_off 3.899e-16 vgs_1n_sb4 0.4355   kappa_sb4 0.7759 vgs_1n_sb8 0.5419  kappa_sb8 0.8021 ioff_small 2.358e-16 ijunction_small 1.492e-16}
         Mrefr {vgs_1n 0.3780   kappa 0.6390 i0_sq 3.870e-12 ispec_sq 1.553e-07 early 56.64 cgg 1.270e-15 cgd 5.797e-17 cgd_off 5.809e-17 vgs_1n_sb4 0.5785   kappa_sb4 0.6889 vgs_1n_sb8 0.7461  kappa_sb8 0.7186 ioff_small 9.937e-16 ijunction_small 8.501e-16}
+        Mclr  {vgs_1n 0.3780   kappa 0.6390 i0_sq 3.870e-12 ispec_sq 1.553e-07 early 56.64 cgg 1.270e-15 cgd 5.797e-17 cgd_off 5.809e-17 vgs_1n_sb4 0.5785   kappa_sb4 0.6889 vgs_1n_sb8 0.7461  kappa_sb8 0.7186 ioff_small 9.937e-16 ijunction_small 8.501e-16}
+        Mlatp {vgs_1n 0.3780   kappa 0.6390 i0_sq 3.870e-12 ispec_sq 1.553e-07 early 56.64 cgg 1.270e-15 cgd 5.797e-17 cgd_off 5.809e-17 vgs_1n_sb4 0.5785   kappa_sb4 0.6889 vgs_1n_sb8 0.7461  kappa_sb8 0.7186 ioff_small 9.937e-16 ijunction_small 8.501e-16}
+        Mset  {vgs_1n 0.2754   kappa 0.7328 i0_sq 2.178e-12 ispec_sq 4.846e-07 early 2.051 cgg 7.443e-16 cgd 2.252e-16 cgd_off 2.293e-16 vgs_1n_sb4 0.3915   kappa_sb4 0.8055 vgs_1n_sb8 0.4777  kappa_sb8 0.8371 ioff_small 1.047e-16 ijunction_small 9.466e-17}
         Mlogn {vgs_1n 0.2954   kappa 0.7205 i0_sq 3.495e-12 ispec_sq 5.551e-07 early 1.786 cgg 3.645e-16 cgd 1.104e-16 cgd_off 1.119e-16 vgs_1n_sb4 0.4144   kappa_sb4 0.8055 vgs_1n_sb8 0.4997  kappa_sb8 0.8395 ioff_small 6.379e-17 ijunction_small 5.379e-17}
         Mlogp {vgs_1n 0.2371   kappa 0.6469 i0_sq 1.336e-11 ispec_sq 1.614e-07 early 4.578 cgg 3.720e-16 cgd 5.629e-17 cgd_off 5.684e-17 vgs_1n_sb4 0.4298   kappa_sb4 0.6982 vgs_1n_sb8 0.5897  kappa_sb8 0.7285 ioff_small 2.057e-15 ijunction_small 8.502e-16}
     }
@@ -261,6 +273,9 @@ set devices {
         Mson  {vgs_1n 0.5231   kappa 0.7468 i0_sq 3.325e-15 ispec_sq 1.760e-07 early 27.70 cgg 5.038e-15 cgd 3.746e-16 cgd_off 3.749e-16 vgs_1n_sb4 0.6458   kappa_sb4 0.7810 vgs_1n_sb8 0.7506  kappa_sb8 0.8024 ioff_small 1.488e-17 ijunction_small 4.880e-18}
         Msoff {vgs_1n 0.5231   kappa 0.7468 i0_sq 3.325e-15 ispec_sq 1.760e-07 early 27.70 cgg 5.038e-15 cgd 3.746e-16 cgd_off 3.749e-16 vgs_1n_sb4 0.6458   kappa_sb4 0.7810 vgs_1n_sb8 0.7506  kappa_sb8 0.8024 ioff_small 1.488e-17 ijunction_small 4.880e-18}
         Mrefr {vgs_1n 0.6156   kappa 0.6507 i0_sq 4.661e-15 ispec_sq 1.144e-07 early 53.10 cgg 1.190e-15 cgd 5.374e-17 cgd_off 5.380e-17 vgs_1n_sb4 0.8110   kappa_sb4 0.6899 vgs_1n_sb8 0.9798  kappa_sb8 0.7151 ioff_small 1.009e-17 ijunction_small 2.711e-19}
+        Mclr  {vgs_1n 0.6156   kappa 0.6507 i0_sq 4.661e-15 ispec_sq 1.144e-07 early 53.10 cgg 1.190e-15 cgd 5.374e-17 cgd_off 5.380e-17 vgs_1n_sb4 0.8110   kappa_sb4 0.6899 vgs_1n_sb8 0.9798  kappa_sb8 0.7151 ioff_small 1.009e-17 ijunction_small 2.711e-19}
+        Mlatp {vgs_1n 0.6156   kappa 0.6507 i0_sq 4.661e-15 ispec_sq 1.144e-07 early 53.10 cgg 1.190e-15 cgd 5.374e-17 cgd_off 5.380e-17 vgs_1n_sb4 0.8110   kappa_sb4 0.6899 vgs_1n_sb8 0.9798  kappa_sb8 0.7151 ioff_small 1.009e-17 ijunction_small 2.711e-19}
+        Mset  {vgs_1n 0.5364   kappa 0.7815 i0_sq 6.448e-16 ispec_sq 3.642e-07 early 1.617 cgg 6.805e-16 cgd 2.214e-16 cgd_off 2.209e-16 vgs_1n_sb4 0.6342   kappa_sb4 0.8212 vgs_1n_sb8 0.7143  kappa_sb8 0.8434 ioff_small 1.285e-17 ijunction_small 2.851e-18}
         Mlogn {vgs_1n 0.5774   kappa 0.7817 i0_sq 1.118e-15 ispec_sq 4.028e-07 early 1.397 cgg 3.302e-16 cgd 1.088e-16 cgd_off 1.081e-16 vgs_1n_sb4 0.6741   kappa_sb4 0.8242 vgs_1n_sb8 0.7522  kappa_sb8 0.8472 ioff_small 1.133e-17 ijunction_small 1.330e-18}
         Mlogp {vgs_1n 0.5458   kappa 0.6658 i0_sq 1.647e-15 ispec_sq 1.061e-07 early 3.917 cgg 3.403e-16 cgd 5.225e-17 cgd_off 5.259e-17 vgs_1n_sb4 0.7288   kappa_sb4 0.7036 vgs_1n_sb8 0.8872  kappa_sb8 0.7280 ioff_small 1.010e-17 ijunction_small 0}
     }
@@ -302,6 +317,9 @@ set devices {
         Mson  {vgs_1n 0.3937   kappa 0.7219 i0_sq 5.908e-13 ispec_sq 2.616e-07 early 37.55 cgg 5.207e-15 cgd 3.686e-16 cgd_off 3.718e-16 vgs_1n_sb4 0.5296   kappa_sb4 0.7665 vgs_1n_sb8 0.6422  kappa_sb8 0.7925 ioff_small 1.706e-16 ijunction_small 1.444e-16}
         Msoff {vgs_1n 0.3937   kappa 0.7219 i0_sq 5.908e-13 ispec_sq 2.616e-07 early 37.55 cgg 5.207e-15 cgd 3.686e-16 cgd_off 3.718e-16 vgs_1n_sb4 0.5296   kappa_sb4 0.7665 vgs_1n_sb8 0.6422  kappa_sb8 0.7925 ioff_small 1.706e-16 ijunction_small 1.444e-16}
         Mrefr {vgs_1n 0.4807   kappa 0.6278 i0_sq 7.729e-13 ispec_sq 1.459e-07 early 56.93 cgg 1.218e-15 cgd 5.360e-17 cgd_off 5.368e-17 vgs_1n_sb4 0.6923   kappa_sb4 0.6762 vgs_1n_sb8 0.8705  kappa_sb8 0.7056 ioff_small 7.873e-16 ijunction_small 7.459e-16}
+        Mclr  {vgs_1n 0.4807   kappa 0.6278 i0_sq 7.729e-13 ispec_sq 1.459e-07 early 56.93 cgg 1.218e-15 cgd 5.360e-17 cgd_off 5.368e-17 vgs_1n_sb4 0.6923   kappa_sb4 0.6762 vgs_1n_sb8 0.8705  kappa_sb8 0.7056 ioff_small 7.873e-16 ijunction_small 7.459e-16}
+        Mlatp {vgs_1n 0.4807   kappa 0.6278 i0_sq 7.729e-13 ispec_sq 1.459e-07 early 56.93 cgg 1.218e-15 cgd 5.360e-17 cgd_off 5.368e-17 vgs_1n_sb4 0.6923   kappa_sb4 0.6762 vgs_1n_sb8 0.8705  kappa_sb8 0.7056 ioff_small 7.873e-16 ijunction_small 7.459e-16}
+        Mset  {vgs_1n 0.4116   kappa 0.7443 i0_sq 1.155e-13 ispec_sq 4.298e-07 early 2.025 cgg 7.008e-16 cgd 2.176e-16 cgd_off 2.187e-16 vgs_1n_sb4 0.5256   kappa_sb4 0.8038 vgs_1n_sb8 0.6137  kappa_sb8 0.8327 ioff_small 1.024e-16 ijunction_small 9.235e-17}
         Mlogn {vgs_1n 0.4453   kappa 0.7404 i0_sq 1.401e-13 ispec_sq 4.824e-07 early 1.749 cgg 3.408e-16 cgd 1.069e-16 cgd_off 1.069e-16 vgs_1n_sb4 0.5593   kappa_sb4 0.8060 vgs_1n_sb8 0.6457  kappa_sb8 0.8362 ioff_small 6.332e-17 ijunction_small 5.332e-17}
         Mlogp {vgs_1n 0.3900   kappa 0.6417 i0_sq 7.323e-13 ispec_sq 1.474e-07 early 4.600 cgg 3.503e-16 cgd 5.203e-17 cgd_off 5.244e-17 vgs_1n_sb4 0.5894   kappa_sb4 0.6891 vgs_1n_sb8 0.7572  kappa_sb8 0.7179 ioff_small 8.421e-16 ijunction_small 7.460e-16}
     }

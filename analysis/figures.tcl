@@ -48,28 +48,34 @@ proc analysis::figures::value {row corner iph} {
 # Events on the 4x ramp up and back, each from the photocurrent at the previous reset: a
 # staircase of thresholds, each taken at its own reference current, so the dark current counts
 # less as the ramp rises. The OFF staircase starts from the last ON reset below 4 I_ph.
-proc analysis::figures::ramp_events {corner edge iph} {
+# Returns the reference current of each event of the edge, in order.
+proc analysis::figures::ramp_levels {corner edge iph} {
     analysis::figures::check_thresholds $corner $iph
     set top [expr {4.0 * $iph}]
     set level $iph
-    set on_events 0
+    set on_levels {}
     while {1} {
         set next [expr {$level * (1.0 + [analysis::comparator::threshold $corner on $level] / 100.0)}]
         if {$next > $top * (1.0 + 1e-9)} { break }
+        lappend on_levels $level
         set level $next
-        incr on_events
     }
     if {$edge eq "on"} {
-        return $on_events
+        return $on_levels
     }
-    set off_events 0
+    set off_levels {}
     while {1} {
         set next [expr {$level * (1.0 - [analysis::comparator::threshold $corner off $level] / 100.0)}]
         if {$next < $iph * (1.0 - 1e-9)} { break }
+        lappend off_levels $level
         set level $next
-        incr off_events
     }
-    return $off_events
+    return $off_levels
+}
+
+# events of the staircase
+proc analysis::figures::ramp_events {corner edge iph} {
+    return [llength [analysis::figures::ramp_levels $corner $edge $iph]]
 }
 
 # Events of the centre pixel when all 25 get the same sine: the residual of C1 against Ch over

@@ -13,13 +13,16 @@ proc analysis::follower::vpp {corner iph} {
 
 # change of Vp+ per unit change of ln I_ph
 # Mfb and Msf1 share their gate and type, so Vp+ - pd = U_T ln(I_ph / i_sf1) up to the
-# ratio of their kappas at their own source voltages.
+# ratio of their kappas at their own source voltages. Mfb nears moderate inversion at
+# 25 nA, where its V_GS rises faster than U_T / kappa per e-fold (the EKV slope).
 proc analysis::follower::slope {corner iph} {
     set levels [analysis::photoreceptor::levels $corner $iph]
     set vpp    [analysis::follower::vpp $corner $iph]
     set kappa_fb [analysis::at_vsb $corner Mfb  kappa [dict get $levels pd]]
     set kappa_sf [analysis::at_vsb $corner Msf1 kappa $vpp]
-    return [expr {[analysis::ut $corner] * $kappa_sf / $kappa_fb}]
+    set moderate [analysis::log_slope [analysis::inversion $corner Mfb \
+        [analysis::photoreceptor::total $corner $iph]]]
+    return [expr {[analysis::ut $corner] * $kappa_sf / $kappa_fb * $moderate}]
 }
 
 # settling time constant of Vp+ into C1 and the rest of the floating node in series

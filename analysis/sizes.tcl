@@ -22,6 +22,9 @@ set sizes {
     Mson   {type sg13_hv_nmos  w 1.0  l 4.0   m 1  reason "ON comparator sink, mirror of i_on"}
     Msoff  {type sg13_hv_nmos  w 1.0  l 4.0   m 1  reason "OFF comparator sink, mirror of i_off"}
     Mrefr  {type sg13_hv_pmos  w 0.3  l 2.0   m 1  reason "refractory source of the self-timed reset, mirror of i_refr"}
+    Mclr   {type sg13_hv_pmos  w 0.3  l 2.0   m 1  reason "clear pull-up, mirror of i_refr against three nMOS, so the clear has no series stack"}
+    Mlatp  {type sg13_hv_pmos  w 0.3  l 2.0   m 1  reason "latch pull-up, weak, so that the set and clear nMOS overturn it at every corner"}
+    Mset   {type sg13_hv_nmos  w 0.6  l 0.5   m 1  reason "latch set and clear nMOS, eight times the squares of Mlatp"}
     Mlogn  {type sg13_hv_nmos  w 0.3  l 0.5   m 1  reason "event and reset logic nMOS; thick oxide leaks pA when off at ff_85"}
     Mlogp  {type sg13_hv_pmos  w 0.3  l 0.5   m 1  reason "event and reset logic pMOS"}
 }
@@ -38,5 +41,5 @@ set passives {
     rhigh_l      {value 68.28 reason "rhigh link length in um, the two 34.14 um bodies of bohprim::rhigh -segments 2 at the 35 um pitch"}
     cnode        {value 8e-15 reason "comparator output node capacitance in F: the drains of four input units, the sink and the next gate"}
     reset_charge {value 6.6e-17 reason "estimate in C of the charge a reset leaves on the floating node, Mr against the dummy Mx"}
-    logic_off    {value 12    reason "off devices of each type in the event and reset logic, before its schematic"}
+    logic_off    {value 16    reason "off devices of each type in the event and reset logic at rest, counted as the nMOS of the schematic (16; its off pMOS are 9)"}
 }

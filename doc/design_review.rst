@@ -93,10 +93,13 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
        operating point, which gives a uniform surround at the base photocurrent and no DC
        current in the network. The hand analysis adds the remaining surround error.
      - The hand analysis: the held network lets G / (G + 2/R) of the follower's drive reach Vs,
-       and the bench gain of ``doc/analysis.md`` section 5.6 counts it (section 5.8). The
-       single-pixel benches on the schematic come with the pixel schematic.
-     - ``make analysis``, 2026-12-20: 1.26 % of the drive reaches Vs at tt_27, and the bench
-       gain is 0.7 to 1.8 % below the closed-loop gain. Benches not built yet.
+       and the bench gain of ``doc/analysis.md`` section 5.6 counts it (section 5.8). Every
+       single-pixel bench (``benches/*.sch``) runs a first operating point, sets ``vhold`` to
+       the pixel's own Vs and ties ``r_e`` and ``r_n`` to it through 1 Ohm before its transient.
+       ``tests/analysis/test_pixel_figures.tcl`` holds the thresholds against the hand values.
+     - ``make analysis``, 2026-12-20: 1.26 % of the drive reaches Vs at tt_27. ``signoff run
+       signoff/csdvs.toml``, 2026-12-21, on the schematic: ON 25.3 to 34.7 % and OFF 21.7 to
+       29.9 % at all five corners, within 8 % of the hand value at tt_27 and ss_85.
    * - R4
      - A wildcard pending row hides a regression once one of its items is met.
      - ``csdvs:spec:*`` stays while the array rows fail. A later miss of ``static_current`` at
@@ -183,8 +186,12 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
      - major
      - One port ``vs`` is labelled on the west and south edges. Every other net that crosses
        the tile is one port in the same way.
-     - The pixel layout's LVS, and the array's LVS across abutted tiles.
-     - Not built yet.
+     - The schematic ``xschem/csdvs_pixel.sch`` has the one port ``vs`` and the ports ``vdd
+       vss pd on off rst``, the bias lines and ``vs r_e r_n`` in that order;
+       ``netlist-pixel-ports`` in ``tests/analysis/test_pixel_netlist.tcl`` checks the order of
+       the netlisted cell. The pixel layout's LVS and the array's LVS across abutted tiles come
+       with the layout.
+     - Schematic ports tested, 2026-12-21; layout not built yet.
    * - R11
      - The bandwidth formula leaves out kappa.
      - Mfb is driven at its gate while the loop holds ``pd``, so the loop sees
@@ -289,11 +296,19 @@ findings (P1 to P7) are answered in the table below.
      - critical
      - A latching event stage cleared by the reset, no node without capacitance, and one fixed
        set of simulator options that every bench shares.
-     - Every bench run on the schematic at all five corners before it gates a row. The hand
-       analysis (``doc/analysis.md`` section 5.11) shows that the leak bench's drift is a current
-       of femtoamperes, far below ngspice's default current tolerance, so the shared option set
-       must be chosen for it.
-     - Not built yet.
+     - Every bench run on the schematic at all five corners by ``signoff run
+       signoff/csdvs.toml``, with the shared options of ``benches/options.inc``: gear, reltol
+       1e-4, gmin 1e-15 S, chgtol 1e-16 C and trtol 1. A NOR latch failed 5 to 11 of 24
+       logic-only runs with a NaN from the kit's transistor models on the middle node of its
+       series pMOS, and 0 of 24 with level-1 models; the event logic now has no series stack
+       (ratioed latches, a clear pulled up by a bias current and squared by two inverters).
+       With the default charge tolerance one long step carried an event through every gate and
+       set the wrong latch; chgtol and trtol fix that. C2 is turned so that the floating node
+       is its bottom plate, away from the MIM model's 55 mOhm series resistor.
+     - ``signoff run signoff/csdvs.toml``, 2026-12-21: 35 runs at the typical values and 200
+       mismatch runs; one mismatch run (ss_0, sample 37) still stops with a NaN 8 us after
+       ``rst`` falls. In 800 short mismatch runs of that interval 3 stop, and none with a plain
+       diode in place of the kit's ``dantenna``; the two spread rows stay open.
    * - P6
      - The capacitors take too much area and the loop gain is low.
      - C1 of 804 fF, Ch of 1850 fF and C2 of 40.8 fF took about 42 x 42 um of MIM. The
@@ -326,8 +341,12 @@ findings (P1 to P7) are answered in the table below.
      - ``signoff run signoff/bohprim.toml``, 2026-12-20: offset spread 1.05 mV at every corner
        against 1.005 mV by the Pelgrom estimate and a 1.5 mV limit. The rhigh link of the pixel,
        ``gal_rhigh_2`` (two 0.5 x 34.14 um segments), extracts to 221.7 kOhm at tt_27 and 145.4 to
-       294.6 kOhm over the corners, within 0.04 % of sheet times squares (rows ``rhigh_*``). Pixel
-       benches not built yet.
+       294.6 kOhm over the corners, within 0.04 % of sheet times squares (rows ``rhigh_*``).
+       ``signoff run signoff/csdvs.toml``, 2026-12-21, on the schematic: latency 6.3 to 10.9 us
+       ON and 10.3 to 19.0 us OFF at 1 nA over the five corners (hand 5.1 to 9.1 and 12.1 to
+       18.5 us); 9.3 to 39.5 us ON at 100 pA, and no OFF event at 100 pA at ff_85 and ss_85,
+       which the hand analysis also gives. Threshold spread over 40 samples 1.8 to 2.1 % ON and
+       1.35 to 1.43 % OFF. The array benches are not built yet.
 
 
 4. Second review
@@ -359,9 +378,14 @@ one finding, answered below.
        only at its start, ramps the photocurrent 4x up and back down at 1 nA, and requires
        every event within 15 to 45 % of the photocurrent at the previous self-timed reset and
        at least 3 events each way, at all five corners.
-     - The rearm bench, which comes with the pixel schematic. The four rows stand open in
-       ``signoff/pending``.
-     - Not built yet.
+     - The rearm bench (``benches/rearm.sch``, ``benches/rearm.ctl``): ``rst`` only until
+       50 us, a ramp from 1 to 4 nA over 20 ms and back, each event against the photocurrent at
+       the previous event. ``tests/analysis/test_benches.tcl`` runs its measurement on a
+       stand-in whose events are placed by hand, the review case among them (ON at 6.4 nA after
+       a reset at 5 nA, OFF at 4.7 nA, counts of 1, failing).
+     - ``signoff run signoff/csdvs.toml``, 2026-12-21, on the schematic: every event within
+       22.2 to 35.2 %, 4 to 5 ON and 3 to 4 OFF events at every corner; 3 OFF events at ff_85
+       and ss_85 meet the row with none to spare.
 
 
 5. Random draw of primitive sizes

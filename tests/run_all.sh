@@ -50,11 +50,14 @@ signoff run signoff/bohprim.toml || { echo "run_all: signoff run signoff/bohprim
 signoff extract signoff/bohprim.toml gal_photodiode > build/test/extract.log 2>&1 \
     || { cat build/test/extract.log; echo "run_all: signoff extract of gal_photodiode failed"; status=1; }
 
-# schematics and benches as SPICE
+# schematics and benches as SPICE, and the bias set the benches include
 make --no-print-directory netlists > build/test/netlists.log 2>&1 || { cat build/test/netlists.log; status=1; }
+make --no-print-directory bias > build/test/bias.log 2>&1 || { cat build/test/bias.log; status=1; }
+
+# the pixel's benches on its schematic, read back by the analysis tests
+signoff run signoff/csdvs.toml || { echo "run_all: signoff run signoff/csdvs.toml failed"; status=1; }
 
 # hand analysis tests
-make --no-print-directory bias > build/test/bias.log 2>&1 || { cat build/test/bias.log; status=1; }
 tclsh tests/analysis/all.tcl > build/test/analysis.log 2>&1 || status=1
 grep -E '^(FAILED|listed miss|compare:)' build/test/analysis.log
 tail -n 1 build/test/analysis.log

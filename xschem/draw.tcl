@@ -22,10 +22,6 @@ set draw::symbols {
     diode {a {0 30}   k {0 -30}}
 }
 
-# analysis/sizes.tcl has no entry for the refractory source, so its size in
-# the reference netlist is kept here.
-set draw::refractory {type sg13_hv_pmos w 0.3 l 2.0 m 1}
-
 #------------------------------------------------------------------------------
 # Inputs
 #------------------------------------------------------------------------------
@@ -44,7 +40,6 @@ proc draw::read_sizes {} {
 
 proc draw::size {name} {
     variable sizes
-    if {$name eq "Mrefr" && ![dict exists $sizes $name]} { return $draw::refractory }
     if {![dict exists $sizes $name]} {
         error "draw: analysis/sizes.tcl has no device $name"
     }
@@ -211,9 +206,9 @@ proc draw::ports {x y ports} {
 #------------------------------------------------------------------------------
 
 # inverter P over N at output row Y
-proc draw::inverter {p n x y in out} {
-    draw::mos $p Mlogp $x [expr {$y - 60}]
-    draw::mos $n Mlogn $x [expr {$y + 60}]
+proc draw::inverter {p n x y in out {psize Mlogp} {nsize Mlogn}} {
+    draw::mos $p $psize $x [expr {$y - 60}]
+    draw::mos $n $nsize $x [expr {$y + 60}]
     draw::stub $p s vdd up
     draw::stub $n s vss down
     draw::tie $p
@@ -228,48 +223,29 @@ proc draw::inverter {p n x y in out} {
     draw::label [draw::shift $drain 40 0] $out right
 }
 
-# NOR gate: pMOS series stack at X over the output row Y, nMOS side by side
-# from X at PITCH; INPUTS from the top of the stack, MIDDLES between pMOS
-proc draw::nor {pmos nmos x y inputs middles out {pitch 200}} {
-    set count [llength $inputs]
+# nMOS NAME of SIZE at X, Y, its drain, gate and source on labels
+proc draw::gate_nmos {name size x y drain gate {source vss}} {
+    draw::mos $name $size $x $y
+    draw::stub $name d $drain up
+    draw::stub $name g $gate left 40
+    draw::stub $name s $source down
+    draw::tie $name
+}
 
-    # series pMOS
-    for {set i 0} {$i < $count} {incr i} {
-        set name [lindex $pmos $i]
-        draw::mos $name Mlogp $x [expr {$y - 60 - 120 * ($count - 1 - $i)}]
-        draw::stub $name g [lindex $inputs $i] left 40
-        if {$i == 0} {
-            draw::stub $name s vdd up
-            draw::tie $name
-        } else {
-            draw::bulk $name vdd up
-            set above [draw::at [lindex $pmos $i-1] d]
-            set below [draw::at $name s]
-            set middle [list [lindex $above 0] [expr {([lindex $above 1] + [lindex $below 1]) / 2}]]
-            draw::wire $above $middle $below
-            draw::label $middle [lindex $middles $i-1] left
-        }
-    }
-
-    # parallel nMOS
-    set node [list [expr {$x + 20}] $y]
-    draw::wire [draw::at [lindex $pmos end] d] $node
-    for {set i 0} {$i < $count} {incr i} {
-        set name [lindex $nmos $i]
-        set left [expr {$x + $pitch * $i}]
-        draw::mos $name Mlogn $left [expr {$y + 60}]
-        draw::stub $name g [lindex $inputs $i] left 40
-        draw::stub $name s vss down
-        draw::tie $name
-        set top [list [expr {$left + 20}] $y]
-        draw::wire [draw::at $name d] $top
-        if {$i > 0} {
-            draw::wire $previous $top
-        }
-        set previous $top
-    }
-    draw::wire $previous [draw::shift $previous 40 0]
-    draw::label [draw::shift $previous 40 0] $out right
+# Latch of two weak cross-coupled inverters, Q set high by SET through an
+# nMOS on QB and cleared by CLEAR through an nMOS on Q, and buffered by two
+# inverters to OUT. It has no series stack: the PSP models gave NaN on the
+# floating middle node of a NOR stack. The reset path takes OUT, not Q, so a
+# set pulse too short to flip the latch cannot start a reset without an event.
+proc draw::latch {number x y set clear q qb qbuffer out} {
+    set a [expr {2 * $number - 1}]
+    set b [expr {2 * $number}]
+    draw::inverter Mlatp$a Ml${a}n $x $y $qb $q Mlatp
+    draw::inverter Mlatp$b Ml${b}n [expr {$x + 220}] $y $q $qb Mlatp
+    draw::gate_nmos Mset$a Mset [expr {$x + 440}] [expr {$y - 60}] $qb $set
+    draw::gate_nmos Mset$b Mset [expr {$x + 440}] [expr {$y + 100}] $q $clear
+    draw::inverter Mq${a}p Mq${a}n [expr {$x + 660}] $y $q $qbuffer
+    draw::inverter Mq${b}p Mq${b}n [expr {$x + 880}] $y $qbuffer $out
 }
 
 #------------------------------------------------------------------------------
@@ -378,10 +354,13 @@ proc draw::pixel {ports} {
     draw::wire [draw::at Mdp d] {1760 -190} [draw::at Mdn d]
     draw::wire {1760 -190} {1860 -190} {1920 -190}
     draw::label {1920 -190} vout right
-    draw::cap C2 c2_units 1700 -20 3
+    # C2 turned so that fl is its bottom plate: the kit's MIM model puts a
+    # 55 mOhm resistor in series with the top plate, and on fl its rounding
+    # error integrates to millivolts over the leak hold.
+    draw::cap C2 c2_units 1700 -20 1
     draw::wire {1560 -250} {1560 -20} {1560 40} {1560 210} {1560 320}
-    draw::wire {1560 -20} [draw::at C2 c0]
-    draw::wire [draw::at C2 c1] {1860 -20} {1860 160}
+    draw::wire {1560 -20} [draw::at C2 c1]
+    draw::wire [draw::at C2 c0] {1860 -20} {1860 160}
     draw::wire {1860 -190} {1860 -20}
     draw::mos Mr Mr 1700 100
     draw::tie Mr d
@@ -427,14 +406,24 @@ proc draw::pixel {ports} {
 
     # event latches
     draw::text 3160 -620 "Event latches"
-    draw::nor {Ml1p Ml2p} {Ml1n Ml2n} 3240 -300 {clr onl} la1 on
-    draw::nor {Ml3p Ml4p} {Ml3n Ml4n} 3740 -300 {onr on} la2 onl
-    draw::nor {Ml5p Ml6p} {Ml5n Ml6n} 3240 100 {clr offl} lb1 off
-    draw::nor {Ml7p Ml8p} {Ml7n Ml8n} 3740 100 {offr off} lb2 offl
+    draw::latch 1 3240 -300 onr clr onq onl onqb on
+    draw::latch 2 3240 100 offr clr offq offl offqb off
 
     # self-timed reset
     draw::text 2560 260 "Clear and self-timed reset"
-    draw::nor {Mc1p Mc2p Mc3p} {Mc1n Mc2n Mc3n} 2640 700 {rstb onr offr} {nor1 nor2} clr
+    draw::mos Mclr Mclr 2640 520
+    draw::stub Mclr s vdd up
+    draw::stub Mclr g vb_refr left 40
+    draw::stub Mclr d clr_slow right
+    draw::tie Mclr
+    foreach name {Mc1n Mc2n Mc3n} gate {rstb onr offr} x {2640 2840 3040} {
+        draw::gate_nmos $name Mlogn $x 700 clr_slow $gate
+    }
+
+    # The pull-up raises clr_slow at the refractory current, too slowly to
+    # overturn a latch outright, so two inverters square it.
+    draw::inverter Mi7p Mi7n 2640 1000 clr_slow clrb
+    draw::inverter Mi8p Mi8n 2860 1000 clrb clr
     draw::mos Mrefr Mrefr 3300 640
     draw::stub Mrefr s vdd up
     draw::stub Mrefr g vb_refr left 40

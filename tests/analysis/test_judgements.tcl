@@ -107,14 +107,14 @@ test judge-headroom-surround {Mb2, early in the list, has the least headroom} -s
 # figures table
 #------------------------------------------------------------------------------
 
-# static current 8.40003 nA at hand; hot adds 0.1 nA dark current and an inverter current of
-# 2 nA exp(0.75 x 0.003177 / 0.03) = 2.16533 nA, 8.66536 nA: most 8.4 gives 8.4 - 8.40003 = -3e-5
-# and -0.265, least 8.4 gives +3e-5 and +0.265
+# static current 8.60003 nA at hand; hot adds 0.1 nA dark current and an inverter current of
+# 2 nA exp(0.75 x 0.003177 / 0.03) = 2.16533 nA, 8.86536 nA: most 8.6 gives 8.6 - 8.60003 = -3e-5
+# and -0.265, least 8.6 gives +3e-5 and +0.265
 test judge-figures-past-limit {a row just past its limit shows a negative margin} -setup {
     set judge_rows $analysis::figures::rows
     set analysis::figures::rows {
-        static_current  static.idd_na  1e-9  {}   8.4  nA  0
-        static_current  static.idd_na  1e-9  8.4  {}   nA  0
+        static_current  static.idd_na  1e-9  {}   8.6  nA  0
+        static_current  static.idd_na  1e-9  8.6  {}   nA  0
     }
     anatest::fixture_setup
 } -body {

@@ -289,12 +289,13 @@ proc anatest::netlist::size_faults {device model w l m} {
 }
 
 # Faults of every pixel device against analysis/sizes.tcl. Devices named after
-# a sizes entry take that entry, the refractory source without one is left to
-# its own test, and the other MOS devices are event and reset logic.
+# a sizes entry take that entry, devices named after one with a number (Mset1)
+# take it as one of several, and the other MOS devices are event and reset logic.
 proc anatest::netlist::sizes_faults {devices} {
     analysis::setup
-    set faults {}
-    set named  {}
+    set faults   {}
+    set named    {}
+    set numbered {}
     foreach device $devices {
         lassign $device instance model
         set name [string range $instance 1 end]
@@ -303,8 +304,10 @@ proc anatest::netlist::sizes_faults {devices} {
                 if {[dict exists $analysis::sizes $name]} {
                     dict incr named $name
                     set entry $name
-                } elseif {$name eq "Mrefr"} {
-                    continue
+                } elseif {[regexp {^(.*[^0-9])[0-9]+$} $name -> stem]
+                        && [dict exists $analysis::sizes $stem]} {
+                    dict incr numbered $stem
+                    set entry $stem
                 } else {
                     set entry [expr {[string match *pmos $model] ? "Mlogp" : "Mlogn"}]
                 }
@@ -329,7 +332,11 @@ proc anatest::netlist::sizes_faults {devices} {
     }
     foreach name [dict keys $analysis::sizes] {
         if {$name in {Mlogn Mlogp}} continue
-        if {![dict exists $named $name]} {
+        if {[dict exists $numbered $name]} {
+            if {[dict exists $named $name]} {
+                lappend faults "X$name is in the netlist beside numbered devices X${name}N"
+            }
+        } elseif {![dict exists $named $name]} {
             lappend faults "no device X$name in the netlist"
         } elseif {[dict get $named $name] > 1} {
             lappend faults "[dict get $named $name] devices X$name in the netlist"

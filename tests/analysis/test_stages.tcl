@@ -152,12 +152,13 @@ test stage-follower-vpp {Vp+ at 10 nA with Msf1's body effect} -setup {
 } -result 0.463961
 
 # at 0.1 nA Vpr = 0.80 + 0.03125 ln 0.1 = 0.728044 V, Vp+ = (0.728044 - 0.30) / 1.25 = 0.342435 V,
-# kappa of Msf1 0.75 + 0.125 x 0.342435 = 0.792804: 0.025 x 0.792804 / 0.80 = 0.0247751 V
+# kappa of Msf1 0.75 + 0.125 x 0.342435 = 0.792804: 0.025 x 0.792804 / 0.80 = 0.0247751 V; Mfb at
+# IC 0.1 nA / 0.5 uA = 2e-4, EKV slope 0.0141421 / (1 - e^-0.0141421) = 1.007086: 0.0249507 V
 test stage-follower-slope {Vp+ per e-fold of current, kappa of Msf1 over kappa of Mfb} -setup {
     anatest::fixture_setup
 } -body {
     format %.6g [analysis::follower::slope hand 0.1e-9]
-} -result 0.0247751
+} -result 0.0249507
 
 #------------------------------------------------------------------------------
 # surround
@@ -332,22 +333,24 @@ test stage-comparator-trip-off {OFF trip, upwards from the reset level} -setup {
     format %.5g [analysis::comparator::trip hand off]
 } -result 0.084704
 
-# volts per e-fold 9.2657 x 0.025 = 0.231642 V: x = 0.090225 / 0.231642 = 0.389502,
-# (e^x - 1) x 100 = 47.625 %
+# volts per e-fold 9.2657 x 0.025 = 0.231642 V times the EKV slope of Mfb at IC 2e-3,
+# 0.0447214 / (1 - e^-0.0447214) = 1.022527: 0.236860 V; x = 0.090225 / 0.236860 = 0.380921,
+# (e^x - 1) x 100 = 46.363 %
 test stage-comparator-threshold-on {ON threshold without dark current} -setup {
     anatest::fixture_setup
 } -body {
     format %.5g [analysis::comparator::threshold hand on 1e-9]
-} -result 47.625
+} -result 46.363
 
-# x = 0.084704 / 0.231642 = 0.365667, (1 - e^-x) x 100 = 30.627 %
+# x = 0.084704 / 0.236860 = 0.357612, (1 - e^-x) x 100 = 30.066 %
 test stage-comparator-threshold-off {OFF threshold without dark current} -setup {
     anatest::fixture_setup
 } -body {
     format %.5g [analysis::comparator::threshold hand off 1e-9]
-} -result 30.627
+} -result 30.066
 
-# 0.1 nA dark at 1 nA leaves x as is and scales by 1.1: 47.625 x 1.1 = 52.387, 30.627 x 1.1 = 33.689
+# 0.1 nA dark at 1 nA: Mfb at IC 2.2e-3 has EKV slope 1.023635, 0.237117 V per e-fold;
+# x = 0.380503 and 0.357223, scaled by 1.1: 46.303 x 1.1 = 50.933, 30.038 x 1.1 = 33.042
 test stage-comparator-threshold-dark {thresholds with dark current} -setup {
     anatest::fixture_setup -devices [anatest::stage_table dark {
         dict set devices hand kit dantenna_leak 1e-10
@@ -355,7 +358,7 @@ test stage-comparator-threshold-dark {thresholds with dark current} -setup {
 } -body {
     list [format %.5g [analysis::comparator::threshold hand on 1e-9]] \
         [format %.5g [analysis::comparator::threshold hand off 1e-9]]
-} -result {52.387 33.689}
+} -result {50.933 33.042}
 
 # equal tau: (1 + t/tau) e^(-t/tau) = 0.5 at t = 1.67835 tau
 test stage-comparator-cascade-equal {cascade time of two equal stages} -body {
@@ -374,22 +377,22 @@ test stage-comparator-cascade-ends {no share takes no time, a whole share is nev
         [analysis::comparator::cascade_time 1.0 2.0 1.5]
 } -result {0.0 Inf Inf}
 
-# final 0.231642 ln 2 = 0.160562 V, share 0.090225 / 0.160562 = 0.56193; tau 1.6665 + 0.39708 us
-# and 16.657 us settle in 15.949 us; slew 10 fF x 1.2 V / (10 nA (e^1.96943 - 1)) = 0.19460 us;
-# 16.143 us
+# final 0.236860 ln 2 = 0.164179 V, share 0.090225 / 0.164179 = 0.54955; tau 1.6665 + 0.39708 us
+# and 16.657 us settle in 15.484 us; slew 10 fF x 1.2 V / (10 nA (e^2.07071 - 1)) = 0.17315 us;
+# 15.657 us
 test stage-comparator-latency-on {ON latency of a 2x step at 1 nA} -setup {
     anatest::fixture_setup
 } -body {
     format %.5g [analysis::comparator::latency hand on 1e-9]
-} -result 16.143
+} -result 15.657
 
-# share 0.084704 / 0.160562 = 0.52755 settles in 14.688 us;
-# slew 10 fF x 1.2 V / (0.4 nA (1 - e^-2.12403)) = 34.073 us; 48.762 us
+# share 0.084704 / 0.164179 = 0.51592 settles in 14.283 us;
+# slew 10 fF x 1.2 V / (0.4 nA (1 - e^-2.22530)) = 33.634 us; 47.916 us
 test stage-comparator-latency-off {OFF latency of a halving step at 1 nA} -setup {
     anatest::fixture_setup
 } -body {
     format %.5g [analysis::comparator::latency hand off 1e-9]
-} -result 48.762
+} -result 47.916
 
 # i_on 100 nA, IC 1: 0.035714 x (1.08265 + 4.50434) = 0.19954 V, past the 0.160562 V step
 test stage-comparator-latency-unreached {latency is Inf when the trip exceeds the step} -setup {
@@ -442,20 +445,20 @@ test stage-leak-rate-pedestal {leak rate at the reset pedestal} -setup {
 } -result 0.10101
 
 # inverter 2 nA; ON min(1 nA x 1, 10 nA), OFF min(1 nA x 4, 0.4 nA);
-# logic 10 x (1e-15 x 2 + 1e-15 x 1) = 3e-14 A
+# logic 10 x (1e-15 x 2 + 1e-15 x 1) = 3e-14 A; clear 0.1 nA x (1/2) / (0.5/2) = 0.2 nA
 test stage-budget-branches {branch currents at 1 nA} -setup {
     anatest::fixture_setup
 } -body {
     set branches [analysis::budget::branches hand 1e-9]
-    lmap name {inverter on off logic} { format %.5g [dict get $branches $name] }
-} -result {2e-09 1e-09 4e-10 3e-14}
+    lmap name {inverter on off logic clear} { format %.5g [dict get $branches $name] }
+} -result {2e-09 1e-09 4e-10 3e-14 2e-10}
 
-# 1 + 1 + 1 + 2 + 1 + 1 + 1 + 0.4 nA + 30 fA = 8.40003 nA
+# 1 + 1 + 1 + 2 + 1 + 1 + 1 + 0.4 + 0.2 nA + 30 fA = 8.60003 nA
 test stage-budget-total {static current at 1 nA} -setup {
     anatest::fixture_setup
 } -body {
     format %.6g [analysis::budget::total hand 1e-9]
-} -result 8.40003e-09
+} -result 8.60003e-09
 
 # Mdp 1.2 - (0.80 + 0.084704) = 0.315296 V, Mdn 0.80 - 0.090225 = 0.709775 V,
 # Md 1.2 - 0.875245 = 0.324755 V, Mb2 on Vs 0.466884 V
@@ -489,17 +492,18 @@ test stage-mismatch-trip-off {OFF trip spread} -setup {
     format %.5g [analysis::mismatch::trip_sigma hand off]
 } -result 0.0050659
 
-# spread in ln I 5.3538 / 231.642 = 0.0231124 and 5.0659 / 231.642 = 0.0218695;
-# ON 1.47625 x 2.31124 = 3.4120 %, OFF (1 - 0.30627) x 2.18695 = 1.5172 %
+# spread in ln I 5.3538 / 236.860 = 0.0226032 and 5.0659 / 236.860 = 0.0213877;
+# ON 1.46363 x 2.26032 = 3.3083 %, OFF (1 - 0.30066) x 2.13877 = 1.4957 %
 test stage-mismatch-threshold-sigma {threshold spread without dark current} -setup {
     anatest::fixture_setup
 } -body {
     list [format %.5g [analysis::mismatch::threshold_sigma hand on 1e-9]] \
         [format %.5g [analysis::mismatch::threshold_sigma hand off 1e-9]]
-} -result {3.412 1.5172}
+} -result {3.3083 1.4957}
 
-# With dark factor d 1.1 the threshold is (e^x - 1) d, whose slope e^x d is d + 0.52387:
-# ON 1.62387 x 2.31124 = 3.7532 %; OFF slope e^-x d = 1.1 - 0.33689, 0.76311 x 2.18695 = 1.6689 %
+# With dark factor d 1.1 the threshold is (e^x - 1) d, whose slope e^x d is d + 0.50933, at
+# 237.117 mV per e-fold: ON 1.60933 x 5.3538 / 237.117 = 3.6337 %; OFF slope e^-x d =
+# 1.1 - 0.33042 = 0.76958, x 5.0659 / 237.117 = 1.6442 %
 test stage-mismatch-threshold-sigma-dark {threshold spread with dark current} -setup {
     anatest::fixture_setup -devices [anatest::stage_table dark {
         dict set devices hand kit dantenna_leak 1e-10
@@ -507,7 +511,7 @@ test stage-mismatch-threshold-sigma-dark {threshold spread with dark current} -s
 } -body {
     list [format %.5g [analysis::mismatch::threshold_sigma hand on 1e-9]] \
         [format %.5g [analysis::mismatch::threshold_sigma hand off 1e-9]]
-} -result {3.7532 1.6689}
+} -result {3.6337 1.6442}
 
 #------------------------------------------------------------------------------
 # figures

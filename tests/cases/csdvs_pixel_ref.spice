@@ -21,7 +21,7 @@ xrn1 vs nn vss rhigh w=0.5u l=34.14u
 xrn2 nn r_n vss rhigh w=0.5u l=34.14u
 xc1 vpp fl cap_cmim w=2.2u l=2.2u m=60
 xch vs fl cap_cmim w=2.2u l=2.2u m=58
-xc2 fl vout cap_cmim w=2.2u l=2.2u m=3
+xc2 vout fl cap_cmim w=2.2u l=2.2u m=3
 xmdp vout fl vdd vdd sg13_hv_pmos w=1.5u l=1.5u
 xmdn vout vb_dn vss vss sg13_hv_nmos w=1u l=4u
 xmr vout rstb fl vout sg13_hv_pmos w=0.3u l=0.6u
@@ -37,31 +37,37 @@ xi2p onr onb vdd vdd sg13_hv_pmos w=0.3u l=0.5u
 xi2n onr onb vss vss sg13_hv_nmos w=0.3u l=0.5u
 xi3p offr coff vdd vdd sg13_hv_pmos w=0.3u l=0.5u
 xi3n offr coff vss vss sg13_hv_nmos w=0.3u l=0.5u
-* clear: reset engaged and both requests gone, nor3(rstb, onr, offr)
-xc1p nor1 rstb vdd vdd sg13_hv_pmos w=0.3u l=0.5u
-xc2p nor2 onr nor1 vdd sg13_hv_pmos w=0.3u l=0.5u
-xc3p clr offr nor2 vdd sg13_hv_pmos w=0.3u l=0.5u
-xc1n clr rstb vss vss sg13_hv_nmos w=0.3u l=0.5u
-xc2n clr onr vss vss sg13_hv_nmos w=0.3u l=0.5u
-xc3n clr offr vss vss sg13_hv_nmos w=0.3u l=0.5u
-* ON latch: on = nor(clr, onl), onl = nor(onr, on)
-xl1p la1 clr vdd vdd sg13_hv_pmos w=0.3u l=0.5u
-xl2p on onl la1 vdd sg13_hv_pmos w=0.3u l=0.5u
-xl1n on clr vss vss sg13_hv_nmos w=0.3u l=0.5u
-xl2n on onl vss vss sg13_hv_nmos w=0.3u l=0.5u
-xl3p la2 onr vdd vdd sg13_hv_pmos w=0.3u l=0.5u
-xl4p onl on la2 vdd sg13_hv_pmos w=0.3u l=0.5u
-xl3n onl onr vss vss sg13_hv_nmos w=0.3u l=0.5u
-xl4n onl on vss vss sg13_hv_nmos w=0.3u l=0.5u
+* clear: a bias-current pull-up, high once rstb, onr and offr are all low, squared by two inverters
+xmclr clr_slow vb_refr vdd vdd sg13_hv_pmos w=0.3u l=2u
+xc1n clr_slow rstb vss vss sg13_hv_nmos w=0.3u l=0.5u
+xc2n clr_slow onr vss vss sg13_hv_nmos w=0.3u l=0.5u
+xc3n clr_slow offr vss vss sg13_hv_nmos w=0.3u l=0.5u
+xi7p clrb clr_slow vdd vdd sg13_hv_pmos w=0.3u l=0.5u
+xi7n clrb clr_slow vss vss sg13_hv_nmos w=0.3u l=0.5u
+xi8p clr clrb vdd vdd sg13_hv_pmos w=0.3u l=0.5u
+xi8n clr clrb vss vss sg13_hv_nmos w=0.3u l=0.5u
+* ON latch: weak cross-coupled inverters, set by onr on onl, cleared by clr on onq, buffered to on
+xlatp1 onq onl vdd vdd sg13_hv_pmos w=0.3u l=2u
+xl1n onq onl vss vss sg13_hv_nmos w=0.3u l=0.5u
+xlatp2 onl onq vdd vdd sg13_hv_pmos w=0.3u l=2u
+xl2n onl onq vss vss sg13_hv_nmos w=0.3u l=0.5u
+xset1 onl onr vss vss sg13_hv_nmos w=0.6u l=0.5u
+xset2 onq clr vss vss sg13_hv_nmos w=0.6u l=0.5u
+xq1p onqb onq vdd vdd sg13_hv_pmos w=0.3u l=0.5u
+xq1n onqb onq vss vss sg13_hv_nmos w=0.3u l=0.5u
+xq2p on onqb vdd vdd sg13_hv_pmos w=0.3u l=0.5u
+xq2n on onqb vss vss sg13_hv_nmos w=0.3u l=0.5u
 * OFF latch
-xl5p lb1 clr vdd vdd sg13_hv_pmos w=0.3u l=0.5u
-xl6p off offl lb1 vdd sg13_hv_pmos w=0.3u l=0.5u
-xl5n off clr vss vss sg13_hv_nmos w=0.3u l=0.5u
-xl6n off offl vss vss sg13_hv_nmos w=0.3u l=0.5u
-xl7p lb2 offr vdd vdd sg13_hv_pmos w=0.3u l=0.5u
-xl8p offl off lb2 vdd sg13_hv_pmos w=0.3u l=0.5u
-xl7n offl offr vss vss sg13_hv_nmos w=0.3u l=0.5u
-xl8n offl off vss vss sg13_hv_nmos w=0.3u l=0.5u
+xlatp3 offq offl vdd vdd sg13_hv_pmos w=0.3u l=2u
+xl3n offq offl vss vss sg13_hv_nmos w=0.3u l=0.5u
+xlatp4 offl offq vdd vdd sg13_hv_pmos w=0.3u l=2u
+xl4n offl offq vss vss sg13_hv_nmos w=0.3u l=0.5u
+xset3 offl offr vss vss sg13_hv_nmos w=0.6u l=0.5u
+xset4 offq clr vss vss sg13_hv_nmos w=0.6u l=0.5u
+xq3p offqb offq vdd vdd sg13_hv_pmos w=0.3u l=0.5u
+xq3n offqb offq vss vss sg13_hv_nmos w=0.3u l=0.5u
+xq4p off offqb vdd vdd sg13_hv_pmos w=0.3u l=0.5u
+xq4n off offqb vss vss sg13_hv_nmos w=0.3u l=0.5u
 * reset node: pulled down by a latched event or rst, recharged by the refractory source
 xmpd1 rn on vss vss sg13_hv_nmos w=0.3u l=0.5u
 xmpd2 rn off vss vss sg13_hv_nmos w=0.3u l=0.5u

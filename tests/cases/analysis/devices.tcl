@@ -25,6 +25,8 @@ set devices {
         Msoff {type sg13_hv_nmos w 1.0 l 4.0}
         Mlogn {type sg13_hv_nmos w 1.0 l 0.5}
         Mlogp {type sg13_hv_pmos w 0.5 l 0.5}
+        Mrefr {type sg13_hv_pmos w 0.5 l 2.0}
+        Mclr  {type sg13_hv_pmos w 1.0 l 2.0}
     }
     hand {
         conditions {process tt vdd 1.2 temp 27 res typ cap typ}
@@ -65,6 +67,8 @@ set devices {
         Msoff {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
         Mlogn {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
         Mlogp {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mrefr {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mclr  {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
     }
     hot {
         conditions {process tt vdd 1.2 temp 85 res typ cap typ}
@@ -105,5 +109,7 @@ set devices {
         Msoff {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
         Mlogn {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
         Mlogp {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mrefr {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mclr  {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
     }
 }

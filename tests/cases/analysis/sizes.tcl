@@ -21,6 +21,8 @@ set sizes {
     Mcoff  {type sg13_hv_pmos  w 2.0  l 2.0  m 4}
     Mson   {type sg13_hv_nmos  w 1.0  l 4.0  m 1}
     Msoff  {type sg13_hv_nmos  w 1.0  l 4.0  m 1}
+    Mrefr  {type sg13_hv_pmos  w 0.5  l 2.0  m 1}
+    Mclr   {type sg13_hv_pmos  w 1.0  l 2.0  m 1}
     Mlogn  {type sg13_hv_nmos  w 1.0  l 0.5  m 1}
     Mlogp  {type sg13_hv_pmos  w 0.5  l 0.5  m 1}
 }

@@ -1,0 +1,392 @@
+#------------------------------------------------------------------------------
+# test_benches.tcl  Bench measurement code on a stand-in pixel
+#------------------------------------------------------------------------------
+
+namespace import -force ::tcltest::*
+
+namespace eval anatest {
+    variable standin [file join $root tests cases benches standin.spice]
+    variable limits  [file join $root signoff csdvs.limits.toml]
+    variable runs    0
+}
+
+#------------------------------------------------------------------------------
+# helpers
+#------------------------------------------------------------------------------
+
+# Deck of a bench on the stand-in: the netlisted bench with the stand-in in
+# place of the pixel and without the bias cell and its sources, which would
+# load the stand-in's supply; its own includes made absolute, the photocurrent
+# source replaced by PHOTO if one is given, and PARAMS on the pixel instance.
+proc anatest::bench_deck {bench params iph photo} {
+    variable standin
+    variable root
+    set path [file join $root build benches $bench.spice]
+    if {![file exists $path]} {
+        error "no $path; make netlists writes it"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set deck [list "* $bench on the stand-in pixel"]
+    set state top
+    set found {}
+    foreach line $lines {
+        switch -- $state {
+            top {
+                if {[string match {\*\*\*\* begin user architecture code*} $line]} {
+                    set state user
+                    continue
+                }
+                if {![string match xdut* $line] && [regexp {\m(vb_\w+|vdd_bias)\M} $line]} {
+                    continue
+                }
+                if {[regexp {^xdut .* csdvs_pixel\s*$} $line]} {
+                    set line "[string trimright $line] $params"
+                    lappend found pixel
+                } elseif {[regexp {^\S+ pd sink } $line]} {
+                    lappend found photocurrent
+                    if {$photo ne ""} { set line $photo }
+                }
+            }
+            user {
+                if {[string match {\*\*\*\* end user architecture code*} $line]} {
+                    set state cells
+                }
+                continue
+            }
+            cells {
+                if {[regexp {^\.subckt } $line]} {
+                    set state cell
+                    continue
+                }
+            }
+            cell {
+                if {[regexp {^\.ends} $line]} { set state cells }
+                continue
+            }
+        }
+        if {[regexp {^\.end\s*$} $line]} { continue }
+        lappend deck $line
+    }
+    if {$found ne {pixel photocurrent}} {
+        error "$path has no pixel instance and photocurrent source in that order"
+    }
+    lappend deck \
+        ".param vdd = 1.2" \
+        ".param iph = $iph" \
+        ".include [file join $root build bias typ.spice]" \
+        ".include $standin" \
+        ".include [file join $root benches $bench.ctl]" \
+        ".end"
+    return [join $deck \n]\n
+}
+
+# figures a bench prints on the stand-in, name to list of values
+proc anatest::bench_run {bench params {iph 1n} {photo ""}} {
+    variable runs
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH"
+    }
+    incr runs
+    set deck [anatest::scratch_file benches/${bench}_$runs.cir [anatest::bench_deck $bench $params $iph $photo]]
+    set code [catch {exec ngspice -b $deck 2>@1} output]
+    if {$code} {
+        error "ngspice failed on $deck: [lindex [split [string trim $output] \n] end]"
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|timestep too small|no such vector|not available} $line]} {
+            error "ngspice reports on $deck: [string trim $line]"
+        }
+        if {[regexp {^(\w+) = (\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+            dict lappend figures $name $value
+        }
+    }
+    return $figures
+}
+
+# single printed value, or "none"
+proc anatest::printed {figures name} {
+    if {![dict exists $figures $name]} {
+        return none
+    }
+    set values [dict get $figures $name]
+    if {[llength $values] != 1} {
+        error "$name printed [llength $values] times: $values"
+    }
+    return [lindex $values 0]
+}
+
+# value within an absolute tolerance
+proc anatest::near {value expected tolerance} {
+    expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}
+}
+
+# rows of the locked limits, figure to list of min and max ("" where absent)
+proc anatest::rows {} {
+    variable limits
+    set channel [open $limits r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    foreach block [lrange [split [string map {[[spec]] \x01} $text] \x01] 1 end] {
+        if {[regexp -line {^samples\s*=} $block] || [regexp -line {^stretch\s*=\s*true} $block]} {
+            continue
+        }
+        if {![regexp -line {^figure\s*=\s*"([^"]+)"} $block -> figure]} {
+            continue
+        }
+        set low  ""
+        set high ""
+        regexp -line {^min\s*=\s*(\S+)} $block -> low
+        regexp -line {^max\s*=\s*(\S+)} $block -> high
+        dict lappend rows $figure [list $low $high]
+    }
+    return $rows
+}
+
+# verdict of a bench's printed figures against every row of its figures
+proc anatest::judged {bench figures} {
+    dict for {figure bounds} [anatest::rows] {
+        lassign [split $figure .] name value_name
+        if {$name ne $bench} {
+            continue
+        }
+        if {![dict exists $figures $value_name]} {
+            return fail
+        }
+        foreach pair $bounds {
+            lassign $pair low high
+            foreach value [dict get $figures $value_name] {
+                if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} {
+                    return fail
+                }
+            }
+        }
+    }
+    return pass
+}
+
+#------------------------------------------------------------------------------
+# threshold
+#------------------------------------------------------------------------------
+
+# The ramps run from t_up = 0.1 ms and t_down = 7.2 ms with tau = 10 ms, and an
+# output crosses vdd/2 5 ns after its pulse starts. An ON pulse starting at
+# t_up + tau ln(1.3) - 5 ns meets the photocurrent at 1.3 iph, ON = 30 %; an OFF
+# pulse at t_down + tau ln(1 / 0.75) - 5 ns meets 0.75 iph, OFF = 25 %.
+test benches-threshold-values {30 % and 25 % from events placed on the ramps} -body {
+    set on  [expr {100e-6 + 10e-3 * log(1.3) - 5e-9}]
+    set off [expr {7.2e-3 + 10e-3 * log(1 / 0.75) - 5e-9}]
+    set figures [anatest::bench_run threshold "on1=$on off1=$off"]
+    list [anatest::near [anatest::printed $figures on_pct] 30.0 0.01] \
+         [anatest::near [anatest::printed $figures off_pct] 25.0 0.01] \
+         [anatest::judged threshold $figures]
+} -result {1 1 pass}
+
+# 45.5 % and 14.5 %, each just past its row
+test benches-threshold-past-limits {45.5 % ON and 14.5 % OFF fail the rows} -body {
+    set on  [expr {100e-6 + 10e-3 * log(1.455) - 5e-9}]
+    set off [expr {7.2e-3 + 10e-3 * log(1 / 0.855) - 5e-9}]
+    set figures [anatest::bench_run threshold "on1=$on off1=$off"]
+    list [anatest::near [anatest::printed $figures on_pct] 45.5 0.01] \
+         [anatest::near [anatest::printed $figures off_pct] 14.5 0.01] \
+         [anatest::judged threshold $figures]
+} -result {1 1 fail}
+
+test benches-threshold-no-event {no event prints no threshold} -body {
+    set figures [anatest::bench_run threshold ""]
+    list [anatest::printed $figures on_pct] [anatest::printed $figures off_pct] \
+         [anatest::judged threshold $figures]
+} -result {none none fail}
+
+# pulses of half height never cross vdd/2
+test benches-threshold-garbled {outputs that never reach vdd/2 print no threshold} -body {
+    set figures [anatest::bench_run threshold "on1=3m off1=10m high=0.5"]
+    list [anatest::printed $figures on_pct] [anatest::printed $figures off_pct]
+} -result {none none}
+
+#------------------------------------------------------------------------------
+# latency
+#------------------------------------------------------------------------------
+
+# The steps start at t_on = 0.2 ms and t_off = 1.4 ms and take 1 us, so the
+# latency counts from 0.2005 ms and 1.4005 ms to the crossing 5 ns into a pulse:
+# pulses at 208.495 us and 1413.495 us give 8 us and 13 us.
+test benches-latency-values {8 us and 13 us from pulses after the steps} -body {
+    set figures [anatest::bench_run latency "on1=208.495u off1=1413.495u"]
+    list [anatest::near [anatest::printed $figures on_us] 8.0 0.001] \
+         [anatest::near [anatest::printed $figures off_us] 13.0 0.001] \
+         [anatest::judged latency $figures]
+} -result {1 1 pass}
+
+# 50.5 us, just past the row
+test benches-latency-past-limit {50.5 us fails the row} -body {
+    set figures [anatest::bench_run latency "on1=250.995u off1=1413.495u"]
+    list [anatest::near [anatest::printed $figures on_us] 50.5 0.001] \
+         [anatest::judged latency $figures]
+} -result {1 fail}
+
+test benches-latency-no-event {no event prints no latency} -body {
+    set figures [anatest::bench_run latency ""]
+    list [anatest::printed $figures on_us] [anatest::printed $figures off_us] \
+         [anatest::judged latency $figures]
+} -result {none none fail}
+
+#------------------------------------------------------------------------------
+# leak
+#------------------------------------------------------------------------------
+
+# The output starts at 0.64 V at 50 us and drifts by D V/s. The first window
+# (0.55 to 2.55 ms) averages 0.64 + 1.5e-3 D, and the slope of a straight line is
+# D. Falling at 0.01 V/s towards the ON trip at 0.52 V:
+# rate = 0.01 / (0.639985 - 0.52) = 0.083344 Hz. Rising at 0.01 V/s towards the
+# OFF trip at 0.8 V: rate = 0.01 / (0.8 - 0.640015) = 0.062506 Hz.
+proc anatest::leak_params {drift} {
+    return "drift=$drift on1=21m t_trip_on=21m trip_on=0.52 off1=23m t_trip_off=23m trip_off=0.8"
+}
+
+test benches-leak-falling {falling drift against the ON trip} -body {
+    set figures [anatest::bench_run leak [anatest::leak_params -0.01]]
+    list [anatest::near [anatest::printed $figures rate_hz] 0.083344 1e-5] \
+         [anatest::judged leak $figures]
+} -result {1 pass}
+
+test benches-leak-rising {rising drift against the OFF trip} -body {
+    set figures [anatest::bench_run leak [anatest::leak_params 0.01]]
+    anatest::near [anatest::printed $figures rate_hz] 0.062506 1e-5
+} -result 1
+
+# -0.1213 V/s: 0.1213 / (0.64 - 1.5e-3 * 0.1213 - 0.52) = 1.01237 Hz, just past the row
+test benches-leak-past-limit {1.012 Hz fails the row} -body {
+    set figures [anatest::bench_run leak [anatest::leak_params -0.1213]]
+    list [anatest::near [anatest::printed $figures rate_hz] 1.01237 1e-4] \
+         [anatest::judged leak $figures]
+} -result {1 fail}
+
+# an ON event 10 ms into the hold: 1 / (10.05 ms + 5 ns - 50 us) = 99.99995 Hz
+test benches-leak-event-in-hold {an event within the hold gives its rate} -body {
+    set figures [anatest::bench_run leak "on1=10.05m"]
+    list [anatest::near [anatest::printed $figures rate_hz] 99.99995 1e-3] \
+         [anatest::judged leak $figures]
+} -result {1 fail}
+
+test benches-leak-no-trip {a drift without its trip event prints no rate} -body {
+    set figures [anatest::bench_run leak "drift=-0.01"]
+    list [anatest::printed $figures rate_hz] [anatest::judged leak $figures]
+} -result {none fail}
+
+#------------------------------------------------------------------------------
+# static
+#------------------------------------------------------------------------------
+
+# The supply carries idd and the photocurrent of 1 nA: 29 nA gives 30 nA,
+# 39.5 nA gives 40.5 nA, just past the row.
+test benches-static-value {30 nA from 29 nA and the photocurrent} -body {
+    set figures [anatest::bench_run static "idd=29n"]
+    list [anatest::near [anatest::printed $figures idd_na] 30.0 1e-3] \
+         [anatest::judged static $figures]
+} -result {1 pass}
+
+test benches-static-past-limit {40.5 nA fails the row} -body {
+    set figures [anatest::bench_run static "idd=39.5n"]
+    list [anatest::near [anatest::printed $figures idd_na] 40.5 1e-3] \
+         [anatest::judged static $figures]
+} -result {1 fail}
+
+test benches-static-event {an event in the window prints no current} -body {
+    set figures [anatest::bench_run static "idd=29n on1=1m"]
+    anatest::printed $figures idd_na
+} -result none
+
+#------------------------------------------------------------------------------
+# rearm
+#------------------------------------------------------------------------------
+
+# iph = 1 nA rises as 4^((t - 1 ms) / 20 ms) to 21 ms and falls back by 41 ms.
+# ON pulses where it reaches 1.3^k nA (k = 1..4) and OFF pulses where it falls
+# to 1.3^4 0.75^j nA (j = 1..3) give four lines of 30 % and three of 25 %.
+proc anatest::rearm_times {} {
+    set params {}
+    set ratio [expr {20e-3 / log(4)}]
+    for {set k 1} {$k <= 4} {incr k} {
+        lappend params on$k=[expr {1e-3 + $ratio * $k * log(1.3) - 5e-9}]
+    }
+    for {set j 1} {$j <= 3} {incr j} {
+        set current [expr {1.3 ** 4 * 0.75 ** $j}]
+        lappend params off$j=[expr {21e-3 + $ratio * log(4 / $current) - 5e-9}]
+    }
+    return [join $params " "]
+}
+
+test benches-rearm-values {every event against the previous one} -body {
+    set figures [anatest::bench_run rearm [anatest::rearm_times]]
+    set near 1
+    foreach value [dict get $figures on_pct] {
+        set near [expr {$near && [anatest::near $value 30.0 0.01]}]
+    }
+    foreach value [dict get $figures off_pct] {
+        set near [expr {$near && [anatest::near $value 25.0 0.01]}]
+    }
+    list [llength [dict get $figures on_pct]] [llength [dict get $figures off_pct]] $near \
+         [anatest::printed $figures on_events] [anatest::printed $figures off_events] \
+         [anatest::judged rearm $figures]
+} -result {4 3 1 4 3 pass}
+
+# Review case: 5 nA rising to 8 nA by 21 ms and falling to 4 nA by 41 ms. ON at
+# 6.4 nA (10.333 ms) after the reset at 5 nA is 28 %; OFF at 4.7 nA (37.5 ms)
+# after the reset at 6.4 nA is 26.5625 %; no reset follows, so each count is 1.
+test benches-rearm-review-case {one event each way fails the counts} -body {
+    set figures [anatest::bench_run rearm "on1=10.333328m off1=37.499995m" 5n \
+        {iph pd sink pwl(0 5n 1m 5n 21m 8n 41m 4n 42m 4n)}]
+    list [anatest::near [anatest::printed $figures on_pct] 28.0 0.01] \
+         [anatest::near [anatest::printed $figures off_pct] 26.5625 0.01] \
+         [expr {[anatest::printed $figures on_events] < 3}] \
+         [expr {[anatest::printed $figures off_events] < 3}] \
+         [anatest::judged rearm $figures]
+} -result {1 1 1 1 fail}
+
+# three ON events of 30 % and then one of 45.5 %, each count at its row
+proc anatest::rearm_past {} {
+    set ratio [expr {20e-3 / log(4)}]
+    set params {}
+    set level 0.0
+    foreach step {1.3 1.3 1.455} {
+        set level [expr {$level + log($step)}]
+        lappend params on[expr {[llength $params] + 1}]=[expr {1e-3 + $ratio * $level - 5e-9}]
+    }
+    set top [expr {exp($level)}]
+    for {set j 1} {$j <= 3} {incr j} {
+        set current [expr {$top * 0.75 ** $j}]
+        lappend params off$j=[expr {21e-3 + $ratio * log(4 / $current) - 5e-9}]
+    }
+    return [join $params " "]
+}
+
+test benches-rearm-past-limit {a 45.5 % event fails the row} -body {
+    set figures [anatest::bench_run rearm [anatest::rearm_past]]
+    list [lindex [dict get $figures on_pct] end] [anatest::printed $figures on_events] \
+         [anatest::judged rearm $figures]
+} -match regexp -result {^45\.(49\d*|5\d*) 3 fail$}
+
+# three ON events at 1.3^k nA, then two OFF events at 1.3^3 0.75^j nA, one short of the row
+test benches-rearm-two-events {two OFF events fail the count} -body {
+    set ratio [expr {20e-3 / log(4)}]
+    set params {}
+    for {set k 1} {$k <= 3} {incr k} {
+        lappend params on$k=[expr {1e-3 + $ratio * $k * log(1.3) - 5e-9}]
+    }
+    for {set j 1} {$j <= 2} {incr j} {
+        lappend params off$j=[expr {21e-3 + $ratio * log(4 / (1.3 ** 3 * 0.75 ** $j)) - 5e-9}]
+    }
+    set figures [anatest::bench_run rearm [join $params " "]]
+    list [anatest::printed $figures off_events] [anatest::judged rearm $figures]
+} -result {2 fail}
+
+test benches-rearm-no-event {no event prints zero counts and no contrast} -body {
+    set figures [anatest::bench_run rearm ""]
+    list [anatest::printed $figures on_events] [anatest::printed $figures off_events] \
+         [dict exists $figures on_pct] [anatest::judged rearm $figures]
+} -result {0 0 0 fail}

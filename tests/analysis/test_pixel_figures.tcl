@@ -1,0 +1,139 @@
+#------------------------------------------------------------------------------
+# test_pixel_figures.tcl  Pixel bench figures against the hand analysis
+#------------------------------------------------------------------------------
+
+namespace import -force ::tcltest::*
+
+if {[info procs ::analysis::setup] eq ""} {
+    source [file join $anatest::root analysis analysis.tcl]
+}
+
+namespace eval anatest::pixel {
+    variable values [file join $anatest::root build signoff csdvs spec values.csv]
+    variable setup  ""   ;# setup error, failing every comparison
+
+    # Tolerances on the hand values. ON and OFF thresholds differ by about 15 % and
+    # ON and OFF latencies by a factor of about 2, so a swapped edge falls outside.
+    variable threshold_tolerance 0.08
+    variable latency_tolerance   0.35
+    variable static_tolerance    0.10
+    variable leak_tolerance      0.40
+}
+
+# Set up here whatever ran before, because other test files set the analysis up on
+# their fixtures.
+if {[catch {analysis::setup} message]} {
+    set anatest::pixel::setup $message
+}
+
+#------------------------------------------------------------------------------
+# helpers
+#------------------------------------------------------------------------------
+
+# signed-off figure of a row against the hand value at a corner
+proc anatest::pixel::compare {row corner iph at tolerance unit} {
+    variable values
+    variable setup
+    if {$setup ne ""} {
+        error "pixel: the analysis cannot be set up: $setup"
+    }
+    set value [anatest::figure $values $row $corner $at]
+    set hand  [analysis::figures::value $row $corner $iph]
+    return [anatest::judge_figure $value $hand $tolerance $unit]
+}
+
+#------------------------------------------------------------------------------
+# row 1: thresholds
+#------------------------------------------------------------------------------
+
+foreach {corner at iph} {tt_27 iph=1n 1e-9  tt_27 iph=25n 25e-9  ss_85 iph=1n 1e-9} {
+    foreach edge {on off} {
+        test pixel-figure-threshold-$edge-$corner-$at \
+            "$edge threshold, $corner $at, within 8 % of the hand value" -body {
+            anatest::pixel::compare threshold_$edge $corner $iph $at \
+                $anatest::pixel::threshold_tolerance %
+        } -result {within 8 %}
+    }
+}
+
+#------------------------------------------------------------------------------
+# row 3: latency
+#------------------------------------------------------------------------------
+
+foreach corner {tt_27 ss_85} {
+    foreach edge {on off} {
+        test pixel-figure-latency-$edge-$corner \
+            "$edge latency of a 2x step at 1 nA, $corner, within 35 % of the hand value" -body {
+            anatest::pixel::compare latency_$edge $corner 1e-9 iph=1n \
+                $anatest::pixel::latency_tolerance us
+        } -result {within 35 %}
+    }
+}
+
+#------------------------------------------------------------------------------
+# row 4: leak
+#------------------------------------------------------------------------------
+
+foreach corner {tt_27 ff_85 ss_85} {
+    test pixel-figure-leak-$corner "leak-event rate at 1 nA, $corner, within 40 % of the hand value" -body {
+        anatest::pixel::compare leak_rate $corner 1e-9 iph=1n $anatest::pixel::leak_tolerance Hz
+    } -result {within 40 %}
+}
+
+#------------------------------------------------------------------------------
+# row 6: static current
+#------------------------------------------------------------------------------
+
+foreach corner {tt_27 ff_85} {
+    test pixel-figure-static-$corner "static current at 1 nA, $corner, within 10 % of the budget" -body {
+        anatest::pixel::compare static_current $corner 1e-9 iph=1n \
+            $anatest::pixel::static_tolerance nA
+    } -result {within 10 %}
+}
+
+#------------------------------------------------------------------------------
+# self-timed reset
+#------------------------------------------------------------------------------
+
+# Events of the 4x ramp against the hand staircase. A threshold 3 % off moves the last
+# step of the staircase across 4 I_ph, so a count within one event is the comparison;
+# the contrast of each event below catches a swapped edge.
+foreach corner {tt_27 ss_85} {
+    foreach edge {on off} {
+        test pixel-figure-rearm-events-$edge-$corner \
+            "$edge events of the 4x ramp, $corner, within one of the hand staircase" -body {
+            set found [anatest::figure $anatest::pixel::values rearm_${edge}_events $corner iph=1n]
+            set hand  [analysis::figures::value rearm_${edge}_events $corner 1e-9]
+            expr {abs($found - $hand) <= 1 ? "within one" : "signed off $found, hand $hand"}
+        } -result {within one}
+    }
+}
+
+# The k-th event against the hand threshold at the k-th reset of the hand staircase.
+proc anatest::pixel::compare_rearm {edge corner tolerance} {
+    variable values
+    set found  [anatest::figure_values $values rearm_$edge $corner iph=1n]
+    set levels [analysis::figures::ramp_levels $corner $edge 1e-9]
+    if {[llength $found] == 0} {
+        error "pixel: $values has no value of rearm_$edge at $corner"
+    }
+    set verdicts {}
+    foreach value $found level $levels {
+        if {$value eq "" || $level eq ""} { continue }
+        set hand    [analysis::comparator::threshold $corner $edge $level]
+        set verdict [anatest::judge_figure $value $hand $tolerance %]
+        if {$verdict ni $verdicts} {
+            lappend verdicts $verdict
+        }
+    }
+    return [join $verdicts "; "]
+}
+
+foreach corner {tt_27 ss_85} {
+    foreach edge {on off} {
+        test pixel-figure-rearm-$edge-$corner \
+            "each $edge event of the 4x ramp, $corner, within 8 % of the hand staircase" -body {
+            anatest::pixel::compare_rearm $edge $corner $anatest::pixel::threshold_tolerance
+        } -result {within 8 %}
+    }
+}

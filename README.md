@@ -11,9 +11,11 @@ Six primitives are built: `bohprim::pair` and `bohprim::mirror`, the cells of th
 comparators, `bohprim::guardring`, the tap ring around a placed cell, `bohprim::capcc`, the
 common-centroid MIM array, `bohprim::photodiode` and `bohprim::rhigh`. Fourteen gallery cells and 41
 size cells are signed off for DRC, LVS and extraction in CI, and the project's own rule check
-(`make guardcheck`) requires a guard ring around every listed cell. The hand analysis of the pixel at 1.2 V (section 5) sets its operating point, sizes and the
-expected value of every row. The pixel's schematic and layout are not built yet, and every such item stands in
-`signoff/pending`.
+(`make guardcheck`) requires a guard ring around every listed cell. The hand analysis of the
+pixel at 1.2 V (section 5) sets its operating point, sizes and the expected value of every row.
+The pixel and its bias cell are drawn as xschem schematics, and five single-pixel benches hold
+the schematic to rows 1, 3, 4 and 6 and to the self-timed reset at all five corners (section 6).
+The layout of the pixel, the array and their rows stand in `signoff/pending`.
 
 ## 1. Gallery
 
@@ -55,7 +57,7 @@ rest is on PATH, so on a fresh machine of this kind these two commands do all th
 | command | what it does |
 |---|---|
 | `make gallery` | draws every gallery and size cell into `build/gallery/` (`.mag`, `.sym`, `.spice`) and `build/gds/`, and a picture of each gallery cell into `build/png/` |
-| `make test`    | everything CI runs: the cells from source, the Tcl tests inside Magic (among them an xschem netlist of every gallery symbol), the hand-analysis tests and their comparisons with ngspice, a check that `analysis/devices.tcl` and `doc/analysis.md` are what their generators write, the Python tests, `signoff run signoff/bohprim.toml` whole, the open rows of `signoff/pending`, and a closing line "N passed, N failed" |
+| `make test`    | everything CI runs: the cells from source, the Tcl tests inside Magic (among them an xschem netlist of every gallery symbol), `signoff run signoff/bohprim.toml` whole, the netlists of the schematics and benches, `signoff run signoff/csdvs.toml` whole, the hand-analysis tests and their comparisons with ngspice and with the bench figures, a check that `analysis/devices.tcl` and `doc/analysis.md` are what their generators write, the Python tests, the open rows of `signoff/pending`, and a closing line "N passed, N failed" |
 
 Three more commands serve the hand analysis; their products are committed.
 
@@ -64,6 +66,7 @@ Three more commands serve the hand analysis; their products are committed.
 | `make devices`  | measures the device and kit table `analysis/devices.tcl` at the five corners with the ngspice decks of `analysis/decks/` |
 | `make bias`     | renders `bias/typ.tcl` into `build/bias/typ.spice` (.param lines) and `build/bias/typ.json` |
 | `make analysis` | writes `doc/analysis.md` and prints the expected figure and margin of every row at every corner |
+| `make netlists` | netlists `xschem/*.sch` into `build/netlist/CELL.spice` and `benches/*.sch` into `build/benches/NAME.spice` with xschem and the kit's xschemrc |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending` with its reason, and it is not a sign-off.
@@ -319,30 +322,85 @@ figures with their margins, and the rows at risk. The bias set is the following.
 | `i_sf2`  | 3 nA    | surround follower sink, G = i_sf2 / U_T |
 | `i_dn`   | 8 nA    | differencing amplifier sink |
 | `i_on`   | 80 nA   | ON comparator sink |
-| `i_off`  | 0.9 nA  | OFF comparator sink (four input units) |
+| `i_off`  | 1.5 nA  | OFF comparator sink (four input units) |
 | `i_refr` | 100 pA  | refractory bias of the self-timed reset |
 
 The table below gives the expected values over the five corners, from `make analysis` of
-2026-12-20, with the limits of the specification. They are hand values; the schematic's benches
-have not run yet.
+2026-12-21, with the limits of the specification. They are hand values; section 6 gives the
+schematic's figures beside them.
 
 | row | at | expected over the corners | limit |
 |---|---|---|---|
-| threshold_on        | 1 nA, 25 nA | 28.1 to 35.0 %, 27.5 to 29.1 % | 15 to 45 % |
-| threshold_off       | 1 nA, 25 nA | 24.2 to 30.3 %, 23.7 to 25.2 % | 15 to 45 % |
-| threshold_on_sigma  | 1 nA        | 2.0 to 2.2 %                   | at most 6 % |
-| threshold_off_sigma | 1 nA        | 1.1 to 1.2 %                   | at most 6 % |
-| latency_on          | 1 nA        | 5.2 to 9.4 us                  | at most 50 us |
-| latency_off         | 1 nA        | 12.3 to 19.0 us                | at most 50 us |
+| threshold_on        | 1 nA, 25 nA | 27.2 to 33.8 %, 23.6 to 24.9 % | 15 to 45 % |
+| threshold_off       | 1 nA, 25 nA | 23.6 to 29.6 %, 21.0 to 22.4 % | 15 to 45 % |
+| threshold_on_sigma  | 1 nA        | 1.9 to 2.1 %                   | at most 6 % |
+| threshold_off_sigma | 1 nA        | 1.06 to 1.17 %                 | at most 6 % |
+| latency_on          | 1 nA        | 5.1 to 9.1 us                  | at most 50 us |
+| latency_off         | 1 nA        | 12.1 to 18.5 us                | at most 50 us |
 | leak_rate           | 1 nA        | 0.001 to 0.43 Hz               | at most 1 Hz |
-| static_current      | 1 nA        | 29.2 to 29.7 nA                | at most 40 nA |
-| rearm events ON, OFF | 1 nA       | 4 to 5, 3 to 4                 | at least 3 |
+| static_current      | 1 nA        | 29.3 to 29.8 nA                | at most 40 nA |
+| rearm events ON, OFF | 1 nA       | 5, 4                           | at least 3 |
 
-The leak rate rests on an estimate of the charge a reset leaves on the floating node, and the OFF
-count of 3 at ss_85 is the least that thresholds inside their window give; `doc/analysis.md`
-section 12 lists these rows.
+The leak rate rests on an estimate of the charge a reset leaves on the floating node;
+`doc/analysis.md` section 12 lists the rows at risk.
 
-## 6. Repository layout
+## 6. Pixel schematic and benches
+
+`xschem/draw.tcl` writes the schematics and symbols of the pixel, `xschem/csdvs_pixel.sch`, and of
+its bias cell, `xschem/csdvs_bias.sch` (one diode-connected master per reference of
+`bias/typ.tcl`), from the sizes of `analysis/sizes.tcl`. Every element is a kit device, the
+photodiode the kit's `dantenna`. The pixel's ports are the following, in order.
+
+| ports | role |
+|---|---|
+| `vdd vss`   | supply |
+| `pd`        | photodiode node, where a bench injects the photocurrent |
+| `on off`    | event outputs, high from an event until the self-timed reset clears it |
+| `rst`       | forced reset, high resets |
+| `vb_pr vb_sf1 vb_sf2 vb_dn vb_on vb_off vb_refr` | bias lines from the bias cell |
+| `vs r_e r_n` | surround node and the ends of the east and north rhigh links |
+
+The event stage has no series transistor stack: each event latch is two weak cross-coupled
+inverters set and cleared by nMOS and buffered by two inverters, and the clear is a
+bias-current pull-up against three nMOS, squared by two inverters. A NOR latch gave a NaN from
+the kit's transistor models in 5 to 11 of 24 runs (`doc/design_review.rst`, P5).
+
+Each bench in `benches/` is an xschem schematic of the pixel on its own supply, the bias cell
+fed with the currents of `build/bias/typ.spice`, and `r_e`, `r_n` held at the pixel's own
+quiescent Vs from a first operating point. Its measurement is `benches/NAME.ctl`; the simulator
+options shared by all are `benches/options.inc`. A bench that sees no event prints no figure,
+so the row fails. The table gives each bench's conditions and figures.
+
+| bench | conditions | figures |
+|---|---|---|
+| threshold | reset, exponential ramp up (tau 10 ms, 7 ms); reset, ramp down (9 ms) | on_pct, off_pct (%) |
+| latency   | reset, 2x step up (1 us edge); reset, step to iph/2; 1 ms an edge | on_us, off_us, from the middle of the edge to vdd/2 |
+| leak      | reset, 20 ms hold at iph, then ramps to both trips | rate_hz: drift over the hold over the distance to the trip it drifts towards |
+| static    | reset, mean supply current from 0.5 to 1.5 ms, no event | idd_na |
+| rearm     | rst only at the start, 4x exponential ramp up and back, 20 ms each way | on_pct, off_pct of each event, on_events, off_events |
+
+The table below gives the figures of `signoff run signoff/csdvs.toml` of 2026-12-21 on the
+schematic, over the five corners, with the hand values of section 5.
+
+| row | schematic over the corners | hand over the corners | limit |
+|---|---|---|---|
+| threshold_on, 1 nA     | 27.7 to 34.7 %   | 27.2 to 33.8 %  | 15 to 45 % |
+| threshold_on, 25 nA    | 25.3 to 26.8 %   | 23.6 to 24.9 %  | 15 to 45 % |
+| threshold_off, 1 nA    | 23.1 to 29.9 %   | 23.6 to 29.6 %  | 15 to 45 % |
+| threshold_off, 25 nA   | 21.7 to 23.8 %   | 21.0 to 22.4 %  | 15 to 45 % |
+| threshold_on_sigma     | 1.83 to 2.10 % (199 of 200 runs) | 1.9 to 2.1 %   | at most 6 % |
+| threshold_off_sigma    | 1.35 to 1.43 % (199 of 200 runs) | 1.06 to 1.17 % | at most 6 % |
+| latency_on             | 6.3 to 10.9 us   | 5.1 to 9.1 us   | at most 50 us |
+| latency_off            | 10.3 to 19.0 us  | 12.1 to 18.5 us | at most 50 us |
+| leak_rate              | 0.0006 to 0.26 Hz | 0.001 to 0.43 Hz | at most 1 Hz |
+| static_current         | 28.9 to 29.7 nA  | 29.3 to 29.8 nA | at most 40 nA |
+| rearm_on, rearm_off    | 27.3 to 35.2 %, 22.2 to 28.1 % | from the staircase | 15 to 45 % |
+| rearm events ON, OFF   | 4 to 5, 3 to 4   | 5, 4            | at least 3 |
+
+One of the 200 mismatch runs stops in ngspice with a NaN from the kit's models, so the two
+spread rows stay open in `signoff/pending`; the layout rows wait for the pixel layout.
+
+## 7. Repository layout
 
 The folders hold the parts below.
 
@@ -353,7 +411,9 @@ The folders hold the parts below.
 | `gallery/` | `gallery.tcl`, the LVS reference of each gallery cell, `sizes.spice` for the size cells, `gallery_png.py`, `gds_fix.py` (EXTBlock and nSD over rhigh bodies) |
 | `analysis/` | the hand analysis: one Tcl file per stage, `sizes.tcl`, the generated device table `devices.tcl` with its generator `measure.tcl`, `document.tcl` (writes `doc/analysis.md`), the ngspice decks in `decks/` |
 | `bias/`    | `typ.tcl`, the bias set, and `render.tcl`, its writer to SPICE and JSON |
-| `signoff/` | `bohprim.toml`, the locked `*.limits.toml` copies, `pending` |
+| `xschem/`  | `draw.tcl` and the schematics and symbols it writes: `csdvs_pixel`, `csdvs_bias` |
+| `benches/` | the single-pixel benches (`NAME.sch`), their measurements (`NAME.ctl`) and `options.inc` |
+| `signoff/` | `bohprim.toml`, `csdvs.toml`, the locked `*.limits.toml` copies, `pending` |
 | `tests/`   | `tcl/` (tcltest inside Magic), `analysis/` (tcltest in tclsh), `py/` (pytest), `faults/` (deliberate test bugs), `cases/` (our own inputs: an xschem schematic of every gallery symbol, the analysis fixtures) |
 | `doc/`     | `analysis.md`, the hand analysis (generated), and `design_review.rst`, the review table |
 | `.ci/`     | `run` (CI), `install` (set-up) |

@@ -46,6 +46,9 @@ Each device is listed with its type, size, count of parallel units and the reaso
 | Mson   | sg13_hv_nmos | 1.0    | 4.0    | 1     | ON comparator sink, mirror of i_on                                                                         |
 | Msoff  | sg13_hv_nmos | 1.0    | 4.0    | 1     | OFF comparator sink, mirror of i_off                                                                       |
 | Mrefr  | sg13_hv_pmos | 0.3    | 2.0    | 1     | refractory source of the self-timed reset, mirror of i_refr                                                |
+| Mclr   | sg13_hv_pmos | 0.3    | 2.0    | 1     | clear pull-up, mirror of i_refr against three nMOS, so the clear has no series stack                       |
+| Mlatp  | sg13_hv_pmos | 0.3    | 2.0    | 1     | latch pull-up, weak, so that the set and clear nMOS overturn it at every corner                            |
+| Mset   | sg13_hv_nmos | 0.6    | 0.5    | 1     | latch set and clear nMOS, eight times the squares of Mlatp                                                 |
 | Mlogn  | sg13_hv_nmos | 0.3    | 0.5    | 1     | event and reset logic nMOS; thick oxide leaks pA when off at ff_85                                         |
 | Mlogp  | sg13_hv_pmos | 0.3    | 0.5    | 1     | event and reset logic pMOS                                                                                 |
 
@@ -63,7 +66,7 @@ The passive values and the estimates the analysis takes are these.
 | rhigh_l      | 68.28   | rhigh link length in um, the two 34.14 um bodies of bohprim::rhigh -segments 2 at the 35 um pitch                                                 |
 | cnode        | 8e-15   | comparator output node capacitance in F: the drains of four input units, the sink and the next gate                                               |
 | reset_charge | 6.6e-17 | estimate in C of the charge a reset leaves on the floating node, Mr against the dummy Mx                                                          |
-| logic_off    | 12      | off devices of each type in the event and reset logic, before its schematic                                                                       |
+| logic_off    | 16      | off devices of each type in the event and reset logic at rest, counted as the nMOS of the schematic (16; its off pMOS are 9)                      |
 
 ## 4. Operating point
 
@@ -127,11 +130,11 @@ Mn is thick oxide, which lifts pd to 0.35 to 0.55 V and keeps Vpr, the drain of 
 
 Each comparator input is a count of Mdp's unit, so at the reset level it carries i_dn per unit. The ON comparator trips when the output has fallen by (U_T / kappa_p) ln 10.0, the ratio of its sink current per unit to i_dn per unit; the OFF comparator, four units on i_off, trips when the output has risen by (U_T / kappa_p) ln 21.3. A change of ln I moves Vp+ by U_T and the output by the bench gain G times that, so the threshold in ln I is ln(r) / (kappa_p G). U_T cancels, which is why the threshold holds over temperature; what remains is kappa_p, the gain, and the photodiode's dark current (section 5.10).
 
-The ON threshold is 28.1 to 35.0 % at 1 nA and 27.5 to 29.1 % at 25 nA; the OFF threshold is 24.2 to 30.3 % and 23.7 to 25.2 %, all inside 15 to 45 % (section 8). The trips use the EKV interpolation of the device's specific current, so the ON input's moderate inversion at i_on is counted.
+The ON threshold is 27.2 to 33.8 % at 1 nA and 23.6 to 24.9 % at 25 nA; the OFF threshold is 23.6 to 29.6 % and 21.0 to 22.4 %, all inside 15 to 45 % (section 8). The trips use the EKV interpolation of the device's specific current, so the ON input's moderate inversion at i_on is counted.
 
 ### 5.6 Capacitors and loop gain
 
-C1, Ch and C2 are 60, 58 and 3 MIM units of 2.2 x 2.2 um (7.61 fF each at tt_27), 586 um^2 of MIM before spacing and dummies. Ch cancels a uniform stimulus when Ch = C1 / g_s, with g_s the gain from Vp+ to Vs; g_s is 1.026 to 1.041, so Ch is the rounded 58.2 units of tt_27. Over the corners the rounding and the spread of g_s leave 0.0 to 4.4 % of the nearer trip on the output for the uniform 5 nA +- 2.5 nA sine of row 5.
+C1, Ch and C2 are 60, 58 and 3 MIM units of 2.2 x 2.2 um (7.61 fF each at tt_27), 586 um^2 of MIM before spacing and dummies. Ch cancels a uniform stimulus when Ch = C1 / g_s, with g_s the gain from Vp+ to Vs; g_s is 1.026 to 1.041, so Ch is the rounded 58.2 units of tt_27. Over the corners the rounding and the spread of g_s leave 0.0 to 4.7 % of the nearer trip on the output for the uniform 5 nA +- 2.5 nA sine of row 5.
 
 The floating node carries 925 fF, so the feedback factor is 0.0247 and the closed-loop gain is within 10 % of C1 / C2 only for an open-loop gain above 365. The single stage gives 405 to 470 from the measured Early voltages of Mdp and Mdn, so the thresholds are designed with the real closed-loop gain. The amplifier's figures per corner are these: open-loop gain, the gain needed for 90 % of C1 / C2, the closed-loop and single-pixel bench gains, the surround gain, the Ch it asks for, and the two trips.
 
@@ -173,26 +176,26 @@ C_diff 10:1 halves C1 to 30 units. The ON threshold then passes 45 % in 10 of th
 
 | corner | I_ph | ON (%) | threshold_on | OFF (%) | threshold_off |
 |--------|------|--------|--------------|---------|---------------|
-| tt_27  | 1nA  | 67.0   | past 45 %    | 44.6    | inside        |
-| tt_27  | 25nA | 63.8   | past 45 %    | 42.5    | inside        |
-| ff_0   | 1nA  | 63.9   | past 45 %    | 42.6    | inside        |
-| ff_0   | 25nA | 62.5   | past 45 %    | 41.8    | inside        |
-| ff_85  | 1nA  | 77.2   | past 45 %    | 52.1    | past 45 %     |
-| ff_85  | 25nA | 63.8   | past 45 %    | 43.2    | inside        |
-| ss_0   | 1nA  | 66.8   | past 45 %    | 43.6    | inside        |
-| ss_0   | 25nA | 65.3   | past 45 %    | 42.7    | inside        |
-| ss_85  | 1nA  | 80.2   | past 45 %    | 53.1    | past 45 %     |
-| ss_85  | 25nA | 66.5   | past 45 %    | 44.1    | inside        |
+| tt_27  | 1nA  | 64.6   | past 45 %    | 43.6    | inside        |
+| tt_27  | 25nA | 53.8   | past 45 %    | 38.3    | inside        |
+| ff_0   | 1nA  | 61.7   | past 45 %    | 41.7    | inside        |
+| ff_0   | 25nA | 52.7   | past 45 %    | 37.6    | inside        |
+| ff_85  | 1nA  | 74.5   | past 45 %    | 51.0    | past 45 %     |
+| ff_85  | 25nA | 54.2   | past 45 %    | 39.1    | inside        |
+| ss_0   | 1nA  | 64.3   | past 45 %    | 42.6    | inside        |
+| ss_0   | 25nA | 54.6   | past 45 %    | 38.3    | inside        |
+| ss_85  | 1nA  | 77.1   | past 45 %    | 51.9    | past 45 %     |
+| ss_85  | 25nA | 56.0   | past 45 %    | 39.8    | inside        |
 
 For the latency faults the bias mirror of one comparator sink is mis-sized by ten (an L typed 10x in the master gives ten times the current, in the pixel's sink a tenth). Only the change that lengthens an edge is of use: i_off / 10 for the OFF edge and i_on x 10 for the ON edge. The hand estimate puts i_off / 10 past 50 us where the output still crosses. For i_on x 10 the ON trip moves close to the whole step, so the estimate is weak there: it gives under 50 us at 0 and 27 C and no crossing at 85 C. The latency bench must show which corner the ON fault fails at before the fault is entered. The opposite changes shorten the edges; i_on / 10 puts the ON trip above the reset level, so that comparator fires at once (0 us in the table).
 
 | corner | ON (us) | ON, i_on x10 | ON, i_on /10 | OFF (us) | OFF, i_off /10 | OFF, i_off x10 |
 |--------|---------|--------------|--------------|----------|----------------|----------------|
-| tt_27  | 6.4     | 27.9         | 0.0          | 13.8     | 87.6           | 3.3            |
-| ff_0   | 5.2     | 20.9         | 0.0          | 12.3     | 80.3           | 2.8            |
-| ff_85  | 8.1     | none         | 0.0          | 17.3     | 176.7          | 4.1            |
-| ss_0   | 6.2     | 28.9         | 0.0          | 13.3     | 83.8           | 3.2            |
-| ss_85  | 9.4     | none         | 0.0          | 19.0     | 222.2          | 4.7            |
+| tt_27  | 6.3     | 24.5         | 0.0          | 13.6     | 84.9           | 3.3            |
+| ff_0   | 5.1     | 18.8         | 0.0          | 12.1     | 78.6           | 2.8            |
+| ff_85  | 7.9     | 59.2         | 0.0          | 16.9     | 147.1          | 4.0            |
+| ss_0   | 6.0     | 24.6         | 0.0          | 13.1     | 81.6           | 3.1            |
+| ss_85  | 9.1     | none         | 0.0          | 18.5     | 171.5          | 4.6            |
 
 ### 5.10 Dark current of the photodiode
 
@@ -258,9 +261,10 @@ The static current of one pixel at 1 nA, per branch, at every corner, against th
 | amplifier       | 8.000      | 8.000     | 8.000      | 8.000     | 8.000      |
 | on              | 8.000      | 8.000     | 8.000      | 8.000     | 8.000      |
 | off             | 1.500      | 1.500     | 1.500      | 1.500     | 1.500      |
-| logic           | 0.000      | 0.000     | 0.121      | 0.000     | 0.006      |
-| total           | 29.27      | 29.22     | 29.67      | 29.22     | 29.54      |
-| margin to 40 nA | 10.73      | 10.78     | 10.33      | 10.78     | 10.46      |
+| logic           | 0.001      | 0.000     | 0.162      | 0.000     | 0.008      |
+| clear           | 0.100      | 0.100     | 0.100      | 0.100     | 0.100      |
+| total           | 29.37      | 29.32     | 29.81      | 29.32     | 29.64      |
+| margin to 40 nA | 10.63      | 10.68     | 10.19      | 10.68     | 10.36      |
 
 ## 8. Expected figures
 
@@ -268,95 +272,95 @@ The expected value of every row at every corner and its margin to the limit, in 
 
 | row                 | corner | I_ph  | expected | unit   | limit       | margin | state            |
 |---------------------|--------|-------|----------|--------|-------------|--------|------------------|
-| threshold_on        | tt_27  | 1nA   | 29.4     | %      | >= 15 <= 45 | 14.4   | met              |
-| threshold_on        | ff_0   | 1nA   | 28.1     | %      | >= 15 <= 45 | 13.1   | met              |
-| threshold_on        | ff_85  | 1nA   | 33.9     | %      | >= 15 <= 45 | 11.1   | met              |
-| threshold_on        | ss_0   | 1nA   | 29.2     | %      | >= 15 <= 45 | 14.2   | met              |
-| threshold_on        | ss_85  | 1nA   | 35.0     | %      | >= 15 <= 45 | 10.0   | met              |
-| threshold_on        | tt_27  | 25nA  | 28.0     | %      | >= 15 <= 45 | 13.0   | met              |
-| threshold_on        | ff_0   | 25nA  | 27.5     | %      | >= 15 <= 45 | 12.5   | met              |
-| threshold_on        | ff_85  | 25nA  | 28.0     | %      | >= 15 <= 45 | 13.0   | met              |
-| threshold_on        | ss_0   | 25nA  | 28.6     | %      | >= 15 <= 45 | 13.6   | met              |
-| threshold_on        | ss_85  | 25nA  | 29.1     | %      | >= 15 <= 45 | 14.1   | met              |
-| threshold_off       | tt_27  | 1nA   | 25.4     | %      | >= 15 <= 45 | 10.4   | met              |
-| threshold_off       | ff_0   | 1nA   | 24.2     | %      | >= 15 <= 45 | 9.2    | met              |
-| threshold_off       | ff_85  | 1nA   | 29.7     | %      | >= 15 <= 45 | 14.7   | met              |
-| threshold_off       | ss_0   | 1nA   | 24.8     | %      | >= 15 <= 45 | 9.8    | met              |
-| threshold_off       | ss_85  | 1nA   | 30.3     | %      | >= 15 <= 45 | 14.7   | met              |
-| threshold_off       | tt_27  | 25nA  | 24.2     | %      | >= 15 <= 45 | 9.2    | met              |
-| threshold_off       | ff_0   | 25nA  | 23.7     | %      | >= 15 <= 45 | 8.7    | met              |
-| threshold_off       | ff_85  | 25nA  | 24.6     | %      | >= 15 <= 45 | 9.6    | met              |
-| threshold_off       | ss_0   | 25nA  | 24.3     | %      | >= 15 <= 45 | 9.3    | met              |
-| threshold_off       | ss_85  | 25nA  | 25.2     | %      | >= 15 <= 45 | 10.2   | met              |
+| threshold_on        | tt_27  | 1nA   | 28.5     | %      | >= 15 <= 45 | 13.5   | met              |
+| threshold_on        | ff_0   | 1nA   | 27.2     | %      | >= 15 <= 45 | 12.2   | met              |
+| threshold_on        | ff_85  | 1nA   | 32.8     | %      | >= 15 <= 45 | 12.2   | met              |
+| threshold_on        | ss_0   | 1nA   | 28.2     | %      | >= 15 <= 45 | 13.2   | met              |
+| threshold_on        | ss_85  | 1nA   | 33.8     | %      | >= 15 <= 45 | 11.2   | met              |
+| threshold_on        | tt_27  | 25nA  | 24.0     | %      | >= 15 <= 45 | 9.0    | met              |
+| threshold_on        | ff_0   | 25nA  | 23.6     | %      | >= 15 <= 45 | 8.6    | met              |
+| threshold_on        | ff_85  | 25nA  | 24.2     | %      | >= 15 <= 45 | 9.2    | met              |
+| threshold_on        | ss_0   | 25nA  | 24.4     | %      | >= 15 <= 45 | 9.4    | met              |
+| threshold_on        | ss_85  | 25nA  | 24.9     | %      | >= 15 <= 45 | 9.9    | met              |
+| threshold_off       | tt_27  | 1nA   | 24.7     | %      | >= 15 <= 45 | 9.7    | met              |
+| threshold_off       | ff_0   | 1nA   | 23.6     | %      | >= 15 <= 45 | 8.6    | met              |
+| threshold_off       | ff_85  | 1nA   | 29.0     | %      | >= 15 <= 45 | 14.0   | met              |
+| threshold_off       | ss_0   | 1nA   | 24.2     | %      | >= 15 <= 45 | 9.2    | met              |
+| threshold_off       | ss_85  | 1nA   | 29.6     | %      | >= 15 <= 45 | 14.6   | met              |
+| threshold_off       | tt_27  | 25nA  | 21.4     | %      | >= 15 <= 45 | 6.4    | met              |
+| threshold_off       | ff_0   | 25nA  | 21.0     | %      | >= 15 <= 45 | 6.0    | met              |
+| threshold_off       | ff_85  | 25nA  | 21.9     | %      | >= 15 <= 45 | 6.9    | met              |
+| threshold_off       | ss_0   | 25nA  | 21.4     | %      | >= 15 <= 45 | 6.4    | met              |
+| threshold_off       | ss_85  | 25nA  | 22.4     | %      | >= 15 <= 45 | 7.4    | met              |
 | threshold_on_sigma  | tt_27  | 1nA   | 2.0      | %      | <= 6        | 4.0    | met              |
 | threshold_on_sigma  | ff_0   | 1nA   | 2.1      | %      | <= 6        | 3.9    | met              |
-| threshold_on_sigma  | ff_85  | 1nA   | 2.0      | %      | <= 6        | 4.0    | met              |
-| threshold_on_sigma  | ss_0   | 1nA   | 2.2      | %      | <= 6        | 3.8    | met              |
-| threshold_on_sigma  | ss_85  | 1nA   | 2.0      | %      | <= 6        | 4.0    | met              |
+| threshold_on_sigma  | ff_85  | 1nA   | 1.9      | %      | <= 6        | 4.1    | met              |
+| threshold_on_sigma  | ss_0   | 1nA   | 2.1      | %      | <= 6        | 3.9    | met              |
+| threshold_on_sigma  | ss_85  | 1nA   | 1.9      | %      | <= 6        | 4.1    | met              |
 | threshold_off_sigma | tt_27  | 1nA   | 1.1      | %      | <= 6        | 4.9    | met              |
 | threshold_off_sigma | ff_0   | 1nA   | 1.2      | %      | <= 6        | 4.8    | met              |
 | threshold_off_sigma | ff_85  | 1nA   | 1.1      | %      | <= 6        | 4.9    | met              |
 | threshold_off_sigma | ss_0   | 1nA   | 1.2      | %      | <= 6        | 4.8    | met              |
 | threshold_off_sigma | ss_85  | 1nA   | 1.1      | %      | <= 6        | 4.9    | met              |
-| latency_on          | tt_27  | 1nA   | 6.4      | us     | <= 50       | 43.6   | met              |
-| latency_on          | ff_0   | 1nA   | 5.2      | us     | <= 50       | 44.8   | met              |
-| latency_on          | ff_85  | 1nA   | 8.1      | us     | <= 50       | 41.9   | met              |
-| latency_on          | ss_0   | 1nA   | 6.2      | us     | <= 50       | 43.8   | met              |
-| latency_on          | ss_85  | 1nA   | 9.4      | us     | <= 50       | 40.6   | met              |
-| latency_off         | tt_27  | 1nA   | 13.8     | us     | <= 50       | 36.2   | met              |
-| latency_off         | ff_0   | 1nA   | 12.3     | us     | <= 50       | 37.7   | met              |
-| latency_off         | ff_85  | 1nA   | 17.3     | us     | <= 50       | 32.7   | met              |
-| latency_off         | ss_0   | 1nA   | 13.3     | us     | <= 50       | 36.7   | met              |
-| latency_off         | ss_85  | 1nA   | 19.0     | us     | <= 50       | 31.0   | met              |
+| latency_on          | tt_27  | 1nA   | 6.3      | us     | <= 50       | 43.7   | met              |
+| latency_on          | ff_0   | 1nA   | 5.1      | us     | <= 50       | 44.9   | met              |
+| latency_on          | ff_85  | 1nA   | 7.9      | us     | <= 50       | 42.1   | met              |
+| latency_on          | ss_0   | 1nA   | 6.0      | us     | <= 50       | 44.0   | met              |
+| latency_on          | ss_85  | 1nA   | 9.1      | us     | <= 50       | 40.9   | met              |
+| latency_off         | tt_27  | 1nA   | 13.6     | us     | <= 50       | 36.4   | met              |
+| latency_off         | ff_0   | 1nA   | 12.1     | us     | <= 50       | 37.9   | met              |
+| latency_off         | ff_85  | 1nA   | 16.9     | us     | <= 50       | 33.1   | met              |
+| latency_off         | ss_0   | 1nA   | 13.1     | us     | <= 50       | 36.9   | met              |
+| latency_off         | ss_85  | 1nA   | 18.5     | us     | <= 50       | 31.5   | met              |
 | leak_rate           | tt_27  | 1nA   | 0.002    | Hz     | <= 1        | 0.998  | met              |
 | leak_rate           | ff_0   | 1nA   | 0.002    | Hz     | <= 1        | 0.998  | met              |
 | leak_rate           | ff_85  | 1nA   | 0.428    | Hz     | <= 1        | 0.572  | met              |
 | leak_rate           | ss_0   | 1nA   | 0.001    | Hz     | <= 1        | 0.999  | met              |
 | leak_rate           | ss_85  | 1nA   | 0.196    | Hz     | <= 1        | 0.804  | met              |
-| static_current      | tt_27  | 1nA   | 29.3     | nA     | <= 40       | 10.7   | met              |
-| static_current      | ff_0   | 1nA   | 29.2     | nA     | <= 40       | 10.8   | met              |
-| static_current      | ff_85  | 1nA   | 29.7     | nA     | <= 40       | 10.3   | met              |
-| static_current      | ss_0   | 1nA   | 29.2     | nA     | <= 40       | 10.8   | met              |
-| static_current      | ss_85  | 1nA   | 29.5     | nA     | <= 40       | 10.5   | met              |
-| rearm_on            | tt_27  | 1nA   | 29.4     | %      | >= 15 <= 45 | 14.4   | met              |
-| rearm_on            | ff_0   | 1nA   | 28.1     | %      | >= 15 <= 45 | 13.1   | met              |
-| rearm_on            | ff_85  | 1nA   | 33.9     | %      | >= 15 <= 45 | 11.1   | met              |
-| rearm_on            | ss_0   | 1nA   | 29.2     | %      | >= 15 <= 45 | 14.2   | met              |
-| rearm_on            | ss_85  | 1nA   | 35.0     | %      | >= 15 <= 45 | 10.0   | met              |
-| rearm_off           | tt_27  | 1nA   | 25.4     | %      | >= 15 <= 45 | 10.4   | met              |
-| rearm_off           | ff_0   | 1nA   | 24.2     | %      | >= 15 <= 45 | 9.2    | met              |
-| rearm_off           | ff_85  | 1nA   | 29.7     | %      | >= 15 <= 45 | 14.7   | met              |
-| rearm_off           | ss_0   | 1nA   | 24.8     | %      | >= 15 <= 45 | 9.8    | met              |
-| rearm_off           | ss_85  | 1nA   | 30.3     | %      | >= 15 <= 45 | 14.7   | met              |
+| static_current      | tt_27  | 1nA   | 29.4     | nA     | <= 40       | 10.6   | met              |
+| static_current      | ff_0   | 1nA   | 29.3     | nA     | <= 40       | 10.7   | met              |
+| static_current      | ff_85  | 1nA   | 29.8     | nA     | <= 40       | 10.2   | met              |
+| static_current      | ss_0   | 1nA   | 29.3     | nA     | <= 40       | 10.7   | met              |
+| static_current      | ss_85  | 1nA   | 29.6     | nA     | <= 40       | 10.4   | met              |
+| rearm_on            | tt_27  | 1nA   | 28.5     | %      | >= 15 <= 45 | 13.5   | met              |
+| rearm_on            | ff_0   | 1nA   | 27.2     | %      | >= 15 <= 45 | 12.2   | met              |
+| rearm_on            | ff_85  | 1nA   | 32.8     | %      | >= 15 <= 45 | 12.2   | met              |
+| rearm_on            | ss_0   | 1nA   | 28.2     | %      | >= 15 <= 45 | 13.2   | met              |
+| rearm_on            | ss_85  | 1nA   | 33.8     | %      | >= 15 <= 45 | 11.2   | met              |
+| rearm_off           | tt_27  | 1nA   | 24.7     | %      | >= 15 <= 45 | 9.7    | met              |
+| rearm_off           | ff_0   | 1nA   | 23.6     | %      | >= 15 <= 45 | 8.6    | met              |
+| rearm_off           | ff_85  | 1nA   | 29.0     | %      | >= 15 <= 45 | 14.0   | met              |
+| rearm_off           | ss_0   | 1nA   | 24.2     | %      | >= 15 <= 45 | 9.2    | met              |
+| rearm_off           | ss_85  | 1nA   | 29.6     | %      | >= 15 <= 45 | 14.6   | met              |
 | rearm_on_events     | tt_27  | 1nA   | 5        | events | >= 3        | 2      | met              |
 | rearm_on_events     | ff_0   | 1nA   | 5        | events | >= 3        | 2      | met              |
 | rearm_on_events     | ff_85  | 1nA   | 5        | events | >= 3        | 2      | met              |
 | rearm_on_events     | ss_0   | 1nA   | 5        | events | >= 3        | 2      | met              |
-| rearm_on_events     | ss_85  | 1nA   | 4        | events | >= 3        | 1      | met              |
+| rearm_on_events     | ss_85  | 1nA   | 5        | events | >= 3        | 2      | met              |
 | rearm_off_events    | tt_27  | 1nA   | 4        | events | >= 3        | 1      | met              |
 | rearm_off_events    | ff_0   | 1nA   | 4        | events | >= 3        | 1      | met              |
 | rearm_off_events    | ff_85  | 1nA   | 4        | events | >= 3        | 1      | met              |
 | rearm_off_events    | ss_0   | 1nA   | 4        | events | >= 3        | 1      | met              |
-| rearm_off_events    | ss_85  | 1nA   | 3        | events | >= 3        | 0      | met              |
+| rearm_off_events    | ss_85  | 1nA   | 4        | events | >= 3        | 1      | met              |
 | array_uniform       | tt_27  | 5nA   | 0        | events | <= 0        | 0      | met              |
 | array_uniform       | ff_0   | 5nA   | 0        | events | <= 0        | 0      | met              |
 | array_uniform       | ff_85  | 5nA   | 0        | events | <= 0        | 0      | met              |
 | array_uniform       | ss_0   | 5nA   | 0        | events | <= 0        | 0      | met              |
 | array_uniform       | ss_85  | 5nA   | 0        | events | <= 0        | 0      | met              |
-| array_centre        | tt_27  | 5nA   | 3        | events | >= 1        | 2      | met              |
+| array_centre        | tt_27  | 5nA   | 4        | events | >= 1        | 3      | met              |
 | array_centre        | ff_0   | 5nA   | 4        | events | >= 1        | 3      | met              |
 | array_centre        | ff_85  | 5nA   | 3        | events | >= 1        | 2      | met              |
-| array_centre        | ss_0   | 5nA   | 3        | events | >= 1        | 2      | met              |
+| array_centre        | ss_0   | 5nA   | 4        | events | >= 1        | 3      | met              |
 | array_centre        | ss_85  | 5nA   | 3        | events | >= 1        | 2      | met              |
-| latency_on_100p     | tt_27  | 100pA | 10.7     | us     | <= 50       | 39.3   | met (stretch)    |
+| latency_on_100p     | tt_27  | 100pA | 10.6     | us     | <= 50       | 39.4   | met (stretch)    |
 | latency_on_100p     | ff_0   | 100pA | 8.1      | us     | <= 50       | 41.9   | met (stretch)    |
-| latency_on_100p     | ff_85  | 100pA | 26.9     | us     | <= 50       | 23.1   | met (stretch)    |
-| latency_on_100p     | ss_0   | 100pA | 9.6      | us     | <= 50       | 40.4   | met (stretch)    |
-| latency_on_100p     | ss_85  | 100pA | 33.1     | us     | <= 50       | 16.9   | met (stretch)    |
-| latency_off_100p    | tt_27  | 100pA | 23.6     | us     | <= 50       | 26.4   | met (stretch)    |
-| latency_off_100p    | ff_0   | 100pA | 16.6     | us     | <= 50       | 33.4   | met (stretch)    |
+| latency_on_100p     | ff_85  | 100pA | 25.8     | us     | <= 50       | 24.2   | met (stretch)    |
+| latency_on_100p     | ss_0   | 100pA | 9.5      | us     | <= 50       | 40.5   | met (stretch)    |
+| latency_on_100p     | ss_85  | 100pA | 31.4     | us     | <= 50       | 18.6   | met (stretch)    |
+| latency_off_100p    | tt_27  | 100pA | 23.2     | us     | <= 50       | 26.8   | met (stretch)    |
+| latency_off_100p    | ff_0   | 100pA | 16.5     | us     | <= 50       | 33.5   | met (stretch)    |
 | latency_off_100p    | ff_85  | 100pA | none     | us     | <= 50       | none   | MISSED (stretch) |
-| latency_off_100p    | ss_0   | 100pA | 18.4     | us     | <= 50       | 31.6   | met (stretch)    |
+| latency_off_100p    | ss_0   | 100pA | 18.3     | us     | <= 50       | 31.7   | met (stretch)    |
 | latency_off_100p    | ss_85  | 100pA | none     | us     | <= 50       | none   | MISSED (stretch) |
 
 ## 9. Space constant
@@ -389,17 +393,21 @@ The trip spread is the Pelgrom spread (the kit's A_VT) of Mdp against the compar
 
 | corner | ON trip sigma (mV) | OFF trip sigma (mV) | ON sigma (%) | OFF sigma (%) |
 |--------|--------------------|---------------------|--------------|---------------|
-| tt_27  | 7.07               | 6.57                | 2.02         | 1.11          |
-| ff_0   | 7.04               | 6.55                | 2.14         | 1.19          |
-| ff_85  | 7.07               | 6.58                | 1.97         | 1.08          |
-| ss_0   | 7.07               | 6.58                | 2.18         | 1.20          |
-| ss_85  | 7.10               | 6.61                | 2.00         | 1.08          |
+| tt_27  | 7.07               | 6.57                | 1.95         | 1.09          |
+| ff_0   | 7.04               | 6.55                | 2.06         | 1.16          |
+| ff_85  | 7.07               | 6.58                | 1.90         | 1.06          |
+| ss_0   | 7.07               | 6.58                | 2.11         | 1.17          |
+| ss_85  | 7.10               | 6.61                | 1.93         | 1.06          |
 
 ## 12. Rows at risk
 
 These rows are missed or fall inside a quarter of their limit at some corner.
 
-- rearm_off_events at ss_85, 1nA: expected 3.00 events against at least 3, inside by less than a quarter of its limit.
+- threshold_off at tt_27, 25nA: expected 21.44 % against at most 45, inside by less than a quarter of its limit.
+- threshold_off at ff_0, 25nA: expected 21.00 % against at most 45, inside by less than a quarter of its limit.
+- threshold_off at ff_85, 25nA: expected 21.95 % against at most 45, inside by less than a quarter of its limit.
+- threshold_off at ss_0, 25nA: expected 21.45 % against at most 45, inside by less than a quarter of its limit.
+- threshold_off at ss_85, 25nA: expected 22.38 % against at most 45, inside by less than a quarter of its limit.
 - latency_off_100p at ff_85, 100pA: expected none us against at most 50, missed (stretch row).
 - latency_off_100p at ss_85, 100pA: expected none us against at most 50, missed (stretch row).
 
