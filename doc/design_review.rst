@@ -381,8 +381,9 @@ one finding, answered below.
      - The rearm bench (``benches/rearm.sch``, ``benches/rearm.ctl``): ``rst`` only until
        50 us, a ramp from 1 to 4 nA over 20 ms and back, each event against the photocurrent at
        the previous event. ``tests/analysis/test_benches.tcl`` runs its measurement on a
-       stand-in whose events are placed by hand, the review case among them (ON at 6.4 nA after
-       a reset at 5 nA, OFF at 4.7 nA, counts of 1, failing).
+       stand-in whose events stand at chosen times, with each expected figure worked out in the
+       test's comment, the review case among them (ON at 6.4 nA after a reset at 5 nA, OFF at
+       4.7 nA, counts of 1, failing).
      - ``signoff run signoff/csdvs.toml``, 2026-12-21, on the schematic: every event within
        22.2 to 35.2 %, 4 to 5 ON and 3 to 4 OFF events at every corner; 3 OFF events at ff_85
        and ss_85 meet the row with none to spare.
