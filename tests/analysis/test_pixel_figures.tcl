@@ -74,6 +74,9 @@ foreach corner {tt_27 ss_85} {
 # row 4: leak
 #------------------------------------------------------------------------------
 
+# At tt_27 the drift over the hold is a few uV, under the simulator's voltage
+# tolerance, so that figure moves by tens of percent with any change of the
+# netlist; ff_85 and ss_85 carry a drift of a millivolt or more.
 foreach corner {tt_27 ff_85 ss_85} {
     test pixel-figure-leak-$corner "leak-event rate at 1 nA, $corner, within 40 % of the hand value" -body {
         anatest::pixel::compare leak_rate $corner 1e-9 iph=1n $anatest::pixel::leak_tolerance Hz

@@ -414,6 +414,6 @@ The folders hold the parts below.
 | `xschem/`  | `draw.tcl` and the schematics and symbols it writes: `csdvs_pixel`, `csdvs_bias` |
 | `benches/` | the single-pixel benches (`NAME.sch`), their measurements (`NAME.ctl`) and `options.inc` |
 | `signoff/` | `bohprim.toml`, `csdvs.toml`, the locked `*.limits.toml` copies, `pending` |
-| `tests/`   | `tcl/` (tcltest inside Magic), `analysis/` (tcltest in tclsh), `py/` (pytest), `faults/` (deliberate test bugs), `cases/` (our own inputs: an xschem schematic of every gallery symbol, the analysis fixtures) |
+| `tests/`   | `tcl/` (tcltest inside Magic), `analysis/` (tcltest in tclsh), `py/` (pytest), `faults/` (deliberate test bugs), `cases/` (our own inputs: an xschem schematic of every gallery symbol, the analysis fixtures, the reference netlist of the pixel, the stand-in pixel of the bench tests) |
 | `doc/`     | `analysis.md`, the hand analysis (generated), and `design_review.rst`, the review table |
 | `.ci/`     | `run` (CI), `install` (set-up) |
