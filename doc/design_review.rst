@@ -306,9 +306,16 @@ findings (P1 to P7) are answered in the table below.
        set the wrong latch; chgtol and trtol fix that. C2 is turned so that the floating node
        is its bottom plate, away from the MIM model's 55 mOhm series resistor.
      - ``signoff run signoff/csdvs.toml``, 2026-12-21: 35 runs at the typical values and 200
-       mismatch runs; one mismatch run (ss_0, sample 37) still stops with a NaN 8 us after
-       ``rst`` falls. In 800 short mismatch runs of that interval 3 stop, and none with a plain
-       diode in place of the kit's ``dantenna``; the two spread rows stay open.
+       mismatch runs; one mismatch run (ss_0, sample 37) still stops 8 us after ``rst`` falls,
+       while the refractory node recharges, with "Timestep too small" naming the area diode of
+       the photodiode. In 800 short mismatch runs of that interval 3 stop, and none with a plain
+       diode in place of the kit's ``dantenna``; an open issue of the kit, "SG13G2_IOPad ngspice
+       transient trouble with diode instance", reports the same message from antenna diodes.
+       Two further changes were run outside CI and not kept: breakpoints for 30 us after each
+       release gave 0 of 2,600 short runs, but the full mismatch run then stopped at ss_0
+       sample 39, 35 us after the self-timed reset of an OFF event; a weak keeper pMOS on the
+       refractory node completed all 200 mismatch runs, but the rearm bench at tt_27 then set
+       both latches in one 0.2 us step (an OFF event at -28.4 %). The two spread rows stay open.
    * - P6
      - The capacitors take too much area and the loop gain is low.
      - C1 of 804 fF, Ch of 1850 fF and C2 of 40.8 fF took about 42 x 42 um of MIM. The

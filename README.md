@@ -397,8 +397,9 @@ schematic, over the five corners, with the hand values of section 5.
 | rearm_on, rearm_off    | 27.3 to 35.2 %, 22.2 to 28.1 % | from the staircase | 15 to 45 % |
 | rearm events ON, OFF   | 4 to 5, 3 to 4   | 5, 4            | at least 3 |
 
-One of the 200 mismatch runs stops in ngspice with a NaN from the kit's models, so the two
-spread rows stay open in `signoff/pending`; the layout rows wait for the pixel layout.
+One of the 200 mismatch runs stops in ngspice with "Timestep too small" at the photodiode's
+kit diode, so the two spread rows stay open in `signoff/pending` (`doc/design_review.rst`, P5);
+the layout rows wait for the pixel layout.
 
 ## 7. Repository layout
 
