@@ -175,12 +175,18 @@ proc anatest::judged {bench figures} {
 
 # The ramps run from t_up = 0.1 ms and t_down = 7.2 ms with tau = 10 ms, and an
 # output crosses vdd/2 5 ns after its pulse starts. An ON pulse starting at
-# t_up + tau ln(1.3) - 5 ns meets the photocurrent at 1.3 iph, ON = 30 %; an OFF
-# pulse at t_down + tau ln(1 / 0.75) - 5 ns meets 0.75 iph, OFF = 25 %.
+# t_up + tau ln(1 + ON / 100) - 5 ns meets the photocurrent at (1 + ON / 100) iph;
+# an OFF pulse at t_down + tau ln(1 / (1 - OFF / 100)) - 5 ns meets
+# (1 - OFF / 100) iph.
+proc anatest::threshold_events {on_pct off_pct} {
+    set on  [expr {100e-6 + 10e-3 * log(1 + $on_pct / 100.0) - 5e-9}]
+    set off [expr {7.2e-3 + 10e-3 * log(1 / (1 - $off_pct / 100.0)) - 5e-9}]
+    return "on1=$on off1=$off"
+}
+
+# ON pulse at 1.3 iph, OFF pulse at 0.75 iph
 test benches-threshold-values {30 % and 25 % from events placed on the ramps} -body {
-    set on  [expr {100e-6 + 10e-3 * log(1.3) - 5e-9}]
-    set off [expr {7.2e-3 + 10e-3 * log(1 / 0.75) - 5e-9}]
-    set figures [anatest::bench_run threshold "on1=$on off1=$off"]
+    set figures [anatest::bench_run threshold [anatest::threshold_events 30 25]]
     list [anatest::near [anatest::printed $figures on_pct] 30.0 0.01] \
          [anatest::near [anatest::printed $figures off_pct] 25.0 0.01] \
          [anatest::judged threshold $figures]
@@ -188,9 +194,7 @@ test benches-threshold-values {30 % and 25 % from events placed on the ramps} -b
 
 # 45.5 % and 14.5 %, each just past its row
 test benches-threshold-past-limits {45.5 % ON and 14.5 % OFF fail the rows} -body {
-    set on  [expr {100e-6 + 10e-3 * log(1.455) - 5e-9}]
-    set off [expr {7.2e-3 + 10e-3 * log(1 / 0.855) - 5e-9}]
-    set figures [anatest::bench_run threshold "on1=$on off1=$off"]
+    set figures [anatest::bench_run threshold [anatest::threshold_events 45.5 14.5]]
     list [anatest::near [anatest::printed $figures on_pct] 45.5 0.01] \
          [anatest::near [anatest::printed $figures off_pct] 14.5 0.01] \
          [anatest::judged threshold $figures]
