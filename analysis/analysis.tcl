@@ -81,7 +81,7 @@ proc analysis::setup {args} {
 }
 
 # bias reference by name
-proc analysis::b {name} {
+proc analysis::bias {name} {
     variable bias
     if {![dict exists $bias $name]} {
         error "analysis: the bias set has no $name"
@@ -108,7 +108,7 @@ proc analysis::size {device key} {
 }
 
 # measured device value
-proc analysis::dev {corner device key} {
+proc analysis::device {corner device key} {
     variable devices
     if {![dict exists $devices $corner $device $key]} {
         error "analysis: the device table has no $key of $device at $corner"
@@ -145,15 +145,15 @@ proc analysis::corner_names {} {
 #------------------------------------------------------------------------------
 
 # thermal voltage
-proc analysis::ut {corner} {
+proc analysis::corner_thermal_voltage {corner} {
     return [analysis::kit $corner ut]
 }
 
 # value at a source-bulk voltage, linear between 0, 0.4 and 0.8 V
 proc analysis::at_vsb {corner device key vsb} {
-    set points [list 0.0 [analysis::dev $corner $device $key] \
-                     0.4 [analysis::dev $corner $device ${key}_sb4] \
-                     0.8 [analysis::dev $corner $device ${key}_sb8]]
+    set points [list 0.0 [analysis::device $corner $device $key] \
+                     0.4 [analysis::device $corner $device ${key}_sb4] \
+                     0.8 [analysis::device $corner $device ${key}_sb8]]
     return [analysis::interpolate $points $vsb]
 }
 
@@ -176,7 +176,7 @@ proc analysis::vgs {corner device current {vsb 0.0}} {
     set units [analysis::size $device m]
     set kappa [analysis::at_vsb $corner $device kappa $vsb]
     set vgs1  [analysis::at_vsb $corner $device vgs_1n $vsb]
-    return [expr {$vgs1 + [analysis::ut $corner] / $kappa * log($current / (1e-9 * $units))}]
+    return [expr {$vgs1 + [analysis::corner_thermal_voltage $corner] / $kappa * log($current / (1e-9 * $units))}]
 }
 
 # drain current at a gate-source voltage, weak inversion
@@ -184,19 +184,19 @@ proc analysis::current {corner device vgs {vsb 0.0}} {
     set units [analysis::size $device m]
     set kappa [analysis::at_vsb $corner $device kappa $vsb]
     set vgs1  [analysis::at_vsb $corner $device vgs_1n $vsb]
-    return [expr {1e-9 * $units * exp($kappa * ($vgs - $vgs1) / [analysis::ut $corner])}]
+    return [expr {1e-9 * $units * exp($kappa * ($vgs - $vgs1) / [analysis::corner_thermal_voltage $corner])}]
 }
 
 # current of an off device, V_GS 0 and saturated V_DS
 proc analysis::off_current {corner device} {
     set squares [expr {[analysis::size $device w] / [analysis::size $device l] * [analysis::size $device m]}]
-    return [expr {[analysis::dev $corner $device i0_sq] * $squares}]
+    return [expr {[analysis::device $corner $device i0_sq] * $squares}]
 }
 
 # inversion coefficient
 proc analysis::inversion {corner device current} {
     set squares [expr {[analysis::size $device w] / [analysis::size $device l] * [analysis::size $device m]}]
-    return [expr {$current / ([analysis::dev $corner $device ispec_sq] * $squares)}]
+    return [expr {$current / ([analysis::device $corner $device ispec_sq] * $squares)}]
 }
 
 # EKV slope of V_GS against ln I_D, in units of U_T / kappa: sqrt(IC) / (1 - exp(-sqrt(IC))),

@@ -6,21 +6,21 @@ namespace eval analysis::budget {}
 
 # branch name to DC current from vdd, in A, at a photocurrent, no events
 proc analysis::budget::branches {corner iph} {
-    set per_unit [expr {[analysis::b i_dn] / [analysis::size Mdp m]}]
-    set on  [expr {min($per_unit * [analysis::size Mcon m],  [analysis::b i_on])}]
-    set off [expr {min($per_unit * [analysis::size Mcoff m], [analysis::b i_off])}]
+    set per_unit [expr {[analysis::bias i_dn] / [analysis::size Mdp m]}]
+    set on  [expr {min($per_unit * [analysis::size Mcon m],  [analysis::bias i_on])}]
+    set off [expr {min($per_unit * [analysis::size Mcoff m], [analysis::bias i_off])}]
     set logic [expr {[analysis::passive logic_off] * ([analysis::off_current $corner Mlogn] + [analysis::off_current $corner Mlogp])}]
 
     # clear pull-up, a mirror of the refractory master, on against rstb at rest
-    set clear [expr {[analysis::b i_refr] * [analysis::size Mclr w] / [analysis::size Mclr l] \
+    set clear [expr {[analysis::bias i_refr] * [analysis::size Mclr w] / [analysis::size Mclr l] \
         / ([analysis::size Mrefr w] / [analysis::size Mrefr l])}]
     return [dict create \
         photodiode    [analysis::photoreceptor::total $corner $iph] \
-        photoreceptor [analysis::b i_pr] \
-        centre        [analysis::b i_sf1] \
+        photoreceptor [analysis::bias i_pr] \
+        centre        [analysis::bias i_sf1] \
         inverter      [analysis::surround::inverter_current $corner $iph] \
-        surround      [analysis::b i_sf2] \
-        amplifier     [analysis::b i_dn] \
+        surround      [analysis::bias i_sf2] \
+        amplifier     [analysis::bias i_dn] \
         on            $on \
         off           $off \
         logic         $logic \
@@ -51,21 +51,21 @@ proc analysis::budget::headroom {corner iph} {
     set inverter [analysis::surround::inverter_current $corner $iph]
     return [dict create \
         Mfb  [list [expr {$vdd - $pd}]  $iph] \
-        Mn   [list $vpr                 [analysis::b i_pr]] \
-        Mpr  [list [expr {$vdd - $vpr}] [analysis::b i_pr]] \
-        Msf1 [list [expr {$vdd - $vpp}] [analysis::b i_sf1]] \
-        Mb1  [list $vpp                 [analysis::b i_sf1]] \
+        Mn   [list $vpr                 [analysis::bias i_pr]] \
+        Mpr  [list [expr {$vdd - $vpr}] [analysis::bias i_pr]] \
+        Msf1 [list [expr {$vdd - $vpp}] [analysis::bias i_sf1]] \
+        Mb1  [list $vpp                 [analysis::bias i_sf1]] \
         Minv [list $vpm                 $inverter] \
         Md   [list [expr {$vdd - $vpm}] $inverter] \
-        Msf2 [list [expr {$vdd - $vs}]  [analysis::b i_sf2]] \
-        Mb2  [list $vs                  [analysis::b i_sf2]] \
-        Mdp  [list [expr {$vdd - $off}] [analysis::b i_dn]] \
-        Mdn  [list $on                  [analysis::b i_dn]]]
+        Msf2 [list [expr {$vdd - $vs}]  [analysis::bias i_sf2]] \
+        Mb2  [list $vs                  [analysis::bias i_sf2]] \
+        Mdp  [list [expr {$vdd - $off}] [analysis::bias i_dn]] \
+        Mdn  [list $on                  [analysis::bias i_dn]]]
 }
 
 # least headroom over 4 U_T, as {device margin}
 proc analysis::budget::worst_headroom {corner iph} {
-    set limit [expr {4.0 * [analysis::ut $corner]}]
+    set limit [expr {4.0 * [analysis::corner_thermal_voltage $corner]}]
     set margins {}
     dict for {device entry} [analysis::budget::headroom $corner $iph] {
         dict set margins $device [expr {[lindex $entry 0] - $limit}]

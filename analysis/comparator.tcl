@@ -19,14 +19,14 @@ proc analysis::comparator::drive {inversion} {
 
 # specific current of one unit of a device
 proc analysis::comparator::unit_ispec {corner device} {
-    return [expr {[analysis::dev $corner $device ispec_sq] * [analysis::size $device w] / [analysis::size $device l]}]
+    return [expr {[analysis::device $corner $device ispec_sq] * [analysis::size $device w] / [analysis::size $device l]}]
 }
 
 # Output swing from the reset level to a comparator's trip, in V: positive for ON (downwards)
 # and OFF (upwards). Each comparator input is a count of Mdp's unit, so its trip is where its
 # current per unit meets its sink current per unit.
 proc analysis::comparator::trip {corner edge {overrides {}}} {
-    set bias [dict merge [dict create i_dn [analysis::b i_dn] i_on [analysis::b i_on] i_off [analysis::b i_off]] $overrides]
+    set bias [dict merge [dict create i_dn [analysis::bias i_dn] i_on [analysis::bias i_on] i_off [analysis::bias i_off]] $overrides]
     set reset [expr {[dict get $bias i_dn] / [analysis::size Mdp m]}]
     switch -- $edge {
         on  { set input Mcon;  set sink [expr {[dict get $bias i_on]  / [analysis::size Mcon m]}] }
@@ -35,7 +35,7 @@ proc analysis::comparator::trip {corner edge {overrides {}}} {
     }
     set difference [expr {[analysis::comparator::drive [expr {$sink / [analysis::comparator::unit_ispec $corner $input]}]]
                           - [analysis::comparator::drive [expr {$reset / [analysis::comparator::unit_ispec $corner Mdp]}]]}]
-    set volts [expr {[analysis::ut $corner] / [analysis::dev $corner Mdp kappa] * $difference}]
+    set volts [expr {[analysis::corner_thermal_voltage $corner] / [analysis::device $corner Mdp kappa] * $difference}]
     return [expr {$edge eq "on" ? $volts : -$volts}]
 }
 
@@ -103,9 +103,9 @@ proc analysis::comparator::latency {corner edge iph {overrides {}}} {
     }
 
     # comparator slew on its net current
-    set bias [dict merge [dict create i_on [analysis::b i_on] i_off [analysis::b i_off]] $overrides]
+    set bias [dict merge [dict create i_on [analysis::bias i_on] i_off [analysis::bias i_off]] $overrides]
     set sink [dict get $bias [expr {$edge eq "on" ? "i_on" : "i_off"}]]
-    set overdrive [expr {[analysis::dev $corner Mdp kappa] * ($final - $trip) / [analysis::ut $corner]}]
+    set overdrive [expr {[analysis::device $corner Mdp kappa] * ($final - $trip) / [analysis::corner_thermal_voltage $corner]}]
     if {$edge eq "on"} {
         set net [expr {$sink * (exp(min($overdrive, 50.0)) - 1.0)}]
     } else {

@@ -15,15 +15,15 @@ proc analysis::differencing::input_capacitance {corner} {
     foreach name {c1 ch c2} {
         set total [expr {$total + [analysis::differencing::capacitance $corner $name]}]
     }
-    return [expr {$total + [analysis::dev $corner Mdp cgg] * [analysis::size Mdp m]}]
+    return [expr {$total + [analysis::device $corner Mdp cgg] * [analysis::size Mdp m]}]
 }
 
 # load of the amplifier output: comparator gates and C2 against the floating node
 proc analysis::differencing::output_capacitance {corner} {
     set c2 [analysis::differencing::capacitance $corner c2]
     set input [analysis::differencing::input_capacitance $corner]
-    set gates [expr {[analysis::dev $corner Mcon cgg] * [analysis::size Mcon m]
-                     + [analysis::dev $corner Mcoff cgg] * [analysis::size Mcoff m]}]
+    set gates [expr {[analysis::device $corner Mcon cgg] * [analysis::size Mcon m]
+                     + [analysis::device $corner Mcoff cgg] * [analysis::size Mcoff m]}]
     return [expr {$gates + $c2 * ($input - $c2) / $input}]
 }
 
@@ -34,9 +34,9 @@ proc analysis::differencing::ch_units_needed {corner iph} {
 
 # open-loop gain of the single stage Mdp against Mdn
 proc analysis::differencing::open_loop_gain {corner} {
-    set current [analysis::b i_dn]
-    set gm [expr {[analysis::dev $corner Mdp kappa] * $current / [analysis::ut $corner]}]
-    set go [expr {$current / [analysis::dev $corner Mdp early] + $current / [analysis::dev $corner Mdn early]}]
+    set current [analysis::bias i_dn]
+    set gm [expr {[analysis::device $corner Mdp kappa] * $current / [analysis::corner_thermal_voltage $corner]}]
+    set go [expr {$current / [analysis::device $corner Mdp early] + $current / [analysis::device $corner Mdn early]}]
     return [expr {$gm / $go}]
 }
 
@@ -68,12 +68,12 @@ proc analysis::differencing::bench_gain {corner iph} {
 
 # reset level: the output and the floating node joined, Mdp carrying i_dn
 proc analysis::differencing::reset_level {corner} {
-    return [expr {[analysis::vdd $corner] - [analysis::vgs $corner Mdp [analysis::b i_dn]]}]
+    return [expr {[analysis::vdd $corner] - [analysis::vgs $corner Mdp [analysis::bias i_dn]]}]
 }
 
 # closed-loop time constant of the output
 proc analysis::differencing::time_constant {corner} {
-    set gm [expr {[analysis::dev $corner Mdp kappa] * [analysis::b i_dn] / [analysis::ut $corner]}]
+    set gm [expr {[analysis::device $corner Mdp kappa] * [analysis::bias i_dn] / [analysis::corner_thermal_voltage $corner]}]
     return [expr {[analysis::differencing::output_capacitance $corner] / ([analysis::differencing::feedback $corner] * $gm)}]
 }
 

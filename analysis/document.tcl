@@ -101,7 +101,7 @@ proc analysis::document::off_table {} {
     set squares [expr {[analysis::size Mlogn w] / [analysis::size Mlogn l]}]
     lappend rows [list "(Mlogn in thin oxide)" sg13_lv_nmos "[analysis::size Mlogn w] / [analysis::size Mlogn l]" \
         "the logic size in thin oxide, from Mfb's i0 per square" \
-        [analysis::report::eng [expr {[analysis::dev ff_85 Mfb i0_sq] * $squares}] A]]
+        [analysis::report::eng [expr {[analysis::device ff_85 Mfb i0_sq] * $squares}] A]]
     return [analysis::report::table {device type "W / L (um)" role "off current at ff_85"} $rows]
 }
 
@@ -227,13 +227,13 @@ proc analysis::document::build {} {
         "Mn is thick oxide, which lifts pd to [analysis::document::span {dict get [analysis::photoreceptor::levels $corner 1e-9] pd} %.2f] V\
          and keeps Vpr, the drain of Mn, at $least_mn V at 0.1 nA over the corners (section 6).\
          A cascode would have to fit between 4 U_T above ground and Vpr - 4 U_T, a window of\
-         [analysis::report::fixed [expr {1000 * ([lindex [dict get [analysis::budget::headroom ff_85 1e-10] Mn] 0] - 8 * [analysis::ut ff_85])}] 0] mV\
+         [analysis::report::fixed [expr {1000 * ([lindex [dict get [analysis::budget::headroom ff_85 1e-10] Mn] 0] - 8 * [analysis::corner_thermal_voltage ff_85])}] 0] mV\
          at ff_85 and 0.1 nA, held by a bias voltage that would not track the corners. The photoreceptor's\
          loop gain without it is [analysis::document::span {analysis::photoreceptor::loop_gain $corner} %.0f],\
          enough for the Miller result of section 10, so the cascode is left out."
 
-    set r_on  [expr {[analysis::b i_on]  / [analysis::size Mcon m]  / ([analysis::b i_dn] / [analysis::size Mdp m])}]
-    set r_off [expr {([analysis::b i_dn] / [analysis::size Mdp m]) / ([analysis::b i_off] / [analysis::size Mcoff m])}]
+    set r_on  [expr {[analysis::bias i_on]  / [analysis::size Mcon m]  / ([analysis::bias i_dn] / [analysis::size Mdp m])}]
+    set r_off [expr {([analysis::bias i_dn] / [analysis::size Mdp m]) / ([analysis::bias i_off] / [analysis::size Mcoff m])}]
     analysis::document::add "### 5.5 Comparator trips from bias ratios" \
         "Each comparator input is a count of Mdp's unit, so at the reset level it carries i_dn per unit.\
          The ON comparator trips when the output has fallen by (U_T / kappa_p) ln [format %.1f $r_on],\

@@ -9,10 +9,10 @@ namespace eval analysis::leak {}
 # 1 - exp(-step / U_T), scaled from its held-off current at 10 mV. The dummy Mx is on with its
 # source and drain on the node, so its two junctions to the same well count.
 proc analysis::leak::currents {corner step} {
-    set ut [analysis::ut $corner]
+    set ut [analysis::corner_thermal_voltage $corner]
     set share [expr {(1.0 - exp(-$step / $ut)) / (1.0 - exp(-0.01 / $ut))}]
-    set reset [expr {[analysis::dev $corner Mr ioff_small] * $share}]
-    set dummy [expr {2.0 * [analysis::dev $corner Mx ijunction_small] * [analysis::size Mx m] * $share}]
+    set reset [expr {[analysis::device $corner Mr ioff_small] * $share}]
+    set dummy [expr {2.0 * [analysis::device $corner Mx ijunction_small] * [analysis::size Mx m] * $share}]
     set gate  [expr {[analysis::kit $corner tunnel_hv] * [analysis::size Mdp w] * [analysis::size Mdp l] * [analysis::size Mdp m]}]
     return [dict create reset $reset dummy $dummy gate $gate total [expr {$reset + $dummy + $gate}]]
 }

@@ -20,9 +20,9 @@ proc analysis::mismatch::trip_sigma {corner edge} {
         default { error "analysis: edge must be on or off, not $edge" }
     }
     set pmos [expr {hypot([analysis::mismatch::sigma_vt $corner Mdp], [analysis::mismatch::sigma_vt $corner $input])}]
-    set ratio [expr {[analysis::ut $corner] / [analysis::dev $corner Mdp kappa]}]
-    set kappa_sink [analysis::dev $corner $sink kappa]
-    set log_current [expr {$kappa_sink / [analysis::ut $corner]
+    set ratio [expr {[analysis::corner_thermal_voltage $corner] / [analysis::device $corner Mdp kappa]}]
+    set kappa_sink [analysis::device $corner $sink kappa]
+    set log_current [expr {$kappa_sink / [analysis::corner_thermal_voltage $corner]
                            * hypot([analysis::mismatch::sigma_vt $corner Mdn], [analysis::mismatch::sigma_vt $corner $sink])}]
     return [expr {hypot($pmos, $ratio * $log_current)}]
 }

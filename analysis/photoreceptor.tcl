@@ -19,7 +19,7 @@ proc analysis::photoreceptor::total {corner iph} {
 # Mn carries i_pr with its source on ground, so pd is its V_GS; Mfb carries the photodiode
 # current with its source on pd.
 proc analysis::photoreceptor::levels {corner iph} {
-    set pd  [analysis::vgs $corner Mn [analysis::b i_pr]]
+    set pd  [analysis::vgs $corner Mn [analysis::bias i_pr]]
     set vpr [expr {$pd + [analysis::vgs $corner Mfb [analysis::photoreceptor::total $corner $iph] $pd]}]
     return [dict create pd $pd vpr $vpr]
 }
@@ -32,14 +32,14 @@ proc analysis::photoreceptor::cpr {corner} {
 # capacitance of pd to ground: photodiode and the gate of Mn
 proc analysis::photoreceptor::cpd {corner} {
     set side [analysis::passive pd_side]
-    return [expr {[analysis::kit $corner dantenna_c] * $side * $side + [analysis::dev $corner Mn cgg]}]
+    return [expr {[analysis::kit $corner dantenna_c] * $side * $side + [analysis::device $corner Mn cgg]}]
 }
 
 # loop gain G_m R_o of the amplifier Mn against its load Mpr
 proc analysis::photoreceptor::loop_gain {corner} {
-    set current [analysis::b i_pr]
-    set gm [expr {[analysis::dev $corner Mn kappa] * $current / [analysis::ut $corner]}]
-    set go [expr {$current / [analysis::dev $corner Mn early] + $current / [analysis::dev $corner Mpr early]}]
+    set current [analysis::bias i_pr]
+    set gm [expr {[analysis::device $corner Mn kappa] * $current / [analysis::corner_thermal_voltage $corner]}]
+    set go [expr {$current / [analysis::device $corner Mn early] + $current / [analysis::device $corner Mpr early]}]
     return [expr {$gm / $go}]
 }
 
@@ -47,7 +47,7 @@ proc analysis::photoreceptor::loop_gain {corner} {
 proc analysis::photoreceptor::gm {corner iph} {
     set pd [dict get [analysis::photoreceptor::levels $corner $iph] pd]
     set current [analysis::photoreceptor::total $corner $iph]
-    return [expr {[analysis::at_vsb $corner Mfb kappa $pd] * $current / [analysis::ut $corner]}]
+    return [expr {[analysis::at_vsb $corner Mfb kappa $pd] * $current / [analysis::corner_thermal_voltage $corner]}]
 }
 
 # Bandwidth in Hz, from "Pixel Design of Gain-Boosted Event-Based Vision Sensor to Control

@@ -85,7 +85,7 @@ proc analysis::report::table {header rows} {
 proc analysis::report::bias_table {} {
     set rows {}
     foreach name [lsort [dict keys $analysis::bias]] {
-        lappend rows [list $name [analysis::report::eng [analysis::b $name] A]]
+        lappend rows [list $name [analysis::report::eng [analysis::bias $name] A]]
     }
     return [analysis::report::table {reference value} $rows]
 }
@@ -155,7 +155,7 @@ proc analysis::report::headroom_table {} {
     foreach corner [analysis::corner_names] {
         foreach iph $currents {
             set row [list $corner [analysis::report::current_label $iph] \
-                [analysis::report::fixed [expr {4000.0 * [analysis::ut $corner]}] 0]]
+                [analysis::report::fixed [expr {4000.0 * [analysis::corner_thermal_voltage $corner]}] 0]]
             dict for {device entry} [analysis::budget::headroom $corner $iph] {
                 lappend row [analysis::report::fixed [expr {1000.0 * [lindex $entry 0]}] 0]
             }
@@ -231,14 +231,14 @@ proc analysis::report::space_table {} {
     set scales {0.5 1.0 2.0}
     set header [list corner "R link (kOhm)"]
     foreach scale $scales {
-        lappend header "L at [analysis::report::eng [expr {$scale * [analysis::b i_sf2]}] A] (pixels)"
+        lappend header "L at [analysis::report::eng [expr {$scale * [analysis::bias i_sf2]}] A] (pixels)"
     }
     set rows {}
     foreach corner [analysis::corner_names] {
         set resistance [analysis::surround::link_resistance $corner]
         set row [list $corner [analysis::report::fixed [expr {$resistance / 1e3}] 1]]
         foreach scale $scales {
-            set conductance [analysis::surround::conductance $corner [expr {$scale * [analysis::b i_sf2]}]]
+            set conductance [analysis::surround::conductance $corner [expr {$scale * [analysis::bias i_sf2]}]]
             lappend row [analysis::report::fixed [analysis::surround::space_constant $resistance $conductance] 2]
         }
         lappend rows $row
@@ -316,10 +316,10 @@ proc analysis::report::fault_table {} {
 proc analysis::report::mirror_fault_table {} {
     set rows {}
     foreach corner [analysis::corner_names] {
-        set on_strong [analysis::comparator::latency $corner on  1e-9 [dict create i_on  [expr {10.0 * [analysis::b i_on]}]]]
-        set on_weak   [analysis::comparator::latency $corner on  1e-9 [dict create i_on  [expr {0.1 * [analysis::b i_on]}]]]
-        set off_weak  [analysis::comparator::latency $corner off 1e-9 [dict create i_off [expr {0.1 * [analysis::b i_off]}]]]
-        set off_strong [analysis::comparator::latency $corner off 1e-9 [dict create i_off [expr {10.0 * [analysis::b i_off]}]]]
+        set on_strong [analysis::comparator::latency $corner on  1e-9 [dict create i_on  [expr {10.0 * [analysis::bias i_on]}]]]
+        set on_weak   [analysis::comparator::latency $corner on  1e-9 [dict create i_on  [expr {0.1 * [analysis::bias i_on]}]]]
+        set off_weak  [analysis::comparator::latency $corner off 1e-9 [dict create i_off [expr {0.1 * [analysis::bias i_off]}]]]
+        set off_strong [analysis::comparator::latency $corner off 1e-9 [dict create i_off [expr {10.0 * [analysis::bias i_off]}]]]
         lappend rows [list $corner \
             [analysis::report::fixed [analysis::comparator::latency $corner on 1e-9] 1] \
             [analysis::report::fixed $on_strong 1] [analysis::report::fixed $on_weak 1] \

@@ -18,15 +18,15 @@ proc analysis::surround::vpm {corner iph} {
 # quiescent Vs with the network open; Msf2 has its source on Vs
 proc analysis::surround::vs {corner iph} {
     set vpm [analysis::surround::vpm $corner $iph]
-    set current [analysis::b i_sf2]
+    set current [analysis::bias i_sf2]
     return [analysis::fixed_point [list expr "$vpm - \[analysis::vgs $corner Msf2 $current \$x\]"] 0.7]
 }
 
 # small-signal gain from Vp+ to Vs, uniform stimulus (no network current)
 proc analysis::surround::gain {corner iph} {
     set vs [analysis::surround::vs $corner $iph]
-    set kappa_inv [analysis::dev $corner Minv kappa]
-    set kappa_d   [analysis::dev $corner Md kappa]
+    set kappa_inv [analysis::device $corner Minv kappa]
+    set kappa_d   [analysis::device $corner Md kappa]
     set kappa_sf  [analysis::at_vsb $corner Msf2 kappa $vs]
     return [expr {$kappa_inv / $kappa_d * $kappa_sf}]
 }
@@ -40,8 +40,8 @@ proc analysis::surround::link_resistance {corner} {
 # Vertical conductance of the 2T follower, from "Center-Surround Dynamic Vision Sensor",
 # section II.A: G_2T = I_G / U_T.
 proc analysis::surround::conductance {corner {current ""}} {
-    if {$current eq ""} { set current [analysis::b i_sf2] }
-    return [expr {$current / [analysis::ut $corner]}]
+    if {$current eq ""} { set current [analysis::bias i_sf2] }
+    return [expr {$current / [analysis::corner_thermal_voltage $corner]}]
 }
 
 # Space constant in pixels, from "Center-Surround Dynamic Vision Sensor", section III.D:

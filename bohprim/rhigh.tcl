@@ -12,7 +12,7 @@ proc bohprim::rhigh_defaults {} {
 
 # value of the pixel's tile table
 proc bohprim::pixel_value {name} {
-    set path [file join $bohprim::home pixel.tcl]
+    set path [file join $bohprim::home tile_pitch.tcl]
     if {[catch {open $path r} channel]} {
         error "bohprim: cannot read the pixel's tile values: $channel"
     }

@@ -181,8 +181,8 @@ test judge-setup-bias-missing {a bias file without one reference is refused nami
 test judge-unknown-device {a device or key not in the table is refused naming it} -setup {
     anatest::fixture_setup
 } -body {
-    list [anatest::error_of { analysis::dev hand Mzz kappa }] \
-        [anatest::error_of { analysis::dev hand Mfb gamma }]
+    list [anatest::error_of { analysis::device hand Mzz kappa }] \
+        [anatest::error_of { analysis::device hand Mfb gamma }]
 } -result [list {analysis: the device table has no kappa of Mzz at hand} \
               {analysis: the device table has no gamma of Mfb at hand}]
 
@@ -195,7 +195,7 @@ test judge-unknown-kit {a kit value not in the table is refused naming it} -setu
 test judge-unknown-bias {a bias name not in the set is refused naming it} -setup {
     anatest::fixture_setup
 } -body {
-    anatest::error_of { analysis::b i_cas }
+    anatest::error_of { analysis::bias i_cas }
 } -result {analysis: the bias set has no i_cas}
 
 test judge-unknown-passive {a passive not in the sizes file is refused naming it} -setup {

@@ -383,9 +383,9 @@ test netlist-pixel-refractory-size {the refractory source has an entry in analys
         [analysis::size Mrefr l] [analysis::size Mrefr m]
 } -result {}
 
-test netlist-pixel-schematics-generated {xschem/draw.tcl writes exactly the committed schematics and symbols} -body {
+test netlist-pixel-schematics-generated {xschem/draw_schematics.tcl writes exactly the committed schematics and symbols} -body {
     set folder [file join [tcltest::temporaryDirectory] draw]
-    exec [info nameofexecutable] [file join $anatest::root xschem draw.tcl] $folder
+    exec [info nameofexecutable] [file join $anatest::root xschem draw_schematics.tcl] $folder
     set differ {}
     foreach file {csdvs_pixel.sch csdvs_pixel.sym csdvs_bias.sch csdvs_bias.sym} {
         set texts {}

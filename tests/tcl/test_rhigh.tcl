@@ -126,7 +126,7 @@ test rhigh-pitch-too-short {a pitch one grid step short of one segment is refuse
     bohtest::rhigh_call rhigh_p_short $dir -segments 1 -pitch 1.815
 } -result {1 {bohprim::rhigh: -pitch 1.815 um is below rhigh_minL + two heads = 1.82 um} {} {}}
 
-test rhigh-pitch-pixel {-pitch pixel reads the tile pitch of bohprim/pixel.tcl} -setup {
+test rhigh-pitch-pixel {-pitch pixel reads the tile pitch of bohprim/tile_pitch.tcl} -setup {
     set dir [bohtest::scratch rhigh_p_pixel]
 } -body {
     set pitch [bohprim::nm [bohprim::pixel_value pitch]]

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# pixel.tcl  Tile values of the csdvs pixel
+# tile_pitch.tcl  Tile pitch of the csdvs pixel
 #------------------------------------------------------------------------------
 
 # name   value, then the reason

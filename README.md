@@ -234,7 +234,7 @@ poly is bent. Each segment comes from the kit's generator with single contact cu
 because bar contacts break CntB.h1) and spans the pitch with its two contact heads of 0.43 um.
 Its body is therefore the pitch less 0.86 um, rounded down to the 10 nm step. The segments stand
 side by side, 0.82 um apart, and Metal1 joins them at alternate ends. `-pitch pixel` takes the
-tile pitch of the csdvs pixel from `bohprim/pixel.tcl`, which the pixel's analysis can read as
+tile pitch of the csdvs pixel from `bohprim/tile_pitch.tcl`, which the pixel's analysis can read as
 well (35 um, a body of 34.14 um). The options are listed below.
 
 | option | meaning | default |
@@ -346,7 +346,7 @@ The leak rate rests on an estimate of the charge a reset leaves on the floating 
 
 ## 6. Pixel schematic and benches
 
-`xschem/draw.tcl` writes the schematics and symbols of the pixel, `xschem/csdvs_pixel.sch`, and of
+`xschem/draw_schematics.tcl` writes the schematics and symbols of the pixel, `xschem/csdvs_pixel.sch`, and of
 its bias cell, `xschem/csdvs_bias.sch` (one diode-connected master per reference of
 `bias/typ.tcl`), from the sizes of `analysis/sizes.tcl`. Every element is a kit device, the
 photodiode the kit's `dantenna`. The pixel's ports are the following, in order.
