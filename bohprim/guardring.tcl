@@ -84,19 +84,21 @@ proc bohprim::guardring_min_width {} {
     return [list [expr {max($width, [bohprim::rule Act_a], [bohprim::rule M1_a])}] "Cnt_a + 2 Cnt_c"]
 }
 
-# Least space from the enclosed cell's box to the ring's tap, and the rule that sets it. A
-# ptap ring keeps NW_f (NW_f1 by thick oxide) from the cell's n-well; an ntap ring's own well
-# encloses its tap by NW_e and keeps NW_d and NW_f (NW_d1, NW_f1) from the cell's taps and
-# devices, and NW_b from another well.
-proc bohprim::guardring_min_space {type thick} {
+# Minimum space from the enclosed cell's box to the ring's tap, and the rule
+# that sets it. The ntap ring's well is a net of its own, so a cell that holds
+# an n-well keeps NW_b1 from it, not NW_b.
+proc bohprim::guardring_min_space {type thick well} {
     set suffix [expr {$thick ? "1" : ""}]
     if {$type eq "ptap"} {
         set candidates [list NW_f$suffix [bohprim::rule NW_f$suffix] Act_b [bohprim::rule Act_b] \
             M1_b [bohprim::rule M1_b]]
     } else {
-        set well [expr {max([bohprim::rule NW_d$suffix], [bohprim::rule NW_f$suffix], [bohprim::rule NW_b])}]
-        set candidates [list "NW_e + max(NW_d$suffix, NW_f$suffix, NW_b)" [expr {[bohprim::rule NW_e] + $well}] \
+        set devices [expr {max([bohprim::rule NW_d$suffix], [bohprim::rule NW_f$suffix], [bohprim::rule NW_b])}]
+        set candidates [list "NW_e + max(NW_d$suffix, NW_f$suffix, NW_b)" [expr {[bohprim::rule NW_e] + $devices}] \
             M1_b [bohprim::rule M1_b]]
+        if {$well} {
+            lappend candidates "NW_e + NW_b1" [expr {[bohprim::rule NW_e] + [bohprim::rule NW_b1]}]
+        }
     }
     set best ""
     set value 0
@@ -109,6 +111,22 @@ proc bohprim::guardring_min_space {type thick} {
     return [list $value $best]
 }
 
+# Ports that are the substrate: the body of an nMOS and the anode of a
+# dantenna, as the stub gives them.
+proc bohprim::guardring_substrate_ports {definition ports} {
+    set found {}
+    foreach statement [lrange $definition 1 end-1] {
+        set words [split $statement " "]
+        set node ""
+        switch -- [lindex $words 5] {
+            sg13_lv_nmos - sg13_hv_nmos { set node [lindex $words 4] }
+        }
+        if {[lindex $words 3] eq "dantenna"} { set node [lindex $words 1] }
+        if {$node in $ports && $node ni $found} { lappend found $node }
+    }
+    return $found
+}
+
 proc bohprim::guardring_check {argv} {
     set procname bohprim::guardring
     set options [bohprim::parse_opts $procname $argv [bohprim::guardring_defaults]]
@@ -117,12 +135,8 @@ proc bohprim::guardring_check {argv} {
         bohprim::fail $procname "-type $type is not a ring type (ptap, ntap)"
     }
 
-    # net name
     set net [dict get $options net]
-    if {$net eq ""} {
-        set net [expr {$type eq "ptap" ? "SUB" : "GUARD"}]
-    }
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
+    if {$net ne "" && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
         bohprim::fail $procname "-net $net is not a plain name (letters, digits, _)"
     }
     bohprim::check_dir $procname [dict get $options dir]
@@ -144,7 +158,25 @@ proc bohprim::guardring_check {argv} {
         bohprim::fail $procname "-around $use: its cell $cell has no SPICE stub $stub"
     }
     set ports [bohprim::read_stub_ports $stub]
-    if {$net in $ports} {
+
+    # A ptap ring is the substrate, so around a cell whose substrate is a port
+    # it joins that port rather than adding one that LVS finds shorted to it.
+    set joined 0
+    set substrate [bohprim::guardring_substrate_ports [bohprim::read_stub_definition $stub] $ports]
+    if {$type eq "ptap" && [llength $substrate] > 1} {
+        bohprim::fail $procname "-around $use: ports [join $substrate { and }] of $cell are all the substrate, which would short them"
+    }
+    if {$type eq "ptap" && [llength $substrate] == 1} {
+        if {$net ne "" && $net ne $substrate} {
+            bohprim::fail $procname "-net $net: a ptap ring is the substrate, which is port $substrate of $cell already; leave -net out or give -net $substrate"
+        }
+        set net    $substrate
+        set joined 1
+    }
+    if {$net eq ""} {
+        set net [expr {$type eq "ptap" ? "SUB" : "GUARD"}]
+    }
+    if {!$joined && $net in $ports} {
         bohprim::fail $procname "-net $net is already a port of $cell"
     }
     set magfile [file join $folder $cell.mag]
@@ -155,10 +187,12 @@ proc bohprim::guardring_check {argv} {
         bohprim::fail $procname "the port labels of $cell ($names) differ from its stub's ports ($ports)"
     }
 
-    # thick oxide in the enclosed cell
+    # thick oxide and n-well in the enclosed cell
     set channel [open $magfile r]
-    set thick [regexp -line {^<< hv} [read $channel]]
+    set text [read $channel]
     close $channel
+    set thick [regexp -line {^<< hv} $text]
+    set well  [regexp -line {^<< nwell >>$} $text]
 
     # width and space against the kit's rules
     lassign [bohprim::guardring_min_width] min_width width_rule
@@ -169,7 +203,7 @@ proc bohprim::guardring_check {argv} {
             bohprim::fail $procname "-width [dict get $options width] um is below $width_rule = [bohprim::um $min_width] um"
         }
     }
-    lassign [bohprim::guardring_min_space $type $thick] min_space space_rule
+    lassign [bohprim::guardring_min_space $type $thick $well] min_space space_rule
     set space $min_space
     if {[dict get $options space] ne ""} {
         set space [bohprim::check_length $procname -space [dict get $options space] "" ""]
@@ -178,8 +212,8 @@ proc bohprim::guardring_check {argv} {
         }
     }
 
-    return [dict create type $type net $net use $use cell $cell ports $ports labels $labels \
-        stub $stub width $width space $space dir [dict get $options dir]]
+    return [dict create type $type net $net joined $joined use $use cell $cell ports $ports \
+        labels $labels stub $stub width $width space $space dir [dict get $options dir]]
 }
 
 # the ring's four sides, outer box given, as boxes in nm
@@ -262,6 +296,12 @@ proc bohprim::guardring {args} {
         bohprim::port_nm $name $layer $index {*}$box
         incr index
     }
+    set ring_ports $ports
+    if {$joined} {
+        set index [expr {[lsearch -exact $ports $net] + 1}]
+    } else {
+        lappend ring_ports $net
+    }
     bohprim::port_nm $net metal1 $index $x1 $y1 [expr {$x1 + $width}] [expr {$y1 + $width}]
 
     # save and views
@@ -269,8 +309,7 @@ proc bohprim::guardring {args} {
     save
     set definition [bohprim::read_stub_definition $stub]
     set body [lrange $definition 1 end]
-    set ring_ports [concat $ports [list $net]]
     bohprim::write_definition_views $parent $dir $ring_ports \
         [linsert $body 0 ".subckt $parent [join $ring_ports { }]"] "bohprim::guardring"
-    return [dict create cell $parent use $use net $net width_nm $width space_nm $space]
+    return [dict create cell $parent use $use net $net joined $joined width_nm $width space_nm $space]
 }

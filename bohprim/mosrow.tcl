@@ -8,32 +8,32 @@ namespace eval bohprim {}
 # Islands
 #------------------------------------------------------------------------------
 
-# Strip nets of one row with the sources on strips of the given parity:
-# {breaks islands}, each island {letters strips}. A drain strip between two
-# devices breaks the diffusion.
+# Strip nets of one row with the sources on strips of the given parity, as
+# {breaks islands} with each island {letters strips}. A drain strip between
+# two devices breaks the diffusion.
 proc bohprim::row_islands {letters drainnet source parity} {
-    set n          [llength $letters]
-    set islands    {}
-    set cur_letters {}
-    set cur_strips  {}
-    set breaks     0
-    for {set j 0} {$j <= $n} {incr j} {
+    set count          [llength $letters]
+    set islands        {}
+    set island_letters {}
+    set island_strips  {}
+    set breaks         0
+    for {set j 0} {$j <= $count} {incr j} {
         set left  [expr {$j > 0 ? [lindex $letters [expr {$j - 1}]] : ""}]
-        set right [expr {$j < $n ? [lindex $letters $j] : ""}]
+        set right [expr {$j < $count ? [lindex $letters $j] : ""}]
         if {$j % 2 == $parity} {
-            lappend cur_strips $source
+            lappend island_strips $source
         } elseif {$left eq "" || $right eq "" || $left eq $right} {
-            lappend cur_strips [dict get $drainnet [expr {$left ne "" ? $left : $right}]]
+            lappend island_strips [dict get $drainnet [expr {$left ne "" ? $left : $right}]]
         } else {
-            lappend cur_strips [dict get $drainnet $left]
-            lappend islands [list $cur_letters $cur_strips]
-            set cur_letters {}
-            set cur_strips  [list [dict get $drainnet $right]]
+            lappend island_strips [dict get $drainnet $left]
+            lappend islands [list $island_letters $island_strips]
+            set island_letters {}
+            set island_strips  [list [dict get $drainnet $right]]
             incr breaks
         }
-        if {$right ne ""} { lappend cur_letters $right }
+        if {$right ne ""} { lappend island_letters $right }
     }
-    lappend islands [list $cur_letters $cur_strips]
+    lappend islands [list $island_letters $island_strips]
     return [list $breaks $islands]
 }
 
@@ -44,11 +44,51 @@ proc bohprim::best_islands {letters drainnet source} {
     return [expr {$breaks_even < $breaks_odd ? $islands_even : $islands_odd}]
 }
 
+# island width
+proc bohprim::island_span_nm {geometry fingers} {
+    return [expr {[dict get $geometry w1] + ($fingers - 1) * [dict get $geometry p]}]
+}
+
+# islands side by side
+proc bohprim::islands_span_nm {islands geometry gap} {
+    set span 0
+    foreach island $islands {
+        incr span [bohprim::island_span_nm $geometry [llength [lindex $island 0]]]
+    }
+    return [expr {$span + ([llength $islands] - 1) * $gap}]
+}
+
+# Left edges of a row's islands, dummies first and last. Every row's device
+# islands are centred on the widest row's and its end dummies stand where the
+# widest row's do, so the dummy columns of rows that share a tap coincide
+# (they came 0.05 um apart, under M2.b, when rows broke their diffusion a
+# different number of times).
+proc bohprim::row_places {islands widest geometry gap dummies} {
+    set step   [expr {2 * [bohprim::rule grid]}]
+    set inset  [expr {(($widest - [bohprim::islands_span_nm $islands $geometry $gap]) / 2 / $step) * $step}]
+    set places {}
+    set x      0
+    if {$dummies > 0} {
+        lappend places 0
+        set x [expr {[bohprim::island_span_nm $geometry $dummies] + $gap}]
+    }
+    set first $x
+    incr x $inset
+    foreach island $islands {
+        lappend places $x
+        incr x [expr {[bohprim::island_span_nm $geometry [llength [lindex $island 0]]] + $gap}]
+    }
+    if {$dummies > 0} {
+        lappend places [expr {$first + $widest + $gap}]
+    }
+    return $places
+}
+
 #------------------------------------------------------------------------------
 # Taps and Metal1 patches
 #------------------------------------------------------------------------------
 
-# tap diffusion and contact, as the kit's guard rings
+# tap layers
 proc bohprim::tap_types {type} {
     switch -- $type {
         sg13_lv_nmos { return {psd   psc} }
@@ -58,7 +98,7 @@ proc bohprim::tap_types {type} {
     }
 }
 
-# horizontal tap: one contact row, Metal1 wide enough for Via1
+# horizontal tap
 proc bohprim::tap_nm {type x1 x2 yc} {
     lassign [bohprim::tap_types $type] diffusion contact_type
     set contact   [bohprim::rule Cnt_a]
@@ -71,17 +111,17 @@ proc bohprim::tap_nm {type x1 x2 yc} {
     bohprim::hwire_nm 1 $x1 $x2 $yc
 }
 
-# shortest wire of this width that meets M1.d or Mn.d
+# minimum wire length
 proc bohprim::min_length_nm {metal width_nm} {
-    set rule    [expr {$metal == 1 ? "M1_d" : "Mn_d"}]
+    set rule     [expr {$metal == 1 ? "M1_d" : "Mn_d"}]
     set area_nm2 [bohprim::area_rule_nm2 $rule]
-    set length  [expr {($area_nm2 + $width_nm - 1) / $width_nm}]
-    set step    [expr {2 * [bohprim::rule grid]}]
+    set length   [expr {($area_nm2 + $width_nm - 1) / $width_nm}]
+    set step     [expr {2 * [bohprim::rule grid]}]
     return [expr {(($length + $step - 1) / $step) * $step}]
 }
 
-# Metal1 along a source/drain column: M1.d long, centred on the island, cut
-# back to stay M1.b from pads taken as tall as a pad that carries Via1
+# The column's Metal1 is lengthened to M1.d and cut back to keep M1.b from
+# the gate pads, each taken as tall as a pad that carries Via1.
 proc bohprim::column_patch {x_column base geometry width} {
     set half_pad [expr {$width / 2}]
     set space    [bohprim::rule M1_b]
@@ -99,11 +139,9 @@ proc bohprim::column_patch {x_column base geometry width} {
 # Rows
 #------------------------------------------------------------------------------
 
-# Draw rows of fingers into the edit cell, lower-left near (0, 0). SPEC keys:
-# type w_nm l_nm dummies; rows (top row first, each a list of letters);
-# gatenet and drainnet (letter -> net); src and body; sides (per row, a dict
-# of top_gate, bottom_gate and the track nets top and bottom); ports (port
-# order). Returns {fingers {{letter row x y} ...}}.
+# Rows of fingers in the edit cell, top row first, lower-left near (0, 0).
+# Returns {fingers {{letter row x y} ...} places {{x ...} ...}}, the places
+# being each row's island left edges.
 proc bohprim::draw_rows {spec} {
     dict with spec {}
     set metal1_space [bohprim::rule M1_b]
@@ -118,22 +156,23 @@ proc bohprim::draw_rows {spec} {
     set island_gap   [expr {max([bohprim::rule Act_b], $metal_space)}]
     set via2_end     [bohprim::via_end_nm 2]
 
-    set pieces   {}   ;# {net metal yc x1 x2}, horizontal
-    set fingers  {}
-    set colwork  {}   ;# {row xc net}
-    set xmax     0
-    set nrows    [llength $rows]
+    set pieces       {}   ;# {net metal yc x1 x2}, horizontal
+    set fingers      {}
+    set row_places   {}
+    set columns      {}   ;# {row xc net}
+    set xmax         0
+    set row_count    [llength $rows]
 
     # A pad that no strap takes still gets a stub of M1.d area on its own, so
     # the straps sit a Metal1 space beyond those stubs.
-    set stub_len  [bohprim::min_length_nm 1 $stub_width]
+    set stub_length [bohprim::min_length_nm 1 $stub_width]
     set strap_gap [dict create \
-        top    [expr {max($metal1_space, [dict get $geometry pc_hi] + $stub_len + $metal1_space - $height)}] \
-        bottom [expr {max($metal1_space, $stub_len + $metal1_space - [dict get $geometry pc_lo])}]]
+        top    [expr {max($metal1_space, [dict get $geometry pc_hi] + $stub_length + $metal1_space - $height)}] \
+        bottom [expr {max($metal1_space, $stub_length + $metal1_space - [dict get $geometry pc_lo])}]]
 
-    # island edge to tap centre, each side of each row
-    set rowplan {}
-    for {set r 0} {$r < $nrows} {incr r} {
+    # island edge to tap centre
+    set row_plans {}
+    for {set r 0} {$r < $row_count} {incr r} {
         set row_sides [lindex $sides $r]
         set plan {}
         foreach side {top bottom} {
@@ -142,62 +181,73 @@ proc bohprim::draw_rows {spec} {
             set track_reach [expr {$metal_space + $track_count * $track_pitch}]
             dict set plan $side [expr {max($gate_reach, $track_reach)}]
         }
-        lappend rowplan $plan
+        lappend row_plans $plan
     }
 
-    # tap centres bottom up (a tap between rows is shared); islands top row first
+    # tap and island heights, bottom up
     set tap_y    [list 0]
     set island_y {}
-    for {set r [expr {$nrows - 1}]} {$r >= 0} {incr r -1} {
-        set plan [lindex $rowplan $r]
+    for {set r [expr {$row_count - 1}]} {$r >= 0} {incr r -1} {
+        set plan [lindex $row_plans $r]
         set base [expr {[lindex $tap_y end] + [dict get $plan bottom]}]
         set island_y [linsert $island_y 0 $base]
         lappend tap_y [expr {$base + $height + [dict get $plan top]}]
     }
 
-    for {set r 0} {$r < $nrows} {incr r} {
-        set letters   [lindex $rows $r]
+    # islands of every row
+    set row_islands {}
+    set widest      0
+    foreach letters $rows {
+        set islands [bohprim::best_islands $letters $drainnet $src]
+        lappend row_islands $islands
+        set widest [expr {max($widest, [bohprim::islands_span_nm $islands $geometry $island_gap])}]
+    }
+
+    for {set r 0} {$r < $row_count} {incr r} {
         set base      [lindex $island_y $r]
         set row_sides [lindex $sides $r]
-        set islands   [bohprim::best_islands $letters $drainnet $src]
+        set islands   [lindex $row_islands $r]
+        set places    [bohprim::row_places $islands $widest $geometry $island_gap $dummies]
+        lappend row_places $places
         if {$dummies > 0} {
             set dummy_strips [lrepeat [expr {$dummies + 1}] $body]
-            set islands [linsert $islands 0 [list [lrepeat $dummies DUMMY] $dummy_strips]]
-            lappend islands [list [lrepeat $dummies DUMMY] $dummy_strips]
+            set dummy_island [list [lrepeat $dummies DUMMY] $dummy_strips]
+            set islands [concat [list $dummy_island] $islands [list $dummy_island]]
         }
 
         # islands left to right
-        set x 0
         set k 0
         set gates_by_net {}
-        foreach island $islands {
+        foreach island $islands x $places {
             lassign $island island_letters island_strips
-            set nf     [llength $island_letters]
+            set finger_count [llength $island_letters]
             set dummy  [expr {[lindex $island_letters 0] eq "DUMMY"}]
-            set placed [bohprim::mos_island $type "f${r}_$k" $w_nm $l_nm $nf $x $base $dummy]
+            set placed [bohprim::mos_island $type "f${r}_$k" $w_nm $l_nm $finger_count $x $base $dummy]
             set box    [dict get $placed bbox]
             incr k
+            if {[lindex $box 0] != $x || [lindex $box 2] != $x + [bohprim::island_span_nm $geometry $finger_count]} {
+                error "bohprim: the generator drew an island of $finger_count fingers from [bohprim::um [lindex $box 0]] to [bohprim::um [lindex $box 2]] um, not [bohprim::um [bohprim::island_span_nm $geometry $finger_count]] um from [bohprim::um $x] um"
+            }
 
             foreach x_column [dict get $placed cols] {
                 bohprim::column_patch $x_column $base $geometry $strap_width
             }
 
             if {$dummy} {
-                # Gate, source and drain of a dummy join on Metal2 and tie to
-                # both taps. Strips, not one block: a block wider than 5 um
-                # beside a column would need the wide-metal space M2.f.
+                # Gate, source and drain of a dummy join on Metal2 strips and
+                # tie to both taps. One block wider than 5 um beside a column
+                # would need the wide-metal space M2.f.
                 set first_column [lindex [dict get $placed cols] 0]
                 set last_column  [lindex [dict get $placed cols] end]
-                set via_end      [bohprim::via_end_nm 2]
-                set tap_low      [lindex $tap_y [expr {$nrows - 1 - $r}]]
-                set tap_high     [lindex $tap_y [expr {$nrows - $r}]]
+                set tap_low      [lindex $tap_y [expr {$row_count - 1 - $r}]]
+                set tap_high     [lindex $tap_y [expr {$row_count - $r}]]
                 foreach x_column [dict get $placed cols] {
-                    bohprim::vwire_nm 2 $x_column [expr {$tap_low - $via_end}] [expr {$tap_high + $via_end}]
+                    bohprim::vwire_nm 2 $x_column [expr {$tap_low - $via2_end}] [expr {$tap_high + $via2_end}]
                     bohprim::via_nm 1 $x_column $tap_low
                     bohprim::via_nm 1 $x_column $tap_high
                 }
 
-                # pad rows: Metal2 as tall as the generator's, no notch
+                # pad rows on Metal2
                 set join_height [expr {[bohprim::rule V1_a] + 2 * [bohprim::rule Vn_c1]}]
                 set pad_rows [list [expr {$base + [dict get $geometry pc_lo]}] \
                                    [expr {$base + [dict get $geometry pc_hi]}]]
@@ -206,8 +256,8 @@ proc bohprim::draw_rows {spec} {
                         $last_column [expr {$pad_y - $join_height / 2 + $join_height}]
                 }
 
-                # A dummy's pads carry Via1 and are wider than the gate, so at
-                # short L two neighbours come closer than M1.b. One Metal1 bar
+                # A dummy's pads carry Via1 and are wider than its gate, so at
+                # short L two of them come closer than M1.b. A Metal1 bar
                 # along each row of pads merges them.
                 set dummy_gates [dict get $placed gates]
                 if {[llength $dummy_gates] > 1} {
@@ -222,10 +272,9 @@ proc bohprim::draw_rows {spec} {
                     lappend fingers [list $letter $r $gate_x [expr {$base + $height / 2}]]
                 }
                 foreach net $island_strips x_column [dict get $placed cols] {
-                    lappend colwork [list $r $x_column $net]
+                    lappend columns [list $r $x_column $net]
                 }
             }
-            set x    [expr {[lindex $box 2] + $island_gap}]
             set xmax [expr {max($xmax, [lindex $box 2])}]
         }
 
@@ -235,14 +284,14 @@ proc bohprim::draw_rows {spec} {
             if {$side eq "top"} {
                 set pad_y    [expr {$base + [dict get $geometry pc_hi]}]
                 set strap_y  [expr {$base + $height + [dict get $strap_gap top] + $strap_width / 2}]
-                set stub_end [expr {$pad_y + $stub_len}]
+                set stub_end [expr {$pad_y + $stub_length}]
             } else {
                 set pad_y    [expr {$base + [dict get $geometry pc_lo]}]
                 set strap_y  [expr {$base - [dict get $strap_gap bottom] - $strap_width / 2}]
-                set stub_end [expr {$pad_y - $stub_len}]
+                set stub_end [expr {$pad_y - $stub_length}]
             }
 
-            # other gates' pads: stubs short of the strap
+            # stubs of the other gate
             dict for {other_net other_gates} $gates_by_net {
                 if {$other_net eq $gate_net} continue
                 foreach gate_x $other_gates {
@@ -283,9 +332,9 @@ proc bohprim::draw_rows {spec} {
 
         # columns up to their tracks
         set track_x {}
-        foreach work $colwork {
-            lassign $work work_row x_column net
-            if {$work_row != $r} continue
+        foreach column $columns {
+            lassign $column column_row x_column net
+            if {$column_row != $r} continue
             if {![dict exists $track_y $net]} {
                 error "bohprim: net $net of row $r has no track"
             }
@@ -309,8 +358,7 @@ proc bohprim::draw_rows {spec} {
         }
     }
 
-    # Metal2 spines right of the widest row, one per net of several pieces;
-    # the taps are pieces of the body net
+    # Metal2 spines, one per net of several pieces, and the body's
     set spine_x0    [expr {$xmax + $metal_space + [bohprim::wire_width_nm 2] / 2}]
     set spine_pitch [expr {[bohprim::wire_width_nm 2] + $metal_space}]
     set pieces_by_net {}
@@ -330,13 +378,13 @@ proc bohprim::draw_rows {spec} {
     set right_edge [expr {$spine_x0 + ($spines - 1) * $spine_pitch + [bohprim::via_end_nm 1]}]
     set right_edge [expr {max($right_edge, $xmax)}]
 
-    # taps across the whole width
+    # taps
     foreach y $tap_y {
         bohprim::tap_nm $type 0 $right_edge $y
         lappend pieces [list $body 1 $y 0 $right_edge]
     }
 
-    # pieces, each reaching its spine
+    # pieces to their spines
     set drawn {}
     foreach piece $pieces {
         lassign $piece net metal y x1 x2
@@ -354,10 +402,10 @@ proc bohprim::draw_rows {spec} {
         set ys {}
         foreach piece $pieces { if {[lindex $piece 0] eq $net} { lappend ys [lindex $piece 2] } }
         set ys [lsort -integer $ys]
-        set via_end [bohprim::via_end_nm 2]
-        set y1 [expr {[lindex $ys 0] - $via_end}]
-        set y2 [expr {[lindex $ys end] + $via_end}]
-        # short spine: keep Mn.d
+        set y1 [expr {[lindex $ys 0] - $via2_end}]
+        set y2 [expr {[lindex $ys end] + $via2_end}]
+
+        # short spine
         set short [expr {[bohprim::min_length_nm 2 [bohprim::wire_width_nm 2]] - ($y2 - $y1)}]
         if {$short > 0} {
             set y2 [expr {$y2 + $short}]
@@ -365,21 +413,21 @@ proc bohprim::draw_rows {spec} {
         bohprim::vwire_nm 2 $spine $y1 $y2
     }
 
-    # n-well of a pMOS: NW.c, NW.e; thick oxide NW.c1, NW.e1
+    # n-well of a pMOS
     set tap_half [expr {([bohprim::rule Cnt_a] + 2 * [bohprim::rule Cnt_c]) / 2}]
     set bottom   [expr {[lindex $tap_y 0] - $tap_half}]
     set top      [expr {[lindex $tap_y end] + $tap_half}]
     if {[string match *pmos $type]} {
         if {[string match sg13_hv_* $type]} {
-            set e [expr {max([bohprim::rule NW_c1], [bohprim::rule NW_e1])}]
+            set margin [expr {max([bohprim::rule NW_c1], [bohprim::rule NW_e1])}]
         } else {
-            set e [expr {max([bohprim::rule NW_c], [bohprim::rule NW_e])}]
+            set margin [expr {max([bohprim::rule NW_c], [bohprim::rule NW_e])}]
         }
-        bohprim::paint_nm nwell [expr {-$e}] [expr {$bottom - $e}] \
-            [expr {$right_edge + $e}] [expr {$top + $e}]
+        bohprim::paint_nm nwell [expr {-$margin}] [expr {$bottom - $margin}] \
+            [expr {$right_edge + $margin}] [expr {$top + $margin}]
     }
 
-    # port labels at the left end of each port net's first piece
+    # port labels on each net's first piece
     set index 1
     foreach port $ports {
         set net   [lindex $port 0]
@@ -396,5 +444,5 @@ proc bohprim::draw_rows {spec} {
         if {!$found} { error "bohprim: port $net has no wire to carry its label" }
         incr index
     }
-    return [dict create fingers $fingers]
+    return [dict create fingers $fingers places $row_places]
 }

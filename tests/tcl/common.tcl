@@ -66,8 +66,14 @@ proc bohtest::mag_ports {path} {
             set last [list $name $layer]
         } elseif {[regexp {^port (\d+) } $line -> index]} {
             if {$last eq ""} { error "$path: port $index follows no rlabel line" }
-            if {[dict exists $by_index $index]} { error "$path: port index $index is used twice" }
-            dict set by_index $index $last
+            # A second label of the same port is a second terminal of it.
+            if {[dict exists $by_index $index]} {
+                if {[lindex [dict get $by_index $index] 0] ne [lindex $last 0]} {
+                    error "$path: port index $index is used twice"
+                }
+            } else {
+                dict set by_index $index $last
+            }
             set last ""
         } else {
             set last ""

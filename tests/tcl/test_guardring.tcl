@@ -20,7 +20,7 @@ proc bohtest::ring_call {args} {
 }
 
 #------------------------------------------------------------------------------
-# width: Cnt_a + 2 Cnt_c = 0.16 + 2 x 0.07 = 0.3 um
+# width
 #------------------------------------------------------------------------------
 
 test guardring-width-at-limit {a ring exactly Cnt_a + 2 Cnt_c wide is drawn} -setup {
@@ -46,7 +46,7 @@ test guardring-width-off-grid {a width off the 5 nm grid is refused} -setup {
 } -result {1 {bohprim::guardring: -width 0.302 um is off the grid = 0.005 um}}
 
 #------------------------------------------------------------------------------
-# space: ptap NW_f = 0.24 um, by thick oxide NW_f1 = 0.62 um; ntap NW_e + NW_b = 0.86 um
+# space
 #------------------------------------------------------------------------------
 
 test guardring-space-ptap-at-limit {a ptap ring NW_f from a pMOS cell is drawn} -setup {
@@ -79,6 +79,119 @@ test guardring-space-ntap {an ntap ring's well keeps NW_e + max(NW_d, NW_f, NW_b
         [dict get [bohprim::guardring -around ring_space_n_n -type ntap -space 0.86 -dir $dir] space_nm]
 } -result {{1 {bohprim::guardring: -space 0.855 um is below NW_e + max(NW_d, NW_f, NW_b) = 0.86 um}} 860}
 
+# an ntap ring's well and a pMOS cell's well: NW_e + NW_b1 = 0.24 + 1.8 um
+foreach type {sg13_lv_pmos sg13_hv_pmos} {
+    set name ring_well_[string range $type 5 end]
+    test guardring-space-ntap-well-$type "$type: an ntap ring keeps NW_e + NW_b1 from the cell's well, at and past it" -setup {
+        set dir [bohtest::scratch $name]
+        bohtest::ring_parent $dir ${name}_cell $name $type
+    } -body {
+        list [bohtest::ring_call -around ${name}_cell -type ntap -space 2.035 -dir $dir] \
+            [dict get [bohprim::guardring -around ${name}_cell -type ntap -space 2.04 -dir $dir] space_nm]
+    } -result {{1 {bohprim::guardring: -space 2.035 um is below NW_e + NW_b1 = 2.04 um}} 2040}
+}
+
+test guardring-space-ntap-default {the default ntap space is NW_e + NW_b1 around a well, 0.86 um without} -setup {
+    set dir [bohtest::scratch ring_default]
+    bohtest::ring_parent $dir ring_default_p ring_default_p_parent sg13_lv_pmos
+    bohtest::ring_parent $dir ring_default_n ring_default_n_parent sg13_lv_nmos
+} -body {
+    set without_well [dict get [bohprim::guardring -around ring_default_n -type ntap -dir $dir] space_nm]
+    load ring_default_p_parent
+    list $without_well [dict get [bohprim::guardring -around ring_default_p -type ntap -dir $dir] space_nm]
+} -result {860 2040}
+
+test guardring-space-ntap-mirror-draw {the drawn mirror whose ring broke NW.b1 at 0.86 um is refused} -setup {
+    set dir [bohtest::scratch ring_d42]
+    bohprim::mirror ring_d42_in -type sg13_lv_pmos -ratio {2 4} -w 1.1 -l 0.13 -dummies 1 -dir $dir
+    cellname create ring_d42
+    load ring_d42
+    box values 0 0 0 0
+    getcell ring_d42_in
+} -body {
+    list {*}[bohtest::ring_call -around ring_d42_in -type ntap -space 0.86 -dir $dir] \
+        [bohtest::cell_files $dir ring_d42]
+} -result {1 {bohprim::guardring: -space 0.86 um is below NW_e + NW_b1 = 2.04 um} {}}
+
+#------------------------------------------------------------------------------
+# ptap ring around a substrate port
+#------------------------------------------------------------------------------
+
+# ports, stub ports and layout labels of a ringed cell, and its labels named NET
+proc bohtest::ring_views {dir name net} {
+    set text [bohtest::read_file [file join $dir $name.mag]]
+    return [list [bohprim::read_sym_pins [file join $dir $name.sym]] \
+        [bohprim::read_stub_ports [file join $dir $name.spice]] \
+        [lmap label [bohtest::mag_ports [file join $dir $name.mag]] { lindex $label 0 }] \
+        [regexp -all -line "^rlabel \\S+ .* $net\$" $text]]
+}
+
+test guardring-ptap-nmos-pair {a ptap ring around an nMOS pair joins its body port B} -setup {
+    set dir [bohtest::scratch ring_d30]
+    bohprim::pair ring_d30_in -type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid ABBA -dummies 1 -dir $dir
+    cellname create ring_d30
+    load ring_d30
+    box values 0 0 0 0
+    getcell ring_d30_in
+} -body {
+    set net [dict get [bohprim::guardring -around ring_d30_in -type ptap -dir $dir] net]
+    list $net {*}[bohtest::ring_views $dir ring_d30 B]
+} -result {B {DA DB GA GB S B} {DA DB GA GB S B} {DA DB GA GB S B} 2}
+
+foreach {name proc options ports} {
+    ring_hv_pair pair   {-type sg13_hv_nmos -w 1 -l 1 -fingers 2 -centroid ABBA -dummies 2} {DA DB GA GB S B}
+    ring_mirror  mirror {-type sg13_lv_nmos -ratio {1 2} -dummies 0}                      {D0 D1 S B}
+} {
+    test guardring-ptap-$name "[dict get $options -type] $proc in a ptap ring: one body net, no added port" -setup {
+        set dir [bohtest::scratch $name]
+        bohprim::$proc ${name}_in {*}$options -dir $dir
+        cellname create $name
+        load $name
+        box values 0 0 0 0
+        getcell ${name}_in
+    } -body {
+        bohprim::guardring -around ${name}_in -type ptap -dir $dir
+        lrange [bohtest::ring_views $dir $name B] 0 2
+    } -result [list $ports $ports $ports]
+}
+
+test guardring-ptap-net-body {-net naming the body port of an nMOS cell is drawn joined} -setup {
+    set dir [bohtest::scratch ring_net_body]
+    bohtest::ring_parent $dir ring_net_body_n ring_net_body sg13_lv_nmos
+} -body {
+    dict get [bohprim::guardring -around ring_net_body_n -type ptap -net B -dir $dir] joined
+} -result 1
+
+test guardring-ptap-net-other {-net of another name around an nMOS cell is refused, naming the body port} -setup {
+    set dir [bohtest::scratch ring_net_other]
+    bohtest::ring_parent $dir ring_net_other_n ring_net_other sg13_lv_nmos
+} -body {
+    list {*}[bohtest::ring_call -around ring_net_other_n -type ptap -net VSS -dir $dir] \
+        [bohtest::cell_files $dir ring_net_other]
+} -result {1 {bohprim::guardring: -net VSS: a ptap ring is the substrate, which is port B of ring_net_other_n already; leave -net out or give -net B} {}}
+
+test guardring-ntap-nmos-own-net {an ntap ring around an nMOS cell keeps a net of its own} -setup {
+    set dir [bohtest::scratch ring_ntap_own]
+    bohtest::ring_parent $dir ring_ntap_own_n ring_ntap_own sg13_lv_nmos
+} -body {
+    set ring [bohprim::guardring -around ring_ntap_own_n -type ntap -dir $dir]
+    list [dict get $ring net] [dict get $ring joined]
+} -result {GUARD 0}
+
+test guardring-substrate-ports {substrate ports read from a stub: nMOS bodies and dantenna anodes, each once} -body {
+    set definition {
+        {.subckt cell A B C D E}
+        {XN1 A B C D sg13_lv_nmos w=1u l=1u ng=1 m=1}
+        {XP1 A B C E sg13_lv_pmos w=1u l=1u ng=1 m=1}
+        {XN2 A B C D sg13_hv_nmos w=1u l=1u ng=1 m=1}
+        {XD C A dantenna w=1u l=1u}
+        {.ends}
+    }
+    list [bohprim::guardring_substrate_ports $definition {A B C D E}] \
+         [bohprim::guardring_substrate_ports [lreplace $definition 4 4] {A B C D E}] \
+         [bohprim::guardring_substrate_ports $definition {A B}]
+} -result {{D C} D {}}
+
 #------------------------------------------------------------------------------
 # refusals
 #------------------------------------------------------------------------------
@@ -108,7 +221,7 @@ test guardring-bad-type {a ring type other than ptap or ntap is refused} -setup 
 
 test guardring-net-taken {a ring net that is already a port of the cell is refused} -setup {
     set dir [bohtest::scratch ring_net]
-    bohtest::ring_parent $dir ring_net_n ring_net sg13_lv_nmos
+    bohtest::ring_parent $dir ring_net_n ring_net sg13_lv_pmos
 } -body {
     bohtest::ring_call -around ring_net_n -type ptap -net B -dir $dir
 } -result {1 {bohprim::guardring: -net B is already a port of ring_net_n}}

@@ -178,3 +178,69 @@ test pair-draw-adds-one-cell {a drawn pair leaves its own cell in Magic and no g
     bohprim::pair $name -type sg13_lv_nmos -w 1 -l 1 -fingers 1 -centroid AB -dir $dir
     bohtest::new_cells $before
 } -result zz_pair_one_cell
+
+#------------------------------------------------------------------------------
+# rows that break their diffusion unequally
+#------------------------------------------------------------------------------
+
+# Right dummies of every row and the midpoint of each row's gates: one dummy
+# place, and midpoints within the 10 nm placement step of the first row's.
+proc bohtest::row_alignment {drawn} {
+    set right_dummies {}
+    foreach places [dict get $drawn places] { lappend right_dummies [lindex $places end] }
+    set midpoints {}
+    set by_row    {}
+    foreach finger [dict get $drawn fingers] {
+        lassign $finger letter row x
+        dict lappend by_row $row $x
+    }
+    dict for {row xs} $by_row {
+        lappend midpoints [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    }
+    set centred 1
+    foreach midpoint $midpoints {
+        if {abs($midpoint - [lindex $midpoints 0]) >= 2 * [bohprim::rule grid]} { set centred 0 }
+    }
+    return [list [llength [lsort -unique $right_dummies]] $centred]
+}
+
+# the two drawn calls that broke M2.b and V1.b
+foreach {name options} {
+    pair_rows_hv_nmos {-type sg13_hv_nmos -w 7.87 -l 0.89 -fingers 8 -centroid BAABBAAA/BABABBBA -dummies 1}
+    pair_rows_hv_pmos {-type sg13_hv_pmos -w 0.99 -l 5.94 -fingers 6 -centroid BBB/AAB/AAB/ABA -dummies 1}
+} {
+    test [string map {_ -} $name] "[dict get $options -centroid]: one right dummy place, rows centred" -setup {
+        set dir [bohtest::scratch $name]
+    } -body {
+        bohtest::row_alignment [bohprim::pair $name {*}$options -dir $dir]
+    } -result {1 1}
+}
+
+# every type, 1 and 2 dummies, the wider row on top and below
+foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
+    foreach dummies {1 2} {
+        foreach pattern {BAABBAAA/BABABBBA BABABBBA/BAABBAAA} {
+            set name pair_rows_[string range $type 5 end]_d${dummies}_[string map {/ _} $pattern]
+            test [string map {_ -} $name] "$type, $pattern, -dummies $dummies: one right dummy place, rows centred" -setup {
+                set dir [bohtest::scratch $name]
+            } -body {
+                bohtest::row_alignment [bohprim::pair $name -type $type -w 1 -l 0.5 -fingers 8 \
+                    -centroid $pattern -dummies $dummies -dir $dir]
+            } -result {1 1}
+        }
+    }
+}
+
+test pair-rows-no-dummies {rows without dummies are centred as well} -setup {
+    set dir [bohtest::scratch pair_rows_no_dummies]
+} -body {
+    lindex [bohtest::row_alignment [bohprim::pair pair_rows_no_dummies -type sg13_lv_nmos -w 1 -l 0.5 \
+        -fingers 8 -centroid BAABBAAA/BABABBBA -dummies 0 -dir $dir]] 1
+} -result 1
+
+test pair-rows-places-past {the alignment check sees a right dummy out of line and an off-centre row} -body {
+    list [bohtest::row_alignment {fingers {{A 0 100 0} {B 0 300 0} {A 1 100 0} {B 1 300 0}} places {{0 500} {0 510}}}] \
+         [bohtest::row_alignment {fingers {{A 0 100 0} {B 0 300 0} {A 1 110 0} {B 1 310 0}} places {{0 500} {0 500}}}] \
+         [bohtest::row_alignment {fingers {{A 0 110 0} {B 0 310 0} {A 1 100 0} {B 1 300 0}} places {{0 500} {0 500}}}] \
+         [bohtest::row_alignment {fingers {{A 0 105 0} {B 0 305 0} {A 1 100 0} {B 1 300 0}} places {{0 500} {0 500}}}]
+} -result {{2 1} {1 0} {1 0} {1 1}}
