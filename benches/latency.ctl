@@ -2,9 +2,7 @@
 * latency.ctl  Event latency of 2x photocurrent steps
 *------------------------------------------------------------------------------
 
-* rst is asserted until t_release and again from t_clear; the photocurrent steps
-* from iph to 2 iph at t_on, back to iph at t_back and to iph/2 at t_off,
-* each edge taking t_rise
+* reset and step times
 .param t_release = 50u
 .param t_on      = 200u
 .param t_window  = 1m
@@ -13,7 +11,9 @@
 .param t_back    = {t_clear + 5u}
 .param t_off     = {t_clear + 200u}
 .param t_end     = {t_off + t_window}
+* time step of 1 us
 .param steps     = 2400
+* values for the control block
 .csparam t_on    = {t_on}
 .csparam t_clear = {t_clear}
 .csparam t_off   = {t_off}
@@ -23,7 +23,7 @@
 
 .control
 
-* surround held at its own quiescent level
+* surround held at quiescent level
 op
 let vs_rest = v(vs)
 alter vhold dc = vs_rest
@@ -32,7 +32,7 @@ alter rhold_n = 1
 
 tran $&t_step $&t_end 0 $&t_step
 
-* rising edges of the event outputs
+* event output edges
 let count    = length(time)
 let half     = v(vdd)[0] / 2
 let index    = vector(count - 1) + 1
@@ -43,7 +43,7 @@ let on_rise  = on_high[1, count - 1] * (1 - on_high[0, count - 2])
 let off_rise = off_high[1, count - 1] * (1 - off_high[0, count - 2])
 let never    = 1e12
 
-* ON: from the middle of the rising step to the first ON edge
+* ON latency from mid-step
 let found = vecmin(index + never * (1 - on_rise * (later ge t_on) * (later lt t_clear)))
 if found lt never
   let before = found - 1
@@ -53,7 +53,7 @@ if found lt never
   echo "on_us = $&on_us"
 end
 
-* OFF: from the middle of the falling step to the first OFF edge
+* OFF latency from mid-step
 let found = vecmin(index + never * (1 - off_rise * (later ge t_off)))
 if found lt never
   let before = found - 1

@@ -2,9 +2,7 @@
 * leak.ctl  Leak-event rate from the drift of the amplifier output
 *------------------------------------------------------------------------------
 
-* rst is asserted until t_release; the photocurrent holds iph for t_hold, then
-* ramps up from t_hold_end to find the ON trip, and after a reset around t_clear
-* ramps down from t_down to find the OFF trip
+* hold and ramp times
 .param t_release  = 50u
 .param t_hold     = 20m
 .param t_settle   = 0.5m
@@ -15,7 +13,9 @@
 .param t_clear    = {t_hold_end + t_trip}
 .param t_down     = {t_clear + 100u}
 .param t_end      = {t_down + t_trip}
+* time step of 5 us
 .param steps      = 4830
+* values for the control block
 .csparam t_release  = {t_release}
 .csparam t_first    = {t_release + t_settle}
 .csparam t_first_to = {t_release + t_settle + t_average}
@@ -28,7 +28,7 @@
 
 .control
 
-* surround held at its own quiescent level
+* surround held at quiescent level
 op
 let vs_rest = v(vs)
 alter vhold dc = vs_rest
@@ -37,7 +37,7 @@ alter rhold_n = 1
 
 tran $&t_step $&t_end 0 $&t_step
 
-* rising edges of the event outputs
+* event output edges
 let count    = length(time)
 let half     = v(vdd)[0] / 2
 let index    = vector(count - 1) + 1
@@ -49,7 +49,7 @@ let off_rise = off_high[1, count - 1] * (1 - off_high[0, count - 2])
 let either   = on_rise + off_rise
 let never    = 1e12
 
-* output at the event of each ramp
+* trip levels of both ramps
 let found_on  = vecmin(index + never * (1 - on_rise * (later ge t_hold_end) * (later lt t_clear)))
 let found_off = vecmin(index + never * (1 - off_rise * (later ge t_down)))
 let trip_on   = 0
@@ -61,14 +61,14 @@ if found_off lt never
   let trip_off = v(xdut.vout)[found_off - 1]
 end
 
-* an event within the hold bounds the rate from below
+* leak event within the hold
 let leaked = vecmin(index + never * (1 - either * (later gt t_first) * (later lt t_hold_end)))
 if leaked lt never
   let rate_hz = 1 / (time[leaked] - t_release)
   echo "rate_hz = $&rate_hz"
 else
 
-* drift between the means of the first and last windows of the hold
+* rate from hold drift
   meas tran v_first avg v(xdut.vout) from=$&t_first to=$&t_first_to
   meas tran v_last avg v(xdut.vout) from=$&t_last to=$&t_hold_end
   let slope = (v_last - v_first) / ((t_last + t_hold_end - t_first - t_first_to) / 2)

@@ -2,22 +2,23 @@
 * rearm.ctl  Events of a 4x ramp with the self-timed reset alone
 *------------------------------------------------------------------------------
 
-* rst is asserted only until t_release; the photocurrent ramps exponentially from
-* iph at t_up to 4 iph at t_top and back to iph at t_bottom, then holds
+* release and ramp times
 .param t_release = 50u
 .param t_up      = 1m
 .param t_ramp    = 20m
 .param t_top     = {t_up + t_ramp}
 .param t_bottom  = {t_top + t_ramp}
 .param t_end     = {t_bottom + 1m}
+* time step of 5 us
 .param steps     = 8400
+* values for the control block
 .csparam t_release = {t_release}
 .csparam t_end     = {t_end}
 .csparam t_step    = {t_end / steps}
 
 .control
 
-* surround held at its own quiescent level
+* surround held at quiescent level
 op
 let vs_rest = v(vs)
 alter vhold dc = vs_rest
@@ -26,7 +27,7 @@ alter rhold_n = 1
 
 tran $&t_step $&t_end 0 $&t_step
 
-* rising edges of the event outputs
+* event output edges
 let count    = length(time)
 let half     = v(vdd)[0] / 2
 let index    = vector(count - 1) + 1
@@ -37,8 +38,8 @@ let on_rise  = on_high[1, count - 1] * (1 - on_high[0, count - 2])
 let off_rise = off_high[1, count - 1] * (1 - off_high[0, count - 2])
 let never    = 1e12
 
-* Each event is taken against the photocurrent at the previous one, where the pixel
-* resets itself; the first against the photocurrent at the release of rst.
+* Each event is measured against the photocurrent at the previous event, where
+* the pixel resets itself, and the first against that at the release of rst.
 let past       = vecmax(index * (later lt t_release))
 let i_reset    = i(vph)[past]
 let on_events  = 0

@@ -2,8 +2,7 @@
 * threshold.ctl  Contrast thresholds from slow exponential ramps
 *------------------------------------------------------------------------------
 
-* rst is asserted until t_release and again around t_middle; the photocurrent ramps
-* with time constant tau up from t_up for t_rise, and down from t_down for t_fall
+* reset and ramp times
 .param t_release = 50u
 .param t_up      = 100u
 .param t_rise    = 7m
@@ -12,7 +11,9 @@
 .param t_middle  = {t_up + t_rise}
 .param t_down    = {t_middle + 100u}
 .param t_end     = {t_down + t_fall}
+* time step of 5 us
 .param steps     = 3240
+* values for the control block
 .csparam t_up     = {t_up}
 .csparam t_middle = {t_middle}
 .csparam t_down   = {t_down}
@@ -21,7 +22,7 @@
 
 .control
 
-* surround held at its own quiescent level
+* surround held at quiescent level
 op
 let vs_rest = v(vs)
 alter vhold dc = vs_rest
@@ -30,7 +31,7 @@ alter rhold_n = 1
 
 tran $&t_step $&t_end 0 $&t_step
 
-* rising edges of the event outputs
+* event output edges
 let count    = length(time)
 let half     = v(vdd)[0] / 2
 let index    = vector(count - 1) + 1
@@ -41,7 +42,7 @@ let on_rise  = on_high[1, count - 1] * (1 - on_high[0, count - 2])
 let off_rise = off_high[1, count - 1] * (1 - off_high[0, count - 2])
 let never    = 1e12
 
-* ON: first event on the rising ramp, against the photocurrent before it
+* first ON event
 let found = vecmin(index + never * (1 - on_rise * (later ge t_up) * (later lt t_middle)))
 if found lt never
   let start   = vecmax(index * (later lt t_up))
@@ -52,7 +53,7 @@ if found lt never
   echo "on_pct = $&on_pct"
 end
 
-* OFF: first event on the falling ramp
+* first OFF event
 let found = vecmin(index + never * (1 - off_rise * (later ge t_down)))
 if found lt never
   let start   = vecmax(index * (later lt t_down))
