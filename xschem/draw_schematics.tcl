@@ -6,24 +6,24 @@ namespace eval draw {
     variable here     [file dirname [file normalize [info script]]]
     variable root     [file dirname $here]
     variable elements {}   ;# instance and text lines
-    variable wires    {}   ;# segments as {x1 y1 x2 y2}
-    variable pins     {}   ;# instance to pin to {x y}
+    variable wires    {}   ;# wire segments {x1 y1 x2 y2}
+    variable pins     {}   ;# pin points by instance
     variable count    0    ;# labels placed
-    variable sizes    {}   ;# device name to type, size and count
+    variable sizes    {}   ;# device sizes by name
     variable passives {}   ;# passive name to value
 }
 
-# Pin places of the kit symbols at rotation 0, from sg13g2_pr/*.sym.
+# pin offsets of sg13g2_pr symbols
 set draw::symbols {
-    nmos  {d {20 -30} g {-20 0} s {20 30}  b {20 0}}
-    pmos  {d {20 30}  g {-20 0} s {20 -30} b {20 0}}
-    cap   {c0 {0 -30} c1 {0 30}}
-    res   {p {0 -30}  m {0 30}}
-    diode {a {0 30}   k {0 -30}}
+    nmos      {d {20 -30} g {-20 0} s {20 30}  b {20 0}}
+    pmos      {d {20 30}  g {-20 0} s {20 -30} b {20 0}}
+    capacitor {c0 {0 -30} c1 {0 30}}
+    resistor  {p {0 -30}  m {0 30}}
+    diode     {a {0 30}   k {0 -30}}
 }
 
 #------------------------------------------------------------------------------
-# Inputs
+# Sizes and values
 #------------------------------------------------------------------------------
 
 proc draw::read_sizes {} {
@@ -50,13 +50,12 @@ proc draw::passive {name} {
     return [dict get $draw::passives $name value]
 }
 
-# micrometre text of a number
 proc draw::um {value} {
     return "[format %g $value]u"
 }
 
 #------------------------------------------------------------------------------
-# Placement
+# Device placement
 #------------------------------------------------------------------------------
 
 proc draw::reset {} {
@@ -66,7 +65,7 @@ proc draw::reset {} {
     set draw::count    0
 }
 
-# pin offset after flip and rotation, as xschem applies them
+# xschem flip and rotation
 proc draw::turn {dx dy rotation flip} {
     if {$flip} { set dx [expr {-$dx}] }
     switch -- $rotation {
@@ -87,7 +86,7 @@ proc draw::place {name symbol kind x y rotation flip attributes} {
     lappend draw::elements "C {$symbol} $x $y $rotation $flip {name=$name\n[join $attributes \n]}"
 }
 
-# MOS device NAME sized as the sizes entry SIZE
+# MOS from a sizes entry
 proc draw::mos {name size x y {flip 0}} {
     set entry [draw::size $size]
     set type  [dict get $entry type]
@@ -97,19 +96,19 @@ proc draw::mos {name size x y {flip 0}} {
         ng=1 "m=[dict get $entry m]" model=$type spiceprefix=X]
 }
 
-# MIM capacitor of UNITS pixel units
-proc draw::cap {name units x y {rotation 0}} {
+# MIM capacitor in unit cells
+proc draw::capacitor {name units x y {rotation 0}} {
     set side [draw::um [draw::passive unit_w]]
-    draw::place $name sg13g2_pr/cap_cmim.sym cap $x $y $rotation 0 [list \
+    draw::place $name sg13g2_pr/cap_cmim.sym capacitor $x $y $rotation 0 [list \
         model=cap_cmim w=$side l=$side m=[draw::passive $units] spiceprefix=X]
 }
 
-# The kit symbol shows its resistance as an unevaluated formula several
-# hundred units long, so its texts are hidden and a short one is written.
-proc draw::res {name x y} {
+# The texts of the PDK symbol are hidden and two short ones are written,
+# because it shows the resistance as a formula several hundred characters long.
+proc draw::resistor {name x y} {
     set width  [draw::um [draw::passive rhigh_w]]
     set length [draw::um [expr {[draw::passive rhigh_l] / 2.0}]]
-    draw::place $name sg13g2_pr/rhigh.sym res $x $y 0 0 [list \
+    draw::place $name sg13g2_pr/rhigh.sym resistor $x $y 0 0 [list \
         w=$width l=$length model=rhigh body=vss spiceprefix=X b=0 m=1 hide_texts=true]
     draw::text [expr {$x + 15}] [expr {$y - 20}] "$name rhigh" 0.2
     draw::text [expr {$x + 15}] [expr {$y - 5}] "$width / $length" 0.2
@@ -122,7 +121,7 @@ proc draw::photodiode {name x y} {
 }
 
 #------------------------------------------------------------------------------
-# Wiring
+# Wires and labels
 #------------------------------------------------------------------------------
 
 proc draw::at {name pin} {
@@ -134,14 +133,12 @@ proc draw::shift {point dx dy} {
     return [list [expr {$x + $dx}] [expr {$y + $dy}]]
 }
 
-# wire through POINTS
 proc draw::wire {args} {
     foreach from [lrange $args 0 end-1] to [lrange $args 1 end] {
         lappend draw::wires [concat $from $to]
     }
 }
 
-# lab_pin at POINT, its text on SIDE
 proc draw::label {point net {side left}} {
     lassign $point x y
     set flip [expr {$side eq "right"}]
@@ -149,7 +146,7 @@ proc draw::label {point net {side left}} {
     lappend draw::elements "C {lab_pin.sym} $x $y 0 $flip {name=l$draw::count sig_type=std_logic lab=$net}"
 }
 
-# pin of NAME wired LENGTH toward DIRECTION to a label
+# pin stub to a label
 proc draw::stub {name pin net direction {length 20}} {
     set start [draw::at $name $pin]
     switch -- $direction {
@@ -162,14 +159,14 @@ proc draw::stub {name pin net direction {length 20}} {
     draw::label $end $net [expr {$direction eq "left" ? "left" : "right"}]
 }
 
-# side of the bulk pin, 1 right of the channel and -1 left
+# side of the bulk pin
 proc draw::bulk_side {name} {
-    lassign [draw::at $name b] bx
+    lassign [draw::at $name b] bulk_x
     lassign [draw::at $name origin] x
-    return [expr {$bx > $x ? 1 : -1}]
+    return [expr {$bulk_x > $x ? 1 : -1}]
 }
 
-# bulk wired to PIN of the same device
+# bulk tied to a pin
 proc draw::tie {name {pin s}} {
     set side  [draw::bulk_side $name]
     set bulk  [draw::at $name b]
@@ -178,7 +175,7 @@ proc draw::tie {name {pin s}} {
     draw::wire $bulk $bend [list [lindex $bend 0] [lindex $other 1]] $other
 }
 
-# bulk wired to a label of NET below or above the device
+# bulk wired to a label
 proc draw::bulk {name net {direction down}} {
     set side  [draw::bulk_side $name]
     set bulk  [draw::at $name b]
@@ -192,7 +189,7 @@ proc draw::text {x y text {size 0.5}} {
     lappend draw::elements "T {$text} $x $y 0 0 $size $size {}"
 }
 
-# port pins in port order, one a row
+# port pins, one a row
 proc draw::ports {x y ports} {
     set number 0
     foreach {net kind} $ports {
@@ -202,13 +199,13 @@ proc draw::ports {x y ports} {
 }
 
 #------------------------------------------------------------------------------
-# Gates
+# Logic gates
 #------------------------------------------------------------------------------
 
-# inverter P over N at output row Y
-proc draw::inverter {p n x y in out {psize Mlogp} {nsize Mlogn}} {
-    draw::mos $p $psize $x [expr {$y - 60}]
-    draw::mos $n $nsize $x [expr {$y + 60}]
+# inverter, P over N
+proc draw::inverter {p n x y in out {pmos_size Mlogp} {nmos_size Mlogn}} {
+    draw::mos $p $pmos_size $x [expr {$y - 60}]
+    draw::mos $n $nmos_size $x [expr {$y + 60}]
     draw::stub $p s vdd up
     draw::stub $n s vss down
     draw::tie $p
@@ -223,7 +220,7 @@ proc draw::inverter {p n x y in out {psize Mlogp} {nsize Mlogn}} {
     draw::label [draw::shift $drain 40 0] $out right
 }
 
-# nMOS NAME of SIZE at X, Y, its drain, gate and source on labels
+# nMOS with labelled terminals
 proc draw::gate_nmos {name size x y drain gate {source vss}} {
     draw::mos $name $size $x $y
     draw::stub $name d $drain up
@@ -232,11 +229,10 @@ proc draw::gate_nmos {name size x y drain gate {source vss}} {
     draw::tie $name
 }
 
-# Latch of two weak cross-coupled inverters, Q set high by SET through an
-# nMOS on QB and cleared by CLEAR through an nMOS on Q, and buffered by two
-# inverters to OUT. It has no series stack: the PSP models gave NaN on the
-# floating middle node of a NOR stack. The reset path takes OUT, not Q, so a
-# set pulse too short to flip the latch cannot start a reset without an event.
+# The latch is set and cleared by single nMOS devices on QB and Q, because the
+# PSP models gave NaN on the floating middle node of a NOR stack. The reset
+# path takes the buffered OUT, not Q, so that a set pulse too short to flip
+# the latch cannot start a reset without an event.
 proc draw::latch {number x y set clear q qb qbuffer out} {
     set a [expr {2 * $number - 1}]
     set b [expr {2 * $number}]
@@ -249,17 +245,17 @@ proc draw::latch {number x y set clear q qb qbuffer out} {
 }
 
 #------------------------------------------------------------------------------
-# Pixel
+# Pixel schematic
 #------------------------------------------------------------------------------
 
 proc draw::pixel {ports} {
     draw::reset
 
-    # ports
+    # port pins
     draw::text -480 -620 Ports
     draw::ports -420 -560 $ports
 
-    # photoreceptor
+    # photoreceptor and photodiode
     draw::text 40 -620 Photoreceptor
     draw::mos Mpr Mpr 300 -400
     draw::stub Mpr s vdd up
@@ -273,7 +269,7 @@ proc draw::pixel {ports} {
     draw::tie Mn
     draw::photodiode Dpd 130 -20
     draw::stub Dpd a vss down
-    draw::cap Cpr cpr_units 220 -190 2
+    draw::capacitor Cpr cpr_units 220 -190 2
     draw::wire [draw::at Mpr d] {320 -280} {320 -220} [draw::at Mn d]
     draw::wire [draw::at Mfb g] {220 -280} {320 -280}
     draw::wire {320 -280} {380 -280}
@@ -300,7 +296,7 @@ proc draw::pixel {ports} {
     draw::label {700 -320} vpp right
 
     # turned inverter and surround follower
-    draw::text 820 -620 "Surround: turned inverter and follower"
+    draw::text 820 -620 "Turned inverter and surround follower"
     draw::mos Md Md 900 -400
     draw::stub Md s vdd up
     draw::tie Md
@@ -325,10 +321,10 @@ proc draw::pixel {ports} {
     draw::label {1240 -320} vs right
 
     # resistive network
-    draw::text 820 -100 "Surround: resistive network"
+    draw::text 820 -100 "Surround resistive network"
     foreach {first second middle end} {Re1 Re2 ne r_e Rn1 Rn2 nn r_n} x {900 1100} {
-        draw::res $first $x 40
-        draw::res $second $x 180
+        draw::resistor $first $x 40
+        draw::resistor $second $x 180
         draw::stub $first p vs up
         draw::wire [draw::at $first m] [list $x 110] [draw::at $second p]
         draw::label [list $x 110] $middle left
@@ -337,9 +333,9 @@ proc draw::pixel {ports} {
 
     # differencing amplifier
     draw::text 1420 -620 "Differencing amplifier"
-    draw::cap C1 c1_units 1500 -330
+    draw::capacitor C1 c1_units 1500 -330
     draw::stub C1 c0 vpp up
-    draw::cap Ch ch_units 1600 -330
+    draw::capacitor Ch ch_units 1600 -330
     draw::stub Ch c0 vs up
     draw::wire [draw::at C1 c1] {1500 -250} {1560 -250} {1600 -250} {1650 -250} {1720 -250}
     draw::wire [draw::at Ch c1] {1600 -250}
@@ -354,10 +350,10 @@ proc draw::pixel {ports} {
     draw::wire [draw::at Mdp d] {1760 -190} [draw::at Mdn d]
     draw::wire {1760 -190} {1860 -190} {1920 -190}
     draw::label {1920 -190} vout right
-    # C2 turned so that fl is its bottom plate: the kit's MIM model puts a
-    # 55 mOhm resistor in series with the top plate, and on fl its rounding
-    # error integrates to millivolts over the leak hold.
-    draw::cap C2 c2_units 1700 -20 1
+    # C2 is turned to put fl on its bottom plate, because the PDK's MIM model
+    # has a 55 mOhm resistor in series with the top plate, whose rounding error
+    # on fl integrates to millivolts over the leak hold.
+    draw::capacitor C2 c2_units 1700 -20 1
     draw::wire {1560 -250} {1560 -20} {1560 40} {1560 210} {1560 320}
     draw::wire {1560 -20} [draw::at C2 c1]
     draw::wire [draw::at C2 c0] {1860 -20} {1860 160}
@@ -373,7 +369,7 @@ proc draw::pixel {ports} {
     draw::wire [draw::at Mx s] {1780 210} {1560 210}
     draw::wire [draw::at Mx d] {1780 320} {1560 320}
 
-    # comparators
+    # ON and OFF comparators
     draw::text 2060 -620 Comparators
     draw::mos Mcon Mcon 2100 -250
     draw::stub Mcon s vdd up
@@ -420,8 +416,8 @@ proc draw::pixel {ports} {
         draw::gate_nmos $name Mlogn $x 700 clr_slow $gate
     }
 
-    # The pull-up raises clr_slow at the refractory current, too slowly to
-    # overturn a latch outright, so two inverters square it.
+    # Two inverters square clr_slow, because its pull-up raises it at the
+    # refractory current, too slowly to overturn a latch outright.
     draw::inverter Mi7p Mi7n 2640 1000 clr_slow clrb
     draw::inverter Mi8p Mi8n 2860 1000 clrb clr
     draw::mos Mrefr Mrefr 3300 640
@@ -450,7 +446,7 @@ proc draw::pixel {ports} {
 }
 
 #------------------------------------------------------------------------------
-# Bias
+# Bias schematic
 #------------------------------------------------------------------------------
 
 proc draw::bias {ports} {
@@ -460,7 +456,7 @@ proc draw::bias {ports} {
     draw::ports -240 -260 $ports
 
     # pMOS masters
-    draw::text 0 -320 "pMOS masters, currents sunk by the bench"
+    draw::text 0 -320 "pMOS masters, currents sunk by the testbench"
     foreach {name size net} {Mbias_pr Mpr vb_pr Mbias_refr Mrefr vb_refr} x {100 350} {
         draw::mos $name $size $x -160
         draw::stub $name s vdd up
@@ -472,7 +468,7 @@ proc draw::bias {ports} {
     }
 
     # nMOS masters
-    draw::text 0 40 "nMOS masters, currents fed by the bench"
+    draw::text 0 40 "nMOS masters, currents fed by the testbench"
     set x 100
     foreach {name size net} {
         Mbias_sf1 Mb1 vb_sf1 Mbias_sf2 Mb2 vb_sf2 Mbias_dn Mdn vb_dn
@@ -490,18 +486,21 @@ proc draw::bias {ports} {
 }
 
 #------------------------------------------------------------------------------
-# Output
+# Schematic and symbol files
 #------------------------------------------------------------------------------
 
-# Wires are cut where another wire ends on them, so every junction is an
-# endpoint and xschem joins it whatever its rule for a touch mid-segment.
+# Wires are cut where another wire ends on them, so that xschem joins every
+# junction at an endpoint whatever its rule for a touch mid-segment.
 proc draw::split_wires {} {
+    # wire endpoints
     set ends {}
     foreach wire $draw::wires {
         lassign $wire x1 y1 x2 y2
         dict set ends "$x1 $y1" 1
         dict set ends "$x2 $y2" 1
     }
+
+    # cuts at endpoints
     set result {}
     foreach wire $draw::wires {
         lassign $wire x1 y1 x2 y2
@@ -543,9 +542,9 @@ proc draw::write {path description} {
     close $channel
 }
 
-# symbol with the pins of RIGHT on the right and the others on the left, in
-# the order of PORTS, a list of name and pin symbol
+# subcircuit symbol
 proc draw::symbol {path description ports right} {
+    # pins by side
     set inputs  {}
     set outputs {}
     foreach {port kind} $ports {
@@ -556,6 +555,8 @@ proc draw::symbol {path description ports right} {
     set half_width 80
     set top        -20
     set bottom     [expr {20 * $rows}]
+
+    # header and outline
     set out "v {xschem version=3.4.7 file_version=1.2\n"
     append out "*[string repeat - 78]\n"
     append out "* [file tail $path]  $description\n"
@@ -583,6 +584,8 @@ proc draw::symbol {path description ports right} {
             append out "T {$port} [expr {$half_width - 5}] [expr {$y - 6}] 0 1 0.2 0.2 {}\n"
         }
     }
+
+    # name texts
     append out "T {@symname} -$half_width [expr {$top - 30}] 0 0 0.3 0.3 {}\n"
     append out "T {@name} -$half_width [expr {$bottom + 5}] 0 0 0.2 0.2 {}\n"
     set channel [open $path w]
@@ -591,15 +594,15 @@ proc draw::symbol {path description ports right} {
 }
 
 #------------------------------------------------------------------------------
-# Main
+# Main program
 #------------------------------------------------------------------------------
 
-# The schematics go next to this script, or into the folder given.
+# output folder
 set folder [expr {$argc > 0 ? [lindex $argv 0] : $draw::here}]
 file mkdir $folder
 draw::read_sizes
 
-# ports in order, each with its pin symbol
+# ports in subcircuit order
 set pixel_ports {
     vdd    iopin   vss    iopin   pd     iopin   on     opin    off    opin    rst    ipin
     vb_pr  ipin    vb_sf1 ipin    vb_sf2 ipin    vb_dn  ipin    vb_on  ipin    vb_off ipin
@@ -610,11 +613,13 @@ set bias_ports {
     vb_on  opin    vb_off opin    vb_refr opin
 }
 
+# pixel schematic and symbol
 draw::pixel $pixel_ports
 draw::write [file join $folder csdvs_pixel.sch] "csdvs pixel, generated by xschem/draw_schematics.tcl"
 draw::symbol [file join $folder csdvs_pixel.sym] "csdvs pixel symbol, generated by xschem/draw_schematics.tcl" \
     $pixel_ports {on off vs r_e r_n}
 
+# bias schematic and symbol
 draw::bias $bias_ports
 draw::write [file join $folder csdvs_bias.sch] "csdvs bias masters, generated by xschem/draw_schematics.tcl"
 draw::symbol [file join $folder csdvs_bias.sym] "csdvs bias symbol, generated by xschem/draw_schematics.tcl" \
