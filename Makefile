@@ -2,6 +2,7 @@
 # Makefile  Gallery, tests and sign-off of bohprim
 #------------------------------------------------------------------------------
 
+# tools and file lists
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON   ?= $(PYTHON_EXE)
@@ -36,13 +37,13 @@ png: build/gallery/.done
 	@for c in $(GALLERY); do $(PYTHON) gallery/gallery_png.py build/gds/$$c.gds build/png/$$c.png || exit 1; done
 	@echo "gallery: pictures in build/png/"
 
-# bias set as SPICE parameters and JSON
+# bias set in SPICE and JSON
 bias: build/bias/typ.spice build/bias/typ.json
 
 build/bias/typ.spice build/bias/typ.json &: bias/typ.tcl bias/render.tcl
 	tclsh bias/render.tcl bias/typ.tcl build/bias
 
-# schematics as SPICE: each cell a .subckt, each bench a deck
+# cell and testbench netlists
 netlists: $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice)
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
@@ -51,9 +52,9 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 build/benches/%.spice: benches/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	$(call xschem_netlist,$<,$@,0)
 
-# The kit's xschemrc reads PDK, which must name this kit. xschem needs a
-# .xschem folder in HOME, and a symbol it cannot find is only a line in the
-# netlist, so that line fails the run.
+# PDK is set because the PDK's xschemrc reads it, and HOME gets a .xschem
+# folder because xschem needs one. A symbol xschem cannot find is only a line
+# in its netlist, so that line fails the run.
 xschem_work = build/xschem/$(lastword $(subst /, ,$(dir $(1))))/$(basename $(notdir $(1)))
 define xschem_netlist
 	@rm -rf $(2) $(call xschem_work,$(2)) && mkdir -p $(call xschem_work,$(2))/home/.xschem $(dir $(2))
@@ -67,27 +68,29 @@ define xschem_netlist
 	@mv $(call xschem_work,$(2))/$(notdir $(2)) $(2)
 endef
 
+# test targets
 tcltest: build/gallery/.done
 	bash tests/tcl/run.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests/py
 
-# guard ring check of every built GDS that places a listed cell
+# guard rings of built GDS
 guardcheck:
 	$(PYTHON) rules/guard_ring.py --find build/gds
 
-# device and kit table of the hand analysis
+# hand analysis device table
 devices:
 	tclsh analysis/measure.tcl
 
-# hand analysis: doc/analysis.md and every expected figure
+# hand analysis and figures
 analysis: bias
 	tclsh analysis/document.tcl
 
 analysistest: bias netlists
 	tclsh tests/analysis/all.tcl
 
+# sign-off runs
 signoff: gallery bias netlists
 	signoff run signoff/bohprim.toml
 	signoff run signoff/csdvs.toml
@@ -98,7 +101,7 @@ pending:
 test: setup
 	bash tests/run_all.sh
 
-# developer's copy of the locked specification; CI never runs it
+# developer copy, not in CI
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 

@@ -9,13 +9,13 @@ passed=0
 failed=0
 status=0
 
-# cells and views from source, first: the symbol tests netlist them
+# The gallery is built first, because the symbol tests netlist its cells.
 if ! make --no-print-directory build/gallery/.done png; then
     echo "run_all: the gallery build failed"
     status=1
 fi
 
-# guard rings of the built cells
+# guard rings of built cells
 if make --no-print-directory guardcheck > build/test/guardcheck.log 2>&1; then
     passed=$((passed + 1))
     tail -n 1 build/test/guardcheck.log
@@ -25,7 +25,7 @@ else
     failed=$((failed + 1))
 fi
 
-# counts of a closing line "LABEL: N passed, N failed" in a log
+# closing line counts
 count_closing() {
     local label=$1 log=$2 line
     line=$(grep -E "^$label: [0-9]+ passed, [0-9]+ failed\$" "$log" | tail -n 1)
@@ -33,7 +33,7 @@ count_closing() {
         passed=$((passed + $(echo "$line" | sed -E "s/^$label: ([0-9]+) passed.*/\1/")))
         failed=$((failed + $(echo "$line" | sed -E 's/.* ([0-9]+) failed$/\1/')))
     else
-        echo "run_all: the $label tests printed no closing line: counted as one failure"
+        echo "run_all: the $label tests printed no closing line, counted as one failure"
         failed=$((failed + 1))
     fi
 }
@@ -44,17 +44,17 @@ grep -E '^(FAILED|listed miss)' build/test/tcl.log
 tail -n 2 build/test/tcl.log
 count_closing tcl build/test/tcl.log
 
-# SIGNOFF OPEN exits 0 with every failure on the pending list. The run comes before the
-# analysis tests, because the gallery figures are read from its spec/values.csv.
+# The library sign-off runs before the analysis tests, because they read the gallery
+# figures from its spec/values.csv. It exits 0 (SIGNOFF OPEN) while every failure is pending.
 signoff run signoff/bohprim.toml || { echo "run_all: signoff run signoff/bohprim.toml failed"; status=1; }
 signoff extract signoff/bohprim.toml gal_photodiode > build/test/extract.log 2>&1 \
     || { cat build/test/extract.log; echo "run_all: signoff extract of gal_photodiode failed"; status=1; }
 
-# schematics and benches as SPICE, and the bias set the benches include
+# netlists and bias set
 make --no-print-directory netlists > build/test/netlists.log 2>&1 || { cat build/test/netlists.log; status=1; }
 make --no-print-directory bias > build/test/bias.log 2>&1 || { cat build/test/bias.log; status=1; }
 
-# the pixel's benches on its schematic, read back by the analysis tests
+# pixel testbench sign-off
 signoff run signoff/csdvs.toml || { echo "run_all: signoff run signoff/csdvs.toml failed"; status=1; }
 
 # hand analysis tests
@@ -63,7 +63,7 @@ grep -E '^(FAILED|listed miss|compare:)' build/test/analysis.log
 tail -n 1 build/test/analysis.log
 count_closing analysis build/test/analysis.log
 
-# generated files of the analysis are current
+# analysis files up to date
 if tclsh analysis/measure.tcl --check > build/test/devices.log 2>&1; then
     passed=$((passed + 1))
     tail -n 1 build/test/devices.log
@@ -89,7 +89,7 @@ tail -n 3 build/test/py.log
 p=$(grep -Eo '[0-9]+ passed' build/test/py.log | tail -n 1 | grep -Eo '[0-9]+')
 f=$(grep -Eo '[0-9]+ (failed|errors?)' build/test/py.log | awk '{s += $1} END {if (NR) print s}')
 if [ -z "$p" ] && [ -z "$f" ]; then
-    echo "run_all: pytest printed no summary: counted as one failure"
+    echo "run_all: pytest printed no summary, counted as one failure"
     failed=$((failed + 1)); status=1
 fi
 passed=$((passed + ${p:-0}))
