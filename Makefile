@@ -37,7 +37,7 @@ png: build/gallery/.done
 	@for c in $(GALLERY); do $(PYTHON) gallery/gallery_png.py build/gds/$$c.gds build/png/$$c.png || exit 1; done
 	@echo "gallery: pictures in build/png/"
 
-# bias set in SPICE and JSON
+# bias SPICE and JSON
 bias: build/bias/typ.spice build/bias/typ.json
 
 build/bias/typ.spice build/bias/typ.json &: bias/typ.tcl bias/render.tcl

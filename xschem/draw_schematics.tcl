@@ -6,7 +6,7 @@ namespace eval draw {
     variable here     [file dirname [file normalize [info script]]]
     variable root     [file dirname $here]
     variable elements {}   ;# instance and text lines
-    variable wires    {}   ;# wire segments {x1 y1 x2 y2}
+    variable wires    {}   ;# segments {x1 y1 x2 y2}
     variable pins     {}   ;# pin points by instance
     variable count    0    ;# labels placed
     variable sizes    {}   ;# device sizes by name
