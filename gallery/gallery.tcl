@@ -13,14 +13,22 @@ proc gallery_cell {name proc args} {
     puts "gallery: $name"
 }
 
-# pair drawn and placed in a new cell, which is left as the edit cell
-proc gallery_place {name pair options} {
+# inner cell placed in a new edit cell
+proc gallery_place {name inner proc options} {
     global root
-    bohprim::pair $pair {*}$options -dir [file join $root build gallery]
+    bohprim::$proc $inner {*}$options -dir [file join $root build gallery]
     cellname create $name
     load $name
     box values 0 0 0 0
-    getcell $pair
+    getcell $inner
+}
+
+# inner cell in a tap ring
+proc gallery_ring {name proc options ring_options} {
+    global root
+    gallery_place $name ${name}_in $proc $options
+    bohprim::guardring -around ${name}_in {*}$ring_options -dir [file join $root build gallery]
+    gallery_write $name
 }
 
 # GDS of a cell with its subcells
@@ -47,8 +55,7 @@ set gallery {
     gal_rhigh_2    rhigh  {-segments 2 -pitch pixel}
 }
 
-# size cells: each type at its least L and least W, and either side of the
-# width under which the pads move out
+# size cells by MOS type
 set sizes {}
 foreach {type lmin wmin} {
     sg13_lv_nmos 0.13 0.15
@@ -71,13 +78,33 @@ foreach {type lmin wmin} {
     }
 }
 
-# cells of a random draw that once broke M1.b
+# random draws that broke M1.b, M2.b and a third capacitor's pad
 lappend sizes {*}{
     size_draw_a mirror {-type sg13_lv_nmos -ratio {1 1}   -w 1    -l 0.15 -dummies 2}
     size_draw_b pair   {-type sg13_lv_nmos -w 1 -l 0.15 -fingers 2 -centroid ABBA -dummies 2}
     size_draw_c pair   {-type sg13_lv_pmos -w 1 -l 0.13 -fingers 1 -centroid AB   -dummies 2}
     size_draw_d mirror {-type sg13_lv_nmos -ratio {1 1}   -w 1    -l 0.2  -dummies 2}
     size_draw_e mirror {-type sg13_lv_nmos -ratio {1 1 2} -w 3.65 -l 0.15 -dummies 2}
+    size_rows_hv_nmos pair {-type sg13_hv_nmos -w 7.87 -l 0.89 -fingers 8 -centroid BAABBAAA/BABABBBA -dummies 1}
+    size_rows_hv_pmos pair {-type sg13_hv_pmos -w 0.99 -l 5.94 -fingers 6 -centroid BBB/AAB/AAB/ABA   -dummies 1}
+    size_capcc_third  capcc {-unit cap_cmim -ratio {23 27 17} -size 2.94 -dummies 1 -rows 2}
+}
+
+# rows that break their diffusion unequally, every type
+foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
+    foreach dummies {1 2} {
+        lappend sizes size_rows_[string range $type 5 end]_d$dummies pair \
+            [list -type $type -w 1 -l 0.5 -fingers 8 -centroid BABABBBA/BAABBAAA -dummies $dummies]
+    }
+}
+
+# rings at their minimum space, and ptap rings that join an nMOS body
+set rings {
+    size_ring_ntap_lv_pmos mirror {-type sg13_lv_pmos -ratio {2 4} -w 1.1 -l 0.13 -dummies 1}                {-type ntap -space 2.04}
+    size_ring_ntap_hv_pmos pair   {-type sg13_hv_pmos -w 0.5 -l 0.5 -fingers 2 -centroid ABBA -dummies 1}   {-type ntap}
+    size_ring_ptap_lv_nmos pair   {-type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid ABBA -dummies 1}       {-type ptap}
+    size_ring_ptap_hv_nmos pair   {-type sg13_hv_nmos -w 1 -l 1 -fingers 2 -centroid ABBA -dummies 2}       {-type ptap}
+    size_ring_ptap_mirror  mirror {-type sg13_lv_nmos -ratio {1 2} -dummies 0}                             {-type ptap -net B}
 }
 
 set status [catch {
@@ -89,14 +116,19 @@ set status [catch {
     set dir [file join $root build gallery]
 
     # comparator pair in its ptap ring
-    gallery_place gal_cmp_ring gal_cmp_pair {-type sg13_lv_pmos -w 1.5 -l 3.2 -fingers 2 -centroid ABBA -dummies 1}
+    gallery_place gal_cmp_ring gal_cmp_pair pair {-type sg13_lv_pmos -w 1.5 -l 3.2 -fingers 2 -centroid ABBA -dummies 1}
     bohprim::guardring -around gal_cmp_pair -type ptap -dir $dir
     gallery_write gal_cmp_ring
 
     # nMOS pair in an ntap ring and its n-well
-    gallery_place gal_nring gal_nring_pair {-type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid ABBA -dummies 1}
+    gallery_place gal_nring gal_nring_pair pair {-type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid ABBA -dummies 1}
     bohprim::guardring -around gal_nring_pair -type ntap -dir $dir
     gallery_write gal_nring
+
+    # ringed size cells
+    foreach {name proc options ring_options} $rings {
+        gallery_ring $name $proc $options $ring_options
+    }
 } err]
 if {$status != 0} {
     puts stderr "gallery: $err"
