@@ -441,3 +441,80 @@ clean in DRC and 44 in LVS. The two defects found are answered in the table belo
      - ``bash .ci/run`` on a clean clone, 2026-12-20: the 12 tests of
        ``test_symbol_netlist.tcl`` passed. Run once outside CI with the old symbol writer, the
        gallery case reported all seven cells as empty subcircuits.
+
+
+6. Random draw of primitives
+----------------------------
+
+All six primitives were drawn at random sizes (100 calls of two fixed seeds) and judged by
+``signoff run --only drc,lvs,pex``. Three families of accepted parameters gave cells that were
+not clean, and the capcc section of the README stated a minimum ``-size`` that a third capacitor
+does not meet. The findings are answered in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 22 19 8
+
+   * - \#
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result
+   * - D3
+     - An ntap ring around a pMOS cell at a ``-space`` under 2.04 um fails NW.b1.
+     - ``mirror -type sg13_lv_pmos -ratio {2 4} -w 1.1 -l 0.13 -dummies 1`` in an ntap ring at
+       ``-space 0.86``, which was accepted. The ring's n-well and the cell's n-well are
+       different nets, so 1.8 um of p-well must lie between them, and the ring's well reaches
+       NW_e past its tap. Every such cell drawn failed (3 of 3).
+     - critical
+     - Fixed in the option check. Around a cell that holds an n-well, an ntap ring keeps
+       NW_e + NW_b1 (2.04 um), derived from the PDK's rule values, and that is also its
+       default. A cell without an n-well keeps NW_e + max(NW_d, NW_f, NW_b) as before.
+     - ``tests/tcl/test_guardring.tcl``: 2.04 um drawn and 2.035 um refused naming
+       ``NW_e + NW_b1`` for lv and hv pMOS, the default with and without a well, the drawn call
+       refused at 0.86 um. Size cells ``size_ring_ntap_lv_pmos`` (the drawn call at 2.04 um)
+       and ``size_ring_ntap_hv_pmos`` in ``signoff/bohprim.toml``.
+     - ``signoff run signoff/bohprim.toml --only drc,lvs,pex`` on a clone, 2026-12-21: 71 of 71
+       cells clean in DRC, LVS and extraction.
+   * - D4
+     - A ptap ring around any nMOS cell fails LVS.
+     - ``pair -type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid ABBA -dummies 1`` in a ptap
+       ring. The nMOS body and the ring are both the substrate, but the views gave them two
+       ports, B and SUB, which LVS found shorted (6 of 6).
+     - critical
+     - Fixed in the views. A ptap ring around a cell whose substrate is already a port (an
+       nMOS body or a dantenna anode, read from the cell's stub) joins that port and adds
+       none. ``-net`` may name that port, and any other name is refused with the reason.
+     - ``tests/tcl/test_guardring.tcl``: the drawn call, an hv nMOS pair with two dummies and
+       an nMOS mirror keep one body net in symbol, stub and layout, ``-net B`` is drawn,
+       ``-net VSS`` is refused, an ntap ring keeps its own net, and the stub reader is tested
+       on bodies and anodes. Size cells ``size_ring_ptap_lv_nmos`` (the drawn call),
+       ``size_ring_ptap_hv_nmos`` and ``size_ring_ptap_mirror``.
+     - The run of D3: clean.
+   * - D5
+     - A 2-D pair whose pattern rows break their diffusion a different number of times, with
+       ``-dummies`` 1 or more, fails M2.b and sometimes V1.b.
+     - ``pair -type sg13_hv_nmos -w 7.87 -l 0.89 -fingers 8 -centroid BAABBAAA/BABABBBA
+       -dummies 1``. The rows came out at different widths, so a dummy's Metal2 column at a
+       shared tap stood 0.05 um from the next row's (6 of 21).
+     - critical
+     - Fixed in the layout. Every row's devices are centred on the widest row's, and the end
+       dummies of all rows stand in one line, so the dummy columns at a shared tap coincide.
+       Centring also keeps one common centroid for rows of unequal width.
+     - ``tests/tcl/test_pair.tcl``: both drawn calls, and every MOS type with 1 and 2 dummies
+       with the wider row on top and below, have one right-dummy place and centred rows. Size
+       cells ``size_rows_hv_nmos``, ``size_rows_hv_pmos`` (the drawn calls) and
+       ``size_rows_*_d1``, ``size_rows_*_d2`` for every type.
+     - The run of D3: clean.
+   * - (gap)
+     - The README gave 2.16 um as the minimum ``-size`` of capcc where a column changes net.
+     - ``capcc -ratio {23 27 17} -rows 2``: the third capacitor, reached through TopVia2 from
+       the middle of a one-unit partial column, is trimmed at both ends and needs 2.94 um
+       (2.93 um refused, 2.94 um clean).
+     - minor
+     - The README now derives both minimums as the code does (TM1_a for the first two
+       capacitors, TV2_a + 2 TV2_c for the third). The code's refusal was right.
+     - Size cell ``size_capcc_third`` at 2.94 um, and a Tcl test of 2.93 um refused.
+     - The run of D3: clean.
