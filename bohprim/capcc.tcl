@@ -8,50 +8,39 @@ proc bohprim::capcc_defaults {} {
     return {-unit cap_cmim -ratio required -size 2.2 -dummies required -rows 3 -dir .}
 }
 
-# Geometry of the array in nm. Columns are one TopMetal1 stripe wide and TM1_b apart; rows
-# keep Mim_b between units. Where two nets meet in a column, each pad is trimmed so their
-# TopMetal1 keeps TM1_b.
+# array geometry in nm
 proc bohprim::capcc_geometry {size} {
     set pitch_x [expr {$size + [bohprim::rule TM1_b]}]
     set pitch_y [expr {$size + [bohprim::rule Mim_b]}]
     set gap     [expr {[bohprim::rule TM1_b] - [bohprim::rule Mim_b]}]
     set grid    [bohprim::rule grid]
+
+    # Where two nets meet in a column, each pad gives up half of TM1_b - Mim_b, so the two
+    # TopMetal1 pads keep TM1_b.
     set trim    [expr {(($gap + 1) / 2 + $grid - 1) / $grid * $grid}]
 
-    # A tie via (TopVia1 to Metal5) keeps 1.117 um from a MIM contact, which Magic's rules
-    # name; it is rounded up to the grid.
-    set via      [expr {[bohprim::rule TV1_a] + 2 * [bohprim::rule TV1_c]}]
-    set via_gap  [expr {(1117 + $grid - 1) / $grid * $grid}]
-    set via_over [expr {[bohprim::rule TV1_d] - [bohprim::rule TV1_c]}]
+    # The tie via (TopVia1 to Metal5) keeps 1.117 um from a MIM contact. Only Magic's DRC deck
+    # names that spacing, so the number is written here and rounded up to the grid.
+    set via        [expr {[bohprim::rule TV1_a] + 2 * [bohprim::rule TV1_c]}]
+    set via_gap    [expr {(1117 + $grid - 1) / $grid * $grid}]
+    set via_over   [expr {[bohprim::rule TV1_d] - [bohprim::rule TV1_c]}]
     set stripe_end [expr {$via_gap + $via + $via_over}]
-    set bus_gap  [expr {$stripe_end + [bohprim::rule TM1_b]}]
+    set bus_gap    [expr {$stripe_end + [bohprim::rule TM1_b]}]
     return [dict create size $size pitch_x $pitch_x pitch_y $pitch_y trim $trim \
         via $via via_gap $via_gap stripe_end $stripe_end bus_gap $bus_gap \
         bus [bohprim::rule TM1_a] top_via [expr {[bohprim::rule TV2_a] + 2 * [bohprim::rule TV2_c]}] \
         top_bus [bohprim::rule TM2_a]]
 }
 
-# Columns of each capacitor: full ones, then the units of its partial column (0 for none)
-proc bohprim::capcc_columns {ratio rows} {
-    set columns {}
-    set index 0
-    foreach count $ratio {
-        incr index
-        dict set columns $index [list [expr {$count / $rows}] [expr {$count % $rows}]]
-    }
-    return $columns
-}
-
-# Column order, symmetric about the middle. A capacitor with an odd number of columns puts one
-# of them, its partial one first, in a middle block, smallest capacitor innermost; the rest are
-# split equally between the sides. Outward from the middle, each side takes the capacitors in
-# proportion to their columns, and the left side mirrors the right. A column is {capacitor units}.
+# symmetric column order
 proc bohprim::capcc_order {ratio rows} {
     set middle {}
-    set right {}
-    set left {}
+    set right  {}
+    set left   {}
     set counts {}
-    set index 0
+    set index  0
+
+    # columns split by side
     foreach count $ratio {
         incr index
         set tokens {}
@@ -81,7 +70,7 @@ proc bohprim::capcc_order {ratio rows} {
         }
     }
 
-    # each side in proportion, the left mirrored
+    # sides in proportion, mirrored
     set total 0
     dict for {index count} $counts { incr total $count }
     set placed {}
@@ -106,8 +95,7 @@ proc bohprim::capcc_order {ratio rows} {
     return [concat $left_side $block $right_side]
 }
 
-# Routing of each capacitor: the one with most columns on the bottom TopMetal1 bus, the next
-# on the top TopMetal1 bus, a third on a TopMetal2 bus above the array.
+# buses by column count
 proc bohprim::capcc_routes {order} {
     set counts {}
     foreach column $order {
@@ -121,8 +109,8 @@ proc bohprim::capcc_routes {order} {
     return $routes
 }
 
-# Rows of the units of a capacitor in its column: at its bus end, or in the middle for one
-# routed on TopMetal2, whose via can land anywhere in the column.
+# The units of a capacitor on the TopMetal2 bus take the middle rows, because its via can
+# land anywhere in the column.
 proc bohprim::capcc_rows {route units rows} {
     switch -- $route {
         bottom { set first 0 }
@@ -145,7 +133,7 @@ proc bohprim::capcc_check {name argv} {
         bohprim::fail $procname "-unit $unit is not a MIM unit this proc draws (cap_cmim)"
     }
 
-    # ratio
+    # ratio entries
     set ratio {}
     set given [dict get $options ratio]
     if {[catch {llength $given} length] || $length < 2} {
@@ -161,20 +149,20 @@ proc bohprim::capcc_check {name argv} {
         lappend ratio [bohprim::decimal $entry]
     }
 
-    # counts
+    # dummy and row counts
     set dummies [bohprim::check_count $procname -dummies [dict get $options dummies] 0 ""]
     set rows    [bohprim::check_count $procname -rows [dict get $options rows] 1 ""]
 
-    # unit size: MIM width and area, the TopMetal1 stripe, and a trimmed pad where nets meet
-    set size [bohprim::check_length $procname -size [dict get $options size] "" ""]
-    set least [bohprim::rule Mim_a]
-    set least_name Mim_a
+    # unit size limits
+    set size         [bohprim::check_length $procname -size [dict get $options size] "" ""]
+    set minimum      [bohprim::rule Mim_a]
+    set minimum_name Mim_a
     if {$size < [bohprim::rule TM1_a]} {
-        set least [bohprim::rule TM1_a]
-        set least_name TM1_a
+        set minimum      [bohprim::rule TM1_a]
+        set minimum_name TM1_a
     }
-    if {$size < $least} {
-        bohprim::fail $procname "-size [dict get $options size] um is below $least_name = [bohprim::um $least] um"
+    if {$size < $minimum} {
+        bohprim::fail $procname "-size [dict get $options size] um is below $minimum_name = [bohprim::um $minimum] um"
     }
     if {$size * $size < [bohprim::area_rule_nm2 Mim_f]} {
         bohprim::fail $procname "-size [dict get $options size] um gives a unit under Mim_f = [dict get $bohprim::rules Mim_f] um^2"
@@ -183,27 +171,27 @@ proc bohprim::capcc_check {name argv} {
         bohprim::fail $procname "-size [dict get $options size] um gives a unit over Mim_g = [dict get $bohprim::rules Mim_g] um^2"
     }
 
-    # pads trimmed at a change of net
+    # trimmed pads at net changes
     set geometry [bohprim::capcc_geometry $size]
-    set order [bohprim::capcc_order $ratio $rows]
-    set routes [bohprim::capcc_routes $order]
+    set order    [bohprim::capcc_order $ratio $rows]
+    set routes   [bohprim::capcc_routes $order]
     foreach column $order {
         lassign $column index units
         if {$units == $rows} { continue }
         set route [dict get $routes $index]
         set ends [expr {$route eq "upper" && $units < $rows ? 2 : 1}]
         set pad [expr {$units * $size + ($units - 1) * ([dict get $geometry pitch_y] - $size) - $ends * [dict get $geometry trim]}]
-        set need [expr {$route eq "upper" ? max([bohprim::rule TM1_a], [dict get $geometry top_via]) : [bohprim::rule TM1_a]}]
-        if {$pad < $need} {
-            bohprim::fail $procname "-size [dict get $options size] um leaves capacitor $index a pad of [bohprim::um $pad] um where its column changes net, under [bohprim::um $need] um (TM1_a, TM1_b, Mim_b, TV2_a + 2 TV2_c); a larger -size or another -rows is needed"
+        set needed [expr {$route eq "upper" ? max([bohprim::rule TM1_a], [dict get $geometry top_via]) : [bohprim::rule TM1_a]}]
+        if {$pad < $needed} {
+            bohprim::fail $procname "-size [dict get $options size] um leaves capacitor $index a pad of [bohprim::um $pad] um where its column changes net, under [bohprim::um $needed] um (TM1_a, TM1_b, Mim_b, TV2_a + 2 TV2_c); a larger -size or another -rows is needed"
         }
     }
 
-    # centroids within one pitch of the centre
-    set columns [expr {[llength $order] + 2 * $dummies}]
+    # centroids near the centre
+    set columns  [expr {[llength $order] + 2 * $dummies}]
     set centre_x [expr {($columns - 1) / 2.0}]
     set centre_y [expr {($rows - 1) / 2.0}]
-    set sums {}
+    set sums     {}
     set position $dummies
     foreach column $order {
         lassign $column index units
@@ -231,7 +219,7 @@ proc bohprim::capcc_check {name argv} {
         order $order routes $routes dir [dict get $options dir]]
 }
 
-# ports: one top plate a capacitor, then the shared bottom plate
+# port order
 proc bohprim::capcc_ports {count} {
     set ports {}
     for {set index 1} {$index <= $count} {incr index} { lappend ports C$index }
@@ -239,7 +227,7 @@ proc bohprim::capcc_ports {count} {
     return $ports
 }
 
-# one column: MIM units, their contacts and TopMetal1, ties and the stripe to its bus
+# one column of units
 proc bohprim::capcc_column {geometry x column route rows} {
     dict with geometry {}
     lassign $column index units
@@ -270,7 +258,7 @@ proc bohprim::capcc_column {geometry x column route rows} {
         if {$first > 0}        { set bottom [expr {$bottom + $trim}] }
         if {$last < $top_row}  { set top    [expr {$top - $trim}] }
 
-        # units, then the stripe, then the contacts, so each contact is painted last
+        # units, stripe, then contacts
         for {set row $first} {$row <= $last} {incr row} {
             set y1 [expr {$row * $pitch_y}]
             bohprim::paint_nm mimcap $x $y1 [expr {$x + $size}] [expr {$y1 + $size}]
@@ -326,7 +314,7 @@ proc bohprim::capcc {name args} {
     set y_top   [expr {($rows - 1) * $pitch_y + $size}]
 
     bohprim::build_cell $name $dir {
-        # columns: dummies, the pattern, dummies
+        # pattern between dummy columns
         set columns {}
         for {set column 0} {$column < $dummies} {incr column} { lappend columns {dummy 0} }
         lappend columns {*}$order
@@ -348,9 +336,9 @@ proc bohprim::capcc {name args} {
             [expr {$right + [bohprim::rule Mim_c]}] [expr {$y_top + $margin}]
 
         # buses and labels
-        dict for {index xs} $spans {
-            set x1 [tcl::mathfunc::min {*}$xs]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $size}]
+        dict for {index positions} $spans {
+            set x1 [tcl::mathfunc::min {*}$positions]
+            set x2 [expr {[tcl::mathfunc::max {*}$positions] + $size}]
             switch -- [dict get $routes $index] {
                 bottom {
                     set box [list $x1 [expr {-$bus_gap - $bus}] $x2 [expr {-$bus_gap}]]
@@ -366,16 +354,16 @@ proc bohprim::capcc {name args} {
                 }
             }
             bohprim::paint_nm $layer {*}$box
-            lassign $box bx1 by1 bx2 by2
+            lassign $box bus_x1 bus_y1 - bus_y2
             set side [expr {$layer eq "metal7" ? $top_bus : $bus}]
-            bohprim::port_nm C$index $layer $index $bx1 $by1 [expr {$bx1 + $side}] $by2
+            bohprim::port_nm C$index $layer $index $bus_x1 $bus_y1 [expr {$bus_x1 + $side}] $bus_y2
         }
         set corner [expr {-[bohprim::rule Mim_c]}]
         bohprim::port_nm B metal5 [expr {[llength $ratio] + 1}] $corner [expr {-$margin}] \
             [expr {$corner + [bohprim::rule M1_a] * 2}] [expr {-$margin + [bohprim::rule M1_a] * 2}]
     }
 
-    # views
+    # subcircuit and views
     set size_um [bohprim::um $size]
     set definition [list ".subckt $name [join $ports { }]"]
     set index 0
