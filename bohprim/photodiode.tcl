@@ -20,8 +20,7 @@ proc bohprim::photodiode_check {name argv} {
     return [dict create w_nm $w l_nm $l dir [dict get $options dir]]
 }
 
-# Diode's Activ to the ring's: Act_b, pSD_d past the ring's pSD, and M1_b between the
-# cathode's Metal1 (Cnt_c - M1_c1 inside the diode) and the ring's.
+# diode to ring space
 proc bohprim::photodiode_ring_space {} {
     set inset [expr {[bohprim::rule Cnt_c] - [bohprim::rule M1_c1]}]
     return [expr {max([bohprim::rule Act_b], \
@@ -29,9 +28,9 @@ proc bohprim::photodiode_ring_space {} {
         [bohprim::rule M1_b] - $inset)}]
 }
 
-# The diode is drawn from the kit's ndiode layer, not through its dantenna generator, because
-# the generator contacts the whole diode and covers it with Metal1 and Metal2, which would
-# shade it. One contact column on its left edge leaves the rest open to light.
+# The diode is painted as ndiode instead of through the PDK's dantenna generator, because the
+# generator contacts the whole diode and covers it with Metal1 and Metal2, which would shade it.
+# One contact column on its left edge leaves the rest open to light.
 proc bohprim::photodiode_draw {w l} {
     set enclosure [bohprim::rule Cnt_c]
     set contact   [bohprim::rule Cnt_a]
@@ -40,7 +39,7 @@ proc bohprim::photodiode_draw {w l} {
     set space     [bohprim::photodiode_ring_space]
     lassign [bohprim::guardring_min_width] width
 
-    # diode, lower-left corner inside the ring
+    # diode inside the ring
     set x0 [expr {$space + $width}]
     set y0 $x0
     set x1 [expr {$x0 + $w}]
@@ -48,47 +47,45 @@ proc bohprim::photodiode_draw {w l} {
     bohprim::paint_nm ndiode $x0 $y0 $x1 $y1
 
     # cathode contact column
-    set cx1 [expr {$x0 + $enclosure}]
-    set cx2 [expr {$cx1 + $contact}]
-    set cy1 [expr {$y0 + $enclosure}]
-    set cy2 [expr {$y1 - $enclosure}]
-    bohprim::paint_nm ndiodecont $cx1 $cy1 $cx2 $cy2
+    set contact_x1 [expr {$x0 + $enclosure}]
+    set contact_x2 [expr {$contact_x1 + $contact}]
+    set contact_y1 [expr {$y0 + $enclosure}]
+    set contact_y2 [expr {$y1 - $enclosure}]
+    bohprim::paint_nm ndiodecont $contact_x1 $contact_y1 $contact_x2 $contact_y2
 
-    # Metal1 is grown past the contact by M1_c1 all round, because Magic draws the
-    # contact's own Metal1 flush with its outer cuts (IHP trap, "signoff help drawn").
-    set cathode [list [expr {$cx1 - $endcap}] [expr {$cy1 - $endcap}] \
-        [expr {$cx2 + $endcap}] [expr {$cy2 + $endcap}]]
+    # Metal1 is grown past the contact by M1_c1 all round, because Magic draws the contact's
+    # own Metal1 flush with its outer cuts.
+    set cathode [list [expr {$contact_x1 - $endcap}] [expr {$contact_y1 - $endcap}] \
+        [expr {$contact_x2 + $endcap}] [expr {$contact_y2 + $endcap}]]
     bohprim::paint_nm metal1 {*}$cathode
 
     # substrate ring
-    set rx2 [expr {$x1 + $space + $width}]
-    set ry2 [expr {$y1 + $space + $width}]
-    foreach side [bohprim::guardring_sides 0 0 $rx2 $ry2 $width] {
+    set ring_x2 [expr {$x1 + $space + $width}]
+    set ring_y2 [expr {$y1 + $space + $width}]
+    foreach side [bohprim::guardring_sides 0 0 $ring_x2 $ring_y2 $width] {
         bohprim::paint_nm psubdiff {*}$side
         bohprim::paint_nm metal1   {*}$side
     }
 
     # Ring contact columns stop a cut space short of the rows, so the two cut arrays keep Cnt_b.
     set inner [expr {$width - 2 * $enclosure}]
-    bohprim::paint_nm psubdiffcont $enclosure $enclosure [expr {$rx2 - $enclosure}] [expr {$enclosure + $inner}]
-    bohprim::paint_nm psubdiffcont $enclosure [expr {$ry2 - $enclosure - $inner}] \
-        [expr {$rx2 - $enclosure}] [expr {$ry2 - $enclosure}]
+    bohprim::paint_nm psubdiffcont $enclosure $enclosure [expr {$ring_x2 - $enclosure}] [expr {$enclosure + $inner}]
+    bohprim::paint_nm psubdiffcont $enclosure [expr {$ring_y2 - $enclosure - $inner}] \
+        [expr {$ring_x2 - $enclosure}] [expr {$ring_y2 - $enclosure}]
     set column_bottom [expr {$width + $cut_space}]
-    set column_top    [expr {$ry2 - $width - $cut_space}]
+    set column_top    [expr {$ring_y2 - $width - $cut_space}]
     if {$column_top > $column_bottom} {
         bohprim::paint_nm psubdiffcont $enclosure $column_bottom [expr {$enclosure + $inner}] $column_top
-        bohprim::paint_nm psubdiffcont [expr {$rx2 - $enclosure - $inner}] $column_bottom \
-            [expr {$rx2 - $enclosure}] $column_top
+        bohprim::paint_nm psubdiffcont [expr {$ring_x2 - $enclosure - $inner}] $column_bottom \
+            [expr {$ring_x2 - $enclosure}] $column_top
     }
 
-    # ports
+    # port labels
     bohprim::port_nm K   metal1 1 {*}$cathode
     bohprim::port_nm SUB metal1 2 0 0 $width $width
-    return [dict create width_nm $rx2 height_nm $ry2 space_nm $space ring_nm $width]
+    return [dict create width_nm $ring_x2 height_nm $ring_y2 space_nm $space ring_nm $width]
 }
 
-# Draws one dantenna of W by L in a contacted ptap ring and writes its views. The cathode is
-# port K, the ring (the anode, the substrate) port SUB.
 proc bohprim::photodiode {name args} {
     set checked [bohprim::photodiode_check $name $args]
     dict with checked {}
