@@ -33,7 +33,7 @@ proc bohprim::pixel_value {name} {
     return $value
 }
 
-# Limits as rule names: of the drawing rule and the PCell's limit, the larger holds.
+# limits as rule names
 proc bohprim::rhigh_limits {} {
     set wmin Rhi_a
     if {[bohprim::limit rhigh_minW] > [bohprim::limit Rhi_a]} { set wmin rhigh_minW }
@@ -42,12 +42,12 @@ proc bohprim::rhigh_limits {} {
     return [list wmin $wmin wmax rhigh_maxW lmin $lmin lmax rhigh_maxL]
 }
 
-# A body off a 10 nm step (2 grid) is refused, because the kit's generator grows it by half
+# A body off a 10 nm step (2 grid) is refused, because the PDK's generator grows it by half
 # its W and half its L each way from a grid point and would draw another size.
-proc bohprim::rhigh_check_step {procname opt value_nm} {
+proc bohprim::rhigh_check_step {procname option value_nm} {
     set step [expr {2 * [bohprim::rule grid]}]
     if {$value_nm % $step != 0} {
-        bohprim::fail $procname "$opt [bohprim::um $value_nm] um is not on a [bohprim::um $step] um step (2 grid); the kit's generator draws the body about its centre and would draw another size"
+        bohprim::fail $procname "$option [bohprim::um $value_nm] um is not on a [bohprim::um $step] um step (2 grid); the kit's generator draws the body about its centre and would draw another size"
     }
 }
 
@@ -55,22 +55,18 @@ proc bohprim::rhigh_check_step {procname opt value_nm} {
 # Segment geometry
 #------------------------------------------------------------------------------
 
-# One segment through the kit's generator, lower-left at (x, y). Contacts are single cuts
-# (bar 0), because the generator's bar contacts break CntB.h1; the substrate ring is left to
-# bohprim::guardring, and the heads carry Metal1 only.
-proc bohprim::rhigh_segment {inst w_nm l_nm x_nm y_nm} {
+# The generator's bar contacts break CntB.h1, so each head is contacted by single cuts (bar 0).
+proc bohprim::rhigh_segment {instance w_nm l_nm x_nm y_nm} {
     box values [bohprim::um $x_nm] [bohprim::um $y_nm] [bohprim::um $x_nm] [bohprim::um $y_nm]
-    magic::gencell sg13g2::rhigh $inst w [bohprim::um $w_nm] l [bohprim::um $l_nm] m 1 nx 1 \
+    magic::gencell sg13g2::rhigh $instance w [bohprim::um $w_nm] l [bohprim::um $l_nm] m 1 nx 1 \
         bar 0 guard 0 vias 0 doports 0
-    select cell $inst
-    set bb [bohprim::bbox_nm]
+    select cell $instance
+    set bbox [bohprim::bbox_nm]
     select clear
-    return $bb
+    return $bbox
 }
 
-# Width, head length and the Metal1 pad of each head of a segment of width W, measured on a
-# probe drawn in a scratch cell. The bottom pad is given from the segment's lower-left, the top
-# pad from its upper-left.
+# segment geometry from a probe
 proc bohprim::rhigh_geometry {w_nm} {
     variable rhigh_cache
     if {[dict exists $rhigh_cache $w_nm]} { return [dict get $rhigh_cache $w_nm] }
@@ -82,7 +78,7 @@ proc bohprim::rhigh_geometry {w_nm} {
     load bohprim_rhigh_probe
     set code [catch {bohprim::rhigh_measure $w_nm $l_nm} result options]
 
-    # scratch cells go, also after a failed draw
+    # remove scratch cells
     load $here
     bohprim::delete_new_cells $before
     if {$code} { return -options $options $result }
@@ -112,15 +108,19 @@ proc bohprim::rhigh_measure {w_nm l_nm} {
     if {$bottom eq "" || $top eq ""} {
         error "bohprim: the generator drew no Metal1 on a head of rhigh w [bohprim::um $w_nm] um"
     }
-    lassign [bohprim::rhigh_pad $bottom] bx1 by1 bx2 by2
-    lassign [bohprim::rhigh_pad $top]    tx1 ty1 tx2 ty2
+    lassign [bohprim::rhigh_pad $bottom] bottom_x1 bottom_y1 bottom_x2 bottom_y2
+    lassign [bohprim::rhigh_pad $top]    top_x1 top_y1 top_x2 top_y2
+
+    # pads relative to corners
     return [dict create width [expr {$x2 - $x1}] head $head \
-        bottom [list [expr {$bx1 - $x1}] [expr {$by1 - $y1}] [expr {$bx2 - $x1}] [expr {$by2 - $y1}]] \
-        top    [list [expr {$tx1 - $x1}] [expr {$ty1 - $y2}] [expr {$tx2 - $x1}] [expr {$ty2 - $y2}]]]
+        bottom [list [expr {$bottom_x1 - $x1}] [expr {$bottom_y1 - $y1}] \
+                    [expr {$bottom_x2 - $x1}] [expr {$bottom_y2 - $y1}]] \
+        top    [list [expr {$top_x1 - $x1}] [expr {$top_y1 - $y2}] \
+                    [expr {$top_x2 - $x1}] [expr {$top_y2 - $y2}]]]
 }
 
-# Head Metal1 grown along the segment about its contact to M1_d area, since the generator's
-# covers the contact alone and holds less.
+# Head Metal1 is grown along the segment to M1_d area, because the generator's Metal1 covers
+# the contact alone and holds less.
 proc bohprim::rhigh_pad {box} {
     lassign $box x1 y1 x2 y2
     set step   [expr {2 * [bohprim::rule grid]}]
@@ -132,10 +132,9 @@ proc bohprim::rhigh_pad {box} {
     return [list $x1 [expr {$y1 - $grow}] $x2 [expr {$y2 + $grow}]]
 }
 
-# Space between neighbouring segments. Each keeps its own SalBlock, pSD and nSD, and the
-# EXTBlock that gallery/gds_fix.py adds (the body grown by Sal_c across), as the kit's PCell
-# draws them for one segment. Magic closes narrower gaps in its pSD output but gds_fix.py none
-# in nSD, and the two must be equal (Rhi.b).
+# Each segment keeps its own SalBlock, pSD, nSD and EXTBlock (added by gallery/gds_fix.py), as
+# the PDK's PCell draws them for one segment. A narrower gap would be closed in Magic's pSD
+# output but not in the nSD of gds_fix.py, and Rhi.b needs the two equal.
 proc bohprim::rhigh_space_nm {geometry} {
     set metal_inset [expr {[lindex [dict get $geometry bottom] 0]
         + [dict get $geometry width] - [lindex [dict get $geometry bottom] 2]}]
@@ -148,7 +147,7 @@ proc bohprim::rhigh_space_nm {geometry} {
 }
 
 #------------------------------------------------------------------------------
-# Checks
+# Option checks
 #------------------------------------------------------------------------------
 
 proc bohprim::rhigh_check {name argv} {
@@ -158,7 +157,7 @@ proc bohprim::rhigh_check {name argv} {
     set limits   [bohprim::rhigh_limits]
     set segments [bohprim::check_count $procname -segments [dict get $options segments] 1 ""]
 
-    # width, the least by default
+    # width, minimum by default
     set w_text [dict get $options w]
     if {$w_text eq ""} {
         set w_text [bohprim::um [bohprim::limit [dict get $limits wmin]]]
@@ -183,7 +182,7 @@ proc bohprim::rhigh_check {name argv} {
     set pitch [bohprim::check_length $procname -pitch $pitch_text "" ""]
     bohprim::check_dir $procname [dict get $options dir]
 
-    # segment of body and heads within the pitch
+    # body and heads in pitch
     set geometry [bohprim::rhigh_geometry $w]
     set heads    [expr {2 * [dict get $geometry head]}]
     set step     [expr {2 * [bohprim::rule grid]}]
@@ -213,7 +212,7 @@ proc bohprim::rhigh_check {name argv} {
 
 proc bohprim::rhigh_ports {} { return {A B} }
 
-# Metal1 of a head of segment INDEX (0 first), as a box in nm
+# head Metal1 box
 proc bohprim::rhigh_head_metal {spec index end} {
     dict with spec {}
     set x      [expr {$index * ([dict get $geometry width] + $space_nm)}]
@@ -223,7 +222,7 @@ proc bohprim::rhigh_head_metal {spec index end} {
     return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
 }
 
-# far end of segment INDEX from A: the top for the first, then alternately
+# far end from A
 proc bohprim::rhigh_far_end {index} {
     return [expr {$index % 2 == 0 ? "top" : "bottom"}]
 }
@@ -237,7 +236,7 @@ proc bohprim::rhigh_draw {spec} {
         bohprim::rhigh_segment R[expr {$i + 1}] $w_nm $l_nm [expr {$i * ($width + $space_nm)}] 0
     }
 
-    # series joins on the far ends
+    # series joins at far ends
     for {set i 0} {$i < $segments - 1} {incr i} {
         set end [bohprim::rhigh_far_end $i]
         lassign [bohprim::rhigh_head_metal $spec $i $end] x1 y1
@@ -245,7 +244,7 @@ proc bohprim::rhigh_draw {spec} {
         bohprim::paint_nm metal1 $x1 $y1 $x2 $y2
     }
 
-    # A on the first segment's bottom head, B on the last one's far end
+    # end ports A and B
     set last [expr {$segments - 1}]
     set ends [list [bohprim::rhigh_head_metal $spec 0 bottom] \
         [bohprim::rhigh_head_metal $spec $last [bohprim::rhigh_far_end $last]]]
@@ -259,8 +258,8 @@ proc bohprim::rhigh_draw {spec} {
         height_nm [expr {$l_nm + 2 * [dict get $geometry head]}]]
 }
 
-# .subckt lines: the segments from A to B, joined at J1, J2, ... Each bulk is the kit's global
-# substrate sub!, the default of the PCell's bn, since the cell holds no tap of its own.
+# Each bulk is the PDK's global substrate sub!, the default of the PCell's bn, because the cell
+# holds no tap of its own.
 proc bohprim::rhigh_definition {name segments w_nm l_nm} {
     set lines [list ".subckt $name [join [bohprim::rhigh_ports] { }]"]
     set from A
@@ -273,8 +272,6 @@ proc bohprim::rhigh_definition {name segments w_nm l_nm} {
     return $lines
 }
 
-# Draws SEGMENTS rhigh bodies side by side, joined in series by Metal1 at alternate ends, each
-# segment as long as the pitch allows, and writes the cell's views.
 proc bohprim::rhigh {name args} {
     set spec [bohprim::rhigh_check $name $args]
     set drawn [bohprim::build_cell $name [dict get $spec dir] {bohprim::rhigh_draw $spec}]
