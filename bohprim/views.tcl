@@ -8,21 +8,20 @@ namespace eval bohprim {}
 # Argument checks
 #------------------------------------------------------------------------------
 
-# letters, digits and underscores
+# plain name check
 proc bohprim::views_check_name {what value} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
         bohprim::fail bohprim::write_views "$what \"$value\" is not a plain name (letters, digits, _)"
     }
 }
 
-# Every argument is judged before a file is opened, so a refused call leaves
-# no view behind. Plain names and whole numbers also keep quotes and braces out
-# of the symbol's attribute block.
+# Names and numbers are held to plain forms, because a quote or a brace would break the
+# attribute block of the symbol.
 proc bohprim::views_check {name ports devices} {
     set procname bohprim::write_views
     bohprim::views_check_name "cell name" $name
 
-    # ports
+    # port names
     if {[llength $ports] == 0} {
         bohprim::fail $procname "cell $name has no ports"
     }
@@ -33,7 +32,7 @@ proc bohprim::views_check {name ports devices} {
         bohprim::fail $procname "ports of $name repeat a name: $ports"
     }
 
-    # devices
+    # device dicts
     if {[llength $devices] == 0} {
         bohprim::fail $procname "cell $name has no devices"
     }
@@ -70,10 +69,10 @@ proc bohprim::views_check {name ports devices} {
 }
 
 #------------------------------------------------------------------------------
-# Writers
+# View writers
 #------------------------------------------------------------------------------
 
-# .subckt line, device lines, .ends
+# subcircuit lines
 proc bohprim::views_subckt {name ports devices} {
     set lines [list ".subckt $name [join $ports { }]"]
     foreach device $devices {
@@ -96,18 +95,18 @@ proc bohprim::views_spice {name definition generator} {
     return $out
 }
 
-# The definition goes inline into spice_sym_def. Without it xschem looks for
-# NAME.sch and netlists an empty subcircuit, and a relative ".include
-# NAME.spice" is not found by ngspice from the netlist folder.
+# The definition goes inline into spice_sym_def, because without it xschem looks for NAME.sch
+# and netlists an empty subcircuit, and ngspice does not find a relative ".include NAME.spice"
+# from the netlist folder.
 proc bohprim::views_sym {name ports definition generator} {
-    # geometry
+    # symbol geometry
     set count       [llength $ports]
     set left_count  [expr {($count + 1) / 2}]
     set rows        $left_count
     set longest     1
     foreach port $ports { set longest [expr {max($longest, [string length $port])}] }
-    # Room for a left and a right pin name side by side, about 8 units a
-    # letter at text size 0.2, rounded up to xschem's 10 unit snap.
+    # Each half holds one pin name at about 8 units a letter (text size 0.2), rounded up to the
+    # 10 unit snap of xschem.
     set half_width  [expr {max(40, 10 * ((8 * $longest + 29) / 10))}]
     set half_height [expr {10 * $rows}]
     set pin_x       [expr {$half_width + 20}]
@@ -122,14 +121,14 @@ proc bohprim::views_sym {name ports definition generator} {
     append out "spice_sym_def=\"[join $definition \n]\"\n}\n"
     append out "V {}\nS {}\nE {}\n"
 
-    # body
+    # body outline
     append out "L 4 -$half_width -$half_height $half_width -$half_height {}\n"
     append out "L 4 -$half_width $half_height $half_width $half_height {}\n"
     append out "L 4 -$half_width -$half_height -$half_width $half_height {}\n"
     append out "L 4 $half_width -$half_height $half_width $half_height {}\n"
 
-    # Pin boxes go in port order because xschem builds @pinlist from the order
-    # of the B 5 lines, not from their names or places.
+    # Pin boxes go in port order, because xschem builds @pinlist from the order of the B 5 lines,
+    # not from their names or places.
     set i 0
     foreach port $ports {
         if {$i < $left_count} {
@@ -148,7 +147,7 @@ proc bohprim::views_sym {name ports definition generator} {
         incr i
     }
 
-    # labels
+    # name labels
     append out "T {@symname} -$half_width [expr {-$half_height - 30}] 0 0 0.3 0.3 {}\n"
     append out "T {@name} -$half_width [expr {$half_height + 5}] 0 0 0.2 0.2 {}\n"
     return $out
@@ -160,17 +159,14 @@ proc bohprim::views_write_file {path text} {
     close $channel
 }
 
-# Writes DIR/NAME.spice and DIR/NAME.sym and returns both paths. DEVICES are
-# dicts such as {name XA model sg13_lv_pmos nets {DA GA S B} w_nm 3000 l_nm 3200
-# ng 2 m 1}, nets in the kit's order d g s b.
+# views from device dicts
 proc bohprim::write_views {name dir ports devices {generator ""}} {
     bohprim::views_check $name $ports $devices
     return [bohprim::write_definition_views $name $dir $ports \
         [bohprim::views_subckt $name $ports $devices] $generator]
 }
 
-# Writes the views of a cell whose .subckt .. .ends lines are given, as a cell
-# that holds another cell's devices under its own name.
+# views from subcircuit lines
 proc bohprim::write_definition_views {name dir ports definition {generator ""}} {
     set spice [bohprim::views_spice $name $definition $generator]
     set sym   [bohprim::views_sym $name $ports $definition $generator]
@@ -184,7 +180,7 @@ proc bohprim::write_definition_views {name dir ports definition {generator ""}} 
 }
 
 #------------------------------------------------------------------------------
-# Readers
+# View readers
 #------------------------------------------------------------------------------
 
 # symbol pins in @pinlist order
@@ -202,7 +198,7 @@ proc bohprim::read_sym_pins {path} {
     return $pins
 }
 
-# ports of the first .subckt line, parameters dropped
+# stub ports, no parameters
 proc bohprim::read_stub_ports {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -220,7 +216,7 @@ proc bohprim::read_stub_ports {path} {
     error "bohprim: $path has no .subckt line"
 }
 
-# SPICE statements as {line-number words}, continuations joined
+# statements with continuations joined
 proc bohprim::spice_statements {text} {
     set statements {}
     set number 0
@@ -241,7 +237,7 @@ proc bohprim::spice_statements {text} {
     return $statements
 }
 
-# .subckt .. .ends lines of a stub, each with single spaces
+# stub definition lines
 proc bohprim::read_stub_definition {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -264,9 +260,7 @@ proc bohprim::read_stub_definition {path} {
 # Netlist of placed symbols
 #------------------------------------------------------------------------------
 
-# Returns {instances definitions} of an xschem netlist, the instances as
-# {name nets cell} and the definitions a dict of cell to .subckt .. .ends
-# lines. A line of any other kind is an error, so nothing is skipped unread.
+# Any other kind of line is an error, because a line skipped unread could hide a fault.
 proc bohprim::netlist_parse {netlist} {
     set instances   {}
     set definitions [dict create]
@@ -321,16 +315,14 @@ proc bohprim::netlist_parse {netlist} {
     return [list $instances $definitions]
 }
 
-# Faults of the netlist of a schematic placing the symbol of each of CELLS
-# from DIR, with every pin on a net named INSTANCE_PORT in lower case. An empty
-# list means every instance line and every definition matches the stubs.
+# The schematic must wire every pin to a net named INSTANCE_PORT in lower case.
 proc bohprim::netlist_faults {netlist dir cells} {
     set faults {}
     if {[llength $cells] == 0} {
         return [list "no cells to check"]
     }
 
-    # views
+    # stubs and symbols
     set stubs [dict create]
     foreach cell $cells {
         if {![file isfile [file join $dir $cell.sym]]} {
@@ -346,7 +338,7 @@ proc bohprim::netlist_faults {netlist dir cells} {
         }
     }
 
-    # netlist
+    # netlist parse
     if {[catch {bohprim::netlist_parse $netlist} parsed]} {
         lappend faults "netlist not read: $parsed"
         return $faults
@@ -371,7 +363,7 @@ proc bohprim::netlist_faults {netlist dir cells} {
         }
     }
 
-    # definitions
+    # definitions and placements
     foreach cell $cells {
         if {![dict exists $placed $cell]} {
             lappend faults "$cell: not placed in the schematic"
@@ -390,7 +382,7 @@ proc bohprim::netlist_faults {netlist dir cells} {
     return $faults
 }
 
-# netlist_faults of the netlist file PATH
+# faults of a netlist file
 proc bohprim::netlist_file_faults {path dir cells} {
     if {![file isfile $path]} {
         return [list "no netlist [file tail $path]"]
