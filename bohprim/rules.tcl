@@ -1,17 +1,17 @@
 #------------------------------------------------------------------------------
-# rules.tcl  Kit rule values in integer nanometres
+# rules.tcl  PDK rule values in integer nanometres
 #------------------------------------------------------------------------------
 
 package require json
 
 namespace eval bohprim {
-    variable rules      ;# drc rule name to value text
-    variable techparams ;# PCell limit name to value text
+    variable rules      ;# DRC rule values by name
+    variable techparams ;# PCell limits by name
     variable rulefile   ""
     variable techfile   ""
 }
 
-# kit file paths
+# PDK file paths
 proc bohprim::kit_paths {{pdk_root ""}} {
     if {$pdk_root eq ""} {
         if {![info exists ::env(PDK_ROOT)]} {
@@ -27,7 +27,7 @@ proc bohprim::kit_paths {{pdk_root ""}} {
 
 # rule and limit loading
 proc bohprim::rules_load {{rulefile ""} {techfile ""}} {
-    # kit files by default
+    # PDK files by default
     if {$rulefile eq "" || $techfile eq ""} {
         lassign [bohprim::kit_paths] default_rulefile default_techfile
         if {$rulefile eq ""} { set rulefile $default_rulefile }
@@ -46,7 +46,7 @@ proc bohprim::rules_load {{rulefile ""} {techfile ""}} {
     return
 }
 
-# one key of a JSON file
+# one JSON key
 proc bohprim::read_json_key {path key} {
     if {![file readable $path]} {
         error "bohprim: cannot read the kit's rule file $path: no such readable file"
@@ -66,7 +66,7 @@ proc bohprim::read_json_key {path key} {
 
 # Decimal text is scaled by 10^shift by moving the point, never through a double, because a
 # double misjudges a value exactly at a rule (0.7 - 0.55 is not >= 0.15).
-proc bohprim::dec_shift {text shift} {
+proc bohprim::decimal_shift {text shift} {
     if {![regexp {^([+-]?)([0-9]*)(?:\.([0-9]*))?$} $text -> sign integer_part fraction_part] ||
         ($integer_part eq "" && $fraction_part eq "")} {
         error "not a number"
@@ -96,7 +96,7 @@ proc bohprim::dec_shift {text shift} {
 
 # um text to integer nm
 proc bohprim::nm {um_text} {
-    return [bohprim::dec_shift $um_text 3]
+    return [bohprim::decimal_shift $um_text 3]
 }
 
 # integer nm to um text
@@ -108,7 +108,7 @@ proc bohprim::um {nm} {
     return [expr {$fraction eq "" ? "$sign$whole" : "$sign$whole.$fraction"}]
 }
 
-# drc rule in nm
+# DRC rule in nm
 proc bohprim::rule {name} {
     if {![dict exists $bohprim::rules $name]} {
         error "bohprim: rule $name is missing from the kit's rule file $bohprim::rulefile"
@@ -126,13 +126,13 @@ proc bohprim::area_rule_nm2 {name} {
         error "bohprim: rule $name is missing from the kit's rule file $bohprim::rulefile"
     }
     set value [dict get $bohprim::rules $name]
-    if {[catch {bohprim::dec_shift $value 6} nm2]} {
+    if {[catch {bohprim::decimal_shift $value 6} nm2]} {
         error "bohprim: rule $name = $value in $bohprim::rulefile is not an area"
     }
     return $nm2
 }
 
-# PCell limit in nm or as a count
+# PCell limit value
 proc bohprim::techparam {name} {
     if {![dict exists $bohprim::techparams $name]} {
         error "bohprim: limit $name is missing from the kit's file $bohprim::techfile"
@@ -144,14 +144,13 @@ proc bohprim::techparam {name} {
             m       { set shift 6 }
             default { set shift 0 }
         }
-        if {![catch {bohprim::dec_shift $number $shift} value_nm]} {
+        if {![catch {bohprim::decimal_shift $number $shift} value_nm]} {
             return $value_nm
         }
     }
     error "bohprim: limit $name = $value in $bohprim::techfile is not a number"
 }
 
-# MOS limits as rule names
 # Names are returned rather than values, so a refusal can name its rule. The thick-oxide
 # minimum W and every maximum are PCell limits, the models' valid range.
 proc bohprim::mos_limits {type} {
@@ -172,8 +171,8 @@ proc bohprim::limit {name} {
 
 # derived values
 
-# A finger under Cnt.a + 2 Cnt.c is drawn as a dogbone, and there the kit's generators need a
-# width on a 10 nm step (2 grid) or they draw no contacts (IHP traps, "signoff help drawn").
+# A finger under Cnt.a + 2 Cnt.c is drawn as a dogbone, and there the PDK's generators need a
+# width on a 10 nm step (2 grid) or they draw no contacts.
 proc bohprim::narrow_finger_nm {} {
     return [expr {[bohprim::rule Cnt_a] + 2 * [bohprim::rule Cnt_c]}]
 }
