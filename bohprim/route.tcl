@@ -18,10 +18,10 @@ proc bohprim::via_cut_nm {level} {
     return [expr {$level == 1 ? [bohprim::rule V1_a] : [bohprim::rule Vn_a]}]
 }
 
-# Magic draws the cuts inside a painted via area with a border of one grid step (cifoutput
-# "squares-grid 5 190 220" for Via1 to Via4), so one cut is painted two grid steps wider than
-# its side. The cut side is an odd multiple of the grid, so the centre lies on a half step and
-# the paint on the grid. No metal is painted here, because the caller's wires give the enclosures.
+# One cut is painted two grid steps wider than its side, because Magic draws the cuts inside a
+# via area with a border of one grid step (cifoutput "squares-grid 5 190 220" for Via1 to Via4).
+# The cut side is an odd multiple of the grid, so the centre lies on a half step and the paint
+# on the grid.
 proc bohprim::via_nm {level xc yc} {
     set half [expr {[bohprim::via_cut_nm $level] / 2 + [bohprim::rule grid]}]
     set x1   [expr {$xc - $half}]
@@ -40,7 +40,7 @@ proc bohprim::wire_width_nm {metal} {
     return [expr {max($width, [bohprim::rule Mn_a])}]
 }
 
-# wire end past a via centre
+# wire end past via
 proc bohprim::via_end_nm {metal} {
     set cut           [expr {$metal == 1 ? [bohprim::rule V1_a] : [bohprim::rule Vn_a]}]
     set end_enclosure [expr {$metal == 1 ? [bohprim::rule V1_c1] : [bohprim::rule Vn_c1]}]
