@@ -21,8 +21,7 @@ proc bohprim::check_dir {procname dir} {
     }
 }
 
-# Every cell made since BEFORE goes, but KEEP. A cell in use cannot be deleted,
-# so the passes repeat while one deletes something.
+# A cell in use cannot be deleted, so the passes repeat while one of them deletes a cell.
 proc bohprim::delete_new_cells {before {keep ""}} {
     set deleted 1
     while {$deleted} {
@@ -36,8 +35,8 @@ proc bohprim::delete_new_cells {before {keep ""}} {
     }
 }
 
-# draw, flatten and save one cell
-proc bohprim::build_cell {name dir drawscript} {
+# draw, flatten and save
+proc bohprim::build_cell {name dir draw_script} {
     set before  [cellname list allcells]
     set here    [cellname list self]
     set scratch ${name}__draw
@@ -46,7 +45,7 @@ proc bohprim::build_cell {name dir drawscript} {
     set code [catch {
         cellname create $scratch
         load $scratch
-        set result [uplevel 1 $drawscript]
+        set result [uplevel 1 $draw_script]
         select top cell
         flatten $name
         load $name
@@ -58,7 +57,7 @@ proc bohprim::build_cell {name dir drawscript} {
         set result
     } result options]
 
-    # the scratch cell first: it holds the generator cells
+    # The scratch cell is deleted first, because it holds the generator cells.
     catch {load $here}
     catch {cellname delete $scratch}
     bohprim::delete_new_cells $before [expr {$code == 0 ? $name : ""}]
