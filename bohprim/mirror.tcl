@@ -4,7 +4,7 @@
 
 namespace eval bohprim {}
 
-# 1 um x 2 um fingers: long enough to match at nA
+# The default finger of 1 um by 2 um is long enough to match at nA currents.
 proc bohprim::mirror_defaults {} {
     return {-type required -ratio required -w 1 -l 2 -dummies required -dir .}
 }
@@ -16,12 +16,13 @@ proc bohprim::mirror_check {name argv} {
     lassign [bohprim::check_mos_finger $procname $options] type w l limits
     set dummies [bohprim::check_count $procname -dummies [dict get $options dummies] 0 [dict get $limits nfmax]]
 
-    # ratio in units of two fingers
+    # ratio in two-finger units
     set ratio [dict get $options ratio]
-    if {[catch {llength $ratio} n] || $n < 2} {
+    if {[catch {llength $ratio} count] || $count < 2} {
         bohprim::fail $procname "-ratio {$ratio} needs a reference and at least one output"
     }
-    # Entries are kept as decimal numbers: Tcl would read 010 as octal 8.
+
+    # decimal ratio entries
     set nfmax   [bohprim::limit [dict get $limits nfmax]]
     set decimal {}
     foreach units $ratio {
@@ -39,15 +40,14 @@ proc bohprim::mirror_check {name argv} {
         dir [dict get $options dir]]
 }
 
-proc bohprim::mirror_ports {n_out} {
+proc bohprim::mirror_ports {outputs} {
     set ports {}
-    for {set i 0} {$i <= $n_out} {incr i} { lappend ports D$i }
+    for {set i 0} {$i <= $outputs} {incr i} { lappend ports D$i }
     return [concat $ports {S B}]
 }
 
-# Half a row from the centre outward (the reference, then each output as
-# often as its share of what is left), mirrored into a palindrome, so every
-# device's centroid is the row's centre. Letters: R, then O1 ... ON.
+# Half a row is filled from the centre outward and mirrored into a palindrome, so every
+# device has its centroid at the row's centre.
 proc bohprim::mirror_letters {ratio} {
     set half  [lrepeat [lindex $ratio 0] R]
     set left  {}
@@ -56,6 +56,8 @@ proc bohprim::mirror_letters {ratio} {
         lappend left  [lindex $ratio $i]
         lappend total [lindex $ratio $i]
     }
+
+    # outputs by remaining share
     while {[tcl::mathop::+ {*}$left] > 0} {
         set best       -1
         set best_share -1.0
@@ -72,25 +74,25 @@ proc bohprim::mirror_letters {ratio} {
 proc bohprim::mirror {name args} {
     set checked [bohprim::mirror_check $name $args]
     dict with checked {}
-    set n_out    [expr {[llength $ratio] - 1}]
-    set letters  [bohprim::mirror_letters $ratio]
-    set gatenet  {R D0}
-    set drainnet {R D0}
-    set outs     {}
-    for {set i 1} {$i <= $n_out} {incr i} {
-        dict set gatenet  O$i D0
-        dict set drainnet O$i D$i
-        lappend outs D$i
+    set outputs    [expr {[llength $ratio] - 1}]
+    set letters    [bohprim::mirror_letters $ratio]
+    set gate_nets  {R D0}
+    set drain_nets {R D0}
+    set drains     {}
+    for {set i 1} {$i <= $outputs} {incr i} {
+        dict set gate_nets  O$i D0
+        dict set drain_nets O$i D$i
+        lappend drains D$i
     }
-    set sides [list [dict create top_gate D0 bottom_gate "" top {S D0} bottom $outs]]
+    set sides [list [dict create top_gate D0 bottom_gate "" top {S D0} bottom $drains]]
     set spec [dict create type $type w_nm $w_nm l_nm $l_nm dummies $dummies rows [list $letters] \
-        gatenet $gatenet drainnet $drainnet src S body B sides $sides \
-        ports [bohprim::mirror_ports $n_out]]
+        gatenet $gate_nets drainnet $drain_nets src S body B sides $sides \
+        ports [bohprim::mirror_ports $outputs]]
 
-    # views, judged before the drawing so a refusal leaves nothing
+    # The views are judged before the drawing, so a refusal leaves nothing behind.
     set devices [list [dict create name XR model $type nets {D0 D0 S B} w_nm $w_nm l_nm $l_nm ng 1 \
         m [expr {2 * [lindex $ratio 0]}]]]
-    for {set i 1} {$i <= $n_out} {incr i} {
+    for {set i 1} {$i <= $outputs} {incr i} {
         lappend devices [dict create name XO$i model $type nets [list D$i D0 S B] w_nm $w_nm \
             l_nm $l_nm ng 1 m [expr {2 * [lindex $ratio $i]}]]
     }
@@ -98,9 +100,9 @@ proc bohprim::mirror {name args} {
         lappend devices [dict create name XDUM model $type nets {B B B B} w_nm $w_nm l_nm $l_nm ng 1 \
             m [expr {2 * $dummies}]]
     }
-    bohprim::views_check $name [bohprim::mirror_ports $n_out] $devices
+    bohprim::views_check $name [bohprim::mirror_ports $outputs] $devices
 
     set drawn [bohprim::build_cell $name $dir {bohprim::draw_rows $spec}]
-    bohprim::write_views $name $dir [bohprim::mirror_ports $n_out] $devices bohprim::mirror
+    bohprim::write_views $name $dir [bohprim::mirror_ports $outputs] $devices bohprim::mirror
     return $drawn
 }
