@@ -11,6 +11,6 @@ foreach part {rules options unit route views cell mosrow pair mirror guardring c
     source [file join $bohprim::home $part.tcl]
 }
 
-# kit rules, read once
+# PDK rules, read once
 bohprim::rules_load
 package provide bohprim 0.1
