@@ -76,14 +76,14 @@ proc bohprim::capcc_order {ratio rows} {
     set placed {}
     dict for {index count} $counts { dict set placed $index 0 }
     set right_side {}
-    set left_side {}
+    set left_side  {}
     for {set step 1} {$step <= $total} {incr step} {
-        set best ""
+        set best     ""
         set best_lag 0
         dict for {index count} $counts {
             set lag [expr {double($count) * $step / $total - [dict get $placed $index]}]
             if {[dict get $placed $index] < $count && ($best eq "" || $lag > $best_lag)} {
-                set best $index
+                set best     $index
                 set best_lag $lag
             }
         }
@@ -178,9 +178,9 @@ proc bohprim::capcc_check {name argv} {
     foreach column $order {
         lassign $column index units
         if {$units == $rows} { continue }
-        set route [dict get $routes $index]
-        set ends [expr {$route eq "upper" && $units < $rows ? 2 : 1}]
-        set pad [expr {$units * $size + ($units - 1) * ([dict get $geometry pitch_y] - $size) - $ends * [dict get $geometry trim]}]
+        set route  [dict get $routes $index]
+        set ends   [expr {$route eq "upper" && $units < $rows ? 2 : 1}]
+        set pad    [expr {$units * $size + ($units - 1) * ([dict get $geometry pitch_y] - $size) - $ends * [dict get $geometry trim]}]
         set needed [expr {$route eq "upper" ? max([bohprim::rule TM1_a], [dict get $geometry top_via]) : [bohprim::rule TM1_a]}]
         if {$pad < $needed} {
             bohprim::fail $procname "-size [dict get $options size] um leaves capacitor $index a pad of [bohprim::um $pad] um where its column changes net, under [bohprim::um $needed] um (TM1_a, TM1_b, Mim_b, TV2_a + 2 TV2_c); a larger -size or another -rows is needed"
@@ -232,7 +232,7 @@ proc bohprim::capcc_column {geometry x column route rows} {
     dict with geometry {}
     lassign $column index units
     set top_row [expr {$rows - 1}]
-    set y_top [expr {$top_row * $pitch_y + $size}]
+    set y_top   [expr {$top_row * $pitch_y + $size}]
 
     # nets of the column's rows
     set nets {}
@@ -243,7 +243,7 @@ proc bohprim::capcc_column {geometry x column route rows} {
 
     # segments of one net
     set segments {}
-    set start 0
+    set start    0
     for {set row 1} {$row <= $rows} {incr row} {
         if {$row == $rows || [lindex $nets $row] ne [lindex $nets $start]} {
             lappend segments [list [lindex $nets $start] $start [expr {$row - 1}]]
@@ -267,12 +267,12 @@ proc bohprim::capcc_column {geometry x column route rows} {
         if {$net eq "dummy"} {
             if {$first == 0} {
                 set via_top [expr {-$via_gap}]
-                set stripe [list $x [expr {-$stripe_end}] [expr {$x + $size}] $top]
+                set stripe  [list $x [expr {-$stripe_end}] [expr {$x + $size}] $top]
                 lappend vias via5 [list [expr {$x + ($size - $via) / 2}] [expr {$via_top - $via}] \
                     [expr {$x + ($size + $via) / 2}] $via_top]
             } else {
                 set via_bottom [expr {$y_top + $via_gap}]
-                set stripe [list $x $bottom [expr {$x + $size}] [expr {$y_top + $stripe_end}]]
+                set stripe     [list $x $bottom [expr {$x + $size}] [expr {$y_top + $stripe_end}]]
                 lappend vias via5 [list [expr {$x + ($size - $via) / 2}] $via_bottom \
                     [expr {$x + ($size + $via) / 2}] [expr {$via_bottom + $via}]]
             }
@@ -305,7 +305,7 @@ proc bohprim::capcc_column {geometry x column route rows} {
 proc bohprim::capcc {name args} {
     set checked [bohprim::capcc_check $name $args]
     dict with checked {}
-    set ports [bohprim::capcc_ports [llength $ratio]]
+    set ports   [bohprim::capcc_ports [llength $ratio]]
     set pitch_x [dict get $geometry pitch_x]
     set pitch_y [dict get $geometry pitch_y]
     set bus_gap [dict get $geometry bus_gap]
@@ -320,7 +320,7 @@ proc bohprim::capcc {name args} {
         lappend columns {*}$order
         for {set column 0} {$column < $dummies} {incr column} { lappend columns {dummy 0} }
         set spans {}
-        set x 0
+        set x     0
         foreach column $columns {
             set index [lindex $column 0]
             set route [expr {$index eq "dummy" ? "" : [dict get $routes $index]}]
@@ -341,15 +341,15 @@ proc bohprim::capcc {name args} {
             set x2 [expr {[tcl::mathfunc::max {*}$positions] + $size}]
             switch -- [dict get $routes $index] {
                 bottom {
-                    set box [list $x1 [expr {-$bus_gap - $bus}] $x2 [expr {-$bus_gap}]]
+                    set box   [list $x1 [expr {-$bus_gap - $bus}] $x2 [expr {-$bus_gap}]]
                     set layer metal6
                 }
                 top {
-                    set box [list $x1 [expr {$y_top + $bus_gap}] $x2 [expr {$y_top + $bus_gap + $bus}]]
+                    set box   [list $x1 [expr {$y_top + $bus_gap}] $x2 [expr {$y_top + $bus_gap + $bus}]]
                     set layer metal6
                 }
                 upper {
-                    set box [list $x1 [expr {$y_top + $bus_gap}] $x2 [expr {$y_top + $bus_gap + $top_bus}]]
+                    set box   [list $x1 [expr {$y_top + $bus_gap}] $x2 [expr {$y_top + $bus_gap + $top_bus}]]
                     set layer metal7
                 }
             }
@@ -364,9 +364,9 @@ proc bohprim::capcc {name args} {
     }
 
     # subcircuit and views
-    set size_um [bohprim::um $size]
+    set size_um    [bohprim::um $size]
     set definition [list ".subckt $name [join $ports { }]"]
-    set index 0
+    set index      0
     foreach count $ratio {
         incr index
         lappend definition "XC$index C$index B cap_cmim w=${size_um}u l=${size_um}u m=$count"

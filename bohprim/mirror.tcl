@@ -85,7 +85,7 @@ proc bohprim::mirror {name args} {
         lappend drains D$i
     }
     set sides [list [dict create top_gate D0 bottom_gate "" top {S D0} bottom $drains]]
-    set spec [dict create type $type w_nm $w_nm l_nm $l_nm dummies $dummies rows [list $letters] \
+    set spec  [dict create type $type w_nm $w_nm l_nm $l_nm dummies $dummies rows [list $letters] \
         gatenet $gate_nets drainnet $drain_nets src S body B sides $sides \
         ports [bohprim::mirror_ports $outputs]]
 

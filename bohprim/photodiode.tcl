@@ -14,8 +14,8 @@ proc bohprim::photodiode_check {name argv} {
     set procname bohprim::photodiode
     bohprim::check_cell_name $procname $name
     set options [bohprim::parse_opts $procname $argv [bohprim::photodiode_defaults]]
-    set w [bohprim::check_length $procname -w [dict get $options w] dantenna_minW dantenna_maxW]
-    set l [bohprim::check_length $procname -l [dict get $options l] dantenna_minL dantenna_maxL]
+    set w       [bohprim::check_length $procname -w [dict get $options w] dantenna_minW dantenna_maxW]
+    set l       [bohprim::check_length $procname -l [dict get $options l] dantenna_minL dantenna_maxL]
     bohprim::check_dir $procname [dict get $options dir]
     return [dict create w_nm $w l_nm $l dir [dict get $options dir]]
 }
@@ -90,7 +90,7 @@ proc bohprim::photodiode {name args} {
     set checked [bohprim::photodiode_check $name $args]
     dict with checked {}
 
-    set ports [bohprim::photodiode_ports]
+    set ports      [bohprim::photodiode_ports]
     set definition [list ".subckt $name [join $ports { }]" \
         "XD SUB K dantenna w=[bohprim::um $w_nm]u l=[bohprim::um $l_nm]u" .ends]
     set drawn [bohprim::build_cell $name $dir [list bohprim::photodiode_draw $w_nm $l_nm]]

@@ -19,7 +19,7 @@ proc bohprim::pixel_value {name} {
     set text [read $channel]
     close $channel
     set child [interp create -safe]
-    set code [catch {
+    set code  [catch {
         $child eval $text
         $child eval {set pixel}
     } table]
@@ -262,7 +262,7 @@ proc bohprim::rhigh_draw {spec} {
 # holds no tap of its own.
 proc bohprim::rhigh_definition {name segments w_nm l_nm} {
     set lines [list ".subckt $name [join [bohprim::rhigh_ports] { }]"]
-    set from A
+    set from  A
     for {set i 1} {$i <= $segments} {incr i} {
         set to [expr {$i == $segments ? "B" : "J$i"}]
         lappend lines "XR$i $from $to sub! rhigh w=[bohprim::um $w_nm]u l=[bohprim::um $l_nm]u"
@@ -273,7 +273,7 @@ proc bohprim::rhigh_definition {name segments w_nm l_nm} {
 }
 
 proc bohprim::rhigh {name args} {
-    set spec [bohprim::rhigh_check $name $args]
+    set spec  [bohprim::rhigh_check $name $args]
     set drawn [bohprim::build_cell $name [dict get $spec dir] {bohprim::rhigh_draw $spec}]
     bohprim::write_definition_views $name [dict get $spec dir] [bohprim::rhigh_ports] \
         [bohprim::rhigh_definition $name [dict get $spec segments] [dict get $spec w_nm] \

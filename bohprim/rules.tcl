@@ -52,7 +52,7 @@ proc bohprim::read_json_key {path key} {
         error "bohprim: cannot read the kit's rule file $path: no such readable file"
     }
     set channel [open $path r]
-    set text [read $channel]
+    set text    [read $channel]
     close $channel
 
     if {[catch {::json::json2dict $text} data]} {

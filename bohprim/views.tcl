@@ -100,10 +100,10 @@ proc bohprim::views_spice {name definition generator} {
 # from the netlist folder.
 proc bohprim::views_sym {name ports definition generator} {
     # symbol geometry
-    set count       [llength $ports]
-    set left_count  [expr {($count + 1) / 2}]
-    set rows        $left_count
-    set longest     1
+    set count      [llength $ports]
+    set left_count [expr {($count + 1) / 2}]
+    set rows       $left_count
+    set longest    1
     foreach port $ports { set longest [expr {max($longest, [string length $port])}] }
     # Each half holds one pin name at about 8 units a letter (text size 0.2), rounded up to the
     # 10 unit snap of xschem.
@@ -186,7 +186,7 @@ proc bohprim::write_definition_views {name dir ports definition {generator ""}} 
 # symbol pins in @pinlist order
 proc bohprim::read_sym_pins {path} {
     set channel [open $path r]
-    set lines [split [read $channel] \n]
+    set lines   [split [read $channel] \n]
     close $channel
     set pins {}
     foreach line $lines {
@@ -201,7 +201,7 @@ proc bohprim::read_sym_pins {path} {
 # stub ports, no parameters
 proc bohprim::read_stub_ports {path} {
     set channel [open $path r]
-    set text [read $channel]
+    set text    [read $channel]
     close $channel
     foreach statement [bohprim::spice_statements $text] {
         set words [lindex $statement 1]
@@ -219,7 +219,7 @@ proc bohprim::read_stub_ports {path} {
 # statements with continuations joined
 proc bohprim::spice_statements {text} {
     set statements {}
-    set number 0
+    set number     0
     foreach line [split $text \n] {
         incr number
         set words [regexp -all -inline {\S+} $line]
@@ -240,11 +240,11 @@ proc bohprim::spice_statements {text} {
 # stub definition lines
 proc bohprim::read_stub_definition {path} {
     set channel [open $path r]
-    set text [read $channel]
+    set text    [read $channel]
     close $channel
     set definition {}
     foreach statement [bohprim::spice_statements $text] {
-        set words [lindex $statement 1]
+        set words   [lindex $statement 1]
         set keyword [string tolower [lindex $words 0]]
         if {[llength $definition] == 0 && $keyword ne ".subckt"} { continue }
         lappend definition [join $words { }]
