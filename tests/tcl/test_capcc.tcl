@@ -4,12 +4,12 @@
 
 namespace import -force ::tcltest::*
 
-# centroid of each capacitor's units in pitches from the array centre, as {index dx dy}
+# capacitor centroids in pitches
 proc bohtest::capcc_centroids {ratio rows dummies} {
-    set order [bohprim::capcc_order $ratio $rows]
-    set routes [bohprim::capcc_routes $order]
-    set columns [expr {[llength $order] + 2 * $dummies}]
-    set places {}
+    set order    [bohprim::capcc_order $ratio $rows]
+    set routes   [bohprim::capcc_routes $order]
+    set columns  [expr {[llength $order] + 2 * $dummies}]
+    set places   {}
     set position $dummies
     foreach column $order {
         lassign $column index units
@@ -33,7 +33,7 @@ proc bohtest::capcc_centroids {ratio rows dummies} {
     return $result
 }
 
-# every centroid within one pitch, and the unit counts
+# centred flags and unit counts
 proc bohtest::capcc_centred {centroids} {
     set verdict {}
     foreach entry $centroids {
@@ -44,7 +44,7 @@ proc bohtest::capcc_centred {centroids} {
 }
 
 #------------------------------------------------------------------------------
-# pattern
+# Unit pattern
 #------------------------------------------------------------------------------
 
 test capcc-centroid-two {20:1 on three rows: each capacitor's centroid within one pitch} -body {
@@ -61,12 +61,12 @@ test capcc-pattern-symmetric {full columns of two equal capacitors mirror about 
 } -result {{{2 3} {1 3} {1 3} {2 3}} 1}
 
 test capcc-pattern-spread {two large capacitors alternate column by column} -body {
-    set caps [lmap column [bohprim::capcc_order {24 24} 3] { lindex $column 0 }]
-    set runs 0
-    for {set i 1} {$i < [llength $caps]} {incr i} {
-        if {[lindex $caps $i] eq [lindex $caps [expr {$i - 1}]]} { incr runs }
+    set capacitors [lmap column [bohprim::capcc_order {24 24} 3] { lindex $column 0 }]
+    set runs       0
+    for {set i 1} {$i < [llength $capacitors]} {incr i} {
+        if {[lindex $capacitors $i] eq [lindex $capacitors [expr {$i - 1}]]} { incr runs }
     }
-    list [llength $caps] [expr {$runs <= 1}]
+    list [llength $capacitors] [expr {$runs <= 1}]
 } -result {16 1}
 
 test capcc-centroid-refused {a single unit four rows from the middle is refused} -setup {
@@ -78,7 +78,7 @@ test capcc-centroid-refused {a single unit four rows from the middle is refused}
 } -match glob -result {1 {bohprim::capcc: -ratio {1 20} with -rows 9 puts capacitor 1's centroid * rows from the centre, more than one unit pitch}}
 
 #------------------------------------------------------------------------------
-# size: TM1_a = 1.64 um; where nets meet in a column, a trimmed pad of TM1_a
+# Unit size
 #------------------------------------------------------------------------------
 
 test capcc-size-at-limit {full columns at exactly TM1_a are drawn} -setup {
@@ -96,7 +96,7 @@ test capcc-size-past-limit {one grid step under TM1_a is refused, naming it} -se
     }] 0 3
 } -result {1 {bohprim::capcc: -size 1.635 um is below TM1_a = 1.64 um} {} {}}
 
-# a pad trimmed by 0.52 um on one side: 2.16 - 0.52 = 1.64 um
+# The pad is trimmed by 0.52 um on one side, which leaves 2.16 - 0.52 = 1.64 um.
 test capcc-size-split-at-limit {a column that changes net at a size just wide enough is drawn} -setup {
     set dir [bohtest::scratch capcc_split_at]
 } -body {
@@ -112,7 +112,7 @@ test capcc-size-split-past-limit {one grid step narrower leaves a pad under TM1_
 } -match glob -result {1 {bohprim::capcc: -size 2.155 um leaves capacitor * a pad of 1.635 um where its column changes net, under 1.64 um*}}
 
 #------------------------------------------------------------------------------
-# refusals
+# Refused options
 #------------------------------------------------------------------------------
 
 test capcc-ratio-zero {a ratio with a zero is refused} -body {
@@ -158,7 +158,7 @@ test capcc-rows-zero {no rows is refused} -body {
 } -result 1
 
 #------------------------------------------------------------------------------
-# views
+# Cell views
 #------------------------------------------------------------------------------
 
 test capcc-views-agree {symbol, stub and layout ports agree, on metal, top plates first} -setup {
