@@ -4,9 +4,8 @@
 
 namespace import -force ::tcltest::*
 
-# gates of an extracted cell
-# The .ext scale comes from the l= of the first device and the drawn L, so that Magic's units
-# are not assumed.
+# The .ext scale is taken from the l= of the first device and the drawn L, so that Magic's
+# units are not assumed.
 proc bohtest::gates_of {dir name l_nm} {
     set devices [bohtest::ext_devices [bohtest::extract_cell $dir $name]]
     if {[llength $devices] == 0} { error "$name.ext has no device line" }
@@ -39,23 +38,22 @@ proc bohtest::gate_sums {gates key value} {
     return [list $count $sum_x $sum_y]
 }
 
-# centroid of B minus A
-# Every gate of a cell here has one size, so the difference of the mean gate points is the
-# difference of the gate-area centroids. Coordinates stay in the file's integer units and an
-# offset that is not a whole nm is an error, so "equal" is exact.
+# Every gate of a cell here has one size, so the mean gate points give the gate-area centroids.
+# Coordinates stay in the integer units of the file and an offset must be a whole nm, so that
+# equal centroids compare exactly.
 proc bohtest::centroid_offset_nm {per_um sums_a sums_b} {
-    lassign $sums_a count_a sum_xa sum_ya
-    lassign $sums_b count_b sum_xb sum_yb
+    lassign $sums_a count_a a_sum_x a_sum_y
+    lassign $sums_b count_b b_sum_x b_sum_y
     if {$count_a != $count_b || $count_a == 0} { return [list $count_a $count_b - -] }
     set offsets [list $count_a $count_b]
-    foreach delta [list [expr {$sum_xb - $sum_xa}] [expr {$sum_yb - $sum_ya}]] {
+    foreach delta [list [expr {$b_sum_x - $a_sum_x}] [expr {$b_sum_y - $a_sum_y}]] {
         if {($delta * 1000) % ($count_a * $per_um) != 0} { error "offset $delta / $count_a units is not a whole nm" }
         lappend offsets [expr {$delta * 1000 / ($count_a * $per_um)}]
     }
     return $offsets
 }
 
-# drawn L of 1 um fingers
+# drawn finger length
 set centroid_l_nm 1000
 
 # common-centroid patterns
@@ -70,23 +68,23 @@ foreach {test_name pattern nf} {centroid-abba ABBA 2 centroid-abba-baab ABBA/BAA
     } -result [list $nf $nf 0 0]
 }
 
-# ABAB puts each B finger one finger pitch right of an A finger. The pitch of the generator's
-# lv nMOS is L plus the source/drain length z2 = 0.38 um (sg13g2_moslv_mod.lib, subcircuit
-# sg13_lv_nmos, "MOS-Subckt with D/S-overlap possibility"), so 1380 nm at L = 1 um.
+# ABAB puts each B finger one finger pitch right of an A finger. The generator's lv nMOS pitch
+# is L plus the source/drain length z2 = 0.38 um (sg13g2_moslv_mod.lib, subcircuit
+# sg13_lv_nmos), so 1380 nm at L = 1 um.
 test centroid-abab {pair ABAB: B's centroid lies one finger pitch (1380 nm) right of A's, y equal} -setup {
     set name centroid_abab
-    set dir [bohtest::scratch $name]
+    set dir  [bohtest::scratch $name]
 } -body {
     bohprim::pair $name -type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid ABAB -dir $dir
     lassign [bohtest::gates_of $dir $name $centroid_l_nm] per_um gates
     bohtest::centroid_offset_nm $per_um [bohtest::gate_sums $gates gate GA] [bohtest::gate_sums $gates gate GB]
 } -result {2 2 1380 0}
 
-# Reference and output share gate D0, so they are told apart by drain (D0, D1). Their counts
-# differ, so n_out x sum_ref is compared with n_ref x sum_out, which stays exact.
+# Reference and output share gate D0 and are told apart by drain (D0, D1). Their counts
+# differ, so each sum is scaled by the other count to keep the comparison exact.
 test centroid-mirror-1-4 {mirror {1 4}: reference and output gates have one x centroid (and y)} -setup {
     set name centroid_mirror_1_4
-    set dir [bohtest::scratch $name]
+    set dir  [bohtest::scratch $name]
 } -body {
     bohprim::mirror $name -type sg13_lv_nmos -ratio {1 4} -w 1 -l 1 -dummies 1 -dir $dir
     lassign [bohtest::gates_of $dir $name $centroid_l_nm] per_um gates
