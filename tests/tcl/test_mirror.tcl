@@ -4,12 +4,12 @@
 
 namespace import -force ::tcltest::*
 
-set grid_nm [bohprim::rule grid]
+set grid_nm     [bohprim::rule grid]
 set mirror_type sg13_hv_nmos
 
 # ratio and dummy refusals
 
-foreach {test_name what options msg} [list \
+foreach {test_name what options message} [list \
     mirror-ratio-zero "an output of 0 units is no device" \
         {-ratio {1 0} -dummies 0} \
         "bohprim::mirror: -ratio {1 0}: 0 is not a positive whole number of units" \
@@ -34,12 +34,11 @@ foreach {test_name what options msg} [list \
         set dir [bohtest::scratch $name]
     } -body {
         bohtest::refusal $name $dir { bohprim::mirror $name -type $mirror_type {*}$options -dir $dir }
-    } -result [list 1 $msg {} {}]
+    } -result [list 1 $message {} {}]
 }
 
-# W and L limits of one type
-# One type is enough here, because the mirror runs the checks of bohprim::pair and
-# test_pair.tcl tries all four types.
+# One type is enough here, because the mirror runs the checks of bohprim::pair, which
+# test_pair.tcl tries on all four types.
 
 set limits [bohprim::mos_limits $mirror_type]
 foreach limit {lmin wmin lmax wmax} {
@@ -71,7 +70,7 @@ set over  [expr {$half + 1}]
 
 test mirror-ratio-at-nfmax "an output of nfmax / 2 = $half units ($nfmax fingers) is drawn" -setup {
     set name mirror_ratio_at_nfmax
-    set dir [bohtest::scratch $name]
+    set dir  [bohtest::scratch $name]
 } -body {
     bohprim::mirror $name -type $mirror_type -ratio [list 1 $half] -dummies 0 -dir $dir
     bohtest::cell_files $dir $name
@@ -79,7 +78,7 @@ test mirror-ratio-at-nfmax "an output of nfmax / 2 = $half units ($nfmax fingers
 
 test mirror-ratio-output-past-nfmax "an output of $over units ([expr {2 * $over}] fingers) is refused, nothing left" -setup {
     set name mirror_ratio_output_past
-    set dir [bohtest::scratch $name]
+    set dir  [bohtest::scratch $name]
 } -body {
     bohtest::refusal $name $dir {
         bohprim::mirror $name -type $mirror_type -ratio [list 1 $over] -dummies 0 -dir $dir
@@ -88,7 +87,7 @@ test mirror-ratio-output-past-nfmax "an output of $over units ([expr {2 * $over}
 
 test mirror-ratio-reference-past-nfmax "a reference of $over units is refused as an output is, nothing left" -setup {
     set name mirror_ratio_reference_past
-    set dir [bohtest::scratch $name]
+    set dir  [bohtest::scratch $name]
 } -body {
     bohtest::refusal $name $dir {
         bohprim::mirror $name -type $mirror_type -ratio [list $over 1] -dummies 0 -dir $dir
@@ -99,7 +98,7 @@ test mirror-ratio-reference-past-nfmax "a reference of $over units is refused as
 
 test mirror-dummies-at-nfmax "-dummies at $rule = $nfmax is drawn" -setup {
     set name mirror_dummies_at_nfmax
-    set dir [bohtest::scratch $name]
+    set dir  [bohtest::scratch $name]
 } -body {
     bohprim::mirror $name -type $mirror_type -ratio {1 1} -dummies $nfmax -dir $dir
     bohtest::cell_files $dir $name
@@ -107,7 +106,7 @@ test mirror-dummies-at-nfmax "-dummies at $rule = $nfmax is drawn" -setup {
 
 test mirror-dummies-past-nfmax "-dummies $rule + 1 is refused, nothing left" -setup {
     set name mirror_dummies_past_nfmax
-    set dir [bohtest::scratch $name]
+    set dir  [bohtest::scratch $name]
 } -body {
     bohtest::refusal $name $dir {
         bohprim::mirror $name -type $mirror_type -ratio {1 1} -dummies [expr {$nfmax + 1}] -dir $dir
@@ -116,7 +115,7 @@ test mirror-dummies-past-nfmax "-dummies $rule + 1 is refused, nothing left" -se
 
 test mirror-ratio-decimal {-ratio {1 010} is ten units, drawn and written as 20 fingers} -setup {
     set name mirror_ratio_decimal
-    set dir [bohtest::scratch $name]
+    set dir  [bohtest::scratch $name]
 } -body {
     bohprim::mirror $name -type sg13_lv_nmos -ratio {1 010} -dummies 0 -dir $dir
     set stub [bohtest::read_file [file join $dir $name.spice]]
@@ -126,7 +125,7 @@ test mirror-ratio-decimal {-ratio {1 010} is ten units, drawn and written as 20 
 
 test mirror-ratio-huge {an output of 20 digits is refused quoting it whole} -setup {
     set name mirror_ratio_huge
-    set dir [bohtest::scratch $name]
+    set dir  [bohtest::scratch $name]
 } -body {
     bohtest::refusal $name $dir {
         bohprim::mirror $name -type sg13_lv_nmos -ratio {1 99999999999999999999} -dummies 0 -dir $dir
