@@ -59,7 +59,7 @@ test options-parse-required {a required option left out is refused} -body {
     bohprim::parse_opts bohprim::pair {-w 2} $pair_spec
 } -returnCodes error -result {bohprim::pair: option -type is required}
 
-# counts
+# count checks
 
 test options-count-ok {a whole count within its limits is returned} -body {
     list [bohprim::check_count bohprim::pair -fingers 1 1 nmos_maxNG] \
