@@ -4,7 +4,7 @@
 
 namespace import -force ::tcltest::*
 
-# code, message, new cells and files of one refused call
+# one refused call
 proc bohtest::photodiode_refusal {name args} {
     set dir [bohtest::scratch $name]
     lassign [bohtest::refusal $name $dir [list bohprim::photodiode $name {*}$args -dir $dir]] \
@@ -12,11 +12,10 @@ proc bohtest::photodiode_refusal {name args} {
     return [list $code $message $cells $files]
 }
 
-# Dantenna lines of an extracted .ext file as {model w_nm l_nm terminals}. Lengths are in
-# the file's scale, "scale R C L" giving L in units of 10 nm.
+# Lengths are read in the scale of the file, whose "scale R C L" line gives L in units of 10 nm.
 proc bohtest::ext_diodes {path} {
     set text [bohtest::read_file $path]
-    if {![regexp -line {^scale \S+ \S+ (\S+)$} $text -> lscale]} {
+    if {![regexp -line {^scale \S+ \S+ (\S+)$} $text -> length_scale]} {
         error "$path has no scale line"
     }
     set diodes {}
@@ -24,13 +23,13 @@ proc bohtest::ext_diodes {path} {
         if {![regexp {^device dsubckt (\S+) \S+ \S+ \S+ \S+ w=(\d+) l=(\d+) (.*)$} $line -> model w l rest]} continue
         set terminals {}
         foreach {- quoted} [regexp -all -inline {"([^"]*)"} $rest] { lappend terminals $quoted }
-        lappend diodes [list $model [expr {round($w * $lscale * 10)}] [expr {round($l * $lscale * 10)}] $terminals]
+        lappend diodes [list $model [expr {round($w * $length_scale * 10)}] [expr {round($l * $length_scale * 10)}] $terminals]
     }
     return $diodes
 }
 
 #------------------------------------------------------------------------------
-# least size: dantenna_minW = dantenna_minL = 0.48 um
+# Minimum size
 #------------------------------------------------------------------------------
 
 test photodiode-w-at-limit {a diode exactly dantenna_minW wide is drawn} -setup {
@@ -55,7 +54,7 @@ test photodiode-l-past-limit {a diode one grid step shorter is refused, naming d
 } -result {1 {bohprim::photodiode: -l 0.475 um is below dantenna_minL = 0.48 um} {} {}}
 
 #------------------------------------------------------------------------------
-# largest size: dantenna_maxW = dantenna_maxL = 1000 um
+# Maximum size
 #------------------------------------------------------------------------------
 
 test photodiode-w-at-largest {a diode exactly dantenna_maxW wide is drawn} -setup {
@@ -79,7 +78,7 @@ test photodiode-l-above-largest {a diode one grid step longer than dantenna_maxL
 } -result {1 {bohprim::photodiode: -l 1000.005 um is above dantenna_maxL = 1000 um} {} {}}
 
 #------------------------------------------------------------------------------
-# grid and bad values
+# Grid and bad values
 #------------------------------------------------------------------------------
 
 test photodiode-w-off-grid {a width off the 5 nm grid is refused} -body {
@@ -114,7 +113,7 @@ test photodiode-bad-dir {a folder that does not exist is refused} -body {
 } -result {1 {bohprim::photodiode: -dir /nonexistent/pd is not a writable folder} -1}
 
 #------------------------------------------------------------------------------
-# views
+# Cell views
 #------------------------------------------------------------------------------
 
 test photodiode-views-agree {symbol, stub and layout ports are K and SUB, in order, on Metal1} -setup {
