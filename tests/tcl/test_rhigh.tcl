@@ -4,12 +4,12 @@
 
 namespace import -force ::tcltest::*
 
-# code, message and leftovers of an rhigh call
+# one rhigh call
 proc bohtest::rhigh_call {name dir args} {
     bohtest::refusal $name $dir [list bohprim::rhigh $name {*}$args -dir $dir]
 }
 
-# rhigh devices of a .ext file, as {l w terminals} in nm
+# extracted rhigh devices
 proc bohtest::ext_rhigh {path} {
     set grid    [bohprim::rule grid]
     set devices {}
@@ -26,7 +26,7 @@ proc bohtest::ext_rhigh {path} {
     return $devices
 }
 
-# nets met by one rhigh end only, in order
+# chain end nets
 proc bohtest::rhigh_chain_ends {devices} {
     set count [dict create]
     foreach device $devices {
@@ -36,7 +36,7 @@ proc bohtest::rhigh_chain_ends {devices} {
 }
 
 #------------------------------------------------------------------------------
-# width: Rhi_a = 0.5 um, up to rhigh_maxW = 1000 um
+# Body width
 #------------------------------------------------------------------------------
 
 test rhigh-width-at-least {a body exactly Rhi_a wide is drawn} -setup {
@@ -70,7 +70,7 @@ test rhigh-width-off-step {a width off the 10 nm step is refused, since the gene
 } -result {1 {bohprim::rhigh: -w 0.505 um is not on a 0.01 um step (2 grid); the kit's generator draws the body about its centre and would draw another size}}
 
 #------------------------------------------------------------------------------
-# length: rhigh_minL = 0.96 um to rhigh_maxL = 1000 um, heads of 0.43 um each
+# Body length
 #------------------------------------------------------------------------------
 
 test rhigh-length-at-least {a body exactly rhigh_minL long is drawn} -setup {
@@ -111,7 +111,7 @@ test rhigh-length-from-pitch {without -l the body fills the pitch less its heads
 } -result {9140 10000}
 
 #------------------------------------------------------------------------------
-# pitch: at least rhigh_minL and two heads, 1.82 um
+# Segment pitch
 #------------------------------------------------------------------------------
 
 test rhigh-pitch-at-least {a pitch of rhigh_minL and two heads holds one segment} -setup {
@@ -142,7 +142,7 @@ test rhigh-pitch-not-length {a pitch that is neither a length nor pixel is refus
 } -result {1 {bohprim::rhigh: -pitch tile is not a length in um} {} {}}
 
 #------------------------------------------------------------------------------
-# segments
+# Segment count
 #------------------------------------------------------------------------------
 
 test rhigh-segments-zero {no segment is refused} -setup {
@@ -170,7 +170,7 @@ test rhigh-segments-required {-segments must be given} -setup {
 } -result {1 {bohprim::rhigh: option -segments is required} {} {}}
 
 #------------------------------------------------------------------------------
-# views and devices
+# Views and devices
 #------------------------------------------------------------------------------
 
 test rhigh-views-agree {symbol, stub and layout ports are A B, in order, labelled on Metal1} -setup {
