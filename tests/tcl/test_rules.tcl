@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# test_rules.tcl  Tests of the kit rule values
+# test_rules.tcl  Tests of the PDK rule values
 #------------------------------------------------------------------------------
 
 namespace import -force ::tcltest::*
@@ -7,8 +7,8 @@ namespace import -force ::tcltest::*
 # um text and integer nm
 
 test rules-nm-0.29 {0.29 um is exactly 290 nm, a multiple of 10 nm} -body {
-    set v [bohprim::nm 0.29]
-    list $v [expr {$v % 10}]
+    set value [bohprim::nm 0.29]
+    list $value [expr {$value % 10}]
 } -result {290 0}
 
 test rules-nm-0.58 {0.58 um is 580 nm, not snapped to 575} -body {
@@ -16,8 +16,8 @@ test rules-nm-0.58 {0.58 um is 580 nm, not snapped to 575} -body {
 } -result 580
 
 test rules-nm-difference {0.7 - 0.55 um is exactly 0.15 um and passes >= 0.15} -body {
-    set d [expr {[bohprim::nm 0.7] - [bohprim::nm 0.55]}]
-    list $d [expr {$d >= [bohprim::nm 0.15]}]
+    set difference [expr {[bohprim::nm 0.7] - [bohprim::nm 0.55]}]
+    list $difference [expr {$difference >= [bohprim::nm 0.15]}]
 } -result {150 1}
 
 test rules-nm-forms {whole, leading-dot and signed decimal text} -body {
@@ -36,7 +36,7 @@ test rules-um-print {integer nm printed as short um text} -body {
     list [bohprim::um 290] [bohprim::um 3200] [bohprim::um 10000] [bohprim::um -130] [bohprim::um 5] [bohprim::um 0]
 } -result {0.29 3.2 10 -0.13 0.005 0}
 
-# values read from the kit
+# values read from the PDK
 
 test rules-grid {the kit grid is read from rule grid} -body {
     bohprim::rule grid
@@ -61,7 +61,6 @@ test rules-not-a-length {a rule whose value is not a number is an error naming i
 } -returnCodes error -match glob -result {bohprim: rule Nokit_a = No value in *text.json is not a length}
 
 # broken rule files
-# Each test below reads the kit's own files again in its cleanup, so later tests see real rules.
 
 set nokit_rules [file join /nonexistent nokit libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
 test rules-load-missing-file {a rule file under a made-up kit is refused, naming the path} -body {
