@@ -8,7 +8,7 @@ set symbol_schematic [file join $bohtest::root tests cases gallery_symbols.sch]
 set symbol_views     [file join $bohtest::root build gallery]
 
 #------------------------------------------------------------------------------
-# Helpers
+# Test helpers
 #------------------------------------------------------------------------------
 
 proc bohtest::gallery_cells {} {
@@ -16,11 +16,9 @@ proc bohtest::gallery_cells {} {
     return [lsort [lmap file $files { file rootname [file tail $file] }]]
 }
 
-# Netlists SCHEMATIC with the symbols of SYMBOLS into DIR and returns
-# {exit-code netlist-path}. xschem fails at random without a .xschem folder in
-# HOME, so it gets an empty one of its own. The timeout turns a hung xschem
-# into a failed test instead of a stalled run. The kit's xschemrc reads PDK,
-# which must name this kit whatever the shell holds.
+# xschem fails at random without a .xschem folder in HOME, so it gets an empty one of its own.
+# The timeout turns a hung xschem into a failed test, and PDK is set because the xschemrc of
+# the PDK reads it.
 proc bohtest::xschem_netlist {schematic symbols dir} {
     set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
     if {![file isfile $rcfile]} {
@@ -45,7 +43,7 @@ proc bohtest::xschem_netlist {schematic symbols dir} {
     return [list $code [file join $out [file rootname [file tail $schematic]].spice]]
 }
 
-# netlist text of the real gallery
+# gallery netlist text
 proc bohtest::gallery_netlist {name} {
     lassign [bohtest::xschem_netlist $::symbol_schematic $::symbol_views [bohtest::scratch $name]] \
         code path
@@ -55,7 +53,7 @@ proc bohtest::gallery_netlist {name} {
     return [bohtest::read_file $path]
 }
 
-# copies of the gallery's symbols and stubs
+# copied symbols and stubs
 proc bohtest::copy_views {dir} {
     set views [file join $dir views]
     file mkdir $views
@@ -63,7 +61,7 @@ proc bohtest::copy_views {dir} {
     return $views
 }
 
-# TEXT with exactly one match of PATTERN replaced
+# one match replaced
 proc bohtest::replace_once {text pattern replacement} {
     if {[regsub -all -line -- $pattern $text $replacement result] != 1} {
         error "pattern $pattern does not match exactly once"
@@ -87,10 +85,10 @@ test symbol-netlist-gallery {every gallery symbol netlists to its instance line 
 #------------------------------------------------------------------------------
 
 test symbol-netlist-no-definition {a symbol without spice_sym_def netlists to an empty subcircuit} -body {
-    set dir [bohtest::scratch symbol_no_definition]
+    set dir   [bohtest::scratch symbol_no_definition]
     set views [bohtest::copy_views $dir]
-    set sym [file join $views gal_mirror_n14.sym]
-    set text [bohtest::read_file $sym]
+    set sym   [file join $views gal_mirror_n14.sym]
+    set text  [bohtest::read_file $sym]
     if {[regsub {\nspice_sym_def="[^"]*"} $text {} text] != 1} {
         error "gal_mirror_n14.sym has no spice_sym_def"
     }
@@ -100,7 +98,7 @@ test symbol-netlist-no-definition {a symbol without spice_sym_def netlists to an
 } -result {{gal_mirror_n14: empty subcircuit in the netlist (the symbol brings no definition)}}
 
 test symbol-netlist-missing-symbol {a symbol missing from the folder is a fault} -body {
-    set dir [bohtest::scratch symbol_missing]
+    set dir   [bohtest::scratch symbol_missing]
     set views [bohtest::copy_views $dir]
     file delete [file join $views gal_pair_hv.sym]
     lassign [bohtest::xschem_netlist $symbol_schematic $views $dir] code path
@@ -108,7 +106,7 @@ test symbol-netlist-missing-symbol {a symbol missing from the folder is a fault}
 } -result {{gal_pair_hv: no symbol gal_pair_hv.sym} {gal_pair_hv: not placed in the schematic} {gal_pair_hv: no .subckt gal_pair_hv in the netlist}}
 
 test symbol-netlist-cell-left-out {a schematic without one gallery cell is a fault} -body {
-    set dir [bohtest::scratch symbol_left_out]
+    set dir       [bohtest::scratch symbol_left_out]
     set schematic [file join $dir gallery_symbols.sch]
     bohtest::write_file $schematic [bohtest::replace_once [bohtest::read_file $symbol_schematic] \
         {^C \{gal_pair_2d\.sym\} .*\n} {}]
