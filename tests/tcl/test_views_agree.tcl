@@ -4,11 +4,10 @@
 
 namespace import -force ::tcltest::*
 
-# Returns {symbol-pins stub-ports layout-ports labels-on-metal} for cell NAME
-# in DIR. A port label on diffusion or poly is no pin a router or a parent
-# cell can reach, so every label must lie on metal1 to metal5.
+# A port label on diffusion or poly is no pin a router or a parent cell can reach, so every
+# label must lie on metal1 to metal5.
 proc bohtest::views_of {dir name} {
-    set labels [bohtest::mag_ports [file join $dir $name.mag]]
+    set labels   [bohtest::mag_ports [file join $dir $name.mag]]
     set on_metal 1
     foreach label $labels {
         if {![regexp {^metal[1-5]$} [lindex $label 1]]} {
@@ -20,22 +19,19 @@ proc bohtest::views_of {dir name} {
         [lmap label $labels { lindex $label 0 }] $on_metal]
 }
 
-# LVS and a schematic instance both connect by port order, so one list out of
-# step wires the cell wrongly.
-
-# pair ports DA DB GA GB S B
+# pair port order
 test views-agree-pair {pair ABBA with dummies: symbol, stub and layout ports agree, in order} -setup {
     set name views_agree_pair
-    set dir [bohtest::scratch $name]
+    set dir  [bohtest::scratch $name]
 } -body {
     bohprim::pair $name -type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid ABBA -dummies 1 -dir $dir
     bohtest::views_of $dir $name
 } -result {{DA DB GA GB S B} {DA DB GA GB S B} {DA DB GA GB S B} 1}
 
-# mirror ports D0 D1 S B
+# mirror port order
 test views-agree-mirror {mirror {1 4} with dummies: symbol, stub and layout ports agree, in order} -setup {
     set name views_agree_mirror
-    set dir [bohtest::scratch $name]
+    set dir  [bohtest::scratch $name]
 } -body {
     bohprim::mirror $name -type sg13_lv_nmos -ratio {1 4} -dummies 1 -dir $dir
     bohtest::views_of $dir $name
