@@ -111,6 +111,22 @@ test capcc-size-split-past-limit {one grid step narrower leaves a pad under TM1_
     }] 0 1
 } -match glob -result {1 {bohprim::capcc: -size 2.155 um leaves capacitor * a pad of 1.635 um where its column changes net, under 1.64 um*}}
 
+# The third capacitor's pad is trimmed at both ends and carries TopVia2, so
+# a one-unit partial column needs 1.9 + 2 x 0.52 = 2.94 um.
+test capcc-size-third-at-limit {a third capacitor with a one-unit partial column at 2.94 um is drawn} -setup {
+    set dir [bohtest::scratch capcc_third_at]
+} -body {
+    dict get [bohprim::capcc capcc_third_at -ratio {23 27 17} -size 2.94 -dummies 1 -rows 2 -dir $dir] routes
+} -result {2 bottom 1 top 3 upper}
+
+test capcc-size-third-past-limit {one grid step narrower leaves the third pad under TV2_a + 2 TV2_c, refused} -setup {
+    set dir [bohtest::scratch capcc_third_past]
+} -body {
+    lrange [bohtest::refusal capcc_third_past $dir {
+        bohprim::capcc capcc_third_past -ratio {23 27 17} -size 2.935 -dummies 1 -rows 2 -dir $dir
+    }] 0 1
+} -result {1 {bohprim::capcc: -size 2.935 um leaves capacitor 3 a pad of 1.895 um where its column changes net, under 1.9 um (TM1_a, TM1_b, Mim_b, TV2_a + 2 TV2_c); a larger -size or another -rows is needed}}
+
 #------------------------------------------------------------------------------
 # Refused options
 #------------------------------------------------------------------------------
