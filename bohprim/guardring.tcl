@@ -8,7 +8,7 @@ proc bohprim::guardring_defaults {} {
     return {-around required -type required -width "" -space "" -net "" -dir .}
 }
 
-# layers of a ring type: tap, its contact, and whether it sits in its own n-well
+# ring layers and well
 proc bohprim::guardring_layers {type} {
     switch -- $type {
         ptap { return {psubdiff psubdiffcont 0} }
@@ -16,9 +16,8 @@ proc bohprim::guardring_layers {type} {
     }
 }
 
-# Use of the edit cell named by -around: a use name, or a cell placed exactly once. The edit
-# cell is the window's, because "cellname list self" names the cell of a fresh getcell, and
-# its uses are listed with the top cell selected.
+# The edit cell is taken as the window's, because "cellname list self" names
+# the cell of a fresh getcell. Its uses are listed with the top cell selected.
 proc bohprim::guardring_use {procname around} {
     set parent [cellname list window]
     select top cell
@@ -40,8 +39,7 @@ proc bohprim::guardring_use {procname around} {
     return [lindex $found 0]
 }
 
-# port labels of a cell's .mag file in port order, as {name layer x1 y1 x2 y2} in nm
-# The file's coordinates are Magic internal units, one grid step each ("magscale 1 2").
+# port labels in port order
 proc bohprim::guardring_labels {procname path} {
     if {[catch {open $path r} channel]} {
         bohprim::fail $procname "cannot read the layout of the enclosed cell: $channel"
@@ -69,8 +67,8 @@ proc bohprim::guardring_labels {procname path} {
     return $ordered
 }
 
-# Cell or orientation of a use, asked of the selection: "instance list" given a use name looks
-# for it in Magic's edit cell, which a load of another cell can leave behind.
+# A use is asked through the selection, because "instance list" given a use
+# name looks in Magic's edit cell, which a load of another cell can leave behind.
 proc bohprim::guardring_use_info {use what} {
     select cell $use
     set value [instance list $what]
@@ -78,15 +76,14 @@ proc bohprim::guardring_use_info {use what} {
     return $value
 }
 
-# least ring width: a contact row in its enclosure (Cnt_a, Cnt_c); Metal1 and Activ fit it
+# minimum ring width
 proc bohprim::guardring_min_width {} {
     set width [expr {[bohprim::rule Cnt_a] + 2 * [bohprim::rule Cnt_c]}]
     return [list [expr {max($width, [bohprim::rule Act_a], [bohprim::rule M1_a])}] "Cnt_a + 2 Cnt_c"]
 }
 
-# Minimum space from the enclosed cell's box to the ring's tap, and the rule
-# that sets it. The ntap ring's well is a net of its own, so a cell that holds
-# an n-well keeps NW_b1 from it, not NW_b.
+# An ntap ring's well is a net of its own, so a cell that holds an n-well
+# keeps NW_b1 from it, not NW_b.
 proc bohprim::guardring_min_space {type thick well} {
     set suffix [expr {$thick ? "1" : ""}]
     if {$type eq "ptap"} {
@@ -111,8 +108,7 @@ proc bohprim::guardring_min_space {type thick well} {
     return [list $value $best]
 }
 
-# Ports that are the substrate: the body of an nMOS and the anode of a
-# dantenna, as the stub gives them.
+# substrate ports of a stub
 proc bohprim::guardring_substrate_ports {definition ports} {
     set found {}
     foreach statement [lrange $definition 1 end-1] {
@@ -148,7 +144,7 @@ proc bohprim::guardring_check {argv} {
     if {$orientation ne "0"} {
         bohprim::fail $procname "-around $use is placed with orientation $orientation; its port labels are copied unturned, so place it unturned"
     }
-    # The enclosed cell's views are looked for where Magic keeps its file, else in -dir.
+    # views of the enclosed cell
     set folder [cellname filepath $cell]
     if {$folder eq "" || ![file isfile [file join $folder $cell.spice]]} {
         set folder [dict get $options dir]
@@ -187,14 +183,14 @@ proc bohprim::guardring_check {argv} {
         bohprim::fail $procname "the port labels of $cell ($names) differ from its stub's ports ($ports)"
     }
 
-    # thick oxide and n-well in the enclosed cell
+    # thick oxide and n-well
     set channel [open $magfile r]
     set text [read $channel]
     close $channel
     set thick [regexp -line {^<< hv} $text]
     set well  [regexp -line {^<< nwell >>$} $text]
 
-    # width and space against the kit's rules
+    # width and space
     lassign [bohprim::guardring_min_width] min_width width_rule
     set width $min_width
     if {[dict get $options width] ne ""} {
@@ -216,7 +212,7 @@ proc bohprim::guardring_check {argv} {
         labels $labels stub $stub width $width space $space dir [dict get $options dir]]
 }
 
-# the ring's four sides, outer box given, as boxes in nm
+# four sides of a ring
 proc bohprim::guardring_sides {x1 y1 x2 y2 width} {
     return [list \
         [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
@@ -225,15 +221,13 @@ proc bohprim::guardring_sides {x1 y1 x2 y2 width} {
         [list [expr {$x2 - $width}] $y1 $x2 $y2]]
 }
 
-# Draws a closed tap ring around an instance of the edit cell, copies the instance's port
-# labels up, labels the ring's net, saves the edit cell and writes its views.
 proc bohprim::guardring {args} {
     set checked [bohprim::guardring_check $args]
     dict with checked {}
     set parent [cellname list window]
     lassign [bohprim::guardring_layers $type] diffusion contact_type in_well
 
-    # instance box and the offset of the cell's own coordinates
+    # instance box and offset
     select cell $use
     lassign [box values] ux1 uy1 ux2 uy2
     set ux1 [bohprim::nm $ux1]
@@ -248,7 +242,7 @@ proc bohprim::guardring {args} {
     set dx [expr {$ux1 - [bohprim::nm $cx1]}]
     set dy [expr {$uy1 - [bohprim::nm $cy1]}]
 
-    # ring
+    # ring sides and Metal1
     set x1 [expr {$ux1 - $space - $width}]
     set y1 [expr {$uy1 - $space - $width}]
     set x2 [expr {$ux2 + $space + $width}]
@@ -258,7 +252,7 @@ proc bohprim::guardring {args} {
         bohprim::paint_nm metal1 {*}$side
     }
 
-    # An ntap ring sits in its own n-well annulus, NW_e past the tap on both edges.
+    # n-well annulus
     if {$in_well} {
         set enclosure [bohprim::rule NW_e]
         set well_width [expr {$width + 2 * $enclosure}]
@@ -286,8 +280,8 @@ proc bohprim::guardring {args} {
             [expr {$x2 - $enclosure}] $column_top
     }
 
-    # The instance's port labels go on paint of the parent laid over the instance's own, so
-    # each port net is the parent's as well.
+    # Each port label goes on paint of the parent laid over the instance's own,
+    # so that the port net is the parent's as well.
     set index 1
     foreach label $labels {
         lassign $label name layer lx1 ly1 lx2 ly2

@@ -8,9 +8,7 @@ namespace eval bohprim {}
 # Islands
 #------------------------------------------------------------------------------
 
-# Strip nets of one row with the sources on strips of the given parity, as
-# {breaks islands} with each island {letters strips}. A drain strip between
-# two devices breaks the diffusion.
+# A drain strip between two devices breaks the diffusion.
 proc bohprim::row_islands {letters drainnet source parity} {
     set count          [llength $letters]
     set islands        {}
@@ -58,11 +56,9 @@ proc bohprim::islands_span_nm {islands geometry gap} {
     return [expr {$span + ([llength $islands] - 1) * $gap}]
 }
 
-# Left edges of a row's islands, dummies first and last. Every row's device
-# islands are centred on the widest row's and its end dummies stand where the
-# widest row's do, so the dummy columns of rows that share a tap coincide
-# (they came 0.05 um apart, under M2.b, when rows broke their diffusion a
-# different number of times).
+# Each row's devices are centred on the widest row's and its end dummies
+# stand where the widest row's do. Rows that break their diffusion unequally
+# otherwise put dummy columns at a shared tap 0.05 um apart, under M2.b.
 proc bohprim::row_places {islands widest geometry gap dummies} {
     set step   [expr {2 * [bohprim::rule grid]}]
     set inset  [expr {(($widest - [bohprim::islands_span_nm $islands $geometry $gap]) / 2 / $step) * $step}]
@@ -120,8 +116,7 @@ proc bohprim::min_length_nm {metal width_nm} {
     return [expr {(($length + $step - 1) / $step) * $step}]
 }
 
-# The column's Metal1 is lengthened to M1.d and cut back to keep M1.b from
-# the gate pads, each taken as tall as a pad that carries Via1.
+# column Metal1 of M1.d area
 proc bohprim::column_patch {x_column base geometry width} {
     set half_pad [expr {$width / 2}]
     set space    [bohprim::rule M1_b]
@@ -139,9 +134,7 @@ proc bohprim::column_patch {x_column base geometry width} {
 # Rows
 #------------------------------------------------------------------------------
 
-# Rows of fingers in the edit cell, top row first, lower-left near (0, 0).
-# Returns {fingers {{letter row x y} ...} places {{x ...} ...}}, the places
-# being each row's island left edges.
+# rows of fingers, top row first
 proc bohprim::draw_rows {spec} {
     dict with spec {}
     set metal1_space [bohprim::rule M1_b]
@@ -301,7 +294,7 @@ proc bohprim::draw_rows {spec} {
                 }
             }
 
-            # a row of one device holds no finger of the other's gate
+            # gate strap
             if {$gate_net eq "" || ![dict exists $gates_by_net $gate_net]} continue
             set gate_xs [lsort -integer [dict get $gates_by_net $gate_net]]
             foreach gate_x $gate_xs {
@@ -358,7 +351,7 @@ proc bohprim::draw_rows {spec} {
         }
     }
 
-    # Metal2 spines, one per net of several pieces, and the body's
+    # Metal2 spines
     set spine_x0    [expr {$xmax + $metal_space + [bohprim::wire_width_nm 2] / 2}]
     set spine_pitch [expr {[bohprim::wire_width_nm 2] + $metal_space}]
     set pieces_by_net {}
@@ -427,7 +420,7 @@ proc bohprim::draw_rows {spec} {
             [expr {$right_edge + $margin}] [expr {$top + $margin}]
     }
 
-    # port labels on each net's first piece
+    # port labels
     set index 1
     foreach port $ports {
         set net   [lindex $port 0]

@@ -50,7 +50,8 @@ proc bohprim::pair {name args} {
     set checked [bohprim::pair_check $name $args]
     dict with checked {}
 
-    # first finger's device: top strap, its drain track on top with the source
+    # The first finger's device takes the top strap and its drain track goes on
+    # top with the source.
     set sides {}
     foreach row $rows {
         set top    [lindex $row 0]
@@ -62,7 +63,7 @@ proc bohprim::pair {name args} {
         gatenet {A GA B GB} drainnet {A DA B DB} src S body B sides $sides \
         ports [bohprim::pair_ports]]
 
-    # views, judged before the drawing so a refusal leaves nothing
+    # views judged before drawing
     set devices [list \
         [dict create name XA model $type nets {DA GA S B} w_nm $w_nm l_nm $l_nm ng 1 m $nf] \
         [dict create name XB model $type nets {DB GB S B} w_nm $w_nm l_nm $l_nm ng 1 m $nf]]

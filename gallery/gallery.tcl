@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root bohprim]
 
+# flat cell and its GDS
 proc gallery_cell {name proc args} {
     global root
     bohprim::$proc $name {*}$args -dir [file join $root build gallery]
@@ -78,7 +79,7 @@ foreach {type lmin wmin} {
     }
 }
 
-# random draws that broke M1.b, M2.b and a third capacitor's pad
+# cells of random draws
 lappend sizes {*}{
     size_draw_a mirror {-type sg13_lv_nmos -ratio {1 1}   -w 1    -l 0.15 -dummies 2}
     size_draw_b pair   {-type sg13_lv_nmos -w 1 -l 0.15 -fingers 2 -centroid ABBA -dummies 2}
@@ -90,7 +91,7 @@ lappend sizes {*}{
     size_capcc_third  capcc {-unit cap_cmim -ratio {23 27 17} -size 2.94 -dummies 1 -rows 2}
 }
 
-# rows that break their diffusion unequally, every type
+# unequal row breaks
 foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
     foreach dummies {1 2} {
         lappend sizes size_rows_[string range $type 5 end]_d$dummies pair \
@@ -98,7 +99,7 @@ foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
     }
 }
 
-# rings at their minimum space, and ptap rings that join an nMOS body
+# rings at their limits
 set rings {
     size_ring_ntap_lv_pmos mirror {-type sg13_lv_pmos -ratio {2 4} -w 1.1 -l 0.13 -dummies 1}                {-type ntap -space 2.04}
     size_ring_ntap_hv_pmos pair   {-type sg13_hv_pmos -w 0.5 -l 0.5 -fingers 2 -centroid ABBA -dummies 1}   {-type ntap}
@@ -115,12 +116,12 @@ set status [catch {
     }
     set dir [file join $root build gallery]
 
-    # comparator pair in its ptap ring
+    # comparator pair in ptap ring
     gallery_place gal_cmp_ring gal_cmp_pair pair {-type sg13_lv_pmos -w 1.5 -l 3.2 -fingers 2 -centroid ABBA -dummies 1}
     bohprim::guardring -around gal_cmp_pair -type ptap -dir $dir
     gallery_write gal_cmp_ring
 
-    # nMOS pair in an ntap ring and its n-well
+    # nMOS pair in ntap ring
     gallery_place gal_nring gal_nring_pair pair {-type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid ABBA -dummies 1}
     bohprim::guardring -around gal_nring_pair -type ntap -dir $dir
     gallery_write gal_nring

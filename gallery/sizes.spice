@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * sizes.spice  LVS references of the size cells
 *------------------------------------------------------------------------------
-* Dummies are left out: signoff drops shorted dummies before it compares.
+* Dummies are left out, because signoff drops shorted dummies before it compares.
 
 * lv nMOS
 .subckt size_lv_nmos_lmin_d0 DA DB GA GB S B
@@ -155,7 +155,7 @@ XA DA GA S B sg13_hv_pmos w=0.43u l=0.4u ng=1 m=2
 XB DB GB S B sg13_hv_pmos w=0.43u l=0.4u ng=1 m=2
 .ends
 
-* cells of the random draw that broke M1.b
+* random draw cells
 .subckt size_draw_a D0 D1 S B
 XR D0 D0 S B sg13_lv_nmos w=1u l=0.15u ng=1 m=2
 XO D1 D0 S B sg13_lv_nmos w=1u l=0.15u ng=1 m=2
@@ -178,7 +178,7 @@ XO1 D1 D0 S B sg13_lv_nmos w=3.65u l=0.15u ng=1 m=2
 XO2 D2 D0 S B sg13_lv_nmos w=3.65u l=0.15u ng=1 m=4
 .ends
 
-* rows that break their diffusion unequally
+* unequal row breaks
 .subckt size_rows_hv_nmos DA DB GA GB S B
 XA DA GA S B sg13_hv_nmos w=7.87u l=0.89u ng=1 m=8
 XB DB GB S B sg13_hv_nmos w=7.87u l=0.89u ng=1 m=8
@@ -220,14 +220,14 @@ XA DA GA S B sg13_hv_pmos w=1u l=0.5u ng=1 m=8
 XB DB GB S B sg13_hv_pmos w=1u l=0.5u ng=1 m=8
 .ends
 
-* third capacitor with a one-unit partial column
+* third capacitor pad
 .subckt size_capcc_third C1 C2 C3 B
 XC1 C1 B cap_cmim w=2.94u l=2.94u m=23
 XC2 C2 B cap_cmim w=2.94u l=2.94u m=27
 XC3 C3 B cap_cmim w=2.94u l=2.94u m=17
 .ends
 
-* tap rings at their minimum space, and ptap rings on an nMOS body
+* tap rings
 .subckt size_ring_ntap_lv_pmos D0 D1 S B GUARD
 XR D0 D0 S B sg13_lv_pmos w=1.1u l=0.13u ng=1 m=4
 XO D1 D0 S B sg13_lv_pmos w=1.1u l=0.13u ng=1 m=8

@@ -27,7 +27,7 @@ proc bohtest::read_file {path} {
     return $text
 }
 
-# kit rules again
+# PDK rules again
 proc bohtest::reload_rules {} {
     bohprim::rules_load
 }
@@ -52,7 +52,7 @@ proc bohtest::refusal {name dir script} {
     return [list $code $msg [bohtest::new_cells $before] [bohtest::cell_files $dir $name]]
 }
 
-# ABBA pattern of n fingers each
+# ABBA pattern
 proc bohtest::pattern {n} {
     return "[string repeat ABBA [expr {$n / 2}]][expr {$n % 2 ? "AB" : ""}]"
 }
@@ -105,8 +105,6 @@ proc bohtest::extract_cell {dir name} {
 }
 
 # devices of a .ext file
-# Each line reads: device msubckt MODEL x y x+1 y+1 l=.. w=.. "BODY" "GATE" then each terminal
-# as "NAME" length attributes. (x, y) is a point of the gate region in the file's units.
 proc bohtest::ext_devices {path} {
     set devices {}
     foreach line [split [bohtest::read_file $path] \n] {

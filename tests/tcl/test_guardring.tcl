@@ -4,7 +4,7 @@
 
 namespace import -force ::tcltest::*
 
-# a pair drawn into DIR and placed once in a new PARENT cell, left as the edit cell
+# pair placed in a new parent
 proc bohtest::ring_parent {dir pair parent type} {
     bohprim::pair $pair -type $type -w 1 -l 1 -fingers 1 -centroid AB -dir $dir
     cellname create $parent
@@ -13,7 +13,7 @@ proc bohtest::ring_parent {dir pair parent type} {
     getcell $pair
 }
 
-# code and message of a ring call
+# ring call result
 proc bohtest::ring_call {args} {
     set code [catch {bohprim::guardring {*}$args} message]
     return [list $code $message]
@@ -79,7 +79,7 @@ test guardring-space-ntap {an ntap ring's well keeps NW_e + max(NW_d, NW_f, NW_b
         [dict get [bohprim::guardring -around ring_space_n_n -type ntap -space 0.86 -dir $dir] space_nm]
 } -result {{1 {bohprim::guardring: -space 0.855 um is below NW_e + max(NW_d, NW_f, NW_b) = 0.86 um}} 860}
 
-# an ntap ring's well and a pMOS cell's well: NW_e + NW_b1 = 0.24 + 1.8 um
+# ntap ring around a well
 foreach type {sg13_lv_pmos sg13_hv_pmos} {
     set name ring_well_[string range $type 5 end]
     test guardring-space-ntap-well-$type "$type: an ntap ring keeps NW_e + NW_b1 from the cell's well, at and past it" -setup {
@@ -117,7 +117,7 @@ test guardring-space-ntap-mirror-draw {the drawn mirror whose ring broke NW.b1 a
 # ptap ring around a substrate port
 #------------------------------------------------------------------------------
 
-# ports, stub ports and layout labels of a ringed cell, and its labels named NET
+# ports and NET labels
 proc bohtest::ring_views {dir name net} {
     set text [bohtest::read_file [file join $dir $name.mag]]
     return [list [bohprim::read_sym_pins [file join $dir $name.sym]] \

@@ -1,12 +1,12 @@
 #------------------------------------------------------------------------------
-# test_pair.tcl  Tests of the matched pair drawn in Magic
+# test_pair.tcl  Matched pair drawn in Magic
 #------------------------------------------------------------------------------
 
 namespace import -force ::tcltest::*
 
 set grid_nm [bohprim::rule grid]
 
-# small pair with changes
+# small pair options
 proc bohtest::pair_opts {type changes} {
     set options [dict create -type $type -w 1 -l 1 -fingers 1 -centroid AB]
     foreach {option value} $changes { dict set options $option $value }
@@ -80,8 +80,7 @@ foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
     } -result [list 1 "bohprim::pair: -dummies $past is above $rule = $nfmax" {} {}]
 }
 
-# refusals of the call
-# name, intent, options, refusal
+# refused calls
 
 set lv sg13_lv_nmos
 foreach {test_name what options msg} [list \
@@ -148,7 +147,7 @@ test pair-dir-missing {a -dir folder that does not exist is refused, and not mad
     }] [file exists $dir]
 } -match glob -result {1 {bohprim::pair: -dir */missing is not a writable folder} {} {} 0}
 
-# what a call leaves in Magic
+# cells left in Magic
 
 # AA/BB passes every option check, so it must be drawn or refused naming -centroid. A Tcl error
 # from inside the drawing is neither and shows as the code and message it gave.
@@ -183,8 +182,7 @@ test pair-draw-adds-one-cell {a drawn pair leaves its own cell in Magic and no g
 # rows that break their diffusion unequally
 #------------------------------------------------------------------------------
 
-# Right dummies of every row and the midpoint of each row's gates: one dummy
-# place, and midpoints within the 10 nm placement step of the first row's.
+# right dummies and row midpoints
 proc bohtest::row_alignment {drawn} {
     set right_dummies {}
     foreach places [dict get $drawn places] { lappend right_dummies [lindex $places end] }
@@ -204,7 +202,7 @@ proc bohtest::row_alignment {drawn} {
     return [list [llength [lsort -unique $right_dummies]] $centred]
 }
 
-# the two drawn calls that broke M2.b and V1.b
+# drawn calls that broke M2.b
 foreach {name options} {
     pair_rows_hv_nmos {-type sg13_hv_nmos -w 7.87 -l 0.89 -fingers 8 -centroid BAABBAAA/BABABBBA -dummies 1}
     pair_rows_hv_pmos {-type sg13_hv_pmos -w 0.99 -l 5.94 -fingers 6 -centroid BBB/AAB/AAB/ABA -dummies 1}
@@ -216,7 +214,7 @@ foreach {name options} {
     } -result {1 1}
 }
 
-# every type, 1 and 2 dummies, the wider row on top and below
+# wider row on top, below
 foreach type {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
     foreach dummies {1 2} {
         foreach pattern {BAABBAAA/BABABBBA BABABBBA/BAABBAAA} {

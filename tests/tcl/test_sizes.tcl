@@ -12,7 +12,7 @@ proc bohtest::step_refusal {procname opt value} {
     return "$procname: $opt $value um is not on a 0.01 um step (2 grid); the kit's generator draws a finger about its centre and would draw another size"
 }
 
-# L: one step above the least L drawn, one grid step off it refused
+# L on and off the step
 foreach type $types {
     set lmin_nm [bohprim::limit [dict get [bohprim::mos_limits $type] lmin]]
     set on      [bohprim::um [expr {$lmin_nm + $step_nm}]]
@@ -36,7 +36,7 @@ foreach type $types {
     } -result [list 1 [bohtest::step_refusal bohprim::pair -l $off] {} {}]
 }
 
-# W: off the step above the narrow-finger width, pair and mirror
+# W off the step
 foreach {tname procname options} {
     sizes-w-off-step-pair   pair   {-type sg13_hv_nmos -w 0.305 -l 1 -fingers 1 -centroid AB}
     sizes-w-off-step-mirror mirror {-type sg13_lv_pmos -ratio {1 1} -w 1.005 -dummies 0}
@@ -65,8 +65,8 @@ test sizes-step-check {the step check alone: at the step, one grid step past, bo
          [catch {bohprim::check_finger_step bohprim::pair -l 9995}]
 } -result {0 1 0 1}
 
-# Pads move out when the generator's column Metal1 holds less than M1.d:
-# 0.44 um columns hold exactly M1.d, 0.43 um columns less.
+# Pads move out when the generator's column Metal1 holds less than M1.d,
+# which 0.44 um columns hold exactly and 0.43 um columns do not.
 foreach type $types {
     set lmin_nm [bohprim::limit [dict get [bohprim::mos_limits $type] lmin]]
 
