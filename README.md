@@ -411,8 +411,8 @@ a figure is open in `signoff/pending`.
 | threshold_off_sigma   | threshold, 1 nA, mismatch | 1.35 to 1.43 % in 199 of 200 runs |
 | latency_on            | latency, 1 nA             | 6.3 to 10.9 us |
 | latency_off           | latency, 1 nA             | 10.3 to 19.0 us |
-| latency_on_100p       | latency, 100 pA (stretch) | printed by the run |
-| latency_off_100p      | latency, 100 pA (stretch) | printed by the run |
+| latency_on_100p       | latency, 100 pA (stretch) | 9.3 to 39.5 us |
+| latency_off_100p      | latency, 100 pA (stretch) | no OFF event in 2 of 5 corners, ff_85 among them |
 | leak_rate             | leak, 1 nA                | 0.0006 to 0.26 Hz |
 | static_current        | static, 1 nA              | 28.9 to 29.7 nA |
 | rearm_on, rearm_off   | rearm, 1 nA               | 27.3 to 35.2 %, 22.2 to 28.1 % |
