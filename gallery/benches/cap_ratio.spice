@@ -7,16 +7,16 @@ Capacitance ratio of the 20:1 MIM array
 * the whole capacitance between that top-plate net and the bottom plate, MIM and wiring
 * together, and nothing to the substrate. The unit counts alone give 20. Each column's stripe
 * and bus add wiring of their own, and C2 has one column for one unit where C1 has seven for
-* twenty, so the extracted ratio is lower. The row holds it to 20 +- 10 %: the pixel's
-* thresholds move by the same share of their value, and they keep more than 25 % of it
-* to their limits.
+* twenty, so the extracted ratio is lower. The ratio is held to 20 +- 10 %, because the pixel's
+* thresholds move by the same share of their value and keep more than 25 % of it to their
+* limits.
 
-* plates
+* plate sources
 vbottom  b   0  dc 0 ac 1
 vone     c1  0  0
 vtwo     c2  0  0
 
-* array
+* capacitor array
 xdut     c1  c2  b  gal_capcc_2
 
 .control

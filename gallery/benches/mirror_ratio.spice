@@ -4,20 +4,20 @@ Current ratio of the nMOS mirror
 *------------------------------------------------------------------------------
 
 * The output drain follows the diode's drain, so reference and output units share V_GS and
-* V_DS and the ratio is the layout's own: 4 from the unit counts, at any current and corner, less only what
-* extraction adds. The rows hold it to 4 +- 5 %. At another output voltage the Early voltage of
-* the lv nMOS (about 1.2 V at L 2 um) moves the ratio by several percent per 0.1 V, which is the
-* circuit's affair, not the cell's.
+* V_DS, and the ratio is the layout's own. It is 4 from the unit counts at any current and
+* corner, less only what extraction adds, and is held to 4 +- 5 %. At another output voltage
+* the Early voltage of the lv nMOS (about 1.2 V at L 2 um) moves the ratio by several percent
+* per 0.1 V, which is the circuit's affair, not the cell's.
 
 .param iref = 1n
 
-* reference, output held at the diode's voltage
+* reference and held output
 vsupply  vdd    0      {vdd}
 iref     vdd    sense  {iref}
 vsense   sense  d0     0
 eout     d1     0      d0  0  1
 
-* mirror, source and bulk on ground
+* mirror, source and bulk grounded
 xdut     d0     d1     0  0  gal_mirror_n14
 
 .control
