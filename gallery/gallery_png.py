@@ -19,13 +19,13 @@ def main(argv):
         fail("usage: gallery_png.py IN.gds OUT.png")
     gds, png = argv[1], argv[2]
 
-    # kit layer properties
+    # PDK layer properties
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        fail("PDK_ROOT is not set; the layer colours come from the kit")
+        fail("PDK_ROOT is not set, so the PDK's layer colours cannot be found")
     layer_properties = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
     if not os.path.isfile(layer_properties):
-        fail(f"the kit's layer properties are missing: {layer_properties}")
+        fail(f"the PDK's layer properties are missing: {layer_properties}")
 
     # The GDS is read once with klayout.db first, because LayoutView.load_layout reports a bad
     # file less plainly.
@@ -47,7 +47,7 @@ def main(argv):
     view.max_hier()
     view.zoom_fit()
 
-    # picture
+    # picture file
     folder = os.path.dirname(png)
     if folder:
         os.makedirs(folder, exist_ok=True)

@@ -8,9 +8,9 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kitgds import fail, flat_region, kit_rules_um, load, to_dbu
+from kitgds import fail, flat_region, load, pdk_rules_um, to_dbu
 
-# kit layers (layers_def.drc)
+# PDK layers (layers_def.drc)
 GATPOLY  = (5, 0)
 NSD      = (7, 0)
 PSD      = (14, 0)
@@ -19,22 +19,22 @@ EXTBLOCK = (111, 0)
 POLYRES  = (128, 0)
 
 
-# Bodies are found as the kit's LVS deck finds an rhigh, less the nSD that Magic leaves out:
-# PolyRes under pSD and SalBlock. Magic writes an rppd the same way, so every such body is
-# taken as rhigh, and a GDS that holds an rppd must not be given to this script.
+# Bodies are found as the PDK's LVS deck finds an rhigh (PolyRes under pSD and SalBlock), less
+# the nSD that Magic leaves out. Magic writes an rppd the same way, so every such body is taken
+# as rhigh, and a GDS that holds an rppd must not be given to this script.
 def rhigh_bodies(layout, top):
     return (flat_region(layout, top, POLYRES)
             & flat_region(layout, top, PSD)
             & flat_region(layout, top, SALBLOCK))
 
 
-# body grown outward by DISTANCE along its sides, not past its ends
+# body grown across its sides
 def grown_across(body, heads, distance):
     sides = body.edges() - heads.edges()
     return (body + sides.extended_out(distance)).merged()
 
 
-# Shapes of the kit's rhigh PCell (rhigh_code.py) for a straight segment, whose nSD repeats its
+# Shapes of the PDK's rhigh PCell (rhigh_code.py) for a straight segment, whose nSD repeats its
 # pSD. nSD is the body grown by max(Rhi_c, Rppd_b) across and each contact head grown by the
 # same all round. EXTBlock is the body grown by Sal_c across and each head as for nSD.
 def pcell_layers(body, heads, rules, dbu_um):
@@ -46,7 +46,7 @@ def pcell_layers(body, heads, rules, dbu_um):
     return nsd, extblock
 
 
-# nSD and EXTBlock added in place; the count of bodies
+# nSD and EXTBlock in place
 def fix(path, rules):
     layout, top = load(path)
     bodies = rhigh_bodies(layout, top)
@@ -55,7 +55,8 @@ def fix(path, rules):
     heads = flat_region(layout, top, GATPOLY).interacting(bodies)
     nsd, extblock = pcell_layers(bodies, heads, rules, layout.dbu)
 
-    # Only what the file lacks is added, and a file that lacks nothing is not written again.
+    # Only the missing shapes are added, and a file that lacks none is not written again, so a
+    # second run leaves it unchanged.
     added = 0
     for layer, wanted in ((NSD, nsd), (EXTBLOCK, extblock)):
         missing = wanted - flat_region(layout, top, layer)
@@ -70,7 +71,7 @@ def fix(path, rules):
 def main(argv):
     if len(argv) < 2:
         fail("usage: gds_fix.py build/gds/CELL.gds ...")
-    rules = kit_rules_um()
+    rules = pdk_rules_um()
     for path in argv[1:]:
         name, count = fix(path, rules)
         if count == 0:

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# kitgds.py  Kit rule values and GDS reading for the gallery scripts
+# kitgds.py  PDK rule values and GDS reading for gallery scripts
 #------------------------------------------------------------------------------
 
 import json
@@ -9,31 +9,31 @@ import sys
 import klayout.db as db
 
 
-# message and exit, named after the calling script
+# failure message and exit
 def fail(message):
     name = os.path.splitext(os.path.basename(sys.argv[0]))[0] or "kitgds"
     print(f"{name}: {message}", file=sys.stderr)
     sys.exit(1)
 
 
-# kit rule values in um
-def kit_rules_um():
+# PDK rule values in um
+def pdk_rules_um():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        fail("PDK_ROOT is not set; the rule values come from the kit")
+        fail("PDK_ROOT is not set, so the PDK's rule values cannot be found")
     path = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc",
                         "rule_decks", "sg13g2_tech_default.json")
     try:
         with open(path) as handle:
             return json.load(handle)["drc_rules"]
     except (OSError, ValueError, KeyError) as error:
-        fail(f"cannot read the kit's rule values {path}: {error}")
+        fail(f"cannot read the PDK's rule values {path}: {error}")
 
 
 # rule value in database units
 def to_dbu(rules, key, dbu_um):
     if key not in rules:
-        fail(f"rule {key} is missing from the kit's rule values")
+        fail(f"rule {key} is missing from the PDK's rule values")
     units = float(rules[key]) / dbu_um
     count = round(units)
     if abs(units - count) > 1e-6:
@@ -56,7 +56,7 @@ def load(path):
     return layout, top_cells[0]
 
 
-# flat shapes of one layer, merged
+# merged flat layer shapes
 def flat_region(layout, top, layer):
     layer_index = layout.find_layer(*layer)
     if layer_index is None:

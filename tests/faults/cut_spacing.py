@@ -10,9 +10,9 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "gallery"))
-from kitgds import fail, flat_region, kit_rules_um, load, to_dbu
+from kitgds import fail, flat_region, load, pdk_rules_um, to_dbu
 
-VIA1   = (19, 0)   # via1_drw of the kit's layers_def.drc
+VIA1   = (19, 0)   # via1_drw of the PDK's layers_def.drc
 METAL1 = (8, 0)    # Metal1 drawing
 METAL2 = (10, 0)   # Metal2 drawing
 
@@ -20,25 +20,24 @@ METAL2 = (10, 0)   # Metal2 drawing
 # second cut beside a first
 def plant(layout, top, rules):
     dbu_um = layout.dbu
-    v1_b   = to_dbu(rules, "V1_b", dbu_um)   # min. Via1 space
+    v1_b   = to_dbu(rules, "V1_b", dbu_um)   # minimum Via1 space
     grid   = to_dbu(rules, "grid", dbu_um)   # manufacturing grid
-    m1_b   = to_dbu(rules, "M1_b", dbu_um)   # min. Metal1 space
-    m2_b   = to_dbu(rules, "Mn_b", dbu_um)   # min. Metal2..5 space
+    m1_b   = to_dbu(rules, "M1_b", dbu_um)   # minimum Metal1 space
+    m2_b   = to_dbu(rules, "Mn_b", dbu_um)   # minimum Metal2 to Metal5 space
 
     # The Metal1 endcap enclosure V1.c1 is taken on all four sides, because it also covers V1.c
     # and M2.c (Mn_c).
     enclosure = max(to_dbu(rules, k, dbu_um) for k in ("V1_c", "V1_c1", "Mn_c"))
     gap = v1_b - grid
 
-    # cuts and metals of the top cell
+    # top cell cuts and metals
     cuts = flat_region(layout, top, VIA1).merged()
     if cuts.is_empty():
         fail(f"top cell {top.name} has no Via1 cut (layer {VIA1[0]}/{VIA1[1]})")
     metal1 = flat_region(layout, top, METAL1).merged()
     metal2 = flat_region(layout, top, METAL2).merged()
 
-    # Cuts are tried in a fixed order (bottom, then left), so the same GDS always gets the same
-    # fault.
+    # Cuts are tried in a fixed order (bottom, then left), so a GDS always gets the same fault.
     boxes = sorted((polygon.bbox() for polygon in cuts.each()), key=lambda box: (box.bottom, box.left))
     for cut in boxes:
         here         = db.Region(cut)
@@ -67,12 +66,12 @@ def plant(layout, top, rules):
          "without breaking another rule")
 
 
-# fault into the GDS, in place
+# fault planted in place
 def main(argv):
     if len(argv) != 2:
         fail("usage: cut_spacing.py build/gds/CELL.gds")
     path = argv[1]
-    rules = kit_rules_um()
+    rules = pdk_rules_um()
     layout, top = load(path)
     cut, new_cut, gap = plant(layout, top, rules)
     layout.write(path)
