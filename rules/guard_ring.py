@@ -10,7 +10,7 @@ import tomllib
 
 import klayout.db as db
 
-# kit layers (layers_def.drc)
+# PDK layers (layers_def.drc)
 ACTIV       = (1, 0)
 CONT        = (6, 0)
 NSD_BLOCK   = (7, 21)
@@ -35,7 +35,7 @@ def stop(message):
 
 
 #------------------------------------------------------------------------------
-# Configuration and kit rules
+# Configuration and PDK rules
 #------------------------------------------------------------------------------
 
 def read_config(path):
@@ -77,18 +77,18 @@ def read_config(path):
     return types
 
 
-# kit rule values in um, as written
-def kit_rules():
+# PDK rule values in um
+def pdk_rules():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        stop("PDK_ROOT is not set; the rule values come from the kit")
+        stop("PDK_ROOT is not set, so the PDK's rule values cannot be found")
     path = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc",
                         "rule_decks", "sg13g2_tech_default.json")
     try:
         with open(path) as handle:
             rules = json.load(handle)["drc_rules"]
     except (OSError, ValueError, KeyError) as error:
-        stop(f"cannot read the kit's rule values {path}: {error}")
+        stop(f"cannot read the PDK's rule values {path}: {error}")
     for key in ("Cnt_a", "Cnt_c"):
         if key not in rules:
             stop(f"rule {key} is missing from {path}")
@@ -104,14 +104,14 @@ def to_dbu(rules, key, dbu_um):
     return count
 
 
-# The ring must carry a contact with the Activ enclosure on both sides, so its least width is
+# The ring must carry a contact with the Activ enclosure on both sides, so its minimum width is
 # Cnt.a + 2 Cnt.c (0.30 um) rather than Act.a (0.15 um), which no contacted tap can meet.
-def least_width(rules, dbu_um):
+def minimum_width(rules, dbu_um):
     return to_dbu(rules, "Cnt_a", dbu_um) + 2 * to_dbu(rules, "Cnt_c", dbu_um)
 
 
 #------------------------------------------------------------------------------
-# Layout
+# Layout reading
 #------------------------------------------------------------------------------
 
 def read_layout(path):
@@ -132,7 +132,7 @@ def flat(layout, top, layer):
     return db.Region(top.begin_shapes_rec(index))
 
 
-# taps as the kit's DRC deck derives them
+# DRC deck tap derivation
 def tap_regions(layout, top):
     activ       = flat(layout, top, ACTIV)
     psd         = flat(layout, top, PSD)
@@ -141,7 +141,8 @@ def tap_regions(layout, top):
     pwell_block = flat(layout, top, PWELL_BLOCK)
     digisub     = flat(layout, top, DIGISUB)
 
-    # The kit cuts a 1 nm rim along the DigiSub edge out of the p-well, so the same is done here.
+    # A 1 nm rim along the DigiSub edge is cut out of the p-well, because the PDK's DRC deck
+    # does the same.
     rim = max(1, round(0.001 / layout.dbu))
     pwell = db.Region(top.bbox()) - pwell_block - nwell - (digisub - digisub.sized(-rim))
 
@@ -150,7 +151,7 @@ def tap_regions(layout, top):
     return {"ptap": ptap, "ntap": ntap}
 
 
-# listed instances below the top cell
+# listed cell instances
 def placements(layout, top, listed):
     iterator = top.begin_instances_rec()
     iterator.targets = [layout.cell(name).cell_index() for name in listed]
@@ -166,14 +167,14 @@ def placements(layout, top, listed):
 # Ring geometry
 #------------------------------------------------------------------------------
 
-# hole polygons of a merged region, each with its own polygon
+# holes with their polygons
 def holes_of(region):
     for polygon in region.each():
         for index in range(polygon.holes()):
             yield polygon, db.Polygon(list(polygon.each_point_hole(index)))
 
 
-# innermost hole that holds the box
+# innermost enclosing hole
 def enclosing(region, box):
     best = None
     target = db.Region(box)
@@ -187,7 +188,7 @@ def enclosing(region, box):
     return best
 
 
-# side of the ring a strip lies on
+# ring side of a strip
 def side_of(edge, strip):
     dx = strip.center().x - edge.bbox().center().x
     dy = strip.center().y - edge.bbox().center().y
@@ -196,8 +197,8 @@ def side_of(edge, strip):
     return "bottom" if dy < 0 else "top"
 
 
-# faults of one ring, as (kind, side, place)
-def ring_faults(ring, hole, box, cont, metal1, width):
+# faults of one ring
+def ring_faults(ring, hole, box, contact_cuts, metal1, width):
     faults = []
     ring_region = db.Region(ring)
     hole_region = db.Region(hole)
@@ -209,7 +210,7 @@ def ring_faults(ring, hole, box, cont, metal1, width):
 
     # contacts along each side
     reach = max(ring.bbox().width(), ring.bbox().height())
-    contacts = cont.inside(ring_region)
+    contacts = contact_cuts.inside(ring_region)
     strips = {side: db.Region() for side in ("left", "bottom", "right", "top")}
     for edge in db.Edges(hole).each():
         strip = db.Edges(edge).extended_out(reach)
@@ -242,7 +243,7 @@ def check_file(path, types, rules):
     def box_um(box):
         return f"({um(box.left)}, {um(box.bottom)}; {um(box.right)}, {um(box.top)}) um"
 
-    width = least_width(rules, dbu)
+    width = minimum_width(rules, dbu)
     present = [name for name in types if layout.has_cell(name)]
     if not present:
         raise CannotJudge(f"{path}: holds none of the listed cells ({', '.join(types)})")
@@ -256,16 +257,16 @@ def check_file(path, types, rules):
         found_here = list(placements(layout, top, present))
         if not found_here:
             continue
-        taps   = tap_regions(layout, top)
-        cont   = flat(layout, top, CONT).merged()
-        metal1 = flat(layout, top, METAL1).merged()
+        taps         = tap_regions(layout, top)
+        contact_cuts = flat(layout, top, CONT).merged()
+        metal1       = flat(layout, top, METAL1).merged()
 
         for name, where, origin, box in found_here:
             ring_type  = types[name]
             other_type = "ntap" if ring_type == "ptap" else "ptap"
             label = f"{top.name}: {where} at ({um(origin.x)}, {um(origin.y)}) um"
 
-            # ring of the right type, else a reason
+            # ring of the right type
             found = enclosing(taps[ring_type], box)
             faults = []
             if found is None and enclosing(taps[other_type], box) is not None:
@@ -274,7 +275,7 @@ def check_file(path, types, rules):
             elif found is None:
                 faults.append(f"missing guard ring ({ring_type})")
             else:
-                for fault_kind, side, place in ring_faults(*found, box, cont, metal1, width):
+                for fault_kind, side, place in ring_faults(*found, box, contact_cuts, metal1, width):
                     if fault_kind == "narrower":
                         faults.append(f"guard ring narrower than {WIDTH_LABEL} = {um(width)} um "
                                       f"at {box_um(place)}")
@@ -296,7 +297,7 @@ def check_file(path, types, rules):
     return checked, failed
 
 
-# files under a folder that place a listed cell
+# files placing a listed cell
 def find(folder, types):
     if not os.path.isdir(folder):
         stop(f"no such folder: {folder} (make gallery builds it)")
@@ -329,7 +330,7 @@ def main(argv):
         parser.error("give either GDS files or --find FOLDER")
 
     types = read_config(options.config)
-    rules = kit_rules()
+    rules = pdk_rules()
     files = find(options.find, types) if options.find else options.gds
 
     checked = failed = 0

@@ -15,24 +15,25 @@ SCRIPT = os.path.join(ROOT, "tests", "faults", "cut_spacing.py")
 VIA1, METAL1, METAL2 = (19, 0), (8, 0), (10, 0)
 
 
-# kit rules in nm
+# PDK rules in nm
 def rules_nm():
     path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
                         "drc", "rule_decks", "sg13g2_tech_default.json")
     with open(path) as handle:
         rules = json.load(handle)["drc_rules"]
-    return {k: round(float(rules[k]) * 1000) for k in ("V1_a", "V1_b", "V1_c1", "grid")}
+    return {key: round(float(rules[key]) * 1000) for key in ("V1_a", "V1_b", "V1_c1", "grid")}
 
 
-# one Via1 cut under both metals
-# The metal is the cut grown by twice V1.c1 (a 0.39 um square), so it stays above the M1.d and
-# M2.d minimum area.
+# Via1 cut under both metals
 def write_gds(path, with_via=True):
     rules = rules_nm()
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("cut_case")
     cut = db.Box(0, 0, rules["V1_a"], rules["V1_a"])
+
+    # The metal is the cut grown by twice V1.c1 (a 0.39 um square), so it stays above the M1.d
+    # and M2.d minimum area.
     metal = cut.enlarged(2 * rules["V1_c1"], 2 * rules["V1_c1"])
     top.shapes(layout.layer(*METAL1)).insert(metal)
     top.shapes(layout.layer(*METAL2)).insert(metal)
@@ -66,7 +67,7 @@ def test_two_cuts_one_grid_step_too_close(tmp_path):
     assert gap == rules["V1_b"] - rules["grid"]
     assert first.width() == second.width() and first.height() == second.height()
 
-    # both cuts under Metal1 and Metal2
+    # both cuts under both metals
     for layer in (METAL1, METAL2):
         metal = db.Region(top.begin_shapes_rec(layout.find_layer(*layer)))
         assert (db.Region(first) + db.Region(second) - metal).is_empty()

@@ -13,17 +13,17 @@ ROOT   = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file_
 SCRIPT = os.path.join(ROOT, "gallery", "gds_fix.py")
 GATPOLY, NSD, METAL1, PSD, SALBLOCK, EXTBLOCK, POLYRES = (5, 0), (7, 0), (8, 0), (14, 0), (28, 0), (111, 0), (128, 0)
 
-# body and heads as Magic writes an rhigh of 0.5 x 2 um, in nm
+# body and heads of a 0.5 x 2 um rhigh as Magic writes it, in nm
 WIDTH, LENGTH, HEAD = 500, 2000, 430
 
 
-# kit rules in nm
+# PDK rules in nm
 def rules_nm():
     path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
                         "drc", "rule_decks", "sg13g2_tech_default.json")
     with open(path) as handle:
         rules = json.load(handle)["drc_rules"]
-    return {k: round(float(rules[k]) * 1000) for k in ("Rhi_c", "Rppd_b", "Sal_c")}
+    return {key: round(float(rules[key]) * 1000) for key in ("Rhi_c", "Rppd_b", "Sal_c")}
 
 
 def write_gds(path, with_body=True):
@@ -60,7 +60,7 @@ def test_body_gets_both_layers_as_the_pcell_draws_them(tmp_path):
     result = run(gds)
     assert result.returncode == 0, result.stderr
 
-    # the PCell's boxes: each head grown all round, the body across only
+    # The PCell grows each head all round and the body across only.
     rules = rules_nm()
     implant = max(rules["Rhi_c"], rules["Rppd_b"])
     body = db.Box(0, HEAD, WIDTH, HEAD + LENGTH)

@@ -141,7 +141,7 @@ def test_unjudged_file_outweighs_pass(tmp_path):
 
 
 #------------------------------------------------------------------------------
-# Configuration
+# Configuration errors
 #------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("text, message", [

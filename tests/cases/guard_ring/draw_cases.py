@@ -20,7 +20,7 @@ CLEAR = 1000   # pair to ring inner edge, nm
 WIDE  = 500    # ring width of the complete cases, nm
 
 
-# kit rules in nm
+# PDK rules in nm
 @functools.cache
 def rules_nm():
     path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
@@ -31,16 +31,16 @@ def rules_nm():
     return {key: round(float(rules[key]) * 1000) for key in keys}
 
 
-def least_width():
+def minimum_width():
     rules = rules_nm()
     return rules["Cnt_a"] + 2 * rules["Cnt_c"]
 
 
 #------------------------------------------------------------------------------
-# Pieces
+# Layout pieces
 #------------------------------------------------------------------------------
 
-# dummy pair: Activ with Metal1 strips
+# dummy pair with Metal1 strips
 def pair(layout, name):
     cell = layout.cell(name)
     if cell is None:
@@ -56,7 +56,7 @@ def place(parent, cell, x, y, rotation=0):
     return cell.bbox().transformed(db.Trans(rotation, False, x, y))
 
 
-# contact row along one side, skipping the gap
+# contact row of one side
 def contacts(side, box, gap, width):
     rules = rules_nm()
     size, pitch, grid = rules["Cnt_a"], rules["Cnt_a"] + rules["Cnt_b"], rules["grid"]
@@ -80,7 +80,7 @@ def contacts(side, box, gap, width):
 # tap ring round a hole
 def ring(layout, cell, hole, ring_type, width=None, gap=None, bare=None, open_metal=None):
     rules = rules_nm()
-    width = least_width() if width is None else width
+    width = minimum_width() if width is None else width
     outer = hole.enlarged(width, width)
     sides = {
         "left":   db.Box(outer.left, outer.bottom, hole.left, outer.top),
@@ -89,7 +89,7 @@ def ring(layout, cell, hole, ring_type, width=None, gap=None, bare=None, open_me
         "top":    db.Box(hole.left, hole.top, hole.right, outer.top),
     }
 
-    # one grid step cut across a side, at its middle
+    # slot of one grid step
     slot = None
     if gap is not None:
         box, grid = sides[gap], rules["grid"]
@@ -122,7 +122,7 @@ def ring(layout, cell, hole, ring_type, width=None, gap=None, bare=None, open_me
     cell.shapes(layout.layer(*layer)).insert(cover)
 
 
-# side strip between the hole corners
+# side strip between corners
 def edge_span(side, hole, outer):
     if side == "left":
         return db.Box(outer.left, hole.bottom, hole.left, hole.top)
@@ -150,10 +150,10 @@ def finish(layout, folder, name):
 
 
 #------------------------------------------------------------------------------
-# Cases
+# Test cases
 #------------------------------------------------------------------------------
 
-# one ringed pair, in a middle cell turned by 90 degrees
+# ringed pair, turned 90 degrees
 def single(folder, name, cell="gal_cmp_pair", ring_type="ptap", **faults):
     layout, top = start()
     middle = layout.create_cell("middle")
@@ -163,16 +163,16 @@ def single(folder, name, cell="gal_cmp_pair", ring_type="ptap", **faults):
     return finish(layout, folder, name)
 
 
-# ring at the least width, and one grid step under it
+# minimum width and narrower
 def exact(folder, name):
-    return single(folder, name, width=least_width())
+    return single(folder, name, width=minimum_width())
 
 
 def narrow(folder, name):
-    return single(folder, name, width=least_width() - rules_nm()["grid"])
+    return single(folder, name, width=minimum_width() - rules_nm()["grid"])
 
 
-# ring round another cell, listed pair beside it
+# ring round another cell
 def elsewhere(folder, name):
     layout, top = start()
     ring(layout, top, around(place(top, pair(layout, "gal_other"), 0, 0)), "ptap")
@@ -189,7 +189,7 @@ def two(folder, name, ringed):
     return finish(layout, folder, name)
 
 
-# array of pairs, ringed one by one
+# array of ringed pairs
 def array(folder, name, ringed):
     layout, top = start()
     cell = pair(layout, "gal_cmp_pair")
@@ -207,7 +207,7 @@ def absent(folder, name):
     return finish(layout, folder, name)
 
 
-# listed cell as the top cell
+# listed cell as top
 def top_only(folder, name):
     layout = db.Layout()
     layout.dbu = 0.001
