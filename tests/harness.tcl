@@ -9,7 +9,7 @@ namespace eval bohtest {
     variable misses_file tests/tcl/known_misses.txt   ;# listed misses
 }
 
-# Test files are sourced into this interpreter, so they share the loaded packages.
+# test files in this interpreter
 proc bohtest::run_files {} {
     variable here
     variable root
@@ -19,19 +19,20 @@ proc bohtest::run_files {} {
     }
     foreach file $files {
         cd $root
-        if {[catch {uplevel #0 [list source $file]} msg]} {
-            bohtest::record "load:[file tail $file]" fail "error while loading: $msg\n$::errorInfo"
+        if {[catch {uplevel #0 [list source $file]} message]} {
+            bohtest::record "load:[file tail $file]" fail "error while loading: $message\n$::errorInfo"
         }
     }
     cd $root
 }
 
-# tcltest loaded and counted, in a fresh scratch folder
-# The caller's arguments are cleared, because tcltest reads ::argv when first configured.
+# tcltest in a scratch folder
 proc bohtest::start {prefix} {
     variable root
     variable here
     cd $root
+
+    # The caller's arguments are cleared, because tcltest reads ::argv when first configured.
     set ::argv {}
     set ::argc 0
     package require tcltest 2
@@ -55,17 +56,18 @@ proc bohtest::record {name outcome {detail ""}} {
     lappend results [list $name $outcome $detail]
 }
 
-# Each test is judged by the change it makes to tcltest's own counters. The wrapper must be in
-# place before a test file imports tcltest's commands, or that file gets the unwrapped one.
+# test counting wrapper
 proc bohtest::wrap_tcltest {} {
+    # Each test is judged by the change it makes to tcltest's own counters. The wrapper must be
+    # in place before a test file imports tcltest's commands, or that file gets the unwrapped one.
     rename ::tcltest::test ::tcltest::test_uncounted
     proc ::tcltest::test {name args} {
         variable numTests
         set failed_before  $numTests(Failed)
         set skipped_before $numTests(Skipped)
-        set code [catch {uplevel 1 [list ::tcltest::test_uncounted $name {*}$args]} msg]
+        set code [catch {uplevel 1 [list ::tcltest::test_uncounted $name {*}$args]} message]
         if {$code} {
-            bohtest::record $name fail "tcltest could not run it: $msg"
+            bohtest::record $name fail "tcltest could not run it: $message"
         } elseif {$numTests(Failed) > $failed_before} {
             bohtest::record $name fail
         } elseif {$numTests(Skipped) > $skipped_before} {
@@ -100,8 +102,6 @@ proc bohtest::read_misses {path} {
 }
 
 # outcome and failure count
-# A file that fails to load, a skipped test and a listed miss that now passes each count as a
-# failure, so no check that cannot run goes unseen.
 proc bohtest::report {misses} {
     variable results
     variable label
@@ -112,7 +112,8 @@ proc bohtest::report {misses} {
     set load_failed 0
     set ran         {}
 
-    # tally
+    # A file that fails to load, a skipped test and a listed miss that now passes each count as
+    # a failure, so no check that cannot run goes unseen.
     foreach result $results {
         lassign $result name outcome detail
         dict set ran $name 1
@@ -152,8 +153,7 @@ proc bohtest::report {misses} {
     return $failed
 }
 
-
-# outcome of the files against the known misses, then the scratch folder removed
+# outcome and cleanup
 proc bohtest::finish {scratch} {
     variable here
     set failed [bohtest::report [bohtest::read_misses [file join $here known_misses.txt]]]
@@ -161,10 +161,12 @@ proc bohtest::finish {scratch} {
     return $failed
 }
 
-# Every step runs under catch and the exit code is set here, because Magic exits 0 after a
-# script error of its own.
+# exit code of the run
 proc bohtest::exit_after {script} {
     variable label
+
+    # Every step runs under catch and the exit code is set here, because Magic exits 0 after a
+    # script error of its own.
     if {[catch {uplevel #0 $script} failed]} {
         puts "FAILED all.tcl: $::errorInfo"
         puts "$label: 0 passed, 1 failed"

@@ -10,7 +10,7 @@ namespace eval anatest {
     variable cases [file join $root tests cases analysis]
 }
 
-# scratch file with given text
+# scratch file
 proc anatest::scratch_file {name text} {
     set path [file join [tcltest::temporaryDirectory] $name]
     file mkdir [file dirname $path]
@@ -20,7 +20,7 @@ proc anatest::scratch_file {name text} {
     return $path
 }
 
-# error message of a script, or "no error"
+# script error message
 proc anatest::error_of {script} {
     if {[catch {uplevel 1 $script} message]} {
         return $message
@@ -28,12 +28,12 @@ proc anatest::error_of {script} {
     return "no error"
 }
 
-# relative difference
+# relative tolerance check
 proc anatest::within {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-# analysis on the round fixtures, any option replaced
+# analysis on round fixtures
 proc anatest::fixture_setup {args} {
     variable cases
     analysis::setup {*}[dict merge [dict create \
@@ -43,9 +43,9 @@ proc anatest::fixture_setup {args} {
         -limits  [file join $cases limits.toml]] $args]
 }
 
-# figures of a signoff run
+# signoff run figures
 
-# fields of one CSV line, quotes removed
+# CSV line fields
 proc anatest::split_csv {line} {
     set fields {}
     set field  ""
@@ -75,7 +75,7 @@ proc anatest::split_csv {line} {
     return $fields
 }
 
-# values of a row at a corner, and at a condition such as iph=1n if one is given
+# row values at a corner
 proc anatest::figure_values {path row corner {at ""}} {
     if {![file exists $path]} {
         error "figures: no $path; the signoff run writes it"
@@ -84,7 +84,7 @@ proc anatest::figure_values {path row corner {at ""}} {
     set lines [split [string trim [read $channel]] \n]
     close $channel
 
-    # header
+    # header columns
     set header [anatest::split_csv [string trim [lindex $lines 0]]]
     foreach column {row where value} {
         set index($column) [lsearch -exact $header $column]
@@ -93,7 +93,7 @@ proc anatest::figure_values {path row corner {at ""}} {
         }
     }
 
-    # The where field starts with the corner, then a comma or the values of at.
+    # The where field holds the corner, then a comma or the conditions (iph=1n).
     set found {}
     foreach line [lrange $lines 1 end] {
         set fields [anatest::split_csv [string trim $line]]
@@ -110,7 +110,7 @@ proc anatest::figure_values {path row corner {at ""}} {
     return $found
 }
 
-# the one value of a row at a corner
+# single row value
 proc anatest::figure {path row corner {at ""}} {
     set found [anatest::figure_values $path $row $corner $at]
     set place [string trim "$corner $at"]
@@ -123,7 +123,7 @@ proc anatest::figure {path row corner {at ""}} {
     return [lindex $found 0]
 }
 
-# verdict of a signed-off value against its hand estimate
+# verdict against the hand estimate
 proc anatest::judge_figure {value hand tolerance unit} {
     set ratio   [expr {$value / $hand}]
     set percent [expr {round(100 * $tolerance)}]
