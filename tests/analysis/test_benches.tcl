@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# test_benches.tcl  Bench measurement code on a stand-in pixel
+# test_benches.tcl  Testbench measurement code on a stand-in pixel
 #------------------------------------------------------------------------------
 
 namespace import -force ::tcltest::*
@@ -11,13 +11,10 @@ namespace eval anatest {
 }
 
 #------------------------------------------------------------------------------
-# helpers
+# testbench helpers
 #------------------------------------------------------------------------------
 
-# Deck of a bench on the stand-in: the netlisted bench with the stand-in in
-# place of the pixel and without the bias cell and its sources, which would
-# load the stand-in's supply; its own includes made absolute, the photocurrent
-# source replaced by PHOTO if one is given, and PARAMS on the pixel instance.
+# testbench deck on the stand-in
 proc anatest::bench_deck {bench params iph photo} {
     variable standin
     variable root
@@ -39,6 +36,8 @@ proc anatest::bench_deck {bench params iph photo} {
                     set state user
                     continue
                 }
+                # The bias cell and its sources are left out, because they would load the
+                # stand-in's supply.
                 if {![string match xdut* $line] && [regexp {\m(vb_\w+|vdd_bias)\M} $line]} {
                     continue
                 }
@@ -83,7 +82,7 @@ proc anatest::bench_deck {bench params iph photo} {
     return [join $deck \n]\n
 }
 
-# figures a bench prints on the stand-in, name to list of values
+# printed figures by name
 proc anatest::bench_run {bench params {iph 1n} {photo ""}} {
     variable runs
     if {[auto_execok ngspice] eq ""} {
@@ -107,7 +106,7 @@ proc anatest::bench_run {bench params {iph 1n} {photo ""}} {
     return $figures
 }
 
-# single printed value, or "none"
+# single printed value
 proc anatest::printed {figures name} {
     if {![dict exists $figures $name]} {
         return none
@@ -119,12 +118,12 @@ proc anatest::printed {figures name} {
     return [lindex $values 0]
 }
 
-# value within an absolute tolerance
+# absolute tolerance check
 proc anatest::near {value expected tolerance} {
     expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}
 }
 
-# rows of the locked limits, figure to list of min and max ("" where absent)
+# locked limit rows
 proc anatest::rows {} {
     variable limits
     set channel [open $limits r]
@@ -147,7 +146,7 @@ proc anatest::rows {} {
     return $rows
 }
 
-# verdict of a bench's printed figures against every row of its figures
+# verdict against the limits
 proc anatest::judged {bench figures} {
     dict for {figure bounds} [anatest::rows] {
         lassign [split $figure .] name value_name
@@ -170,17 +169,17 @@ proc anatest::judged {bench figures} {
 }
 
 #------------------------------------------------------------------------------
-# threshold
+# threshold testbench
 #------------------------------------------------------------------------------
 
 # The ramps run from t_up = 0.1 ms and t_down = 7.2 ms with tau = 10 ms, and an
 # output crosses vdd/2 5 ns after its pulse starts. An ON pulse starting at
-# t_up + tau ln(1 + ON / 100) - 5 ns meets the photocurrent at (1 + ON / 100) iph;
-# an OFF pulse at t_down + tau ln(1 / (1 - OFF / 100)) - 5 ns meets
+# t_up + tau ln(1 + ON / 100) - 5 ns meets the photocurrent at (1 + ON / 100) iph,
+# and an OFF pulse at t_down + tau ln(1 / (1 - OFF / 100)) - 5 ns meets
 # (1 - OFF / 100) iph.
-proc anatest::threshold_events {on_pct off_pct} {
-    set on  [expr {100e-6 + 10e-3 * log(1 + $on_pct / 100.0) - 5e-9}]
-    set off [expr {7.2e-3 + 10e-3 * log(1 / (1 - $off_pct / 100.0)) - 5e-9}]
+proc anatest::threshold_events {on_percent off_percent} {
+    set on  [expr {100e-6 + 10e-3 * log(1 + $on_percent / 100.0) - 5e-9}]
+    set off [expr {7.2e-3 + 10e-3 * log(1 / (1 - $off_percent / 100.0)) - 5e-9}]
     return "on1=$on off1=$off"
 }
 
@@ -192,7 +191,6 @@ test benches-threshold-values {30 % and 25 % from events placed on the ramps} -b
          [anatest::judged threshold $figures]
 } -result {1 1 pass}
 
-# 45.5 % and 14.5 %, each just past its row
 test benches-threshold-past-limits {45.5 % ON and 14.5 % OFF fail the rows} -body {
     set figures [anatest::bench_run threshold [anatest::threshold_events 45.5 14.5]]
     list [anatest::near [anatest::printed $figures on_pct] 45.5 0.01] \
@@ -206,19 +204,19 @@ test benches-threshold-no-event {no event prints no threshold} -body {
          [anatest::judged threshold $figures]
 } -result {none none fail}
 
-# pulses of half height never cross vdd/2
+# half-height pulses
 test benches-threshold-garbled {outputs that never reach vdd/2 print no threshold} -body {
     set figures [anatest::bench_run threshold "on1=3m off1=10m high=0.5"]
     list [anatest::printed $figures on_pct] [anatest::printed $figures off_pct]
 } -result {none none}
 
 #------------------------------------------------------------------------------
-# latency
+# latency testbench
 #------------------------------------------------------------------------------
 
 # The steps start at t_on = 0.2 ms and t_off = 1.4 ms and take 1 us, so the
-# latency counts from 0.2005 ms and 1.4005 ms to the crossing 5 ns into a pulse:
-# pulses at 208.495 us and 1413.495 us give 8 us and 13 us.
+# latency counts from 0.2005 ms and 1.4005 ms to the crossing 5 ns into a pulse.
+# Pulses at 208.495 us and 1413.495 us give 8 us and 13 us.
 test benches-latency-values {8 us and 13 us from pulses after the steps} -body {
     set figures [anatest::bench_run latency "on1=208.495u off1=1413.495u"]
     list [anatest::near [anatest::printed $figures on_us] 8.0 0.001] \
@@ -226,7 +224,6 @@ test benches-latency-values {8 us and 13 us from pulses after the steps} -body {
          [anatest::judged latency $figures]
 } -result {1 1 pass}
 
-# 50.5 us, just past the row
 test benches-latency-past-limit {50.5 us fails the row} -body {
     set figures [anatest::bench_run latency "on1=250.995u off1=1413.495u"]
     list [anatest::near [anatest::printed $figures on_us] 50.5 0.001] \
@@ -240,14 +237,14 @@ test benches-latency-no-event {no event prints no latency} -body {
 } -result {none none fail}
 
 #------------------------------------------------------------------------------
-# leak
+# leak testbench
 #------------------------------------------------------------------------------
 
 # The output starts at 0.64 V at 50 us and drifts by D V/s. The first window
 # (0.55 to 2.55 ms) averages 0.64 + 1.5e-3 D, and the slope of a straight line is
-# D. Falling at 0.01 V/s towards the ON trip at 0.52 V:
-# rate = 0.01 / (0.639985 - 0.52) = 0.083344 Hz. Rising at 0.01 V/s towards the
-# OFF trip at 0.8 V: rate = 0.01 / (0.8 - 0.640015) = 0.062506 Hz.
+# D. Falling at 0.01 V/s towards the ON trip at 0.52 V gives a rate of
+# 0.01 / (0.639985 - 0.52) = 0.083344 Hz, and rising at 0.01 V/s towards the OFF
+# trip at 0.8 V gives 0.01 / (0.8 - 0.640015) = 0.062506 Hz.
 proc anatest::leak_params {drift} {
     return "drift=$drift on1=21m t_trip_on=21m trip_on=0.52 off1=23m t_trip_off=23m trip_off=0.8"
 }
@@ -263,14 +260,14 @@ test benches-leak-rising {rising drift against the OFF trip} -body {
     anatest::near [anatest::printed $figures rate_hz] 0.062506 1e-5
 } -result 1
 
-# -0.1213 V/s: 0.1213 / (0.64 - 1.5e-3 * 0.1213 - 0.52) = 1.01237 Hz, just past the row
+# -0.1213 V/s gives 0.1213 / (0.64 - 1.5e-3 * 0.1213 - 0.52) = 1.01237 Hz, just past the limit
 test benches-leak-past-limit {1.012 Hz fails the row} -body {
     set figures [anatest::bench_run leak [anatest::leak_params -0.1213]]
     list [anatest::near [anatest::printed $figures rate_hz] 1.01237 1e-4] \
          [anatest::judged leak $figures]
 } -result {1 fail}
 
-# an ON event 10 ms into the hold: 1 / (10.05 ms + 5 ns - 50 us) = 99.99995 Hz
+# an ON event 10 ms into the hold gives 1 / (10.05 ms + 5 ns - 50 us) = 99.99995 Hz
 test benches-leak-event-in-hold {an event within the hold gives its rate} -body {
     set figures [anatest::bench_run leak "on1=10.05m"]
     list [anatest::near [anatest::printed $figures rate_hz] 99.99995 1e-3] \
@@ -283,11 +280,11 @@ test benches-leak-no-trip {a drift without its trip event prints no rate} -body 
 } -result {none fail}
 
 #------------------------------------------------------------------------------
-# static
+# static testbench
 #------------------------------------------------------------------------------
 
-# The supply carries idd and the photocurrent of 1 nA: 29 nA gives 30 nA,
-# 39.5 nA gives 40.5 nA, just past the row.
+# The supply carries idd and the photocurrent of 1 nA, so 29 nA reads 30 nA and
+# 39.5 nA reads 40.5 nA, just past the limit.
 test benches-static-value {30 nA from 29 nA and the photocurrent} -body {
     set figures [anatest::bench_run static "idd=29n"]
     list [anatest::near [anatest::printed $figures idd_na] 30.0 1e-3] \
@@ -306,7 +303,7 @@ test benches-static-event {an event in the window prints no current} -body {
 } -result none
 
 #------------------------------------------------------------------------------
-# rearm
+# rearm testbench
 #------------------------------------------------------------------------------
 
 # iph = 1 nA rises as 4^((t - 1 ms) / 20 ms) to 21 ms and falls back by 41 ms.
@@ -339,9 +336,10 @@ test benches-rearm-values {every event against the previous one} -body {
          [anatest::judged rearm $figures]
 } -result {4 3 1 4 3 pass}
 
-# Review case: 5 nA rising to 8 nA by 21 ms and falling to 4 nA by 41 ms. ON at
-# 6.4 nA (10.333 ms) after the reset at 5 nA is 28 %; OFF at 4.7 nA (37.5 ms)
-# after the reset at 6.4 nA is 26.5625 %; no reset follows, so each count is 1.
+# One event each way on a slow ramp, 5 nA rising to 8 nA by 21 ms and falling to
+# 4 nA by 41 ms. ON at 6.4 nA (10.333 ms) after the reset at 5 nA is 28 %, OFF at
+# 4.7 nA (37.5 ms) after the reset at 6.4 nA is 26.5625 %, and no reset follows,
+# so each count is 1.
 test benches-rearm-review-case {one event each way fails the counts} -body {
     set figures [anatest::bench_run rearm "on1=10.333328m off1=37.499995m" 5n \
         {iph pd sink pwl(0 5n 1m 5n 21m 8n 41m 4n 42m 4n)}]
@@ -352,7 +350,7 @@ test benches-rearm-review-case {one event each way fails the counts} -body {
          [anatest::judged rearm $figures]
 } -result {1 1 1 1 fail}
 
-# three ON events of 30 % and then one of 45.5 %, each count at its row
+# two ON events of 30 % and one of 45.5 %, each count at its limit
 proc anatest::rearm_past {} {
     set ratio [expr {20e-3 / log(4)}]
     set params {}
@@ -375,7 +373,7 @@ test benches-rearm-past-limit {a 45.5 % event fails the row} -body {
          [anatest::judged rearm $figures]
 } -match regexp -result {^45\.(49\d*|5\d*) 3 fail$}
 
-# three ON events at 1.3^k nA, then two OFF events at 1.3^3 0.75^j nA, one short of the row
+# three ON events at 1.3^k nA, then two OFF events at 1.3^3 0.75^j nA, one short of the limit
 test benches-rearm-two-events {two OFF events fail the count} -body {
     set ratio [expr {20e-3 / log(4)}]
     set params {}
