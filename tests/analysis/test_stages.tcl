@@ -7,7 +7,7 @@ source [file join $anatest::root analysis analysis.tcl]
 
 set stage_cases $anatest::cases
 
-# fixture table with one change, as a scratch file
+# edited fixture table
 proc anatest::stage_table {name script} {
     set devices [analysis::read_variable [file join $::stage_cases devices.tcl] devices]
     eval $script
@@ -18,36 +18,36 @@ proc anatest::stage_table {name script} {
 # device laws
 #------------------------------------------------------------------------------
 
-# 10 nA at vgs_1n 0.40 V, kappa 0.75, U_T 0.025: 0.40 + 0.025/0.75 ln 10 = 0.476753 V
+# 10 nA at vgs_1n 0.40 V, kappa 0.75 and U_T 0.025 gives 0.40 + 0.025/0.75 ln 10 = 0.476753 V
 test stage-vgs-plain {V_GS of Mb1 at 10 nA with its source on the bulk} -setup {
     anatest::fixture_setup
 } -body {
     format %.6g [analysis::vgs hand Mb1 10e-9]
 } -result 0.476753
 
-# V_SB 0.2 V: vgs_1n 0.45 V, kappa 0.775; 0.45 + 0.025/0.775 ln 10 = 0.524277 V
+# V_SB 0.2 V sets vgs_1n 0.45 V and kappa 0.775, so 0.45 + 0.025/0.775 ln 10 = 0.524277 V
 test stage-vgs-body {V_GS of Mb1 at 10 nA and V_SB 0.2 V, halfway along the first segment} -setup {
     anatest::fixture_setup
 } -body {
     format %.6g [analysis::vgs hand Mb1 10e-9 0.2]
 } -result 0.524277
 
-# V_SB 1.0 V on the 0.4-0.8 V segment: vgs_1n 0.55 + 0.2 x 0.125 = 0.575 V,
-# kappa 0.82 + 0.2 x 0.05 = 0.83; 0.575 + 0.025/0.83 ln 10 = 0.644355 V
+# V_SB 1.0 V extends the 0.4 to 0.8 V segment to vgs_1n 0.55 + 0.2 x 0.125 = 0.575 V and
+# kappa 0.82 + 0.2 x 0.05 = 0.83, so 0.575 + 0.025/0.83 ln 10 = 0.644355 V
 test stage-vgs-beyond {V_GS of Mb1 at V_SB 1.0 V extends the last segment} -setup {
     anatest::fixture_setup
 } -body {
     format %.6g [analysis::vgs hand Mb1 10e-9 1.0]
 } -result 0.644355
 
-# Minv has two units, 0.5 nA each: 0.40 + 0.025/0.75 ln 0.5 = 0.376895 V
+# Minv has two units of 0.5 nA each, so 0.40 + 0.025/0.75 ln 0.5 = 0.376895 V
 test stage-vgs-units {V_GS of Minv at 1 nA shares the current over its two units} -setup {
     anatest::fixture_setup
 } -body {
     format %.6g [analysis::vgs hand Minv 1e-9]
 } -result 0.376895
 
-# 0.45 V on Mb1: 1 nA exp(0.75 x 0.05/0.025) = 1 nA e^1.5 = 4.48169 nA
+# 0.45 V on Mb1 gives 1 nA exp(0.75 x 0.05/0.025) = 1 nA e^1.5 = 4.48169 nA
 test stage-current-plain {drain current of Mb1 at V_GS 0.45 V} -setup {
     anatest::fixture_setup
 } -body {
@@ -62,7 +62,7 @@ test stage-current-inverse {current at the V_GS of a current gives that current}
         [format %.6g [analysis::current hand Mb1 [analysis::vgs hand Mb1 3e-9 0.3] 0.3]]
 } -result {0.509877 3e-09}
 
-# points (0, 0) (1, 10) (3, 20): x 0.5 gives 5, x 2 gives 10 + 1 x 5 = 15
+# through (0, 0) (1, 10) (3, 20), x 0.5 gives 5 and x 2 gives 10 + 1 x 5 = 15
 test stage-interpolate-inside {piecewise-linear value on each segment} -body {
     set points {0 0 1 10 3 20}
     list [analysis::interpolate $points 0.5] [analysis::interpolate $points 2.0]
@@ -78,14 +78,14 @@ test stage-interpolate-short {a single point is refused} -body {
     anatest::error_of { analysis::interpolate {0 1} 0.5 }
 } -result {analysis: interpolation needs two points}
 
-# i0_sq 1e-15 A: Mlogn 1.0/0.5 x 1 = 2 squares, 2e-15 A; Minv 1.0/4.0 x 2 = 0.5 square, 5e-16 A
+# i0_sq 1e-15 A gives Mlogn 1.0/0.5 x 1 = 2 squares, 2e-15 A, and Minv 1.0/4.0 x 2 = 0.5 square, 5e-16 A
 test stage-off-current {off current scales with W/L and units} -setup {
     anatest::fixture_setup
 } -body {
     list [format %.6g [analysis::off_current hand Mlogn]] [format %.6g [analysis::off_current hand Minv]]
 } -result {2e-15 5e-16}
 
-# Minv: 1 nA / (2e-7 x 0.25 x 2) = 0.01; Mdp: 10 nA / (1e-7 x 1) = 0.1
+# Minv 1 nA / (2e-7 x 0.25 x 2) = 0.01 and Mdp 10 nA / (1e-7 x 1) = 0.1
 test stage-inversion {inversion coefficient over the specific current of all squares} -setup {
     anatest::fixture_setup
 } -body {
@@ -113,7 +113,7 @@ test stage-fixed-point-none {a script without a fixed point stops with an error}
 # photoreceptor and follower
 #------------------------------------------------------------------------------
 
-# pd is V_GS of Mn at i_pr 1 nA, 0.40 V; Mfb at V_SB 0.40 V: 0.40 + 0.40 + 0.025/0.80 ln 10 = 0.871956 V
+# pd is V_GS of Mn at i_pr 1 nA, 0.40 V, and Mfb at V_SB 0.40 V gives 0.40 + 0.40 + 0.025/0.80 ln 10 = 0.871956 V
 test stage-photoreceptor-levels {pd and Vpr at 10 nA} -setup {
     anatest::fixture_setup
 } -body {
@@ -121,7 +121,7 @@ test stage-photoreceptor-levels {pd and Vpr at 10 nA} -setup {
     list [format %.6g [dict get $levels pd]] [format %.6g [dict get $levels vpr]]
 } -result {0.4 0.871956}
 
-# kappa of Mfb at its source, pd 0.40 V, is 0.80: 0.80 x 1 nA / 0.025 = 3.2e-8 S
+# kappa of Mfb at its source, pd 0.40 V, is 0.80, so 0.80 x 1 nA / 0.025 = 3.2e-8 S
 test stage-photoreceptor-gm {feedback transconductance takes kappa at pd} -setup {
     anatest::fixture_setup
 } -body {
@@ -135,7 +135,7 @@ test stage-photoreceptor-loop-gain {loop gain of Mn against Mpr} -setup {
     format %.5g [analysis::photoreceptor::loop_gain hand]
 } -result 300
 
-# C_pr 2 x 6.32 fF, C_pd 1e-15 x 4^2 + 4 fF = 20 fF:
+# C_pr 2 x 6.32 fF and C_pd 1e-15 x 4^2 + 4 fF = 20 fF give
 # 3.2e-8 / (2 pi (12.64 fF + 20 fF / 301)) = 4.0082e5 Hz
 test stage-photoreceptor-bandwidth {bandwidth at 1 nA} -setup {
     anatest::fixture_setup
@@ -143,17 +143,18 @@ test stage-photoreceptor-bandwidth {bandwidth at 1 nA} -setup {
     format %.5g [analysis::photoreceptor::bandwidth hand 1e-9]
 } -result 4.0082e+05
 
-# Vpr 0.871956 V; above 0.4 V the V_GS of Msf1 at 1 nA is 0.35 + 0.125 Vp+:
-# (0.871956 - 0.35) / 1.125 = 0.463961 V
+# Vpr is 0.871956 V and above 0.4 V the V_GS of Msf1 at 1 nA is 0.35 + 0.125 Vp+, so
+# Vp+ = (0.871956 - 0.35) / 1.125 = 0.463961 V
 test stage-follower-vpp {Vp+ at 10 nA with Msf1's body effect} -setup {
     anatest::fixture_setup
 } -body {
     format %.6g [analysis::follower::vpp hand 10e-9]
 } -result 0.463961
 
-# at 0.1 nA Vpr = 0.80 + 0.03125 ln 0.1 = 0.728044 V, Vp+ = (0.728044 - 0.30) / 1.25 = 0.342435 V,
-# kappa of Msf1 0.75 + 0.125 x 0.342435 = 0.792804: 0.025 x 0.792804 / 0.80 = 0.0247751 V; Mfb at
-# IC 0.1 nA / 0.5 uA = 2e-4, EKV slope 0.0141421 / (1 - e^-0.0141421) = 1.007086: 0.0249507 V
+# At 0.1 nA Vpr = 0.80 + 0.03125 ln 0.1 = 0.728044 V, Vp+ = (0.728044 - 0.30) / 1.25 = 0.342435 V
+# and kappa of Msf1 0.75 + 0.125 x 0.342435 = 0.792804, so 0.025 x 0.792804 / 0.80 = 0.0247751 V.
+# Mfb at IC 0.1 nA / 0.5 uA = 2e-4 has EKV slope 0.0141421 / (1 - e^-0.0141421) = 1.007086,
+# which gives 0.0249507 V.
 test stage-follower-slope {Vp+ per e-fold of current, kappa of Msf1 over kappa of Mfb} -setup {
     anatest::fixture_setup
 } -body {
@@ -161,10 +162,10 @@ test stage-follower-slope {Vp+ per e-fold of current, kappa of Msf1 over kappa o
 } -result 0.0249507
 
 #------------------------------------------------------------------------------
-# surround
+# surround stage
 #------------------------------------------------------------------------------
 
-# Vp+ 0.40 V at 1 nA: 2 units x 1 nA exp(0.75 (0.40 - 0.40) / 0.025) = 2 nA
+# Vp+ 0.40 V at 1 nA gives 2 units x 1 nA exp(0.75 (0.40 - 0.40) / 0.025) = 2 nA
 test stage-surround-inverter {inverter current at 1 nA} -setup {
     anatest::fixture_setup
 } -body {
@@ -178,21 +179,21 @@ test stage-surround-vpm {Vp- across the diode load at 2 nA} -setup {
     format %.6g [analysis::surround::vpm hand 1e-9]
 } -result 0.875245
 
-# Vs = 0.875245 - (0.35 + 0.125 Vs): (0.875245 - 0.35) / 1.125 = 0.466884 V
+# Vs = 0.875245 - (0.35 + 0.125 Vs) solves to (0.875245 - 0.35) / 1.125 = 0.466884 V
 test stage-surround-vs {Vs with Msf2's body effect} -setup {
     anatest::fixture_setup
 } -body {
     format %.6g [analysis::surround::vs hand 1e-9]
 } -result 0.466884
 
-# kappa of Minv over Md times kappa of Msf2 at Vs: 0.75 / 0.70 x 0.80 = 0.857143
+# kappa of Minv over Md times kappa of Msf2 at Vs, 0.75 / 0.70 x 0.80 = 0.857143
 test stage-surround-gain {gain from Vp+ to Vs} -setup {
     anatest::fixture_setup
 } -body {
     format %.6g [analysis::surround::gain hand 1e-9]
 } -result 0.857143
 
-# hand: 1000 x 199/1 + 1000 = 2e5 ohm; hot: 1200 x 199 + 2200 = 2.41e5 ohm
+# 1000 x 199/1 + 1000 = 2e5 ohm at hand and 1200 x 199 + 2200 = 2.41e5 ohm hot
 test stage-surround-link {link resistance from squares and ends} -setup {
     anatest::fixture_setup
 } -body {
@@ -200,7 +201,7 @@ test stage-surround-link {link resistance from squares and ends} -setup {
         [format %.6g [analysis::surround::link_resistance hot]]
 } -result {200000 241000}
 
-# 1 nA / 0.025 = 4e-8 S; 3 nA / 0.025 = 1.2e-7 S
+# 1 nA / 0.025 = 4e-8 S and 3 nA / 0.025 = 1.2e-7 S
 test stage-surround-conductance {G = i_sf2 / U_T, or of a given current} -setup {
     anatest::fixture_setup
 } -body {
@@ -217,15 +218,15 @@ test stage-surround-space-zero {a space constant without resistance is refused} 
     anatest::error_of { analysis::surround::space_constant 0 1e-7 }
 } -result {analysis: the space constant needs positive R and G}
 
-# R G 0.008: lambda = (2.008 - sqrt(0.008 x 4.008)) / 2 = 0.914468, -1/ln lambda = 11.184,
+# R G 0.008 gives lambda = (2.008 - sqrt(0.008 x 4.008)) / 2 = 0.914468, -1/ln lambda = 11.184,
 # against 1 / sqrt(0.008) = 11.180
 test stage-surround-chain-small {chain constant meets 1 / sqrt(R G) for small R G} -body {
     set chain [analysis::surround::chain_constant 2e5 4e-8]
     list [format %.5g $chain] [anatest::within $chain [analysis::surround::space_constant 2e5 4e-8] 1e-3]
 } -result {11.184 1}
 
-# R G 1: lambda + 1/lambda = 3, lambda = (3 - sqrt 5) / 2 = 0.381966, -1/ln lambda = 1.03904;
-# R G 2: lambda = 2 - sqrt 3 = 0.267949, -1/ln lambda = 0.759326
+# R G 1 gives lambda + 1/lambda = 3, lambda = (3 - sqrt 5) / 2 = 0.381966, -1/ln lambda = 1.03904.
+# R G 2 gives lambda = 2 - sqrt 3 = 0.267949, -1/ln lambda = 0.759326.
 test stage-surround-chain-exact {chain constant from lambda + 1/lambda = 2 + R G} -body {
     list [format %.6g [analysis::surround::chain_constant 1.0 1.0]] \
         [format %.6g [analysis::surround::chain_constant 1.0 2.0]]
@@ -264,7 +265,7 @@ test stage-differencing-open-loop {open-loop gain of Mdp against Mdn} -setup {
     format %.5g [analysis::differencing::open_loop_gain hand]
 } -result 280
 
-# feedback 12.64 / 267.44 = 0.047263: 10 / (1 + 1 / (280 x 0.047263)) = 9.2974
+# feedback 12.64 / 267.44 = 0.047263 gives 10 / (1 + 1 / (280 x 0.047263)) = 9.2974
 test stage-differencing-closed-loop {closed-loop gain with the finite open-loop gain} -setup {
     anatest::fixture_setup
 } -body {
@@ -279,7 +280,7 @@ test stage-differencing-gain-needed {open-loop gain for 90 % of C1 / C2} -setup 
 } -result 190.42
 
 # 9.2974 x (20 - 20 x 0.857143 x 0.0039841) / 20 = 9.2657
-test stage-differencing-bench {single-pixel bench gain} -setup {
+test stage-differencing-bench {single-pixel testbench gain} -setup {
     anatest::fixture_setup
 } -body {
     format %.5g [analysis::differencing::bench_gain hand 1e-9]
@@ -300,10 +301,10 @@ test stage-differencing-area {MIM area of the amplifier} -setup {
 } -result 168
 
 #------------------------------------------------------------------------------
-# comparator
+# comparator stage
 #------------------------------------------------------------------------------
 
-# IC 1e-8: ln 1e-8 = -18.4207; IC 1e-6: 2 ln(e^0.001 - 1) = -13.8145 against ln 1e-6 = -13.8155
+# ln 1e-8 = -18.4207 at IC 1e-8, and 2 ln(e^0.001 - 1) = -13.8145 at IC 1e-6 against ln 1e-6 = -13.8155
 test stage-comparator-drive-weak {drive in weak inversion is ln IC} -body {
     list [format %.6g [analysis::comparator::drive 1e-8]] \
         [anatest::within [analysis::comparator::drive 1e-6] [expr {log(1e-6)}] 1e-4]
@@ -318,7 +319,7 @@ test stage-comparator-drive-zero {a zero inversion coefficient is refused} -body
     anatest::error_of { analysis::comparator::drive 0 }
 } -result {analysis: an inversion coefficient must be positive, not 0}
 
-# ispec of Mdp 1e-7 A; IC 10 nA / 1e-7 = 0.1 against 1 nA / 1e-7 = 0.01:
+# ispec of Mdp 1e-7 A, IC 10 nA / 1e-7 = 0.1 against 1 nA / 1e-7 = 0.01, so
 # 0.025/0.70 x (2 ln(e^0.316228 - 1) - 2 ln(e^0.1 - 1)) = 0.035714 x (-1.97803 + 4.50434) = 0.090225 V
 test stage-comparator-trip-on {ON trip, downwards from the reset level} -setup {
     anatest::fixture_setup
@@ -326,7 +327,7 @@ test stage-comparator-trip-on {ON trip, downwards from the reset level} -setup {
     format %.5g [analysis::comparator::trip hand on]
 } -result 0.090225
 
-# OFF sink 0.4 nA over 4 units, IC 0.001: -0.035714 x (-6.87605 + 4.50434) = 0.084704 V
+# OFF sink 0.4 nA over 4 units, IC 0.001, gives -0.035714 x (-6.87605 + 4.50434) = 0.084704 V
 test stage-comparator-trip-off {OFF trip, upwards from the reset level} -setup {
     anatest::fixture_setup
 } -body {
@@ -334,8 +335,8 @@ test stage-comparator-trip-off {OFF trip, upwards from the reset level} -setup {
 } -result 0.084704
 
 # volts per e-fold 9.2657 x 0.025 = 0.231642 V times the EKV slope of Mfb at IC 2e-3,
-# 0.0447214 / (1 - e^-0.0447214) = 1.022527: 0.236860 V; x = 0.090225 / 0.236860 = 0.380921,
-# (e^x - 1) x 100 = 46.363 %
+# 0.0447214 / (1 - e^-0.0447214) = 1.022527, is 0.236860 V. x = 0.090225 / 0.236860 = 0.380921
+# gives (e^x - 1) x 100 = 46.363 %
 test stage-comparator-threshold-on {ON threshold without dark current} -setup {
     anatest::fixture_setup
 } -body {
@@ -349,8 +350,8 @@ test stage-comparator-threshold-off {OFF threshold without dark current} -setup 
     format %.5g [analysis::comparator::threshold hand off 1e-9]
 } -result 30.066
 
-# 0.1 nA dark at 1 nA: Mfb at IC 2.2e-3 has EKV slope 1.023635, 0.237117 V per e-fold;
-# x = 0.380503 and 0.357223, scaled by 1.1: 46.303 x 1.1 = 50.933, 30.038 x 1.1 = 33.042
+# With 0.1 nA dark at 1 nA, Mfb at IC 2.2e-3 has EKV slope 1.023635, 0.237117 V per e-fold.
+# x = 0.380503 and 0.357223, scaled by 1.1, give 46.303 x 1.1 = 50.933 and 30.038 x 1.1 = 33.042
 test stage-comparator-threshold-dark {thresholds with dark current} -setup {
     anatest::fixture_setup -devices [anatest::stage_table dark {
         dict set devices hand kit dantenna_leak 1e-10
@@ -360,12 +361,12 @@ test stage-comparator-threshold-dark {thresholds with dark current} -setup {
         [format %.5g [analysis::comparator::threshold hand off 1e-9]]
 } -result {50.933 33.042}
 
-# equal tau: (1 + t/tau) e^(-t/tau) = 0.5 at t = 1.67835 tau
+# with equal tau, (1 + t/tau) e^(-t/tau) = 0.5 at t = 1.67835 tau
 test stage-comparator-cascade-equal {cascade time of two equal stages} -body {
     anatest::within [analysis::comparator::cascade_time 1e-6 1e-6 0.5] 1.67835e-6 1e-3
 } -result 1
 
-# tau 2 and 1: 1 - (2 e^(-t/2) - e^-t) = 0.25 where e^(-t/2) = 0.5, t = 2 ln 2 = 1.38629
+# with tau 2 and 1, 1 - (2 e^(-t/2) - e^-t) = 0.25 where e^(-t/2) = 0.5, t = 2 ln 2 = 1.38629
 test stage-comparator-cascade-unequal {cascade time, either stage first} -body {
     list [format %.6g [analysis::comparator::cascade_time 2.0 1.0 0.25]] \
         [format %.6g [analysis::comparator::cascade_time 1.0 2.0 0.25]]
@@ -377,24 +378,24 @@ test stage-comparator-cascade-ends {no share takes no time, a whole share is nev
         [analysis::comparator::cascade_time 1.0 2.0 1.5]
 } -result {0.0 Inf Inf}
 
-# final 0.236860 ln 2 = 0.164179 V, share 0.090225 / 0.164179 = 0.54955; tau 1.6665 + 0.39708 us
-# and 16.657 us settle in 15.484 us; slew 10 fF x 1.2 V / (10 nA (e^2.07071 - 1)) = 0.17315 us;
-# 15.657 us
+# final 0.236860 ln 2 = 0.164179 V and share 0.090225 / 0.164179 = 0.54955. Tau 1.6665 + 0.39708 us
+# and 16.657 us settle in 15.484 us, and slew 10 fF x 1.2 V / (10 nA (e^2.07071 - 1)) = 0.17315 us
+# brings it to 15.657 us
 test stage-comparator-latency-on {ON latency of a 2x step at 1 nA} -setup {
     anatest::fixture_setup
 } -body {
     format %.5g [analysis::comparator::latency hand on 1e-9]
 } -result 15.657
 
-# share 0.084704 / 0.164179 = 0.51592 settles in 14.283 us;
-# slew 10 fF x 1.2 V / (0.4 nA (1 - e^-2.22530)) = 33.634 us; 47.916 us
+# share 0.084704 / 0.164179 = 0.51592 settles in 14.283 us, and slew
+# 10 fF x 1.2 V / (0.4 nA (1 - e^-2.22530)) = 33.634 us brings it to 47.916 us
 test stage-comparator-latency-off {OFF latency of a halving step at 1 nA} -setup {
     anatest::fixture_setup
 } -body {
     format %.5g [analysis::comparator::latency hand off 1e-9]
 } -result 47.916
 
-# i_on 100 nA, IC 1: 0.035714 x (1.08265 + 4.50434) = 0.19954 V, past the 0.160562 V step
+# i_on 100 nA at IC 1 gives 0.035714 x (1.08265 + 4.50434) = 0.19954 V, past the 0.160562 V step
 test stage-comparator-latency-unreached {latency is Inf when the trip exceeds the step} -setup {
     anatest::fixture_setup
 } -body {
@@ -405,8 +406,8 @@ test stage-comparator-latency-unreached {latency is Inf when the trip exceeds th
 # leak, budget and mismatch
 #------------------------------------------------------------------------------
 
-# at the 10 mV of the table the share is 1: Mr 1e-16 A, Mx 2 junctions x 2 units x 1e-17 A,
-# gate 0; total 1.4e-16 A
+# At the 10 mV of the table the share is 1, so Mr gives 1e-16 A, Mx 2 junctions x 2 units x
+# 1e-17 A and the gate 0, 1.4e-16 A in all
 test stage-leak-currents {currents into the floating node at a 10 mV step} -setup {
     anatest::fixture_setup
 } -body {
@@ -420,23 +421,23 @@ test stage-leak-gate {gate current of Mdp from its area} -setup {
     format %.5g [dict get [analysis::leak::currents hot 0.025] gate]
 } -result 4e-19
 
-# share (1 - e^-1) / (1 - e^-0.4) = 1.917376: 2.68433e-16 A / 12.64 fF = 0.0212368 V/s down,
-# over the ON trip 0.090225 V: 0.23538 Hz
+# share (1 - e^-1) / (1 - e^-0.4) = 1.917376 gives 2.68433e-16 A / 12.64 fF = 0.0212368 V/s
+# down, and over the ON trip of 0.090225 V a rate of 0.23538 Hz
 test stage-leak-rate-on {a positive step drives the output down to the ON trip} -setup {
     anatest::fixture_setup
 } -body {
     format %.5g [analysis::leak::rate hand 0.025]
 } -result 0.23538
 
-# share (1 - e) / (1 - e^-0.4) = -5.211969: -7.29676e-16 A, 0.0577275 V/s up,
-# over the OFF trip 0.084704 V: 0.68152 Hz
+# share (1 - e) / (1 - e^-0.4) = -5.211969 gives -7.29676e-16 A, 0.0577275 V/s up, and over
+# the OFF trip of 0.084704 V a rate of 0.68152 Hz
 test stage-leak-rate-off {a negative step drives the output up to the OFF trip} -setup {
     anatest::fixture_setup
 } -body {
     format %.5g [analysis::leak::rate hand -0.025]
 } -result 0.68152
 
-# pedestal 1e-16 C / 12.64 fF = 7.9114 mV, share 0.271272 / 0.329680 = 0.822837:
+# pedestal 1e-16 C / 12.64 fF = 7.9114 mV and share 0.271272 / 0.329680 = 0.822837 give
 # 1.15197e-16 A, 9.1137e-3 V/s over 0.090225 V = 0.10101 Hz
 test stage-leak-rate-pedestal {leak rate at the reset pedestal} -setup {
     anatest::fixture_setup
@@ -444,8 +445,8 @@ test stage-leak-rate-pedestal {leak rate at the reset pedestal} -setup {
     format %.5g [analysis::leak::rate hand]
 } -result 0.10101
 
-# inverter 2 nA; ON min(1 nA x 1, 10 nA), OFF min(1 nA x 4, 0.4 nA);
-# logic 10 x (1e-15 x 2 + 1e-15 x 1) = 3e-14 A; clear 0.1 nA x (1/2) / (0.5/2) = 0.2 nA
+# inverter 2 nA, ON min(1 nA x 1, 10 nA), OFF min(1 nA x 4, 0.4 nA),
+# logic 10 x (1e-15 x 2 + 1e-15 x 1) = 3e-14 A and clear 0.1 nA x (1/2) / (0.5/2) = 0.2 nA
 test stage-budget-branches {branch currents at 1 nA} -setup {
     anatest::fixture_setup
 } -body {
@@ -477,22 +478,22 @@ test stage-mismatch-sigma-vt {Pelgrom spread from type, area and units} -setup {
     lmap device {Mdp Mcoff Msf1 Mdn} { format %.6g [analysis::mismatch::sigma_vt hand $device] }
 } -result {0.002 0.001 0.003 0.003}
 
-# pMOS hypot(2, 2) mV = 2.8284 mV; sinks 0.025/0.70 x 0.75/0.025 x hypot(3, 3) mV = 4.5457 mV;
-# hypot = 5.3538 mV
+# pMOS hypot(2, 2) mV = 2.8284 mV and sinks 0.025/0.70 x 0.75/0.025 x hypot(3, 3) mV = 4.5457 mV,
+# 5.3538 mV together
 test stage-mismatch-trip-on {ON trip spread} -setup {
     anatest::fixture_setup
 } -body {
     format %.5g [analysis::mismatch::trip_sigma hand on]
 } -result 0.0053538
 
-# pMOS hypot(2, 1) mV = 2.2361 mV, sinks 4.5457 mV: 5.0659 mV
+# pMOS hypot(2, 1) mV = 2.2361 mV and sinks 4.5457 mV, 5.0659 mV together
 test stage-mismatch-trip-off {OFF trip spread} -setup {
     anatest::fixture_setup
 } -body {
     format %.5g [analysis::mismatch::trip_sigma hand off]
 } -result 0.0050659
 
-# spread in ln I 5.3538 / 236.860 = 0.0226032 and 5.0659 / 236.860 = 0.0213877;
+# spread in ln I 5.3538 / 236.860 = 0.0226032 and 5.0659 / 236.860 = 0.0213877, so
 # ON 1.46363 x 2.26032 = 3.3083 %, OFF (1 - 0.30066) x 2.13877 = 1.4957 %
 test stage-mismatch-threshold-sigma {threshold spread without dark current} -setup {
     anatest::fixture_setup
@@ -501,9 +502,9 @@ test stage-mismatch-threshold-sigma {threshold spread without dark current} -set
         [format %.5g [analysis::mismatch::threshold_sigma hand off 1e-9]]
 } -result {3.3083 1.4957}
 
-# With dark factor d 1.1 the threshold is (e^x - 1) d, whose slope e^x d is d + 0.50933, at
-# 237.117 mV per e-fold: ON 1.60933 x 5.3538 / 237.117 = 3.6337 %; OFF slope e^-x d =
-# 1.1 - 0.33042 = 0.76958, x 5.0659 / 237.117 = 1.6442 %
+# With dark factor d 1.1 the threshold is (e^x - 1) d, whose slope e^x d is d + 0.50933. At
+# 237.117 mV per e-fold ON gives 1.60933 x 5.3538 / 237.117 = 3.6337 %, and OFF with slope
+# e^-x d = 1.1 - 0.33042 = 0.76958 gives 0.76958 x 5.0659 / 237.117 = 1.6442 %
 test stage-mismatch-threshold-sigma-dark {threshold spread with dark current} -setup {
     anatest::fixture_setup -devices [anatest::stage_table dark {
         dict set devices hand kit dantenna_leak 1e-10
@@ -514,10 +515,10 @@ test stage-mismatch-threshold-sigma-dark {threshold spread with dark current} -s
 } -result {3.6337 1.6442}
 
 #------------------------------------------------------------------------------
-# figures
+# event figures
 #------------------------------------------------------------------------------
 
-# 30 %: ON ln 4 / ln 1.3 = 5.28, 5 events; OFF ln 4 / -ln 0.7 = 3.89, 3 events
+# at 30 %, ON ln 4 / ln 1.3 = 5.28 gives 5 events and OFF ln 4 / -ln 0.7 = 3.89 gives 3
 test stage-figures-ramp-events {events on a 4x ramp at a 30 % threshold} -setup {
     rename ::analysis::comparator::threshold ::analysis::comparator::threshold_measured
     proc ::analysis::comparator::threshold {corner edge iph {overrides {}}} { return 30.0 }
@@ -528,5 +529,5 @@ test stage-figures-ramp-events {events on a 4x ramp at a 30 % threshold} -setup 
     rename ::analysis::comparator::threshold_measured ::analysis::comparator::threshold
 } -result {5 3}
 
-# real inputs
+# setup on real inputs
 analysis::setup
