@@ -12,20 +12,19 @@ source [file join $anatest::root analysis simulate.tcl]
 namespace eval anatest {
     variable compare_setup ""   ;# setup error, failing every comparison
     variable compare_runs  {}   ;# run name to its outcome
-    variable comparisons   {}   ;# test name to simulated, hand and ratio
+    variable comparisons   {}   ;# simulated, hand and ratio
 }
 
-# Setup runs here whatever ran before, because other test files set the analysis up on their
-# fixtures.
+# Setup runs again here, because other test files leave the analysis on their fixtures.
 if {[catch {analysis::setup} message]} {
     set anatest::compare_setup $message
 }
 
 #------------------------------------------------------------------------------
-# helpers
+# comparison helpers
 #------------------------------------------------------------------------------
 
-# values every deck draws on
+# shared deck values
 proc anatest::deck_values {} {
     variable compare_setup
     if {$compare_setup ne ""} {
@@ -43,7 +42,7 @@ proc anatest::deck_values {} {
             LOGIC     [analysis::passive logic_off]]]
 }
 
-# measured values of one run; a run shared by two tests is made once
+# cached run values
 proc anatest::run {template corner values keys {tag ""}} {
     variable compare_runs
     set name [join [concat $template $corner $tag] _]
@@ -58,7 +57,7 @@ proc anatest::run {template corner values keys {tag ""}} {
     return $result
 }
 
-# verdict of a simulated value against its hand value
+# verdict against the hand value
 proc anatest::judge {name simulated hand unit {note ""}} {
     variable comparisons
     foreach value [list $simulated $hand] {
@@ -88,7 +87,7 @@ proc anatest::photoreceptor {iph tag} {
     return [anatest::run photoreceptor_ac.cir.in tt_27 $values {kappa gm pd vpr low bandwidth} $tag]
 }
 
-# pixel DC run at 1 nA
+# pixel DC run
 proc anatest::pixel {corner} {
     set values [dict merge [anatest::deck_values] [dict create IPH 1e-9]]
     return [anatest::run pixel_dc.cir.in $corner $values {supply inverter pd vpr vpp vpm vs out}]
@@ -177,7 +176,7 @@ test compare-leak-ff85 {current into the floating node after a reset, ff_85, wit
 } -result {within 30 %}
 
 #------------------------------------------------------------------------------
-# verdict
+# ratio verdict
 #------------------------------------------------------------------------------
 
 test compare-judge-inside {a ratio of 0.71 passes} -body {
@@ -219,7 +218,7 @@ test compare-fit-negative {a negative value fails the fit} -body {
 } -result {analysis: a decay fit needs positive values, not -5e-5 at distance 3}
 
 #------------------------------------------------------------------------------
-# runner
+# simulation runner
 #------------------------------------------------------------------------------
 
 test compare-run-unfilled {a deck with an unfilled placeholder fails naming its run folder} -body {
@@ -243,10 +242,10 @@ test compare-run-missing {a run that prints no value for a named key fails namin
 } -result {analysis: run build/analysis/compare/compare_missing_tt_27: analysis: corner tt_27, deck compare_missing.cir: no value for other in the output}
 
 #------------------------------------------------------------------------------
-# summary
+# comparison summary
 #------------------------------------------------------------------------------
 
-# one line per comparison, so a passing run shows its numbers too
+# one line per comparison
 dict for {name entry} $anatest::comparisons {
     if {![string match compare-* $name]} { continue }
     lassign $entry simulated hand ratio

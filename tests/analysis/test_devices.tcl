@@ -9,7 +9,7 @@ set devices_path [file join $anatest::root analysis devices.tcl]
 set sizes        [analysis::read_sizes]
 set corners      [analysis::read_corners]
 
-# printed measures of one device deck
+# device deck output
 set device_output {
 Note: Compatibility modes selected: hs a
 Circuit: * mfb, sg13_lv_nmos w=1.0u l=2.0u, corner tt_27
@@ -31,7 +31,7 @@ measure: kappa_sb8  0.909361
 Note: Simulation executed from .control section
 }
 
-# committed table with one change, as a scratch file
+# edited table copy
 proc anatest::devices_copy {name script} {
     set devices [analysis::read_variable $::devices_path devices]
     eval $script
@@ -39,7 +39,7 @@ proc anatest::devices_copy {name script} {
 }
 
 #------------------------------------------------------------------------------
-# corners
+# limits file corners
 #------------------------------------------------------------------------------
 
 test devices-corners-limits {the limits file gives five corners and their model sections} -body {

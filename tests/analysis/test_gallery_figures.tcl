@@ -11,16 +11,16 @@ if {[info procs ::analysis::kit_paths] eq ""} {
 namespace eval anatest::gallery {
     variable values  [file join $anatest::root build signoff bohprim spec values.csv]
 
-    # pair, W and L in um
+    # pair, sizes in um
     variable pair_type   sg13_lv_pmos
     variable pair_w      1.5
     variable pair_l      3.2
     variable pair_m      2     ;# units a side
 
-    # mirror
+    # current mirror
     variable ratio       4.0   ;# output units over reference units
 
-    # MIM array, units of C1 over units of C2
+    # MIM array unit ratio
     variable cap_ratio        20.0
     variable cap_tolerance    0.15
 
@@ -30,20 +30,14 @@ namespace eval anatest::gallery {
 }
 
 #------------------------------------------------------------------------------
-# values of the last run
-#------------------------------------------------------------------------------
-
-
-
-#------------------------------------------------------------------------------
 # hand estimates
 #------------------------------------------------------------------------------
 
-# one .param of the kit's lv mismatch library
-proc anatest::gallery::kit_parameter {name} {
+# PDK mismatch parameter
+proc anatest::gallery::pdk_parameter {name} {
     set path [file join [lindex [analysis::kit_paths] 0] sg13g2_moslv_mismatch.lib]
     if {[catch {open $path r} channel]} {
-        error "gallery: cannot read the kit's mismatch parameters: $channel"
+        error "gallery: cannot read the PDK's mismatch parameters: $channel"
     }
     set text [read $channel]
     close $channel
@@ -54,7 +48,7 @@ proc anatest::gallery::kit_parameter {name} {
     return $value
 }
 
-# tt_27 entry of the device table for a type, of a size if given
+# device table entry at tt_27
 proc anatest::gallery::device {type {w ""} {l ""}} {
     set table [analysis::read_variable [file join $anatest::root analysis devices.tcl] devices]
     dict for {name size} [dict get $table sizes] {
@@ -67,28 +61,30 @@ proc anatest::gallery::device {type {w ""} {l ""}} {
     error "gallery: analysis/devices.tcl has no $type [string trim "w $w l $l"]"
 }
 
-# Pelgrom offset spread of the pair in mV, the current factor referred through I / gm = U_T / kappa
+# Pelgrom offset spread in mV
 proc anatest::gallery::offset_sigma {} {
     variable pair_w
     variable pair_l
     variable pair_m
     variable pair_type
     set kind   [string map {sg13_ sg13g2_} $pair_type]
-    set a_vt   [anatest::gallery::kit_parameter ${kind}_delvto_mm]
-    set a_beta [anatest::gallery::kit_parameter ${kind}_factuo_mm]
+    set a_vt   [anatest::gallery::pdk_parameter ${kind}_delvto_mm]
+    set a_beta [anatest::gallery::pdk_parameter ${kind}_factuo_mm]
     set device [anatest::gallery::device $pair_type]
+
+    # The current factor mismatch is referred to the gate through I / gm = U_T / kappa.
     set slope  [expr {[dict get $device ut] / [dict get $device kappa]}]
     set area   [expr {$pair_w * $pair_l * $pair_m}]
     return [expr {1000.0 * sqrt(2.0 * ($a_vt ** 2 + ($slope * $a_beta) ** 2) / $area)}]
 }
 
-# Ratio of the mirror: the bench holds the output drain at the diode's voltage, so reference and
-# output units share V_GS and V_DS at any current and the ratio is that of their unit counts.
+# mirror ratio
 proc anatest::gallery::mirror_ratio {iref} {
+    # The testbench holds the output drain at the diode's voltage, so reference and output units
+    # share V_GS and V_DS at any current and the ratio is that of their unit counts.
     variable ratio
     return $ratio
 }
-
 
 #------------------------------------------------------------------------------
 # reading values.csv
@@ -150,8 +146,8 @@ test gallery-figure-ratio-1n {mirror ratio at 1 nA, tt_27, within 10 % of the ha
         [anatest::gallery::mirror_ratio 1e-9] $anatest::gallery::ratio_tolerance ""
 } -result {within 10 %}
 
-# The bench reads each top plate against the bottom plate, so the expected ratio is that of the
-# unit counts; wiring lowers it a little, a swapped plate or a lost unit by far more.
+# The testbench reads each top plate against the bottom plate, so the expected ratio is that of
+# the unit counts. Wiring lowers it a little, and a swapped plate or a lost unit by far more.
 test gallery-figure-cap-ratio {MIM array C1/C2, tt_27, within 15 % of the unit counts} -body {
     anatest::judge_figure \
         [anatest::figure $anatest::gallery::values capcc_ratio tt_27] \

@@ -24,7 +24,7 @@ proc anatest::photodiode::value {text} {
     return [expr {$number * $scale}]
 }
 
-# dantenna lines of the extracted netlist as {anode cathode w_um l_um}
+# extracted dantenna lines
 proc anatest::photodiode::diodes {} {
     variable netlist
     if {![file exists $netlist]} {
@@ -50,7 +50,7 @@ proc anatest::photodiode::diodes {} {
     return $diodes
 }
 
-# the one diode, refused otherwise
+# single extracted diode
 proc anatest::photodiode::diode {} {
     set diodes [anatest::photodiode::diodes]
     if {[llength $diodes] != 1} {
@@ -60,7 +60,7 @@ proc anatest::photodiode::diode {} {
 }
 
 #------------------------------------------------------------------------------
-# area and perimeter of the 4 x 4 um diode
+# photodiode area and perimeter
 #------------------------------------------------------------------------------
 
 test gallery-photodiode-terminals {the extracted dantenna has its anode on SUB and its cathode on K} -body {

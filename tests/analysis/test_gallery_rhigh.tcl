@@ -7,19 +7,18 @@ namespace import -force ::tcltest::*
 namespace eval anatest::rhigh {
     variable values [file join $anatest::root build signoff bohprim spec values.csv]
 
-    # segment body in um: the 35 um pitch less two 0.43 um heads
+    # The segment body (um) is the 35 um pitch less two 0.43 um heads.
     variable w 0.5
     variable l 34.14
 
-    # rows at tt_27 and their segments
+    # rows and their segments
     variable rows {rhigh_1_tt_27 1 rhigh_2_tt_27 2}
 
-    # a segment lost or doubled is a factor of 2
+    # A segment lost or doubled is a factor of 2.
     variable tolerance 0.20
 }
 
-
-# hand resistance in kohm: segments x (sheet x squares + both ends)
+# hand resistance in kohm
 proc anatest::rhigh::hand {segments corner} {
     variable w
     variable l
@@ -50,7 +49,7 @@ test gallery-rhigh-missing-row {a run without the rhigh rows is refused naming t
 # figures of the last run
 #------------------------------------------------------------------------------
 
-# verdict of one row at tt_27
+# row verdict at tt_27
 proc anatest::rhigh::judge_row {row segments} {
     variable values
     variable tolerance

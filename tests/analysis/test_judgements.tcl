@@ -7,7 +7,7 @@ source [file join $anatest::root analysis analysis.tcl]
 
 set judge_cases $anatest::cases
 
-# fixture variable with one change, as a scratch file
+# edited fixture copy
 proc anatest::judge_variant {file name script} {
     set path [file join $::judge_cases $file]
     set $name [analysis::read_variable $path $name]
@@ -20,11 +20,11 @@ proc anatest::judge_variant {file name script} {
 }
 
 #------------------------------------------------------------------------------
-# margin
+# limit margin
 #------------------------------------------------------------------------------
 
-# 20 - 15 = 5; 45 - 40 = 5
-test judge-margin-one-side {margin against a least or a most value alone} -body {
+# 20 - 15 = 5 and 45 - 40 = 5
+test judge-margin-one-side {margin against a minimum or a maximum alone} -body {
     list [analysis::margin 20 15] [analysis::margin 40 {} 45]
 } -result {5 5}
 
@@ -38,10 +38,10 @@ test judge-margin-at-limit {a value exactly at a limit has no margin} -body {
         [analysis::margin 15 15 45] [analysis::margin 45 15 45]
 } -result {0 0 0 0}
 
-# 14.9 - 15 = -0.1; 45 - 45.1 = -0.1
+# 14.9 - 15 = -0.1 and 45 - 45.1 = -0.1
 test judge-margin-past-limit {one step past a limit gives a negative margin} -body {
-    lmap {value least most} {14.9 15 {} 45.1 {} 45 14.9 15 45 45.1 15 45} {
-        format %.6g [analysis::margin $value $least $most]
+    lmap {value minimum maximum} {14.9 15 {} 45.1 {} 45 14.9 15 45 45.1 15 45} {
+        format %.6g [analysis::margin $value $minimum $maximum]
     }
 } -result {-0.1 -0.1 -0.1 -0.1}
 
@@ -81,18 +81,18 @@ test judge-greatest-empty {an empty dict is refused} -body {
 # worst headroom
 #------------------------------------------------------------------------------
 
-# Mdp: 1.2 - (0.80 + 0.084704) - 4 x 0.025 = 0.215296 V, below Md at 0.224755 V and
+# Mdp keeps 1.2 - (0.80 + 0.084704) - 4 x 0.025 = 0.215296 V, below Md at 0.224755 V and
 # Mb2 at 0.466884 - 0.1 = 0.366884 V
-test judge-headroom-amplifier {Mdp, late in the list, has the least headroom} -setup {
+test judge-headroom-amplifier {Mdp, late in the list, has the minimum headroom} -setup {
     anatest::fixture_setup
 } -body {
     lassign [analysis::budget::worst_headroom hand 1e-9] device margin
     list $device [format %.6g $margin]
 } -result {Mdp 0.215296}
 
-# Md at vgs_1n 0.60 V: Vp- 1.2 - (0.60 + 0.025/0.70 ln 2) = 0.575245 V,
-# Vs (0.575245 - 0.30) / 1.25 = 0.220196 V; Mb2: 0.220196 - 0.1 = 0.120196 V
-test judge-headroom-surround {Mb2, early in the list, has the least headroom} -setup {
+# With Md at vgs_1n 0.60 V, Vp- is 1.2 - (0.60 + 0.025/0.70 ln 2) = 0.575245 V and
+# Vs (0.575245 - 0.30) / 1.25 = 0.220196 V, which leaves Mb2 0.220196 - 0.1 = 0.120196 V
+test judge-headroom-surround {Mb2, early in the list, has the minimum headroom} -setup {
     anatest::fixture_setup -devices [anatest::judge_variant devices.tcl devices {
         dict set devices hand Md vgs_1n     0.60
         dict set devices hand Md vgs_1n_sb4 0.80
@@ -107,9 +107,9 @@ test judge-headroom-surround {Mb2, early in the list, has the least headroom} -s
 # figures table
 #------------------------------------------------------------------------------
 
-# static current 8.60003 nA at hand; hot adds 0.1 nA dark current and an inverter current of
-# 2 nA exp(0.75 x 0.003177 / 0.03) = 2.16533 nA, 8.86536 nA: most 8.6 gives 8.6 - 8.60003 = -3e-5
-# and -0.265, least 8.6 gives +3e-5 and +0.265
+# The static current is 8.60003 nA at hand. Hot adds 0.1 nA dark current and an inverter
+# current of 2 nA exp(0.75 x 0.003177 / 0.03) = 2.16533 nA, 8.86536 nA in all. A maximum of
+# 8.6 gives 8.6 - 8.60003 = -3e-5 and -0.265, a minimum of 8.6 gives +3e-5 and +0.265.
 test judge-figures-past-limit {a row just past its limit shows a negative margin} -setup {
     set judge_rows $analysis::figures::rows
     set analysis::figures::rows {
@@ -119,7 +119,7 @@ test judge-figures-past-limit {a row just past its limit shows a negative margin
     anatest::fixture_setup
 } -body {
     lmap line [analysis::figures::table] {
-        lassign $line row corner iph value least most margin
+        lassign $line row corner iph value minimum maximum margin
         list $corner [format %.3g $margin]
     }
 } -cleanup {
@@ -127,7 +127,7 @@ test judge-figures-past-limit {a row just past its limit shows a negative margin
 } -result {{hand -3e-05} {hot -0.265} {hand 3e-05} {hot 0.265}}
 
 #------------------------------------------------------------------------------
-# setup
+# analysis setup
 #------------------------------------------------------------------------------
 
 test judge-setup-corners {the device table is checked against the corners of the limits given} -body {
@@ -216,5 +216,5 @@ test judge-unknown-corner {a corner not in the limits is refused naming it} -set
     anatest::error_of { analysis::vdd tt_27 }
 } -result {analysis: no corner tt_27}
 
-# real inputs
+# setup on real inputs
 analysis::setup

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# test_pixel_figures.tcl  Pixel bench figures against the hand analysis
+# test_pixel_figures.tcl  Pixel testbench figures against the hand analysis
 #------------------------------------------------------------------------------
 
 namespace import -force ::tcltest::*
@@ -20,17 +20,16 @@ namespace eval anatest::pixel {
     variable leak_tolerance      0.40
 }
 
-# Set up here whatever ran before, because other test files set the analysis up on
-# their fixtures.
+# Setup runs again here, because other test files leave the analysis on their fixtures.
 if {[catch {analysis::setup} message]} {
     set anatest::pixel::setup $message
 }
 
 #------------------------------------------------------------------------------
-# helpers
+# comparison helper
 #------------------------------------------------------------------------------
 
-# signed-off figure of a row against the hand value at a corner
+# signed-off figure against hand
 proc anatest::pixel::compare {row corner iph at tolerance unit} {
     variable values
     variable setup
@@ -43,7 +42,7 @@ proc anatest::pixel::compare {row corner iph at tolerance unit} {
 }
 
 #------------------------------------------------------------------------------
-# row 1: thresholds
+# threshold figures
 #------------------------------------------------------------------------------
 
 foreach {corner at iph} {tt_27 iph=1n 1e-9  tt_27 iph=25n 25e-9  ss_85 iph=1n 1e-9} {
@@ -57,7 +56,7 @@ foreach {corner at iph} {tt_27 iph=1n 1e-9  tt_27 iph=25n 25e-9  ss_85 iph=1n 1e
 }
 
 #------------------------------------------------------------------------------
-# row 3: latency
+# latency figures
 #------------------------------------------------------------------------------
 
 foreach corner {tt_27 ss_85} {
@@ -71,12 +70,12 @@ foreach corner {tt_27 ss_85} {
 }
 
 #------------------------------------------------------------------------------
-# row 4: leak
+# leak-event rate
 #------------------------------------------------------------------------------
 
 # At tt_27 the drift over the hold is a few uV, under the simulator's voltage
 # tolerance, so that figure moves by tens of percent with any change of the
-# netlist; ff_85 and ss_85 carry a drift of a millivolt or more.
+# netlist. ff_85 and ss_85 carry a drift of a millivolt or more.
 foreach corner {tt_27 ff_85 ss_85} {
     test pixel-figure-leak-$corner "leak-event rate at 1 nA, $corner, within 40 % of the hand value" -body {
         anatest::pixel::compare leak_rate $corner 1e-9 iph=1n $anatest::pixel::leak_tolerance Hz
@@ -84,7 +83,7 @@ foreach corner {tt_27 ff_85 ss_85} {
 }
 
 #------------------------------------------------------------------------------
-# row 6: static current
+# static current
 #------------------------------------------------------------------------------
 
 foreach corner {tt_27 ff_85} {
@@ -99,8 +98,8 @@ foreach corner {tt_27 ff_85} {
 #------------------------------------------------------------------------------
 
 # Events of the 4x ramp against the hand staircase. A threshold 3 % off moves the last
-# step of the staircase across 4 I_ph, so a count within one event is the comparison;
-# the contrast of each event below catches a swapped edge.
+# step of the staircase across 4 I_ph, so a count within one event is the comparison.
+# The contrast of each event below catches a swapped edge.
 foreach corner {tt_27 ss_85} {
     foreach edge {on off} {
         test pixel-figure-rearm-events-$edge-$corner \
@@ -112,7 +111,7 @@ foreach corner {tt_27 ss_85} {
     }
 }
 
-# The k-th event against the hand threshold at the k-th reset of the hand staircase.
+# k-th event against k-th reset
 proc anatest::pixel::compare_rearm {edge corner tolerance} {
     variable values
     set found  [anatest::figure_values $values rearm_$edge $corner iph=1n]

@@ -15,7 +15,7 @@ namespace eval anatest::netlist {
     variable pixel_ports {vdd vss pd on off rst vb_pr vb_sf1 vb_sf2 vb_dn vb_on vb_off vb_refr vs r_e r_n}
     variable bias_ports  {vdd vss vb_pr vb_sf1 vb_sf2 vb_dn vb_on vb_off vb_refr}
     variable defaults    {m 1 ng 1 b 0}
-    variable kit         {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos cap_cmim rhigh dantenna}
+    variable pdk_models  {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos cap_cmim rhigh dantenna}
 
     # matching state
     variable order    {}   ;# reference devices in placing order
@@ -27,7 +27,7 @@ namespace eval anatest::netlist {
 }
 
 #------------------------------------------------------------------------------
-# Reading
+# Netlist reading
 #------------------------------------------------------------------------------
 
 # SPICE value in base units
@@ -45,11 +45,9 @@ proc anatest::netlist::canonical {number} {
     return [format %.6g $number]
 }
 
-# Subcircuit CELL of the file at PATH as {ports devices}, each device
-# {name model nets parameters}. Any line in it other than a kit device is an
-# error, so nothing is left unread.
+# subcircuit ports and devices
 proc anatest::netlist::read {path cell} {
-    variable kit
+    variable pdk_models
     if {![file exists $path]} {
         error "netlist: no [file tail $path] at $path (make netlists writes it)"
     }
@@ -88,6 +86,7 @@ proc anatest::netlist::read {path cell} {
         if {$keyword eq ".ends"} {
             return [list $ports $devices]
         }
+        # Any line other than a PDK device is an error, so nothing is left unread.
         if {[string index $keyword 0] ne "x"} {
             error "netlist: [file tail $path]: $cell holds a line that is no subcircuit device: [join $words]"
         }
@@ -103,8 +102,8 @@ proc anatest::netlist::read {path cell} {
             }
         }
         set model [lindex $nets end]
-        if {$model ni $kit} {
-            error "netlist: [file tail $path]: [lindex $words 0] is a $model, no kit device"
+        if {$model ni $pdk_models} {
+            error "netlist: [file tail $path]: [lindex $words 0] is a $model, no PDK device"
         }
         lappend devices [list [lindex $words 0] $model [lrange $nets 0 end-1] $parameters]
     }
@@ -114,7 +113,7 @@ proc anatest::netlist::read {path cell} {
     error "netlist: [file tail $path] has no .subckt $cell"
 }
 
-# model and every parameter, defaults filled in
+# device signature
 proc anatest::netlist::signature {device} {
     variable defaults
     lassign $device name model nets parameters
@@ -127,11 +126,10 @@ proc anatest::netlist::signature {device} {
 }
 
 #------------------------------------------------------------------------------
-# Matching
+# Device matching
 #------------------------------------------------------------------------------
 
-# Reference devices in the order they are placed: each next one shares the
-# most nets with the ports and the devices placed before it.
+# placing order by shared nets
 proc anatest::netlist::placing_order {devices ports} {
     set known {}
     foreach port $ports { dict set known $port 1 }
@@ -158,7 +156,7 @@ proc anatest::netlist::placing_order {devices ports} {
     return $order
 }
 
-# places reference device number STEP of the order and every one after it
+# backtracking placement
 proc anatest::netlist::place {reference netlist step} {
     variable order
     variable targets
@@ -203,9 +201,7 @@ proc anatest::netlist::place {reference netlist step} {
     return 0
 }
 
-# Compares the devices of NETLIST with those of REFERENCE, the nets of PORTS
-# by name and the others up to renaming. Returns {faults map}, the map taking
-# each reference net to its netlist net.
+# netlist against reference
 proc anatest::netlist::compare {reference netlist ports} {
     variable order
     variable targets
@@ -214,7 +210,7 @@ proc anatest::netlist::compare {reference netlist ports} {
     variable used
     variable deepest
 
-    # same devices by model and size
+    # devices by model and size
     set counts {}
     foreach device $reference { dict incr counts [anatest::netlist::signature $device] 1 }
     foreach device $netlist   { dict incr counts [anatest::netlist::signature $device] -1 }
@@ -236,6 +232,8 @@ proc anatest::netlist::compare {reference netlist ports} {
     set image   {}
     set used    {}
     set deepest 0
+
+    # Port nets keep their names, and the other nets match up to renaming.
     foreach port $ports {
         dict set map $port $port
         dict set image $port $port
@@ -260,10 +258,10 @@ proc anatest::netlist::pixel_comparison {} {
 }
 
 #------------------------------------------------------------------------------
-# Sizes
+# Device sizes
 #------------------------------------------------------------------------------
 
-# parameter of a device, defaults filled in
+# device parameter with defaults
 proc anatest::netlist::parameter {device key} {
     variable defaults
     set parameters [dict merge $defaults [lindex $device 3]]
@@ -271,7 +269,7 @@ proc anatest::netlist::parameter {device key} {
     return [dict get $parameters $key]
 }
 
-# faults of DEVICE against MODEL and sizes W and L in um and count M
+# size faults of one device
 proc anatest::netlist::size_faults {device model w l m} {
     set name [lindex $device 0]
     set faults {}
@@ -288,14 +286,15 @@ proc anatest::netlist::size_faults {device model w l m} {
     return $faults
 }
 
-# Faults of every pixel device against analysis/sizes.tcl. Devices named after
-# a sizes entry take that entry, devices named after one with a number (Mset1)
-# take it as one of several, and the other MOS devices are event and reset logic.
+# size faults of the pixel
 proc anatest::netlist::sizes_faults {devices} {
     analysis::setup
     set faults   {}
     set named    {}
     set numbered {}
+
+    # A device named after a sizes entry takes that entry, one named after an entry with a
+    # number (Mset1) is one of several, and any other MOS device is event and reset logic.
     foreach device $devices {
         lassign $device instance model
         set name [string range $instance 1 end]
@@ -346,7 +345,7 @@ proc anatest::netlist::sizes_faults {devices} {
 }
 
 #------------------------------------------------------------------------------
-# Pixel
+# Pixel netlist
 #------------------------------------------------------------------------------
 
 test netlist-pixel-ports {the netlisted pixel is a .subckt with its ports in order} -body {
@@ -400,7 +399,7 @@ test netlist-pixel-schematics-generated {xschem/draw_schematics.tcl writes exact
 } -result {}
 
 #------------------------------------------------------------------------------
-# Bias
+# Bias netlist
 #------------------------------------------------------------------------------
 
 test netlist-bias-ports {the netlisted bias cell is a .subckt with its ports in order} -body {
@@ -446,7 +445,7 @@ test netlist-bias-masters {each reference has one diode master of the type and s
 # Faults of the checks
 #------------------------------------------------------------------------------
 
-# reference text with one line replaced, read as a netlist
+# edited reference netlist
 proc anatest::netlist::edited_reference {name pattern replacement} {
     set channel [open $anatest::netlist::reference r]
     set text [::read $channel]
@@ -478,7 +477,7 @@ test netlist-fault-size {a device of another length is a fault} -body {
     lindex [anatest::netlist::compare $reference $devices $anatest::netlist::pixel_ports] 0
 } -result {{1 more sg13_hv_nmos b=0 l=2e-06 m=1 ng=1 w=1e-06 in the netlist} {1 more sg13_hv_nmos b=0 l=4e-06 m=1 ng=1 w=1e-06 in the reference}}
 
-test netlist-fault-foreign-line {a line other than a kit device in the cell is an error} -body {
+test netlist-fault-foreign-line {a line other than a PDK device in the cell is an error} -body {
     set path [anatest::scratch_file foreign.spice ".subckt csdvs_pixel a b\nR1 a b 1k\n.ends\n"]
     anatest::error_of { anatest::netlist::read $path csdvs_pixel }
 } -result {netlist: foreign.spice: csdvs_pixel holds a line that is no subcircuit device: R1 a b 1k}

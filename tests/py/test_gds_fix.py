@@ -13,7 +13,7 @@ ROOT   = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file_
 SCRIPT = os.path.join(ROOT, "gallery", "gds_fix.py")
 GATPOLY, NSD, METAL1, PSD, SALBLOCK, EXTBLOCK, POLYRES = (5, 0), (7, 0), (8, 0), (14, 0), (28, 0), (111, 0), (128, 0)
 
-# body and heads of a 0.5 x 2 um rhigh as Magic writes it, in nm
+# Magic's rhigh geometry in nm
 WIDTH, LENGTH, HEAD = 500, 2000, 430
 
 
