@@ -340,7 +340,7 @@ test benches-rearm-values {every event against the previous one} -body {
 # 4 nA by 41 ms. ON at 6.4 nA (10.333 ms) after the reset at 5 nA is 28 %, OFF at
 # 4.7 nA (37.5 ms) after the reset at 6.4 nA is 26.5625 %, and no reset follows,
 # so each count is 1.
-test benches-rearm-review-case {one event each way fails the counts} -body {
+test benches-rearm-one-event-each-way {one event each way fails the counts} -body {
     set figures [anatest::bench_run rearm "on1=10.333328m off1=37.499995m" 5n \
         {iph pd sink pwl(0 5n 1m 5n 21m 8n 41m 4n 42m 4n)}]
     list [anatest::near [anatest::printed $figures on_pct] 28.0 0.01] \
