@@ -5,9 +5,9 @@
 namespace eval analysis {
     variable here [file dirname [file normalize [info script]]]
     variable bias     {}   ;# bias name to value
-    variable sizes    {}   ;# device name to type, size and count
+    variable sizes    {}   ;# device name to size
     variable passives {}   ;# passive name to value
-    variable corners  {}   ;# corner name to process, vdd, temp, res, cap
+    variable corners  {}   ;# corner name to conditions
 }
 
 source [file join $analysis::here table.tcl]
@@ -18,10 +18,9 @@ foreach stage {photoreceptor follower surround differencing comparator leak budg
 unset stage
 
 #------------------------------------------------------------------------------
-# inputs
+# analysis inputs
 #------------------------------------------------------------------------------
 
-# sizes, passives, bias set and device table
 proc analysis::setup {args} {
     variable root
     variable here
@@ -80,7 +79,7 @@ proc analysis::setup {args} {
     return
 }
 
-# bias reference by name
+# lookups by name
 proc analysis::bias {name} {
     variable bias
     if {![dict exists $bias $name]} {
@@ -89,7 +88,6 @@ proc analysis::bias {name} {
     return [dict get $bias $name]
 }
 
-# passive value by name
 proc analysis::passive {name} {
     variable passives
     if {![dict exists $passives $name]} {
@@ -98,7 +96,6 @@ proc analysis::passive {name} {
     return [dict get $passives $name value]
 }
 
-# device size entry
 proc analysis::size {device key} {
     variable sizes
     if {![dict exists $sizes $device $key]} {
@@ -107,7 +104,6 @@ proc analysis::size {device key} {
     return [dict get $sizes $device $key]
 }
 
-# measured device value
 proc analysis::device {corner device key} {
     variable devices
     if {![dict exists $devices $corner $device $key]} {
@@ -116,7 +112,6 @@ proc analysis::device {corner device key} {
     return [dict get $devices $corner $device $key]
 }
 
-# measured kit value
 proc analysis::kit {corner key} {
     variable devices
     if {![dict exists $devices $corner kit $key]} {
@@ -125,7 +120,6 @@ proc analysis::kit {corner key} {
     return [dict get $devices $corner kit $key]
 }
 
-# supply voltage of a corner
 proc analysis::vdd {corner} {
     variable corners
     if {![dict exists $corners $corner]} {
@@ -134,7 +128,6 @@ proc analysis::vdd {corner} {
     return [dict get $corners $corner vdd]
 }
 
-# corner names in file order
 proc analysis::corner_names {} {
     variable corners
     return [dict keys $corners]
@@ -144,12 +137,11 @@ proc analysis::corner_names {} {
 # device laws
 #------------------------------------------------------------------------------
 
-# thermal voltage
 proc analysis::corner_thermal_voltage {corner} {
     return [analysis::kit $corner ut]
 }
 
-# value at a source-bulk voltage, linear between 0, 0.4 and 0.8 V
+# body effect interpolation
 proc analysis::at_vsb {corner device key vsb} {
     set points [list 0.0 [analysis::device $corner $device $key] \
                      0.4 [analysis::device $corner $device ${key}_sb4] \
@@ -157,7 +149,7 @@ proc analysis::at_vsb {corner device key vsb} {
     return [analysis::interpolate $points $vsb]
 }
 
-# piecewise-linear value, extended from the end segments
+# piecewise linear, extrapolated ends
 proc analysis::interpolate {points x} {
     set count [expr {[llength $points] / 2}]
     if {$count < 2} {
@@ -171,7 +163,7 @@ proc analysis::interpolate {points x} {
     return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
 }
 
-# gate-source voltage at a drain current, weak inversion
+# weak-inversion V_GS
 proc analysis::vgs {corner device current {vsb 0.0}} {
     set units [analysis::size $device m]
     set kappa [analysis::at_vsb $corner $device kappa $vsb]
@@ -179,7 +171,7 @@ proc analysis::vgs {corner device current {vsb 0.0}} {
     return [expr {$vgs1 + [analysis::corner_thermal_voltage $corner] / $kappa * log($current / (1e-9 * $units))}]
 }
 
-# drain current at a gate-source voltage, weak inversion
+# weak-inversion drain current
 proc analysis::current {corner device vgs {vsb 0.0}} {
     set units [analysis::size $device m]
     set kappa [analysis::at_vsb $corner $device kappa $vsb]
@@ -187,7 +179,7 @@ proc analysis::current {corner device vgs {vsb 0.0}} {
     return [expr {1e-9 * $units * exp($kappa * ($vgs - $vgs1) / [analysis::corner_thermal_voltage $corner])}]
 }
 
-# current of an off device, V_GS 0 and saturated V_DS
+# off current at V_GS 0
 proc analysis::off_current {corner device} {
     set squares [expr {[analysis::size $device w] / [analysis::size $device l] * [analysis::size $device m]}]
     return [expr {[analysis::device $corner $device i0_sq] * $squares}]
@@ -199,8 +191,7 @@ proc analysis::inversion {corner device current} {
     return [expr {$current / ([analysis::device $corner $device ispec_sq] * $squares)}]
 }
 
-# EKV slope of V_GS against ln I_D, in units of U_T / kappa: sqrt(IC) / (1 - exp(-sqrt(IC))),
-# which is 1 in weak inversion
+# EKV slope in U_T/kappa
 proc analysis::log_slope {inversion} {
     if {$inversion <= 0} {
         error "analysis: an inversion coefficient must be positive, not $inversion"
@@ -219,7 +210,7 @@ proc analysis::unit_cap {corner} {
                   + [analysis::kit $corner mim_perimeter] * 4.0 * $side}]
 }
 
-# solution of value = f(value) by repeated substitution
+# fixed point by substitution
 proc analysis::fixed_point {script start {limit 50}} {
     set value $start
     for {set count 0} {$count < $limit} {incr count} {
@@ -233,10 +224,10 @@ proc analysis::fixed_point {script start {limit 50}} {
 }
 
 #------------------------------------------------------------------------------
-# judgements
+# limit judgements
 #------------------------------------------------------------------------------
 
-# margin of a value against min and/or max, in the limit's own unit; negative fails
+# margin to the limits
 proc analysis::margin {value {least ""} {most ""}} {
     if {$least eq "" && $most eq ""} {
         error "analysis: a margin needs a least or a most value"
@@ -247,7 +238,7 @@ proc analysis::margin {value {least ""} {most ""}} {
     return [tcl::mathfunc::min {*}$margins]
 }
 
-# key of the least value in a dict; the first one wins a tie
+# key of the minimum
 proc analysis::least {values} {
     if {[dict size $values] == 0} {
         error "analysis: no values to pick from"
@@ -261,7 +252,7 @@ proc analysis::least {values} {
     return $best
 }
 
-# key of the greatest value in a dict; the first one wins a tie
+# key of the maximum
 proc analysis::greatest {values} {
     if {[dict size $values] == 0} {
         error "analysis: no values to pick from"

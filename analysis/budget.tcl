@@ -4,14 +4,14 @@
 
 namespace eval analysis::budget {}
 
-# branch name to DC current from vdd, in A, at a photocurrent, no events
+# supply current per branch
 proc analysis::budget::branches {corner iph} {
     set per_unit [expr {[analysis::bias i_dn] / [analysis::size Mdp m]}]
     set on  [expr {min($per_unit * [analysis::size Mcon m],  [analysis::bias i_on])}]
     set off [expr {min($per_unit * [analysis::size Mcoff m], [analysis::bias i_off])}]
     set logic [expr {[analysis::passive logic_off] * ([analysis::off_current $corner Mlogn] + [analysis::off_current $corner Mlogp])}]
 
-    # clear pull-up, a mirror of the refractory master, on against rstb at rest
+    # The clear pull-up conducts at rest against rstb, so its mirror of i_refr is counted.
     set clear [expr {[analysis::bias i_refr] * [analysis::size Mclr w] / [analysis::size Mclr l] \
         / ([analysis::size Mrefr w] / [analysis::size Mrefr l])}]
     return [dict create \
@@ -27,7 +27,7 @@ proc analysis::budget::branches {corner iph} {
         clear         $clear]
 }
 
-# total static current in A
+# total static current
 proc analysis::budget::total {corner iph} {
     set total 0.0
     dict for {name current} [analysis::budget::branches $corner $iph] {
@@ -36,7 +36,7 @@ proc analysis::budget::total {corner iph} {
     return $total
 }
 
-# device name to {V_DS current} at a photocurrent, every branch device in its working state
+# V_DS and current per device
 proc analysis::budget::headroom {corner iph} {
     set vdd    [analysis::vdd $corner]
     set levels [analysis::photoreceptor::levels $corner $iph]
@@ -63,7 +63,7 @@ proc analysis::budget::headroom {corner iph} {
         Mdn  [list $on                  [analysis::bias i_dn]]]
 }
 
-# least headroom over 4 U_T, as {device margin}
+# worst margin over 4 U_T
 proc analysis::budget::worst_headroom {corner iph} {
     set limit [expr {4.0 * [analysis::corner_thermal_voltage $corner]}]
     set margins {}

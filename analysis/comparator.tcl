@@ -4,8 +4,7 @@
 
 namespace eval analysis::comparator {}
 
-# EKV gate drive of an inversion coefficient, in units of U_T / kappa: 2 ln(exp(sqrt(IC)) - 1),
-# which is ln(IC) in weak inversion
+# EKV gate drive in U_T/kappa
 proc analysis::comparator::drive {inversion} {
     if {$inversion <= 0} {
         error "analysis: an inversion coefficient must be positive, not $inversion"
@@ -17,14 +16,13 @@ proc analysis::comparator::drive {inversion} {
     return [expr {2.0 * log(exp($root) - 1.0)}]
 }
 
-# specific current of one unit of a device
+# specific current per unit
 proc analysis::comparator::unit_ispec {corner device} {
     return [expr {[analysis::device $corner $device ispec_sq] * [analysis::size $device w] / [analysis::size $device l]}]
 }
 
-# Output swing from the reset level to a comparator's trip, in V: positive for ON (downwards)
-# and OFF (upwards). Each comparator input is a count of Mdp's unit, so its trip is where its
-# current per unit meets its sink current per unit.
+# The trip distance from the reset level is positive for both edges, downwards for ON and
+# upwards for OFF.
 proc analysis::comparator::trip {corner edge {overrides {}}} {
     set bias [dict merge [dict create i_dn [analysis::bias i_dn] i_on [analysis::bias i_on] i_off [analysis::bias i_off]] $overrides]
     set reset [expr {[dict get $bias i_dn] / [analysis::size Mdp m]}]
@@ -39,25 +37,25 @@ proc analysis::comparator::trip {corner edge {overrides {}}} {
     return [expr {$edge eq "on" ? $volts : -$volts}]
 }
 
-# output change per unit change of ln I_ph in a single-pixel bench
+# output volts per e-fold
 proc analysis::comparator::volts_per_log {corner iph {overrides {}}} {
     set gain [analysis::differencing::bench_gain $corner $iph]
     if {[dict exists $overrides c1_scale]} {
-        # C1 scaled: the closed-loop gain follows C1 at a nearly unchanged feedback factor
+        # Scale the gain with C1 alone, since the feedback factor barely moves.
         set gain [expr {$gain * [dict get $overrides c1_scale]}]
     }
     return [expr {$gain * [analysis::follower::slope $corner $iph]}]
 }
 
-# Contrast threshold in percent of the photocurrent, from the trip and the gain. The pixel sees
-# the photocurrent and the dark current together, so a trip at a change x of ln I needs a
-# photocurrent change (e^x - 1) (1 + I_dark / I_ph).
+# contrast threshold in percent
 proc analysis::comparator::threshold {corner edge iph {overrides {}}} {
     set trip [analysis::comparator::trip $corner $edge $overrides]
     if {$trip <= 0} {
         return 0.0
     }
     set log_change [expr {$trip / [analysis::comparator::volts_per_log $corner $iph $overrides]}]
+
+    # The dark current adds to the photocurrent, so each change is scaled by 1 + I_dark / I_ph.
     set dark [expr {1.0 + [analysis::photoreceptor::dark $corner] / $iph}]
     if {$edge eq "on"} {
         return [expr {(exp($log_change) - 1.0) * $dark * 100.0}]
@@ -65,13 +63,17 @@ proc analysis::comparator::threshold {corner edge iph {overrides {}}} {
     return [expr {min(1.0, (1.0 - exp(-$log_change)) * $dark) * 100.0}]
 }
 
-# time for two cascaded first-order stages to reach a share of their final step
+# two-pole settling time
 proc analysis::comparator::cascade_time {tau_first tau_second share} {
     if {$share <= 0.0} { return 0.0 }
     if {$share >= 1.0} { return Inf }
+
+    # Move equal time constants 0.1 % apart, because the step response divides by their difference.
     if {abs($tau_first - $tau_second) < 1e-3 * $tau_second} {
         set tau_first [expr {$tau_second * 1.001}]
     }
+
+    # bisection on time
     set low 0.0
     set high [expr {50.0 * ($tau_first + $tau_second)}]
     for {set step 0} {$step < 200} {incr step} {
@@ -83,10 +85,7 @@ proc analysis::comparator::cascade_time {tau_first tau_second share} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# Latency of a 2x step in us. The front end (photoreceptor and Vp+ into C1) and the amplifier
-# settle in cascade to the trip; the comparator output then slews to vdd/2 on the mean of the
-# net current at the trip (zero) and at the settled output, where the input has overdriven its
-# sink by the rest of the step. Inf when the output never reaches the trip.
+# latency of a 2x step
 proc analysis::comparator::latency {corner edge iph {overrides {}}} {
     set dark [analysis::photoreceptor::dark $corner]
     set after [expr {$edge eq "on" ? 2.0 * $iph : 0.5 * $iph}]
@@ -94,6 +93,8 @@ proc analysis::comparator::latency {corner edge iph {overrides {}}} {
     set final [expr {[analysis::comparator::volts_per_log $corner $iph $overrides] * $step}]
     set trip [analysis::comparator::trip $corner $edge $overrides]
     set share [expr {$trip / $final}]
+
+    # front end and amplifier in cascade
     set tau_front [expr {[analysis::follower::time_constant $corner]
                          + [analysis::photoreceptor::time_constant $corner $iph]}]
     set tau_amp [analysis::differencing::time_constant $corner]
@@ -102,7 +103,8 @@ proc analysis::comparator::latency {corner edge iph {overrides {}}} {
         return Inf
     }
 
-    # comparator slew on its net current
+    # The output slews vdd/2 on the mean of zero at the trip and the net current at the settled
+    # output, which gives C vdd / I.
     set bias [dict merge [dict create i_on [analysis::bias i_on] i_off [analysis::bias i_off]] $overrides]
     set sink [dict get $bias [expr {$edge eq "on" ? "i_on" : "i_off"}]]
     set overdrive [expr {[analysis::device $corner Mdp kappa] * ($final - $trip) / [analysis::corner_thermal_voltage $corner]}]

@@ -4,7 +4,7 @@
 
 namespace eval analysis::differencing {}
 
-# C1, Ch or C2 from its unit count
+# capacitor from its units
 proc analysis::differencing::capacitance {corner name} {
     return [expr {[analysis::passive ${name}_units] * [analysis::unit_cap $corner]}]
 }
@@ -18,7 +18,7 @@ proc analysis::differencing::input_capacitance {corner} {
     return [expr {$total + [analysis::device $corner Mdp cgg] * [analysis::size Mdp m]}]
 }
 
-# load of the amplifier output: comparator gates and C2 against the floating node
+# amplifier output load
 proc analysis::differencing::output_capacitance {corner} {
     set c2 [analysis::differencing::capacitance $corner c2]
     set input [analysis::differencing::input_capacitance $corner]
@@ -27,12 +27,12 @@ proc analysis::differencing::output_capacitance {corner} {
     return [expr {$gates + $c2 * ($input - $c2) / $input}]
 }
 
-# Ch that cancels a uniform stimulus, in units: C1 / surround gain
+# Ch units for cancellation
 proc analysis::differencing::ch_units_needed {corner iph} {
     return [expr {[analysis::passive c1_units] / [analysis::surround::gain $corner $iph]}]
 }
 
-# open-loop gain of the single stage Mdp against Mdn
+# single-stage open-loop gain
 proc analysis::differencing::open_loop_gain {corner} {
     set current [analysis::bias i_dn]
     set gm [expr {[analysis::device $corner Mdp kappa] * $current / [analysis::corner_thermal_voltage $corner]}]
@@ -45,20 +45,19 @@ proc analysis::differencing::feedback {corner} {
     return [expr {[analysis::differencing::capacitance $corner c2] / [analysis::differencing::input_capacitance $corner]}]
 }
 
-# closed-loop gain from Vp+ to the output, with the finite open-loop gain
+# closed-loop gain, finite A0
 proc analysis::differencing::closed_loop_gain {corner} {
     set ratio [expr {[analysis::passive c1_units] / double([analysis::passive c2_units])}]
     set loop  [expr {[analysis::differencing::open_loop_gain $corner] * [analysis::differencing::feedback $corner]}]
     return [expr {$ratio / (1.0 + 1.0 / $loop)}]
 }
 
-# open-loop gain for a closed-loop gain within a share of C1 / C2
+# open-loop gain needed
 proc analysis::differencing::gain_needed {corner share} {
     return [expr {$share / (1.0 - $share) / [analysis::differencing::feedback $corner]}]
 }
 
-# Gain from Vp+ to the output in a single-pixel bench: the held network lets a share of the
-# surround through Ch, against C1.
+# single-pixel testbench gain
 proc analysis::differencing::bench_gain {corner iph} {
     set c1 [analysis::passive c1_units]
     set ch [analysis::passive ch_units]
@@ -66,18 +65,18 @@ proc analysis::differencing::bench_gain {corner iph} {
     return [expr {[analysis::differencing::closed_loop_gain $corner] * ($c1 - $ch * $surround) / $c1}]
 }
 
-# reset level: the output and the floating node joined, Mdp carrying i_dn
+# reset level, Mdp at i_dn
 proc analysis::differencing::reset_level {corner} {
     return [expr {[analysis::vdd $corner] - [analysis::vgs $corner Mdp [analysis::bias i_dn]]}]
 }
 
-# closed-loop time constant of the output
+# closed-loop time constant
 proc analysis::differencing::time_constant {corner} {
     set gm [expr {[analysis::device $corner Mdp kappa] * [analysis::bias i_dn] / [analysis::corner_thermal_voltage $corner]}]
     return [expr {[analysis::differencing::output_capacitance $corner] / ([analysis::differencing::feedback $corner] * $gm)}]
 }
 
-# MIM area of the amplifier in um^2, units only
+# amplifier MIM area
 proc analysis::differencing::area {} {
     set units 0
     foreach name {c1 ch c2} {

@@ -3,52 +3,50 @@
 #------------------------------------------------------------------------------
 
 namespace eval analysis::figures {
-    # row, figure, photocurrent, least, most, unit, stretch
+    #   row                  figure                             iph      least  most  unit    stretch
     variable rows {
-        threshold_on        threshold.on_pct      1e-9    15  45  %       0
-        threshold_on        threshold.on_pct      25e-9   15  45  %       0
-        threshold_off       threshold.off_pct     1e-9    15  45  %       0
-        threshold_off       threshold.off_pct     25e-9   15  45  %       0
-        threshold_on_sigma  threshold.on_pct      1e-9    {}  6   %       0
-        threshold_off_sigma threshold.off_pct     1e-9    {}  6   %       0
-        latency_on          latency.on_us         1e-9    {}  50  us      0
-        latency_off         latency.off_us        1e-9    {}  50  us      0
-        leak_rate           leak.rate_hz          1e-9    {}  1   Hz      0
-        static_current      static.idd_na         1e-9    {}  40  nA      0
-        rearm_on            rearm.on_pct          1e-9    15  45  %       0
-        rearm_off           rearm.off_pct         1e-9    15  45  %       0
-        rearm_on_events     rearm.on_events       1e-9    3   {}  events  0
-        rearm_off_events    rearm.off_events      1e-9    3   {}  events  0
-        array_uniform       array_uniform.centre_events 5e-9 {} 0 events  0
-        array_centre        array_centre.min_events_per_cycle 5e-9 1 {} events 0
-        latency_on_100p     latency.on_us         100e-12 {}  50  us      1
-        latency_off_100p    latency.off_us        100e-12 {}  50  us      1
+        threshold_on         threshold.on_pct                   1e-9     15     45    %       0
+        threshold_on         threshold.on_pct                   25e-9    15     45    %       0
+        threshold_off        threshold.off_pct                  1e-9     15     45    %       0
+        threshold_off        threshold.off_pct                  25e-9    15     45    %       0
+        threshold_on_sigma   threshold.on_pct                   1e-9     {}     6     %       0
+        threshold_off_sigma  threshold.off_pct                  1e-9     {}     6     %       0
+        latency_on           latency.on_us                      1e-9     {}     50    us      0
+        latency_off          latency.off_us                     1e-9     {}     50    us      0
+        leak_rate            leak.rate_hz                       1e-9     {}     1     Hz      0
+        static_current       static.idd_na                      1e-9     {}     40    nA      0
+        rearm_on             rearm.on_pct                       1e-9     15     45    %       0
+        rearm_off            rearm.off_pct                      1e-9     15     45    %       0
+        rearm_on_events      rearm.on_events                    1e-9     3      {}    events  0
+        rearm_off_events     rearm.off_events                   1e-9     3      {}    events  0
+        array_uniform        array_uniform.centre_events        5e-9     {}     0     events  0
+        array_centre         array_centre.min_events_per_cycle  5e-9     1      {}    events  0
+        latency_on_100p      latency.on_us                      100e-12  {}     50    us      1
+        latency_off_100p     latency.off_us                     100e-12  {}     50    us      1
     }
 }
 
-# expected figure of a row at a corner
+# expected figure of a row
 proc analysis::figures::value {row corner iph} {
     switch -- $row {
-        threshold_on - rearm_on     { return [analysis::comparator::threshold $corner on  $iph] }
-        threshold_off - rearm_off   { return [analysis::comparator::threshold $corner off $iph] }
-        threshold_on_sigma          { return [analysis::mismatch::threshold_sigma $corner on  $iph] }
-        threshold_off_sigma         { return [analysis::mismatch::threshold_sigma $corner off $iph] }
+        threshold_on - rearm_on        { return [analysis::comparator::threshold $corner on  $iph] }
+        threshold_off - rearm_off      { return [analysis::comparator::threshold $corner off $iph] }
+        threshold_on_sigma             { return [analysis::mismatch::threshold_sigma $corner on  $iph] }
+        threshold_off_sigma            { return [analysis::mismatch::threshold_sigma $corner off $iph] }
         latency_on - latency_on_100p   { return [analysis::comparator::latency $corner on  $iph] }
         latency_off - latency_off_100p { return [analysis::comparator::latency $corner off $iph] }
-        leak_rate                   { return [analysis::leak::rate $corner] }
-        static_current              { return [expr {[analysis::budget::total $corner $iph] * 1e9}] }
-        rearm_on_events             { return [analysis::figures::ramp_events $corner on  $iph] }
-        rearm_off_events            { return [analysis::figures::ramp_events $corner off $iph] }
-        array_uniform               { return [analysis::figures::uniform_events $corner $iph] }
-        array_centre                { return [analysis::figures::centre_events $corner $iph] }
+        leak_rate                      { return [analysis::leak::rate $corner] }
+        static_current                 { return [expr {[analysis::budget::total $corner $iph] * 1e9}] }
+        rearm_on_events                { return [analysis::figures::ramp_events $corner on  $iph] }
+        rearm_off_events               { return [analysis::figures::ramp_events $corner off $iph] }
+        array_uniform                  { return [analysis::figures::uniform_events $corner $iph] }
+        array_centre                   { return [analysis::figures::centre_events $corner $iph] }
         default { error "analysis: no expected figure for row $row" }
     }
 }
 
-# Events on the 4x ramp up and back, each from the photocurrent at the previous reset: a
-# staircase of thresholds, each taken at its own reference current, so the dark current counts
-# less as the ramp rises. The OFF staircase starts from the last ON reset below 4 I_ph.
-# Returns the reference current of each event of the edge, in order.
+# Each ramp event takes its threshold at the photocurrent of the previous reset, so the dark
+# current weighs less as the ramp rises.
 proc analysis::figures::ramp_levels {corner edge iph} {
     analysis::figures::check_thresholds $corner $iph
     set top [expr {4.0 * $iph}]
@@ -78,8 +76,7 @@ proc analysis::figures::ramp_events {corner edge iph} {
     return [llength [analysis::figures::ramp_levels $corner $edge $iph]]
 }
 
-# Events of the centre pixel when all 25 get the same sine: the residual of C1 against Ch over
-# the swing of ln I, against the nearer trip. Zero when the residual stays short of it.
+# centre events, uniform sine
 proc analysis::figures::uniform_events {corner iph} {
     set share [analysis::figures::uniform_share $corner $iph]
     if {$share < 1.0} {
@@ -88,7 +85,7 @@ proc analysis::figures::uniform_events {corner iph} {
     return [expr {int(floor($share))}]
 }
 
-# output swing left by a uniform sine, over the nearer trip
+# uniform residual over trip
 proc analysis::figures::uniform_share {corner iph} {
     set swing [expr {log(7.5 / 2.5)}]
     set residual [expr {abs(1.0 - [analysis::passive ch_units] * [analysis::surround::gain $corner $iph]
@@ -99,8 +96,7 @@ proc analysis::figures::uniform_share {corner iph} {
     return [expr {$volts / $trip}]
 }
 
-# fewest events per cycle of the centre pixel alone on the sine: the nearer edge over the
-# contrast from the trough to the crest
+# minimum events per cycle
 proc analysis::figures::centre_events {corner iph} {
     analysis::figures::check_thresholds $corner $iph
     set swing [expr {log(7.5 / 2.5)}]
@@ -117,8 +113,7 @@ proc analysis::figures::centre_events {corner iph} {
     return [tcl::mathfunc::min {*}$events]
 }
 
-# A threshold at or below zero means a comparator that fires at the reset level, so no event
-# count can be given.
+# thresholds above zero
 proc analysis::figures::check_thresholds {corner iph} {
     foreach edge {on off} {
         if {[analysis::comparator::threshold $corner $edge $iph] <= 0} {
@@ -127,7 +122,7 @@ proc analysis::figures::check_thresholds {corner iph} {
     }
 }
 
-# every row at every corner: row corner iph value least most margin unit stretch
+# every row at every corner
 proc analysis::figures::table {} {
     variable rows
     set result {}

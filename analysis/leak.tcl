@@ -4,12 +4,12 @@
 
 namespace eval analysis::leak {}
 
-# Currents into the floating node in A, with the output at step volts above the node. Mr is
-# off with its well on the output: its channel and its junction on the node both follow
-# 1 - exp(-step / U_T), scaled from its held-off current at 10 mV. The dummy Mx is on with its
-# source and drain on the node, so its two junctions to the same well count.
+# currents into the floating node
 proc analysis::leak::currents {corner step} {
     set ut [analysis::corner_thermal_voltage $corner]
+
+    # Scale the 10 mV leaks by 1 - exp(-step / U_T), because the wells of Mr and Mx sit on the
+    # output. Mx has source and drain on the node, so it counts two junctions.
     set share [expr {(1.0 - exp(-$step / $ut)) / (1.0 - exp(-0.01 / $ut))}]
     set reset [expr {[analysis::device $corner Mr ioff_small] * $share}]
     set dummy [expr {2.0 * [analysis::device $corner Mx ijunction_small] * [analysis::size Mx m] * $share}]
@@ -17,13 +17,12 @@ proc analysis::leak::currents {corner step} {
     return [dict create reset $reset dummy $dummy gate $gate total [expr {$reset + $dummy + $gate}]]
 }
 
-# output step left by a reset: the residual reset charge over C2
+# reset pedestal on C2
 proc analysis::leak::pedestal {corner} {
     return [expr {[analysis::passive reset_charge] / [analysis::differencing::capacitance $corner c2]}]
 }
 
-# Leak-event rate in Hz after a reset that leaves the output step volts from the node: the drift
-# slope (current over C2) over the distance to the trip it drifts towards.
+# leak event rate in Hz
 proc analysis::leak::rate {corner {step ""}} {
     if {$step eq ""} { set step [analysis::leak::pedestal $corner] }
     set current [dict get [analysis::leak::currents $corner $step] total]
@@ -35,7 +34,7 @@ proc analysis::leak::rate {corner {step ""}} {
     return [expr {abs($slope) / [analysis::comparator::trip $corner $edge]}]
 }
 
-# pedestal in V at which the leak rate reaches a given rate, by bisection up to 0.1 V
+# pedestal for a leak rate
 proc analysis::leak::pedestal_for {corner rate} {
     set low 0.0
     set high 0.1

@@ -4,20 +4,18 @@
 
 namespace eval analysis::photoreceptor {}
 
-# Dark current of the photodiode. The kit's dantenna leaks nearly the same at every size, from
-# a soft-breakdown term, so the whole-diode value is taken.
+# photodiode dark current
 proc analysis::photoreceptor::dark {corner} {
+    # Take the whole-diode leak, because the soft-breakdown term of dantenna barely scales with size.
     return [analysis::kit $corner dantenna_leak]
 }
 
-# current through Mfb: photocurrent and dark current
+# current through Mfb
 proc analysis::photoreceptor::total {corner iph} {
     return [expr {$iph + [analysis::photoreceptor::dark $corner]}]
 }
 
-# pd and Vpr at a photocurrent
-# Mn carries i_pr with its source on ground, so pd is its V_GS; Mfb carries the photodiode
-# current with its source on pd.
+# pd and Vpr levels
 proc analysis::photoreceptor::levels {corner iph} {
     set pd  [analysis::vgs $corner Mn [analysis::bias i_pr]]
     set vpr [expr {$pd + [analysis::vgs $corner Mfb [analysis::photoreceptor::total $corner $iph] $pd]}]
@@ -29,13 +27,13 @@ proc analysis::photoreceptor::cpr {corner} {
     return [expr {[analysis::passive cpr_units] * [analysis::unit_cap $corner]}]
 }
 
-# capacitance of pd to ground: photodiode and the gate of Mn
+# pd capacitance to ground
 proc analysis::photoreceptor::cpd {corner} {
     set side [analysis::passive pd_side]
     return [expr {[analysis::kit $corner dantenna_c] * $side * $side + [analysis::device $corner Mn cgg]}]
 }
 
-# loop gain G_m R_o of the amplifier Mn against its load Mpr
+# loop gain G_m R_o
 proc analysis::photoreceptor::loop_gain {corner} {
     set current [analysis::bias i_pr]
     set gm [expr {[analysis::device $corner Mn kappa] * $current / [analysis::corner_thermal_voltage $corner]}]
@@ -43,16 +41,15 @@ proc analysis::photoreceptor::loop_gain {corner} {
     return [expr {$gm / $go}]
 }
 
-# feedback transconductance g_m = kappa I / U_T of Mfb at its own source voltage
+# feedback transconductance of Mfb
 proc analysis::photoreceptor::gm {corner iph} {
     set pd [dict get [analysis::photoreceptor::levels $corner $iph] pd]
     set current [analysis::photoreceptor::total $corner $iph]
     return [expr {[analysis::at_vsb $corner Mfb kappa $pd] * $current / [analysis::corner_thermal_voltage $corner]}]
 }
 
-# Bandwidth in Hz, from "Pixel Design of Gain-Boosted Event-Based Vision Sensor to Control
-# Event Noise and Latency at Low Illuminance", section II.2, equation (4):
-# omega = g_m / (C_pr + C_pd / (1 + G_m R_o)).
+# Bandwidth from "Pixel Design of Gain-Boosted Event-Based Vision Sensor to Control Event Noise
+# and Latency at Low Illuminance", section II.2, equation (4).
 proc analysis::photoreceptor::bandwidth {corner iph} {
     set gm  [analysis::photoreceptor::gm $corner $iph]
     set cpr [analysis::photoreceptor::cpr $corner]
@@ -61,7 +58,7 @@ proc analysis::photoreceptor::bandwidth {corner iph} {
     return [expr {$gm / (2.0 * acos(-1) * ($cpr + $cpd / (1.0 + $gain)))}]
 }
 
-# time constant of the photoreceptor at a photocurrent
+# photoreceptor time constant
 proc analysis::photoreceptor::time_constant {corner iph} {
     return [expr {1.0 / (2.0 * acos(-1) * [analysis::photoreceptor::bandwidth $corner $iph])}]
 }

@@ -9,10 +9,10 @@ namespace eval analysis::report {
 }
 
 #------------------------------------------------------------------------------
-# formatting
+# number formatting
 #------------------------------------------------------------------------------
 
-# number in engineering form with a unit prefix
+# engineering notation
 proc analysis::report::eng {value unit {digits 3}} {
     if {$value eq "Inf" || $value eq "-Inf"} {
         return "none"
@@ -35,7 +35,7 @@ proc analysis::report::fixed {value {places 1}} {
     return [format %.${places}f $value]
 }
 
-# scaled value, or "above LIMIT" where the search found none under it
+# search result or its limit
 proc analysis::report::above {value scale limit} {
     if {$value eq "Inf"} {
         return "above $limit"
@@ -48,7 +48,7 @@ proc analysis::report::current_label {iph} {
     return [string map {" " ""} [analysis::report::eng $iph A]]
 }
 
-# Markdown table with columns padded to their widest cell
+# padded Markdown table
 proc analysis::report::table {header rows} {
     set widths {}
     foreach cell $header { lappend widths [string length $cell] }
@@ -78,7 +78,7 @@ proc analysis::report::table {header rows} {
 }
 
 #------------------------------------------------------------------------------
-# tables
+# document tables
 #------------------------------------------------------------------------------
 
 # bias set
@@ -109,7 +109,7 @@ proc analysis::report::passive_table {} {
     return [analysis::report::table {name value reason} $rows]
 }
 
-# inverter current at every corner and photocurrent
+# inverter current table
 proc analysis::report::inverter_table {} {
     variable currents
     set header {corner}
@@ -125,7 +125,7 @@ proc analysis::report::inverter_table {} {
     return [analysis::report::table $header $rows]
 }
 
-# node voltages at every corner and photocurrent
+# node voltage table
 proc analysis::report::level_table {} {
     variable currents
     set rows {}
@@ -167,7 +167,7 @@ proc analysis::report::headroom_table {} {
     return [analysis::report::table $header $rows]
 }
 
-# branch currents of every device in the headroom table
+# branch current table
 proc analysis::report::branch_current_table {} {
     variable currents
     set devices [dict keys [analysis::budget::headroom tt_27 1e-9]]
@@ -186,7 +186,7 @@ proc analysis::report::branch_current_table {} {
     return [analysis::report::table $header $rows]
 }
 
-# static current per branch against 40 nA
+# static current table
 proc analysis::report::static_table {} {
     set branches [dict keys [analysis::budget::branches tt_27 1e-9]]
     set header {branch}
@@ -210,7 +210,7 @@ proc analysis::report::static_table {} {
     return [analysis::report::table $header $rows]
 }
 
-# expected value of every row at every corner
+# expected figure table
 proc analysis::report::figure_table {} {
     set rows {}
     foreach entry [analysis::figures::table] {
@@ -226,7 +226,7 @@ proc analysis::report::figure_table {} {
     return [analysis::report::table {row corner I_ph expected unit limit margin state} $rows]
 }
 
-# space constant over R corners and I_sf2
+# space constant table
 proc analysis::report::space_table {} {
     set scales {0.5 1.0 2.0}
     set header [list corner "R link (kOhm)"]
@@ -264,7 +264,7 @@ proc analysis::report::amplifier_table {} {
     return [analysis::report::table {corner "A0" "A0 for 90 %" "C1/C2 closed" "bench gain" "surround gain" "Ch units needed" "ON trip (mV)" "OFF trip (mV)" "MIM unit"} $rows]
 }
 
-# leak currents and rates per corner
+# leak currents and rates
 proc analysis::report::leak_table {} {
     set rows {}
     foreach corner [analysis::corner_names] {
@@ -297,7 +297,7 @@ proc analysis::report::bandwidth_table {} {
     return [analysis::report::table {corner "G_m R_o" "at 1 nA" "at 0.5 nA" "at 100 pA"} $rows]
 }
 
-# threshold faults: C1 halved
+# threshold faults, C1 halved
 proc analysis::report::fault_table {} {
     set rows {}
     foreach corner [analysis::corner_names] {
@@ -312,7 +312,7 @@ proc analysis::report::fault_table {} {
     return [analysis::report::table {corner I_ph "ON (%)" "threshold_on" "OFF (%)" "threshold_off"} $rows]
 }
 
-# latency faults: each comparator sink 10x off
+# latency faults, sinks 10x off
 proc analysis::report::mirror_fault_table {} {
     set rows {}
     foreach corner [analysis::corner_names] {
@@ -346,7 +346,7 @@ proc analysis::report::mismatch_table {} {
 # console summary
 #------------------------------------------------------------------------------
 
-# one line per row and corner
+# console line per row
 proc analysis::report::print_figures {} {
     set at_risk 0
     foreach entry [analysis::figures::table] {

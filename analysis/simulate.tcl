@@ -12,10 +12,10 @@ namespace eval analysis {
 }
 
 #------------------------------------------------------------------------------
-# values
+# deck values
 #------------------------------------------------------------------------------
 
-# TYPE, W, L and M of each device, as NAME_TYPE and so on
+# device placeholders
 proc analysis::device_values {names} {
     set values {}
     foreach name $names {
@@ -27,7 +27,7 @@ proc analysis::device_values {names} {
     return $values
 }
 
-# every bias reference, as I_PR and so on
+# bias placeholders
 proc analysis::bias_values {} {
     variable bias
     set values {}
@@ -38,10 +38,10 @@ proc analysis::bias_values {} {
 }
 
 #------------------------------------------------------------------------------
-# runs
+# single runs
 #------------------------------------------------------------------------------
 
-# measured values of one template run at one corner
+# one template at one corner
 proc analysis::simulate {template corner values keys {tag ""}} {
     variable corners
     variable compare_folder
@@ -68,7 +68,7 @@ proc analysis::simulate {template corner values keys {tag ""}} {
         analysis::write_file [file join $folder .spiceinit] [analysis::spiceinit $models $osdi]
         analysis::write_file [file join $folder $root.cir] $text
 
-        # ngspice reads .spiceinit from its working folder.
+        # Run from the folder, because ngspice reads .spiceinit from its working folder.
         set here [pwd]
         cd $folder
         try {
@@ -97,10 +97,10 @@ proc analysis::relative {path} {
 }
 
 #------------------------------------------------------------------------------
-# fits
+# decay fits
 #------------------------------------------------------------------------------
 
-# decay length, -1 / slope of ln(value) by least squares
+# least-squares decay length
 proc analysis::decay_length {distances values} {
     set count [llength $distances]
     if {$count != [llength $values]} {

@@ -12,23 +12,23 @@ namespace eval analysis {
                           junction_p junction_p_05 dantenna_c junction_n dantenna_leak
                           avt_lv_nmos avt_lv_pmos avt_hv_nmos avt_hv_pmos}
     variable signed_keys {vgs_1n vgs_1n_sb4 vgs_1n_sb8}   ;# may be zero or negative
-    variable zero_keys   {tunnel_hv ijunction_small}   ;# may be exactly zero
+    variable zero_keys   {tunnel_hv ijunction_small}      ;# may be exactly zero
     variable reserved    {kit conditions}
 
     # corner block keys
-    variable corner_keys    {name process vdd temp res cap}
-    variable corner_needs   {name process vdd temp}
-    variable processes      {tt ff ss sf fs}
-    variable sections       {typ bcs wcs}
+    variable corner_keys  {name process vdd temp res cap}
+    variable corner_needs {name process vdd temp}
+    variable processes    {tt ff ss sf fs}
+    variable sections     {typ bcs wcs}
 
-    variable devices      ;# last table loaded
+    variable devices   ;# last table loaded
     if {![info exists devices]} {
         set devices {}
     }
 }
 
 #------------------------------------------------------------------------------
-# corners
+# corner blocks
 #------------------------------------------------------------------------------
 
 # corners of a limits file
@@ -45,7 +45,7 @@ proc analysis::read_corners {{path ""}} {
     return [analysis::parse_corners $text $path]
 }
 
-# corner name to {process vdd temp res cap}, in file order
+# corner blocks in file order
 proc analysis::parse_corners {text source} {
     variable corner_keys
     variable corner_needs
@@ -57,7 +57,7 @@ proc analysis::parse_corners {text source} {
     set number  0
     set line_number 0
 
-    # blocks
+    # block lines
     foreach line [split $text \n] {
         incr line_number
         if {[regexp {^\s*\[\[\s*([A-Za-z_]+)\s*\]\]\s*(#.*)?$} $line -> table]} {
@@ -84,7 +84,7 @@ proc analysis::parse_corners {text source} {
         error "analysis: $source has no \[\[corner\]\] block"
     }
 
-    # fields
+    # block fields
     foreach block $blocks {
         lassign $block number start lines
         set where "$source, \[\[corner\]\] block $number (line $start)"
@@ -109,7 +109,7 @@ proc analysis::parse_corners {text source} {
             }
         }
 
-        # values
+        # field values
         set name [dict get $corner name]
         if {![regexp {^[a-z0-9_]+$} $name]} {
             error "analysis: $where: corner name \"$name\" is not lower case letters, digits and _"
@@ -143,10 +143,9 @@ proc analysis::parse_corners {text source} {
 }
 
 #------------------------------------------------------------------------------
-# sizes
+# sizes file
 #------------------------------------------------------------------------------
 
-# sizes dict of a sizes file
 proc analysis::read_sizes {{path ""}} {
     variable root
     if {$path eq ""} {
@@ -157,7 +156,7 @@ proc analysis::read_sizes {{path ""}} {
     return $sizes
 }
 
-# sizes with a known type and positive W and L
+# sizes against known types
 proc analysis::check_sizes {sizes source} {
     variable reserved
     if {[catch {dict size $sizes}] || [dict size $sizes] == 0} {
@@ -180,7 +179,7 @@ proc analysis::check_sizes {sizes source} {
     }
 }
 
-# one variable set by a Tcl file, read in a safe interpreter
+# one variable of a file
 proc analysis::read_variable {path name} {
     if {[catch {open $path r} channel]} {
         error "analysis: cannot read $path: $channel"
@@ -203,7 +202,7 @@ proc analysis::read_variable {path name} {
 # device table
 #------------------------------------------------------------------------------
 
-# checked table of a devices file
+# devices file, checked
 proc analysis::load_devices {path sizes {corners ""}} {
     variable devices
     analysis::check_sizes $sizes "the sizes given"
@@ -257,7 +256,7 @@ proc analysis::check_devices {table sizes corners source} {
         }
     }
 
-    # corners
+    # corners measured
     dict for {corner conditions} $corners {
         if {![dict exists $table $corner]} {
             error "analysis: devices table $source $stale: corner $corner was not measured"
@@ -289,7 +288,7 @@ proc analysis::check_devices {table sizes corners source} {
     }
 }
 
-# equal as numbers, or else as text
+# numeric or text equality
 proc analysis::same {first second} {
     if {[string is double -strict $first] && [string is double -strict $second]} {
         return [expr {$first == $second}]
@@ -297,7 +296,7 @@ proc analysis::same {first second} {
     return [expr {$first eq $second}]
 }
 
-# keys of one part of a corner
+# values of one part
 proc analysis::check_values {source corner part entry keys} {
     variable signed_keys
     variable zero_keys
@@ -326,7 +325,7 @@ proc analysis::check_values {source corner part entry keys} {
     }
 }
 
-# one value of the last table loaded
+# value of the last table
 proc analysis::param {corner part key} {
     variable devices
     if {![dict exists $devices $corner $part $key]} {
