@@ -32,12 +32,12 @@
 #   dantenna_c    F/um^2 dantenna (n+/p-substrate) capacitance at 0.4 V reverse
 #   junction_n    A/um^2 dantenna leakage at 0.4 V reverse
 #   dantenna_leak A      dantenna leakage at 0.4 V reverse, whole diode
-#   avt_lv_nmos   V*um   Pelgrom A_VT, the kit's delvto_mm; the same at every corner
+#   avt_lv_nmos   V*um   Pelgrom A_VT, the PDK's delvto_mm, the same at every corner
 #   avt_lv_pmos   V*um   the same for sg13_lv_pmos
 #   avt_hv_nmos   V*um   the same for sg13_hv_nmos
 #   avt_hv_pmos   V*um   the same for sg13_hv_pmos
 # Junction values are the whole current or capacitance of one 10 x 10 um diode over its area.
-# The kit has no model of the n-well to p-substrate junction (diodes.lib holds only the
+# The PDK has no model of the n-well to p-substrate junction (diodes.lib holds only the
 # antenna diodes and the isolbox), so junction_nwell is left out.
 # tunnel_hv is exactly 0 because the sg13_hv_pmos model has no gate current.
 # The dantenna leakage at 0.4 V is nearly all soft-breakdown current, which the model
@@ -75,13 +75,13 @@ set devices {
         vgs_1n          "analysis/decks/device.cir.in, sweep at 0.6 V"
         kappa           "analysis/decks/device.cir.in, op at 1 nA"
         i0_sq           "analysis/decks/device.cir.in, sweep at 0.6 V"
-        ispec_sq        "analysis/decks/device.cir.in, inversion coefficient 2 on the first sweep"
-        early           "analysis/decks/device.cir.in, op at 1 nA and 0.3 V"
+        ispec_sq        "analysis/decks/device.cir.in, inversion coefficient 2"
+        early           "analysis/decks/device.cir.in, Early op at 0.3 V"
         cgg             "analysis/decks/device.cir.in, op at 1 nA"
         cgd             "analysis/decks/device.cir.in, op at 1 nA"
-        cgd_off         "analysis/decks/device.cir.in, op switched off at 0.1 V"
-        ioff_small      "analysis/decks/device.cir.in, op held off at 0.01 V"
-        ijunction_small "analysis/decks/device.cir.in, op held off at 0.01 V, bulk current"
+        cgd_off         "analysis/decks/device.cir.in, off op at 0.1 V"
+        ioff_small      "analysis/decks/device.cir.in, leakage op at 0.01 V"
+        ijunction_small "analysis/decks/device.cir.in, leakage op at 0.01 V, bulk current"
         vgs_1n_sb4      "analysis/decks/device.cir.in, body effect sweep at 0.4 V"
         kappa_sb4       "analysis/decks/device.cir.in, body effect op at 0.4 V"
         vgs_1n_sb8      "analysis/decks/device.cir.in, body effect sweep at 0.8 V"
@@ -89,19 +89,19 @@ set devices {
         ut              "analysis/measure.tcl, k T / q"
         mim_area        "analysis/decks/kit.cir.in, ac at one frequency"
         mim_perimeter   "analysis/decks/kit.cir.in, ac at one frequency"
-        rhigh_sheet     "analysis/decks/kit.cir.in, op"
-        rhigh_end       "analysis/decks/kit.cir.in, op"
-        tunnel_lv       "analysis/decks/kit.cir.in, op"
-        tunnel_hv       "analysis/decks/kit.cir.in, op"
-        junction_p      "analysis/decks/kit.cir.in, op"
-        junction_p_05   "analysis/decks/kit.cir.in, op"
+        rhigh_sheet     "analysis/decks/kit.cir.in, dc operating point"
+        rhigh_end       "analysis/decks/kit.cir.in, dc operating point"
+        tunnel_lv       "analysis/decks/kit.cir.in, dc operating point"
+        tunnel_hv       "analysis/decks/kit.cir.in, dc operating point"
+        junction_p      "analysis/decks/kit.cir.in, dc operating point"
+        junction_p_05   "analysis/decks/kit.cir.in, dc operating point"
         dantenna_c      "analysis/decks/kit.cir.in, ac at one frequency"
-        junction_n      "analysis/decks/kit.cir.in, op"
-        dantenna_leak   "analysis/decks/kit.cir.in, op"
-        avt_lv_nmos     "kit mismatch library, delvto_mm"
-        avt_lv_pmos     "kit mismatch library, delvto_mm"
-        avt_hv_nmos     "kit mismatch library, delvto_mm"
-        avt_hv_pmos     "kit mismatch library, delvto_mm"
+        junction_n      "analysis/decks/kit.cir.in, dc operating point"
+        dantenna_leak   "analysis/decks/kit.cir.in, dc operating point"
+        avt_lv_nmos     "PDK mismatch library, delvto_mm"
+        avt_lv_pmos     "PDK mismatch library, delvto_mm"
+        avt_hv_nmos     "PDK mismatch library, delvto_mm"
+        avt_hv_pmos     "PDK mismatch library, delvto_mm"
     }
     tt_27 {
         conditions {process tt vdd 1.2 temp 27 res typ cap typ}

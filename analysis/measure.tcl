@@ -20,7 +20,7 @@ namespace eval analysis {
         VDS_LEAK     0.01
     }
 
-    # kit geometry in um, bias in volts, frequency in Hz
+    # kit deck geometry and bias
     variable kit_values {
         MIM_SMALL       2
         MIM_LARGE       6
@@ -35,77 +35,78 @@ namespace eval analysis {
         DIODE_SIDE      10
         FREQUENCY       1e3
     }
-    variable gate_drive 0.5   ;# V_SG of the gate current pmos
+    variable gate_drive 0.5   ;# gate current V_SG
 
     # exact SI values
     variable boltzmann 1.380649e-23
     variable charge    1.602176634e-19
 
     # run state
-    variable jobs     {}   ;# corner to decks not yet run
+    variable jobs     {}   ;# decks left per corner
     variable waiting  {}   ;# corners not yet started
     variable running  0    ;# corners being run
-    variable results  {}   ;# corner to kit and device values
+    variable results  {}   ;# measured values per corner
     variable failures {}
-    variable texts    {}   ;# ngspice output so far, by corner and deck
+    variable texts    {}   ;# ngspice output per deck
 }
 
 #------------------------------------------------------------------------------
-# values
+# computed values
 #------------------------------------------------------------------------------
 
-# thermal voltage at a temperature in Celsius
+# thermal voltage
 proc analysis::thermal_voltage {temp} {
     variable boltzmann
     variable charge
     return [expr {$boltzmann * ($temp + 273.15) / $charge}]
 }
 
-# key to its deck and section
+# source of each key
 proc analysis::cite {} {
     variable device_values
     set device "analysis/decks/device.cir.in"
     set kit    "analysis/decks/kit.cir.in"
     set sweep  "$device, sweep at [dict get $device_values VDS] V"
     set op     "$device, op at 1 nA"
+    set kit_op "$kit, dc operating point"
     return [list \
-        vgs_1n        $sweep \
-        kappa         $op \
-        i0_sq         $sweep \
-        ispec_sq      "$device, inversion coefficient 2 on the first sweep" \
-        early         "$device, op at 1 nA and [dict get $device_values VDS_EARLY] V" \
-        cgg           $op \
-        cgd           $op \
-        cgd_off       "$device, op switched off at [dict get $device_values VDS_OFF] V" \
-        ioff_small    "$device, op held off at [dict get $device_values VDS_LEAK] V" \
-        ijunction_small "$device, op held off at [dict get $device_values VDS_LEAK] V, bulk current" \
-        vgs_1n_sb4    "$device, body effect sweep at 0.4 V" \
-        kappa_sb4     "$device, body effect op at 0.4 V" \
-        vgs_1n_sb8    "$device, body effect sweep at 0.8 V" \
-        kappa_sb8     "$device, body effect op at 0.8 V" \
-        ut            "analysis/measure.tcl, k T / q" \
-        mim_area      "$kit, ac at one frequency" \
-        mim_perimeter "$kit, ac at one frequency" \
-        rhigh_sheet   "$kit, op" \
-        rhigh_end     "$kit, op" \
-        tunnel_lv     "$kit, op" \
-        tunnel_hv     "$kit, op" \
-        junction_p    "$kit, op" \
-        junction_p_05 "$kit, op" \
-        dantenna_c    "$kit, ac at one frequency" \
-        junction_n    "$kit, op" \
-        dantenna_leak "$kit, op" \
-        avt_lv_nmos   "kit mismatch library, delvto_mm" \
-        avt_lv_pmos   "kit mismatch library, delvto_mm" \
-        avt_hv_nmos   "kit mismatch library, delvto_mm" \
-        avt_hv_pmos   "kit mismatch library, delvto_mm"]
+        vgs_1n          $sweep \
+        kappa           $op \
+        i0_sq           $sweep \
+        ispec_sq        "$device, inversion coefficient 2" \
+        early           "$device, Early op at [dict get $device_values VDS_EARLY] V" \
+        cgg             $op \
+        cgd             $op \
+        cgd_off         "$device, off op at [dict get $device_values VDS_OFF] V" \
+        ioff_small      "$device, leakage op at [dict get $device_values VDS_LEAK] V" \
+        ijunction_small "$device, leakage op at [dict get $device_values VDS_LEAK] V, bulk current" \
+        vgs_1n_sb4      "$device, body effect sweep at 0.4 V" \
+        kappa_sb4       "$device, body effect op at 0.4 V" \
+        vgs_1n_sb8      "$device, body effect sweep at 0.8 V" \
+        kappa_sb8       "$device, body effect op at 0.8 V" \
+        ut              "analysis/measure.tcl, k T / q" \
+        mim_area        "$kit, ac at one frequency" \
+        mim_perimeter   "$kit, ac at one frequency" \
+        rhigh_sheet     $kit_op \
+        rhigh_end       $kit_op \
+        tunnel_lv       $kit_op \
+        tunnel_hv       $kit_op \
+        junction_p      $kit_op \
+        junction_p_05   $kit_op \
+        dantenna_c      "$kit, ac at one frequency" \
+        junction_n      $kit_op \
+        dantenna_leak   $kit_op \
+        avt_lv_nmos     "PDK mismatch library, delvto_mm" \
+        avt_lv_pmos     "PDK mismatch library, delvto_mm" \
+        avt_hv_nmos     "PDK mismatch library, delvto_mm" \
+        avt_hv_pmos     "PDK mismatch library, delvto_mm"]
 }
 
 #------------------------------------------------------------------------------
-# decks
+# deck text
 #------------------------------------------------------------------------------
 
-# kit folders
+# PDK model folders
 proc analysis::kit_paths {} {
     global env
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
@@ -133,7 +134,7 @@ proc analysis::sections {conditions} {
         cornerDIO.lib   dio_$process]
 }
 
-# every section present in the kit
+# sections present in the PDK
 proc analysis::check_sections {corner conditions models} {
     foreach {file section} [analysis::sections $conditions] {
         set path [file join $models $file]
@@ -168,7 +169,7 @@ proc analysis::fill {name values} {
     return $text
 }
 
-# corner values shared by both decks
+# shared corner values
 proc analysis::corner_values {corner conditions} {
     return [list \
         CORNER  $corner \
@@ -206,7 +207,7 @@ proc analysis::kit_deck {corner conditions} {
     return [analysis::fill kit.cir.in $values]
 }
 
-# ngspice start file of a run folder
+# ngspice start file
 proc analysis::spiceinit {models osdi} {
     return [join [list \
         "set ngbehavior=hsa" \
@@ -216,7 +217,6 @@ proc analysis::spiceinit {models osdi} {
         "osdi '[file join $osdi r3_cmc.osdi]'"] \n]\n
 }
 
-# text into a file
 proc analysis::write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -224,7 +224,7 @@ proc analysis::write_file {path text} {
 }
 
 #------------------------------------------------------------------------------
-# output
+# ngspice output
 #------------------------------------------------------------------------------
 
 # printed measures of one deck
@@ -263,7 +263,7 @@ proc analysis::parse_measures {text keys corner deck} {
     return $values
 }
 
-# device values of a device deck
+# device deck values
 proc analysis::device_result {text corner deck} {
     variable device_keys
     set values [analysis::parse_measures $text [concat $device_keys vgs_ic2] $corner $deck]
@@ -274,7 +274,7 @@ proc analysis::device_result {text corner deck} {
     return [dict remove $values vgs_ic2]
 }
 
-# kit values of a kit deck
+# kit deck values
 proc analysis::kit_result {text corner deck conditions} {
     variable kit_keys
     set measured [lsearch -all -inline -not -glob [lrange $kit_keys 1 end] avt_*]
@@ -283,7 +283,7 @@ proc analysis::kit_result {text corner deck conditions} {
     return [dict merge [list ut [analysis::thermal_voltage [dict get $conditions temp]]] $values]
 }
 
-# Pelgrom A_VT in V um of each MOS type, read from the kit's mismatch parameters
+# Pelgrom A_VT per MOS type
 proc analysis::pelgrom {models} {
     set values {}
     foreach {file kind} {sg13g2_moslv_mismatch.lib lv sg13g2_moshv_mismatch.lib hv} {
@@ -307,10 +307,10 @@ proc analysis::pelgrom {models} {
 }
 
 #------------------------------------------------------------------------------
-# runs
+# parallel runs
 #------------------------------------------------------------------------------
 
-# every corner, at most one ngspice per worker
+# corners on parallel workers
 proc analysis::run_corners {corners sizes} {
     variable build
     variable workers
@@ -343,7 +343,7 @@ proc analysis::run_corners {corners sizes} {
         lappend waiting $corner
     }
 
-    # workers
+    # start and wait
     while {$running < $workers && [llength $waiting] > 0} {
         analysis::start_corner $corners
     }
@@ -356,7 +356,7 @@ proc analysis::run_corners {corners sizes} {
     return $results
 }
 
-# next corner on a free worker
+# start the next corner
 proc analysis::start_corner {corners} {
     variable waiting
     variable running
@@ -366,7 +366,7 @@ proc analysis::start_corner {corners} {
     analysis::next_deck $corners $corner
 }
 
-# next deck of a corner, or the worker freed
+# next deck of a corner
 proc analysis::next_deck {corners corner} {
     variable build
     variable jobs
@@ -384,7 +384,7 @@ proc analysis::next_deck {corners corner} {
     set deck [lindex $decks 0]
     dict set jobs $corner [lrange $decks 1 end]
 
-    # ngspice reads .spiceinit from its working folder, which a child takes from its parent.
+    # Start ngspice from the run folder, because it reads .spiceinit from its working folder.
     set here [pwd]
     cd [file join $build $corner]
     set code [catch {open |[list ngspice -b $deck 2>@1] r} channel]
@@ -399,7 +399,7 @@ proc analysis::next_deck {corners corner} {
     fileevent $channel readable [list analysis::deck_output $corners $corner $deck $channel]
 }
 
-# output of a running deck, judged at its end
+# deck output handler
 proc analysis::deck_output {corners corner deck channel} {
     variable build
     variable jobs
@@ -414,7 +414,7 @@ proc analysis::deck_output {corners corner deck channel} {
     set log  [file join $build $corner [file rootname $deck].log]
     analysis::write_file $log $text
 
-    # A failed deck ends its corner; the other corners run on.
+    # A failed deck ends its corner only, and the other corners run on.
     if {$code} {
         lappend failures "analysis: corner $corner, deck $deck: ngspice failed ($message); see $log"
         dict set jobs $corner {}
@@ -434,7 +434,7 @@ proc analysis::deck_output {corners corner deck channel} {
 }
 
 #------------------------------------------------------------------------------
-# table
+# table text
 #------------------------------------------------------------------------------
 
 # number to four significant digits
@@ -443,7 +443,7 @@ proc analysis::number {value} {
     return [string trimright [format %#.4g $value] .]
 }
 
-# rows with every column padded to its widest cell
+# columns padded to width
 proc analysis::columns {rows indent} {
     set widths {}
     foreach row $rows {
@@ -482,27 +482,27 @@ proc analysis::format_table {sizes corners results} {
     set vds  [dict get $device_values VDS]
     dict with kit_values {}
 
-    # header
+    # header lines
     set lines [list $rule "# devices.tcl  Measured device and kit values per corner" $rule]
     lappend lines "# generated by analysis/measure.tcl (make devices) from analysis/decks/*.cir.in\
                    and analysis/sizes.tcl; do not edit" ""
     lappend lines "# device keys, one unit (ng=1, m=1) at its own W and L, source at its rail, bulk on source,"
     lappend lines "# |V_DS| $vds V unless given"
     lappend lines {*}[analysis::columns [list \
-        [list vgs_1n   V "|V_GS| at |I_D| 1 nA, in the device's own sense"] \
-        [list kappa    -   "gm / (gm + gmb) at 1 nA"] \
-        [list i0_sq    A   "|I_D| at V_GS 0, per square (W/L)"] \
-        [list ispec_sq A   "specific current per square, half the |I_D| at gm U_T / (kappa I_D) = 0.5"] \
-        [list early    V   "I_D / gds at 1 nA and |V_DS| [dict get $device_values VDS_EARLY] V"] \
-        [list cgg      F   "gate capacitance at 1 nA, overlaps included"] \
-        [list cgd      F   "gate-drain capacitance at 1 nA, overlap included"] \
-        [list cgd_off  F   "gate-drain capacitance at V_GS 0 and |V_DS| [dict get $device_values VDS_OFF] V"] \
-        [list ioff_small A "|I_D| with the gate 0.4 V past the source on the off side, |V_DS| [dict get $device_values VDS_LEAK] V"] \
+        [list vgs_1n          V "|V_GS| at |I_D| 1 nA, in the device's own sense"] \
+        [list kappa           - "gm / (gm + gmb) at 1 nA"] \
+        [list i0_sq           A "|I_D| at V_GS 0, per square (W/L)"] \
+        [list ispec_sq        A "specific current per square, half the |I_D| at gm U_T / (kappa I_D) = 0.5"] \
+        [list early           V "I_D / gds at 1 nA and |V_DS| [dict get $device_values VDS_EARLY] V"] \
+        [list cgg             F "gate capacitance at 1 nA, overlaps included"] \
+        [list cgd             F "gate-drain capacitance at 1 nA, overlap included"] \
+        [list cgd_off         F "gate-drain capacitance at V_GS 0 and |V_DS| [dict get $device_values VDS_OFF] V"] \
+        [list ioff_small      A "|I_D| with the gate 0.4 V past the source on the off side, |V_DS| [dict get $device_values VDS_LEAK] V"] \
         [list ijunction_small A "bulk current in the same op: the drain junction"] \
-        [list vgs_1n_sb4 V "vgs_1n with the source 0.4 V from the bulk"] \
-        [list kappa_sb4  - "kappa with the source 0.4 V from the bulk"] \
-        [list vgs_1n_sb8 V "vgs_1n with the source 0.8 V from the bulk"] \
-        [list kappa_sb8  - "kappa with the source 0.8 V from the bulk"]] \
+        [list vgs_1n_sb4      V "vgs_1n with the source 0.4 V from the bulk"] \
+        [list kappa_sb4       - "kappa with the source 0.4 V from the bulk"] \
+        [list vgs_1n_sb8      V "vgs_1n with the source 0.8 V from the bulk"] \
+        [list kappa_sb8       - "kappa with the source 0.8 V from the bulk"]] \
         "#   "]
     lappend lines "# kit keys"
     lappend lines {*}[analysis::columns [list \
@@ -518,7 +518,7 @@ proc analysis::format_table {sizes corners results} {
         [list dantenna_c    F/um^2 "dantenna (n+/p-substrate) capacitance at $N_REVERSE V reverse"] \
         [list junction_n    A/um^2 "dantenna leakage at $N_REVERSE V reverse"] \
         [list dantenna_leak A      "dantenna leakage at $N_REVERSE V reverse, whole diode"] \
-        [list avt_lv_nmos   V*um   "Pelgrom A_VT, the kit's delvto_mm; the same at every corner"] \
+        [list avt_lv_nmos   V*um   "Pelgrom A_VT, the PDK's delvto_mm, the same at every corner"] \
         [list avt_lv_pmos   V*um   "the same for sg13_lv_pmos"] \
         [list avt_hv_nmos   V*um   "the same for sg13_hv_nmos"] \
         [list avt_hv_pmos   V*um   "the same for sg13_hv_pmos"]] \
@@ -527,7 +527,7 @@ proc analysis::format_table {sizes corners results} {
                    diode over its area."
 
     # model notes
-    lappend lines "# The kit has no model of the n-well to p-substrate junction (diodes.lib holds only the"
+    lappend lines "# The PDK has no model of the n-well to p-substrate junction (diodes.lib holds only the"
     lappend lines "# antenna diodes and the isolbox), so junction_nwell is left out."
     set zero {}
     dict for {corner conditions} $corners {
@@ -553,7 +553,7 @@ proc analysis::format_table {sizes corners results} {
     }
     lappend lines "" "set devices \{"
 
-    # sizes
+    # sizes block
     lappend lines "    sizes \{"
     set rows {}
     dict for {name size} $sizes {
@@ -562,7 +562,7 @@ proc analysis::format_table {sizes corners results} {
     }
     lappend lines {*}[analysis::columns $rows "        "] "    \}"
 
-    # citations
+    # citation block
     lappend lines "    cite \{"
     set rows {}
     foreach {key text} [analysis::cite] {
@@ -570,7 +570,7 @@ proc analysis::format_table {sizes corners results} {
     }
     lappend lines {*}[analysis::columns $rows "        "] "    \}"
 
-    # device rows aligned over every corner
+    # device rows, all corners
     set rows {}
     dict for {corner conditions} $corners {
         dict for {name size} $sizes {
@@ -587,7 +587,7 @@ proc analysis::format_table {sizes corners results} {
     }
     set device_lines [analysis::columns $rows "        "]
 
-    # corners
+    # corner blocks
     set index 0
     dict for {corner conditions} $corners {
         lappend lines "    $corner \{"
@@ -609,10 +609,10 @@ proc analysis::format_table {sizes corners results} {
 }
 
 #------------------------------------------------------------------------------
-# main
+# command line
 #------------------------------------------------------------------------------
 
-# committed table against the text of a new measurement
+# committed against new table
 proc analysis::check_table {path text draft} {
     if {[catch {open $path r} channel]} {
         error "analysis: cannot read the committed table: $channel"
@@ -636,15 +636,14 @@ proc analysis::main {{mode write}} {
     set sizes   [analysis::read_sizes]
     set results [analysis::run_corners $corners $sizes]
 
-    # The table is checked by the reader before it replaces the committed one.
+    # check with the reader
     set text  [analysis::format_table $sizes $corners $results]
     set draft [file join $build devices.tcl]
     analysis::write_file $draft $text
     analysis::load_devices $draft $sizes $corners
     set name [string range $output [string length $analysis::root/] end]
 
-    # A check compares the measured table with the committed one, text for text, because
-    # ngspice repeats its numbers exactly on the same models.
+    # Compare text for text, because ngspice repeats its numbers exactly on the same models.
     if {$mode eq "check"} {
         analysis::check_table $output $text $draft
         puts "devices: $name matches a new measurement"
