@@ -8,15 +8,14 @@ namespace eval bias {
     # references the pixel expects
     variable names {i_pr i_sf1 i_sf2 i_dn i_on i_off i_refr}
 
-    # prefix  unit  least   most
+    #   prefix  unit  least  most
     variable ranges {
-        i_    {A    1e-15   1e-6}
-        v_    {V    0       1.2}
+        i_      {A    1e-15  1e-6}
+        v_      {V    0      1.2}
     }
 }
 
-# bias dict set by a file
-# A bias file runs in a safe interpreter and cannot open files or run programs.
+# bias file, safe interpreter
 proc bias::load {path} {
     if {![file isfile $path]} {
         error "$path: no such bias file"
@@ -45,8 +44,7 @@ proc bias::load {path} {
     }
 }
 
-# value of a plain decimal number, or ""
-# The text is read by scan, not expr, because expr takes 010 as octal 8.
+# Read with scan, not expr, because expr takes 010 as octal 8.
 proc bias::number {value} {
     if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
         return ""
@@ -73,7 +71,7 @@ proc bias::check {bias {path bias}} {
         }
     }
 
-    # names
+    # bias names
     foreach name [dict keys $bias] {
         if {$name ni $names} {
             error "$path: $name is not a bias of the pixel, which takes [join [lsort $names] {, }]"
@@ -89,7 +87,7 @@ proc bias::check {bias {path bias}} {
         error "$path: no value for [join $missing {, }]"
     }
 
-    # values
+    # bias values
     foreach name $names {
         set value  [dict get $bias $name]
         set prefix [string range $name 0 1]
@@ -114,8 +112,7 @@ proc bias::check {bias {path bias}} {
     return $bias
 }
 
-# value as written out
-# Fifteen digits give back the double of any value written with fifteen digits or fewer.
+# fifteen-digit round trip
 proc bias::text {value} {
     set number [bias::number $value]
     if {$number eq ""} {
@@ -136,14 +133,14 @@ proc bias::spice {bias {path ""}} {
     return [join $lines \n]\n
 }
 
-# JSON object of names and numbers
+# JSON object
 proc bias::json {bias} {
     set pairs {}
     foreach name [lsort [dict keys $bias]] {
         lappend pairs $name [bias::text [dict get $bias $name]]
     }
 
-    # json::write keeps its layout globally. It is set here and put back afterwards.
+    # Restore the json::write layout afterwards, because it is global.
     set indented [::json::write indented]
     set aligned  [::json::write aligned]
     ::json::write indented 1
@@ -164,16 +161,16 @@ proc bias::write {path text} {
     close $channel
 }
 
-# SPICE and JSON files of one bias file
-proc bias::render {biasfile outdir} {
-    set bias [bias::load $biasfile]
-    bias::check $bias $biasfile
+# SPICE and JSON files
+proc bias::render {bias_file folder} {
+    set bias [bias::load $bias_file]
+    bias::check $bias $bias_file
 
-    set root  [file rootname [file tail $biasfile]]
-    set spice [file join $outdir $root.spice]
-    set json  [file join $outdir $root.json]
-    file mkdir $outdir
-    bias::write $spice [bias::spice $bias $biasfile]
+    set root  [file rootname [file tail $bias_file]]
+    set spice [file join $folder $root.spice]
+    set json  [file join $folder $root.json]
+    file mkdir $folder
+    bias::write $spice [bias::spice $bias $bias_file]
     bias::write $json  [bias::json $bias]
     return [list $spice $json]
 }
@@ -181,11 +178,11 @@ proc bias::render {biasfile outdir} {
 # command line
 proc bias::main {arguments} {
     if {[llength $arguments] > 2} {
-        error "usage: tclsh bias/render.tcl ?biasfile? ?outdir?"
+        error "usage: tclsh bias/render.tcl ?bias_file? ?folder?"
     }
-    set biasfile [expr {[llength $arguments] > 0 ? [lindex $arguments 0] : "bias/typ.tcl"}]
-    set outdir   [expr {[llength $arguments] > 1 ? [lindex $arguments 1] : "build/bias"}]
-    puts "bias: [join [bias::render $biasfile $outdir] { }]"
+    set bias_file [expr {[llength $arguments] > 0 ? [lindex $arguments 0] : "bias/typ.tcl"}]
+    set folder    [expr {[llength $arguments] > 1 ? [lindex $arguments 1] : "build/bias"}]
+    puts "bias: [join [bias::render $bias_file $folder] { }]"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
