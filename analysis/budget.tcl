@@ -6,6 +6,7 @@ namespace eval analysis::budget {}
 
 # supply current per branch
 proc analysis::budget::branches {corner iph} {
+    # Each comparator carries the smaller of its share of i_dn and its sink current.
     set per_unit [expr {[analysis::bias i_dn] / [analysis::size Mdp m]}]
     set on  [expr {min($per_unit * [analysis::size Mcon m],  [analysis::bias i_on])}]
     set off [expr {min($per_unit * [analysis::size Mcoff m], [analysis::bias i_off])}]
@@ -49,6 +50,8 @@ proc analysis::budget::headroom {corner iph} {
     set on     [expr {$reset - [analysis::comparator::trip $corner on]}]
     set off    [expr {$reset + [analysis::comparator::trip $corner off]}]
     set inverter [analysis::surround::inverter_current $corner $iph]
+
+    # Mdp is taken at the OFF trip and Mdn at the ON trip, the two ends of the output swing.
     return [dict create \
         Mfb  [list [expr {$vdd - $pd}]  $iph] \
         Mn   [list $vpr                 [analysis::bias i_pr]] \

@@ -94,7 +94,7 @@ proc analysis::comparator::latency {corner edge iph {overrides {}}} {
     set trip [analysis::comparator::trip $corner $edge $overrides]
     set share [expr {$trip / $final}]
 
-    # front end and amplifier in cascade
+    # cascaded settling
     set tau_front [expr {[analysis::follower::time_constant $corner]
                          + [analysis::photoreceptor::time_constant $corner $iph]}]
     set tau_amp [analysis::differencing::time_constant $corner]

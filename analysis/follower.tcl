@@ -18,7 +18,8 @@ proc analysis::follower::slope {corner iph} {
     set kappa_fb [analysis::at_vsb $corner Mfb  kappa [dict get $levels pd]]
     set kappa_sf [analysis::at_vsb $corner Msf1 kappa $vpp]
 
-    # Mfb nears moderate inversion at 25 nA, so the EKV slope is applied to its U_T / kappa.
+    # Mfb and Msf1 share gate and type, so the slope is U_T times the ratio of their kappas.
+    # Mfb nears moderate inversion at 25 nA, where the EKV slope widens it.
     set moderate [analysis::log_slope [analysis::inversion $corner Mfb \
         [analysis::photoreceptor::total $corner $iph]]]
     return [expr {[analysis::corner_thermal_voltage $corner] * $kappa_sf / $kappa_fb * $moderate}]

@@ -54,7 +54,6 @@ namespace eval analysis {
 # computed values
 #------------------------------------------------------------------------------
 
-# thermal voltage
 proc analysis::thermal_voltage {temp} {
     variable boltzmann
     variable charge
@@ -180,7 +179,6 @@ proc analysis::corner_values {corner conditions} {
         VDD     [dict get $conditions vdd]]
 }
 
-# deck of one device
 proc analysis::device_deck {corner conditions name size} {
     variable device_values
     set type [dict get $size type]
@@ -198,7 +196,6 @@ proc analysis::device_deck {corner conditions name size} {
     return [analysis::fill device.cir.in $values]
 }
 
-# deck of the kit values
 proc analysis::kit_deck {corner conditions} {
     variable kit_values
     variable gate_drive
@@ -356,7 +353,6 @@ proc analysis::run_corners {corners sizes} {
     return $results
 }
 
-# start the next corner
 proc analysis::start_corner {corners} {
     variable waiting
     variable running
@@ -366,7 +362,6 @@ proc analysis::start_corner {corners} {
     analysis::next_deck $corners $corner
 }
 
-# next deck of a corner
 proc analysis::next_deck {corners corner} {
     variable build
     variable jobs

@@ -58,7 +58,6 @@ proc analysis::photoreceptor::bandwidth {corner iph} {
     return [expr {$gm / (2.0 * acos(-1) * ($cpr + $cpd / (1.0 + $gain)))}]
 }
 
-# photoreceptor time constant
 proc analysis::photoreceptor::time_constant {corner iph} {
     return [expr {1.0 / (2.0 * acos(-1) * [analysis::photoreceptor::bandwidth $corner $iph])}]
 }

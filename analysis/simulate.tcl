@@ -2,7 +2,7 @@
 # simulate.tcl  Single ngspice runs against the hand analysis
 #------------------------------------------------------------------------------
 
-# deck helpers of the device table
+# device table deck helpers
 if {[info procs ::analysis::fill] eq ""} {
     source [file join [file dirname [file normalize [info script]]] measure.tcl]
 }

@@ -179,7 +179,6 @@ proc analysis::check_sizes {sizes source} {
     }
 }
 
-# one variable of a file
 proc analysis::read_variable {path name} {
     if {[catch {open $path r} channel]} {
         error "analysis: cannot read $path: $channel"
