@@ -20,16 +20,16 @@ proc analysis::document::add {args} {
     }
 }
 
-# one value per corner, joined in prose
+# values per corner
 proc analysis::document::per_corner {script} {
     set parts {}
     foreach corner [analysis::corner_names] {
         lappend parts "[uplevel 1 [list apply [list {corner} $script] $corner]] at $corner"
     }
-    return [join $parts ", "]
+    return "[join [lrange $parts 0 end-1] {, }] and [lindex $parts end]"
 }
 
-# least and greatest of a value over the corners
+# range over the corners
 proc analysis::document::span {script {format %.1f}} {
     set values {}
     foreach corner [analysis::corner_names] {
@@ -38,7 +38,7 @@ proc analysis::document::span {script {format %.1f}} {
     return "[format $format [tcl::mathfunc::min {*}$values]] to [format $format [tcl::mathfunc::max {*}$values]]"
 }
 
-# passives changed for one calculation, then put back
+# passives changed for one calculation
 proc analysis::document::with_passives {changes script} {
     set saved $analysis::passives
     try {
@@ -52,10 +52,10 @@ proc analysis::document::with_passives {changes script} {
 }
 
 #------------------------------------------------------------------------------
-# sections
+# section tables
 #------------------------------------------------------------------------------
 
-# cases of corner and photocurrent where C1 halved puts a threshold past a limit
+# cases past a limit
 proc analysis::document::count_past {edge limit} {
     set count 0
     foreach corner [analysis::corner_names] {
@@ -68,7 +68,7 @@ proc analysis::document::count_past {edge limit} {
     return $count
 }
 
-# C2 against area and leak rate
+# C2 against leak rate
 proc analysis::document::c2_table {} {
     set header [list "C2 units" "C1, Ch, C2" "MIM area (um^2)"]
     foreach corner [analysis::corner_names] { lappend header "$corner (Hz)" }
@@ -88,16 +88,20 @@ proc analysis::document::c2_table {} {
     return [analysis::report::table $header $rows]
 }
 
-# off devices and what each type would leak
+# off devices and their leakage
 proc analysis::document::off_table {} {
     set rows {}
-    foreach {device role} {Mr "reset switch, between resets" Mlogn "event and reset logic, nMOS" Mlogp "event and reset logic, pMOS"} {
+    foreach {device role} {
+        Mr    "reset switch, between resets"
+        Mlogn "event and reset logic, nMOS"
+        Mlogp "event and reset logic, pMOS"
+    } {
         set row [list $device [analysis::size $device type] "[analysis::size $device w] / [analysis::size $device l]" $role]
         lappend row [analysis::report::eng [analysis::off_current ff_85 $device] A]
         lappend rows $row
     }
 
-    # the same logic size in thin oxide
+    # logic size in thin oxide
     set squares [expr {[analysis::size Mlogn w] / [analysis::size Mlogn l]}]
     lappend rows [list "(Mlogn in thin oxide)" sg13_lv_nmos "[analysis::size Mlogn w] / [analysis::size Mlogn l]" \
         "the logic size in thin oxide, from Mfb's i0 per square" \
@@ -105,8 +109,8 @@ proc analysis::document::off_table {} {
     return [analysis::report::table {device type "W / L (um)" role "off current at ff_85"} $rows]
 }
 
-# A row is at risk when its margin is under a quarter of its window, or of its one limit's
-# size where it has one limit (a limit of 0 counts as 1).
+# A row is at risk when its margin is under a quarter of its window, or of its one limit where
+# it has one. A limit of 0 counts as 1.
 proc analysis::document::at_risk {margin least most} {
     if {$least ne "" && $most ne ""} {
         set span [expr {$most - $least}]
@@ -117,34 +121,37 @@ proc analysis::document::at_risk {margin least most} {
     return [expr {$margin < 0.25 * $span}]
 }
 
-# rows the hand analysis shows short of margin
+# rows short of margin
 proc analysis::document::risks {} {
-    set items {}
+    set rows {}
     foreach entry [analysis::figures::table] {
         lassign $entry row corner iph value least most margin unit stretch
+        set limit [string trim "[expr {$least eq "" ? "" : ">= $least"}] [expr {$most eq "" ? "" : "<= $most"}]"]
+        set label [analysis::report::current_label $iph]
 
-        # no events allowed: judged by the residual swing against the trip
+        # No event is allowed, so the residual swing is judged against the trip.
         if {$row eq "array_uniform"} {
             set share [analysis::figures::uniform_share $corner $iph]
             if {$share > 0.75} {
-                lappend items "- $row at $corner: the uniform sine leaves\
-                    [analysis::report::fixed [expr {100 * $share}] 0] % of the nearer trip."
+                lappend rows [list $row $corner $label \
+                    "[analysis::report::fixed [expr {100 * $share}] 0] % of the nearer trip" $limit \
+                    "residual near the trip"]
             }
             continue
         }
         if {[analysis::document::at_risk $margin $least $most]} {
-            set limit [expr {$most ne "" ? "at most $most" : "at least $least"}]
-            set kind [expr {$margin < 0 ? "missed" : "inside by less than a quarter of its limit"}]
-            if {$stretch} { append kind " (stretch row)" }
-            lappend items "- $row at $corner, [analysis::report::current_label $iph]:\
-                expected [analysis::report::fixed $value 2] $unit against $limit, $kind."
+            set state [expr {$margin < 0 ? "missed" : "margin under a quarter of its limit"}]
+            if {$stretch} { append state " (stretch row)" }
+            set expected [analysis::report::fixed $value 2]
+            if {$expected ne "none"} { append expected " $unit" }
+            lappend rows [list $row $corner $label $expected $limit $state]
         }
     }
-    return $items
+    return $rows
 }
 
 #------------------------------------------------------------------------------
-# document
+# document text
 #------------------------------------------------------------------------------
 
 proc analysis::document::build {} {
@@ -153,17 +160,17 @@ proc analysis::document::build {} {
     set vdd [analysis::vdd tt_27]
 
     analysis::document::add \
-        "# csdvs pixel: hand analysis at 1.2 V" \
-        "Generated by \`make analysis\` (analysis/document.tcl) from analysis/sizes.tcl, bias/typ.tcl and\
-         the device table analysis/devices.tcl, which \`make devices\` measures with the ngspice decks of\
-         analysis/decks/. Do not edit; change the sources and run \`make analysis\`."
+        "# csdvs pixel hand analysis at 1.2 V" \
+        "This file is generated by \`make analysis\` (analysis/document.tcl) from analysis/sizes.tcl,\
+         bias/typ.tcl and the device table analysis/devices.tcl, which \`make devices\` measures with the\
+         ngspice decks of analysis/decks/. Change the sources and run \`make analysis\` instead of\
+         editing it."
 
-    # 1 design
     analysis::document::add "## 1. Design" \
         "The pixel follows the CSDVS paper (\"Center-Surround Dynamic Vision Sensor\", section II, Fig. 1)\
          at $vdd V. A photoreceptor (Mfb, Mn, load Mpr) turns the photodiode current into Vpr, which\
          rises by U_T / kappa for each e-fold of current. The source follower Msf1 gives the centre\
-         signal Vp+. The surround path is turned over against the paper: the thick-oxide nMOS Minv on Vp+\
+         signal Vp+. Unlike the paper, the surround path is turned over. The thick-oxide nMOS Minv on Vp+\
          drives a diode-connected pMOS Md, and the 2T follower Msf2 / Mb2 drives the network node Vs. The\
          differencing amplifier (Mdp, Mdn) sums C1 from Vp+ and Ch from Vs over C2, and is reset by Mr.\
          Two comparators on the amplifier output set the ON and OFF trips from bias current ratios." \
@@ -171,34 +178,32 @@ proc analysis::document::build {} {
          bias sink is a thick-oxide nMOS mirror. Thin-oxide nMOS are used only where they carry a bias\
          current: Mfb, Msf1 and Msf2."
 
-    # 2 bias
     analysis::document::add "## 2. Bias set" \
-        "The bias set bias/typ.tcl holds these reference currents; the bias cell mirrors each into the pixel 1:1." \
+        "The bias set bias/typ.tcl holds the reference currents below. The bias cell mirrors each of them\
+         into the pixel at 1:1." \
         [analysis::report::bias_table]
 
-    # 3 sizes
     analysis::document::add "## 3. Device sizes" \
-        "Each device is listed with its type, size, count of parallel units and the reason for it." \
+        "Each device is listed below with its type, size, count of parallel units and the reason for it." \
         [analysis::report::size_table] \
-        "The passive values and the estimates the analysis takes are these." \
+        "The passive values and the estimates taken by the analysis are listed below." \
         [analysis::report::passive_table]
 
-    # 4 operating point
     analysis::document::add "## 4. Operating point" \
         "The node voltages follow from the device table in weak inversion. Vp+ sits U_T ln(I / i_sf1)\
          from pd because Mfb and Msf1 are the same device with the same gate, and the reset level is\
-         VDD less the V_SG of Mdp at i_dn." \
+         VDD less the V_SG of Mdp at i_dn. The table gives the node voltages at every corner and\
+         photocurrent." \
         [analysis::report::level_table]
 
-    # 5 decisions
     analysis::document::add "## 5. Decisions"
 
     set inverter_1n [analysis::document::span {expr {1e9 * [analysis::surround::inverter_current $corner 1e-9]}} %.2f]
     analysis::document::add "### 5.1 Surround inverter turned over" \
-        "The paper's pMOS inverter on Vp+ has no bias point at $vdd V, because Vp+ sits near\
+        "The pMOS inverter of the paper has no bias point on Vp+ at $vdd V, because Vp+ sits near\
          [analysis::report::fixed [analysis::follower::vpp tt_27 1e-9] 2] V and a pMOS there is driven\
          far into conduction. Minv is an nMOS on Vp+ of the same type as Mn, so its current is a ratio of\
-         i_pr set by the photocurrent: I_inv = i_pr (W/L)_inv / (W/L)_n (I / i_sf1)^kappa. It is\
+         i_pr set by the photocurrent, I_inv = i_pr (W/L)_inv / (W/L)_n (I / i_sf1)^kappa. It is\
          $inverter_1n nA at 1 nA over the five corners, and tracks process and temperature with the\
          photoreceptor." \
         "The inverter current at every corner and photocurrent is given below." \
@@ -206,197 +211,200 @@ proc analysis::document::build {} {
 
     analysis::document::add "### 5.2 Well of Mr on the amplifier output" \
         "Mr sits in its own n-well, tied to its terminal on the amplifier output. The floating node then\
-         carries only Mr's p+ diffusion and the dummy Mx, both at the pedestal voltage against their well.\
-         A well tied to the floating node would add the n-well to substrate junction there, and the kit\
+         carries only the p+ diffusion of Mr and the dummy Mx, both at the pedestal voltage against their\
+         well. A well tied to the floating node would add the n-well to substrate junction there. The PDK\
          has no model of that junction (the device table lists none), so no simulation would show it."
 
-    set ff85 [analysis::leak::currents ff_85 [analysis::leak::pedestal ff_85]]
     analysis::document::add "### 5.3 No thin oxide on the floating node" \
-        "Mdp, Mr and the dummy Mx are sg13_hv_pmos. The thin oxide tunnels\
+        "Mdp, Mr and the dummy Mx are sg13_hv_pmos. The thin oxide would tunnel\
          [analysis::report::eng [expr {[analysis::kit ff_85 tunnel_lv] * [analysis::size Mdp w] * [analysis::size Mdp l]}] A]\
-         through an lv gate of Mdp's size at ff_85 (tunnel_lv of the device table), against\
-         [analysis::report::eng [dict get $ff85 total] A]\
-         for the sum of every current into the node with thick oxide, where the model's hv gate current is\
-         zero. Each current into the floating node after a reset, at the pedestal the residual reset\
-         charge leaves on C2, is listed below with the drift it gives and the pedestal at which the\
-         leak rate would reach 1 Hz." \
+         through an lv gate of the size of Mdp at ff_85 (tunnel_lv of the device table). With thick oxide\
+         the model gives no gate current, and the sum of every current into the node stays in the\
+         attoampere to femtoampere range of the table below." \
+        "The table lists each current into the floating node after a reset, at the pedestal that the\
+         residual reset charge leaves on C2, with the drift it gives and the pedestal at which the leak\
+         rate would reach 1 Hz." \
         [analysis::report::leak_table]
 
-    set least_mn [analysis::document::span {lindex [dict get [analysis::budget::headroom $corner 1e-10] Mn] 0} %.3f]
+    set vpr_span [analysis::document::span {lindex [dict get [analysis::budget::headroom $corner 1e-10] Mn] 0} %.3f]
     analysis::document::add "### 5.4 Photoreceptor without cascode" \
         "Mn is thick oxide, which lifts pd to [analysis::document::span {dict get [analysis::photoreceptor::levels $corner 1e-9] pd} %.2f] V\
-         and keeps Vpr, the drain of Mn, at $least_mn V at 0.1 nA over the corners (section 6).\
+         and keeps Vpr, the drain of Mn, at $vpr_span V at 0.1 nA over the corners (section 6).\
          A cascode would have to fit between 4 U_T above ground and Vpr - 4 U_T, a window of\
          [analysis::report::fixed [expr {1000 * ([lindex [dict get [analysis::budget::headroom ff_85 1e-10] Mn] 0] - 8 * [analysis::corner_thermal_voltage ff_85])}] 0] mV\
-         at ff_85 and 0.1 nA, held by a bias voltage that would not track the corners. The photoreceptor's\
-         loop gain without it is [analysis::document::span {analysis::photoreceptor::loop_gain $corner} %.0f],\
-         enough for the Miller result of section 10, so the cascode is left out."
+         at ff_85 and 0.1 nA, and it would need a bias voltage that does not track the corners. Without\
+         it the loop gain of the photoreceptor is [analysis::document::span {analysis::photoreceptor::loop_gain $corner} %.0f],\
+         which is enough for the Miller result of section 10, so the cascode is left out."
 
     set r_on  [expr {[analysis::bias i_on]  / [analysis::size Mcon m]  / ([analysis::bias i_dn] / [analysis::size Mdp m])}]
     set r_off [expr {([analysis::bias i_dn] / [analysis::size Mdp m]) / ([analysis::bias i_off] / [analysis::size Mcoff m])}]
     analysis::document::add "### 5.5 Comparator trips from bias ratios" \
-        "Each comparator input is a count of Mdp's unit, so at the reset level it carries i_dn per unit.\
-         The ON comparator trips when the output has fallen by (U_T / kappa_p) ln [format %.1f $r_on],\
-         the ratio of its sink current per unit to i_dn per unit; the OFF comparator, four units on\
+        "Each comparator input is a count of the unit of Mdp, so at the reset level it carries i_dn per\
+         unit. The ON comparator trips when the output has fallen by (U_T / kappa_p) ln [format %.1f $r_on],\
+         the ratio of its sink current per unit to i_dn per unit. The OFF comparator, four units on\
          i_off, trips when the output has risen by (U_T / kappa_p) ln [format %.1f $r_off]. A change of\
-         ln I moves Vp+ by U_T and the output by the bench gain G times that, so the threshold in\
-         ln I is ln(r) / (kappa_p G). U_T cancels, which is why the threshold holds over temperature;\
-         what remains is kappa_p, the gain, and the photodiode's dark current (section 5.10)." \
-        "The ON threshold is [analysis::document::span {analysis::comparator::threshold $corner on 1e-9}] %\
-         at 1 nA and [analysis::document::span {analysis::comparator::threshold $corner on 25e-9}] % at 25 nA;\
+         ln I moves Vp+ by U_T and the output by the testbench gain G times that, so the threshold in\
+         ln I is ln(r) / (kappa_p G). U_T cancels, which is why the threshold holds over temperature.\
+         What remains is kappa_p, the gain and the dark current of the photodiode (section 5.8)." \
+        "Over the corners the ON threshold is\
+         [analysis::document::span {analysis::comparator::threshold $corner on 1e-9}] % at 1 nA and\
+         [analysis::document::span {analysis::comparator::threshold $corner on 25e-9}] % at 25 nA, and\
          the OFF threshold is [analysis::document::span {analysis::comparator::threshold $corner off 1e-9}] %\
-         and [analysis::document::span {analysis::comparator::threshold $corner off 25e-9}] %, all inside\
-         15 to 45 % (section 8). The trips use the EKV interpolation of the device's specific current, so\
-         the ON input's moderate inversion at i_on is counted."
+         and [analysis::document::span {analysis::comparator::threshold $corner off 25e-9}] %. All of\
+         them lie inside 15 to 45 % (section 8). The trips use the EKV interpolation of the specific\
+         current, so the moderate inversion of the ON input at i_on is counted."
 
     set area [analysis::differencing::area]
     analysis::document::add "### 5.6 Capacitors and loop gain" \
         "C1, Ch and C2 are [analysis::passive c1_units], [analysis::passive ch_units] and\
-         [analysis::passive c2_units] MIM units of [analysis::passive unit_w] x [analysis::passive unit_w] um\
-         ([analysis::report::eng [analysis::unit_cap tt_27] F] each at tt_27), [format %.0f $area] um^2 of\
-         MIM before spacing and dummies. Ch cancels a uniform stimulus when Ch = C1 / g_s, with g_s the\
-         gain from Vp+ to Vs; g_s is [analysis::document::span {analysis::surround::gain $corner 1e-9} %.3f],\
-         so Ch is the rounded [analysis::report::fixed [analysis::differencing::ch_units_needed tt_27 1e-9] 1] units of tt_27.\
-         Over the corners the rounding and the spread of g_s leave\
+         [analysis::passive c2_units] MIM units of [analysis::passive unit_w] x [analysis::passive unit_w] um,\
+         [format %.0f $area] um^2 of MIM before spacing and dummies. Ch cancels a uniform stimulus when\
+         Ch = C1 / g_s, with g_s the gain from Vp+ to Vs. As g_s is\
+         [analysis::document::span {analysis::surround::gain $corner 1e-9} %.3f], Ch is the number of units\
+         needed at tt_27, rounded to a whole unit. Over the corners the rounding and the spread of g_s leave\
          [analysis::document::span {expr {100 * [analysis::figures::uniform_share $corner 5e-9]}} %.1f] % of\
          the nearer trip on the output for the uniform 5 nA +- 2.5 nA sine of row 5." \
         "The floating node carries [analysis::report::eng [analysis::differencing::input_capacitance tt_27] F],\
-         so the feedback factor is [format %.4f [analysis::differencing::feedback tt_27]] and the closed-loop\
-         gain is within 10 % of C1 / C2 only for an open-loop gain above\
-         [analysis::report::fixed [analysis::differencing::gain_needed tt_27 0.9] 0]. The single stage gives\
+         so the feedback factor is [format %.4f [analysis::differencing::feedback tt_27]]. The closed-loop\
+         gain is then within 10 % of C1 / C2 only for an open-loop gain above the column \"A0 for 90 %\"\
+         of the table below. The single stage gives\
          [analysis::document::span {analysis::differencing::open_loop_gain $corner} %.0f] from the measured\
          Early voltages of Mdp and Mdn, so the thresholds are designed with the real closed-loop gain.\
-         The amplifier's figures per corner are these: open-loop gain, the gain needed for 90 % of\
-         C1 / C2, the closed-loop and single-pixel bench gains, the surround gain, the Ch it asks for,\
-         and the two trips." \
+         The table gives the following per corner: the open-loop gain, the open-loop gain needed for\
+         90 % of C1 / C2, the closed-loop and single-pixel testbench gains (section 14), the surround\
+         gain, the Ch units it asks for, the two trips and the MIM unit capacitance." \
         [analysis::report::amplifier_table] \
-        "C2 is where area and row 4 pull apart: the reset leaves a fixed charge on the floating node, so the\
-         pedestal falls as 1 / C2 and the drift it drives as 1 / C2^2, while the MIM area grows with C2.\
-         The table gives the area and the leak rate at each corner for C2 of one to four units; three units\
-         keep the leak rate under 1 Hz at ff_85 with the residual charge estimate of section 3." \
+        "C2 sets the balance between area and row 4. The reset leaves a fixed charge on the floating\
+         node, so the pedestal falls as 1 / C2 and the drift it drives as 1 / C2^2, while the MIM area\
+         grows with C2. The table below gives the area and the leak rate at each corner for C2 of one to\
+         four units. Three units keep the leak rate under 1 Hz at ff_85 with the residual charge\
+         estimate of section 3." \
         [analysis::document::c2_table]
 
     analysis::document::add "### 5.7 Devices that must be off" \
-        "In normal operation only Mr, between resets, and the logic of the event and reset path are off.\
-         All of them are thick oxide. The table gives the off current of each at ff_85 and, for comparison,\
-         that of a thin-oxide nMOS of the logic size, which alone would take a large share of the\
-         40 nA budget." \
+        "In normal operation only Mr, between resets, and the logic of the event and reset path are off,\
+         and all of them are thick oxide. The table gives the off current of each at ff_85. For\
+         comparison it also gives that of a thin-oxide nMOS of the logic size, which alone would take a\
+         large share of the 40 nA budget." \
         [analysis::document::off_table]
 
-    analysis::document::add "### 5.8 Single-pixel bench condition" \
-        "A single-pixel bench holds r_e and r_n at the tile's quiescent Vs, taken from a first operating\
-         point with them open. Vs is then held through two links of\
-         [analysis::report::eng [analysis::surround::link_resistance tt_27] Ohm], and only\
-         [format %.2f [expr {100 * [analysis::surround::held_share tt_27]}]] % of the follower's drive\
-         reaches it at tt_27. The surround error is counted in the bench gain of section 5.6, which lies\
-         [analysis::document::span {expr {100 * (1 - [analysis::differencing::bench_gain $corner 1e-9] / [analysis::differencing::closed_loop_gain $corner])}} %.2f] %\
-         below the closed-loop gain."
+    analysis::document::add "### 5.8 Dark current of the photodiode" \
+        "The dantenna model of the PDK leaks\
+         [analysis::document::per_corner {analysis::report::eng [analysis::photoreceptor::dark $corner] A}]\
+         at 0.4 V. Almost all of it comes from its corner term, so the leakage does not shrink with the\
+         diode. The pixel sees the photocurrent and this current together, so a trip needs a\
+         photocurrent change larger by 1 + I_dark / I_ph. At 1 nA this raises the thresholds by up to\
+         [analysis::report::fixed [expr {100 * [analysis::photoreceptor::dark ff_85] / 1e-9}] 0] % of\
+         their value at 85 C. At 100 pA the dark current is larger than the photocurrent."
 
-    set on_out  [analysis::document::count_past on 45]
-    set off_out [analysis::document::count_past off 45]
-    analysis::document::add "### 5.9 Planted faults" \
-        "C_diff 10:1 halves C1 to [expr {[analysis::passive c1_units] / 2}] units. The ON threshold then\
-         passes 45 % in $on_out of the 10 corner and photocurrent cases and the OFF threshold in $off_out,\
-         so the fault cdiff_10to1 names threshold_on." \
-        [analysis::report::fault_table] \
-        "For the latency faults the bias mirror of one comparator sink is mis-sized by ten (an L typed 10x\
-         in the master gives ten times the current, in the pixel's sink a tenth). Only the change that\
-         lengthens an edge is of use: i_off / 10 for the OFF edge and i_on x 10 for the ON edge. The hand\
-         estimate puts i_off / 10 past 50 us where the output still crosses. For i_on x 10 the ON trip\
-         moves close to the whole step, so the estimate is weak there: it gives under 50 us at 0 and 27 C\
-         and no crossing at 85 C. The latency bench must show which corner the ON fault fails at before\
-         the fault is entered. The opposite changes shorten the edges; i_on / 10 puts the ON trip above\
-         the reset level, so that comparator fires at once (0 us in the table)." \
-        [analysis::report::mirror_fault_table]
-
-    analysis::document::add "### 5.10 Dark current of the photodiode" \
-        "The kit's dantenna model leaks [analysis::document::per_corner {analysis::report::eng [analysis::photoreceptor::dark $corner] A}]\
-         at 0.4 V, almost all from its corner term, so the leakage does not shrink with the diode.\
-         The pixel sees the photocurrent and this current together, so a trip needs a photocurrent change\
-         larger by 1 + I_dark / I_ph. At 1 nA this raises the thresholds by up to\
-         [analysis::report::fixed [expr {100 * [analysis::photoreceptor::dark ff_85] / 1e-9}] 0] % of their value at 85 C; at 100 pA the\
-         dark current is larger than the photocurrent."
-
-    analysis::document::add "### 5.11 Reset pedestal and the leak bench" \
+    analysis::document::add "### 5.9 Reset pedestal" \
         "Mr leaves part of its channel charge on the floating node when it opens. The dummy Mx, driven by\
-         the inverted reset, takes up most of it; the analysis takes an estimated residual of\
-         [analysis::report::eng [analysis::passive reset_charge] C], [analysis::report::fixed [expr {1000 * [analysis::leak::pedestal tt_27]}] 1] mV\
-         on C2 at tt_27. After a reset the output relaxes from this pedestal through Mr's off\
-         conductance, and the leak bench reads that relaxation as drift. The currents involved are\
-         femtoamperes, far below ngspice's default current tolerance (abstol, 1 pA), so a transient at\
-         default tolerances does not resolve them; the leak bench must set its tolerances for that."
+         the inverted reset, takes up most of it. The analysis takes an estimated residual of\
+         [analysis::report::eng [analysis::passive reset_charge] C], which gives\
+         [analysis::report::fixed [expr {1000 * [analysis::leak::pedestal tt_27]}] 1] mV on C2 at tt_27.\
+         After a reset the output relaxes from this pedestal through the off conductance of Mr, and the\
+         leak testbench reads that relaxation as drift."
 
-    # 6 headroom
     analysis::document::add "## 6. Headroom" \
-        "Every V_DS in mV, against 4 U_T, for each corner and photocurrent; the last column names the\
-         device with the least margin over 4 U_T. Mdp is taken at the OFF trip and Mdn at the ON trip, the\
-         ends of the output's swing." \
+        "The table gives every V_DS in mV against 4 U_T, for each corner and photocurrent. Its last\
+         column names the device with the minimum margin over 4 U_T. Mdp is taken at the OFF trip and\
+         Mdn at the ON trip, the two ends of the output swing." \
         [analysis::report::headroom_table] \
-        "The branch currents of the same devices are these." \
+        "The branch currents of the same devices are listed below." \
         [analysis::report::branch_current_table]
 
-    # 7 static current
     analysis::document::add "## 7. Static current" \
-        "The static current of one pixel at 1 nA, per branch, at every corner, against the 40 nA limit.\
-         The ON comparator carries i_dn per unit because its sink is stronger than its input; the OFF\
-         comparator carries its sink current." \
+        "The static current of one pixel at 1 nA is given below per branch at every corner, against the\
+         40 nA limit. The ON comparator carries i_dn per unit because its sink is stronger than its\
+         input, and the OFF comparator carries its sink current." \
         [analysis::report::static_table]
 
-    # 8 figures
     analysis::document::add "## 8. Expected figures" \
-        "The expected value of every row at every corner and its margin to the limit, in the unit of\
-         the specification." \
+        "The table gives the expected value of every row at every corner and its margin to the limit,\
+         in the unit of the specification." \
         [analysis::report::figure_table]
 
-    # 9 space constant
     analysis::document::add "## 9. Space constant" \
-        "L = 1 / sqrt(R G) (\"Center-Surround Dynamic Vision Sensor\", section III.D), with R one rhigh\
-         link of [analysis::passive rhigh_w] x [analysis::passive rhigh_l] um and G = i_sf2 / U_T, over the\
-         resistor corners and half and twice i_sf2." \
+        "The space constant is L = 1 / sqrt(R G) (\"Center-Surround Dynamic Vision Sensor\", section\
+         III.D), with R one rhigh link of [analysis::passive rhigh_w] x [analysis::passive rhigh_l] um and\
+         G = i_sf2 / U_T. The table gives L over the resistor corners at half, once and twice i_sf2." \
         [analysis::report::space_table]
 
-    # 10 bandwidth
     analysis::document::add "## 10. Photoreceptor bandwidth" \
-        "The bandwidth g_m / (2 pi (C_pr + C_pd / (1 + G_m R_o))) (\"Pixel Design of Gain-Boosted\
+        "The bandwidth is g_m / (2 pi (C_pr + C_pd / (1 + G_m R_o))) (\"Pixel Design of Gain-Boosted\
          Event-Based Vision Sensor to Control Event Noise and Latency at Low Illuminance\", section II.2,\
-         equation 4), with g_m = kappa I / U_T and kappa of Mfb from the device table's op at its own\
-         source voltage, I the photocurrent and the dark current." \
+         equation 4). Here g_m = kappa I / U_T, with kappa of Mfb from the op of the device table at its\
+         own source voltage and I the sum of the photocurrent and the dark current. The table gives the\
+         loop gain and the bandwidth at three photocurrents." \
         [analysis::report::bandwidth_table]
 
-    # 11 mismatch
     analysis::document::add "## 11. Mismatch" \
-        "The trip spread is the Pelgrom spread (the kit's A_VT) of Mdp against the comparator input and of\
-         Mdn against the comparator sink, referred to the output; the threshold spread is that over the\
-         bench gain. The amplifier's gain, the pedestal and the photoreceptor add spread not counted here." \
+        "The trip spread is the Pelgrom spread (the A_VT of the PDK) of Mdp against the comparator input\
+         and of Mdn against the comparator sink, referred to the output. The threshold spread is the trip\
+         spread over the testbench gain. The gain of the amplifier, the pedestal and the photoreceptor\
+         add spread that is not counted here. Both spreads are given per corner below." \
         [analysis::report::mismatch_table]
 
-    # 12 risks
     set risks [analysis::document::risks]
     if {[llength $risks] == 0} {
         analysis::document::add "## 12. Rows at risk" \
             "No row falls inside a quarter of its limit at any corner."
     } else {
         analysis::document::add "## 12. Rows at risk" \
-            "These rows are missed or fall inside a quarter of their limit at some corner." \
-            [join $risks \n]
+            "The rows below are missed, or fall inside a quarter of their limit, at some corner." \
+            [analysis::report::table {row corner I_ph expected limit state} $risks]
     }
     analysis::document::add \
-        "An event count of 3 on the rearm ramp is the least that thresholds inside 15 to 45 % give, as the\
-         specification's own comment on the rearm rows shows (1.45^3 < 4), so it meets its row. It is\
-         listed because it has no event to spare: an ON reset that ends lower on the rising ramp leaves\
-         the falling ramp less to cover." \
-        "The leak row rests on the residual reset charge, an estimate that the schematic's leak bench must\
-         confirm: section 5.3 gives the pedestal at which each corner reaches 1 Hz. The cmp_mirror_on\
-         fault rests on the latency bench (section 5.9)."
+        "The rearm event rows need 3 events, the minimum that thresholds inside 15 to 45 % give\
+         (1.45^3 < 4). A ramp at that count has none to spare, because an ON reset that ends lower on\
+         the rising ramp leaves the falling ramp less to cover." \
+        "The leak row rests on the residual reset charge, an estimate that the leak testbench of the\
+         schematic must confirm. Section 5.3 gives the pedestal at which each corner reaches 1 Hz. The\
+         cmp_mirror_on fault rests on the latency testbench (section 15)."
 
-    # 13 comparisons
     analysis::document::add "## 13. Comparisons with simulation" \
         "tests/analysis/test_compare.tcl simulates the small netlists of analysis/decks/ at the named\
-         corners and fails outside 30 % of the hand value: the photoreceptor bandwidth at 1 and 0.5 nA\
-         (photoreceptor_ac), the space constant on a 41-node chain (chain), the inverter and static\
-         currents at tt_27 and ff_85 (pixel_dc) and the sum of currents into the floating node at ff_85\
-         (leak_op). \`make test\` runs them and prints one line per comparison with the simulated value,\
-         the hand value and their ratio."
+         corners and fails outside 30 % of the hand value. The comparisons and their decks are listed\
+         below." \
+        [analysis::report::table {comparison deck} {
+            {"photoreceptor bandwidth at 1 and 0.5 nA"           photoreceptor_ac}
+            {"space constant on a 41-node chain"                 chain}
+            {"inverter and static currents at tt_27 and ff_85"   pixel_dc}
+            {"sum of currents into the floating node at ff_85"   leak_op}
+        }] \
+        "\`make test\` runs them and prints one line per comparison with the simulated value, the hand\
+         value and their ratio."
+
+    analysis::document::add "## 14. Testbench conditions" \
+        "A single-pixel testbench holds r_e and r_n at the quiescent Vs of the tile, taken from a first\
+         operating point with them open. Vs is then held through two links of\
+         [analysis::report::eng [analysis::surround::link_resistance tt_27] Ohm], and only\
+         [format %.2f [expr {100 * [analysis::surround::held_share tt_27]}]] % of the follower's drive\
+         reaches it at tt_27. The testbench gain of section 5.6 counts this surround error and lies\
+         [analysis::document::span {expr {100 * (1 - [analysis::differencing::bench_gain $corner 1e-9] / [analysis::differencing::closed_loop_gain $corner])}} %.2f] %\
+         below the closed-loop gain." \
+        "The leak currents are femtoamperes, far below the default current tolerance of ngspice\
+         (abstol, 1 pA), so a transient at default tolerances does not resolve them. The leak testbench\
+         must set its tolerances for that."
+
+    set on_out  [analysis::document::count_past on 45]
+    set off_out [analysis::document::count_past off 45]
+    analysis::document::add "## 15. Planted faults" \
+        "C_diff 10:1 halves C1 to [expr {[analysis::passive c1_units] / 2}] units. The ON threshold then\
+         passes 45 % in $on_out of the 10 corner and photocurrent cases and the OFF threshold in $off_out,\
+         so the fault cdiff_10to1 names threshold_on. The thresholds with C1 halved are given below." \
+        [analysis::report::fault_table] \
+        "For the latency faults the bias mirror of one comparator sink is mis-sized by ten. An L typed\
+         10x in the master gives ten times the current, and in the sink of the pixel a tenth. Only the\
+         change that lengthens an edge is of use, which is i_off / 10 for the OFF edge and i_on x 10 for\
+         the ON edge. The hand estimate puts i_off / 10 past 50 us where the output still crosses. For\
+         i_on x 10 the ON trip moves close to the whole step, so the estimate is weak there. It gives\
+         under 50 us at 0 and 27 C, and over 50 us or no crossing at 85 C. The latency testbench must\
+         show at which corner the ON fault fails before the fault is entered. The opposite changes\
+         shorten the edges. With i_on / 10 the ON trip lies above the reset level, so that comparator\
+         fires at once (0 us in the table)." \
+        "The latency of each edge with its sink mis-sized is given below." \
+        [analysis::report::mirror_fault_table]
 
     return [join [lrange $lines 0 end-1] \n]\n
 }

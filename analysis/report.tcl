@@ -28,7 +28,6 @@ proc analysis::report::eng {value unit {digits 3}} {
     return "$text [dict get $prefixes $exponent]$unit"
 }
 
-# fixed-point number
 proc analysis::report::fixed {value {places 1}} {
     if {$value eq "Inf"} { return "none" }
     if {$value eq "-Inf"} { return "none" }
@@ -43,7 +42,6 @@ proc analysis::report::above {value scale limit} {
     return [analysis::report::fixed [expr {$scale * $value}] 2]
 }
 
-# photocurrent label
 proc analysis::report::current_label {iph} {
     return [string map {" " ""} [analysis::report::eng $iph A]]
 }
@@ -81,7 +79,6 @@ proc analysis::report::table {header rows} {
 # document tables
 #------------------------------------------------------------------------------
 
-# bias set
 proc analysis::report::bias_table {} {
     set rows {}
     foreach name [lsort [dict keys $analysis::bias]] {
@@ -90,7 +87,6 @@ proc analysis::report::bias_table {} {
     return [analysis::report::table {reference value} $rows]
 }
 
-# device sizes with reasons
 proc analysis::report::size_table {} {
     set rows {}
     dict for {name entry} $analysis::sizes {
@@ -100,7 +96,6 @@ proc analysis::report::size_table {} {
     return [analysis::report::table {device type "W (um)" "L (um)" units reason} $rows]
 }
 
-# passive values with reasons
 proc analysis::report::passive_table {} {
     set rows {}
     dict for {name entry} $analysis::passives {
@@ -109,7 +104,6 @@ proc analysis::report::passive_table {} {
     return [analysis::report::table {name value reason} $rows]
 }
 
-# inverter current table
 proc analysis::report::inverter_table {} {
     variable currents
     set header {corner}
@@ -125,7 +119,6 @@ proc analysis::report::inverter_table {} {
     return [analysis::report::table $header $rows]
 }
 
-# node voltage table
 proc analysis::report::level_table {} {
     variable currents
     set rows {}
@@ -150,7 +143,7 @@ proc analysis::report::headroom_table {} {
     set devices [dict keys [analysis::budget::headroom tt_27 1e-9]]
     set header [list corner I_ph "4 U_T (mV)"]
     foreach device $devices { lappend header $device }
-    lappend header least
+    lappend header minimum
     set rows {}
     foreach corner [analysis::corner_names] {
         foreach iph $currents {
@@ -167,7 +160,6 @@ proc analysis::report::headroom_table {} {
     return [analysis::report::table $header $rows]
 }
 
-# branch current table
 proc analysis::report::branch_current_table {} {
     variable currents
     set devices [dict keys [analysis::budget::headroom tt_27 1e-9]]
@@ -186,7 +178,6 @@ proc analysis::report::branch_current_table {} {
     return [analysis::report::table $header $rows]
 }
 
-# static current table
 proc analysis::report::static_table {} {
     set branches [dict keys [analysis::budget::branches tt_27 1e-9]]
     set header {branch}
@@ -210,7 +201,6 @@ proc analysis::report::static_table {} {
     return [analysis::report::table $header $rows]
 }
 
-# expected figure table
 proc analysis::report::figure_table {} {
     set rows {}
     foreach entry [analysis::figures::table] {
@@ -226,7 +216,6 @@ proc analysis::report::figure_table {} {
     return [analysis::report::table {row corner I_ph expected unit limit margin state} $rows]
 }
 
-# space constant table
 proc analysis::report::space_table {} {
     set scales {0.5 1.0 2.0}
     set header [list corner "R link (kOhm)"]
@@ -246,7 +235,6 @@ proc analysis::report::space_table {} {
     return [analysis::report::table $header $rows]
 }
 
-# amplifier figures per corner
 proc analysis::report::amplifier_table {} {
     set rows {}
     foreach corner [analysis::corner_names] {
@@ -261,10 +249,9 @@ proc analysis::report::amplifier_table {} {
             [analysis::report::fixed [expr {1000.0 * [analysis::comparator::trip $corner off]}] 1] \
             [analysis::report::eng [analysis::unit_cap $corner] F]]
     }
-    return [analysis::report::table {corner "A0" "A0 for 90 %" "C1/C2 closed" "bench gain" "surround gain" "Ch units needed" "ON trip (mV)" "OFF trip (mV)" "MIM unit"} $rows]
+    return [analysis::report::table {corner "A0" "A0 for 90 %" "C1/C2 closed" "testbench gain" "surround gain" "Ch units needed" "ON trip (mV)" "OFF trip (mV)" "MIM unit"} $rows]
 }
 
-# leak currents and rates
 proc analysis::report::leak_table {} {
     set rows {}
     foreach corner [analysis::corner_names] {
@@ -284,7 +271,6 @@ proc analysis::report::leak_table {} {
     return [analysis::report::table {corner "Mr" "Mx" "Mdp gate" "sum" "drift (V/s)" "rate (Hz)" "pedestal (mV)" "pedestal for 1 Hz (mV)"} $rows]
 }
 
-# photoreceptor bandwidth
 proc analysis::report::bandwidth_table {} {
     set rows {}
     foreach corner [analysis::corner_names] {
@@ -329,7 +315,6 @@ proc analysis::report::mirror_fault_table {} {
     return [analysis::report::table {corner "ON (us)" "ON, i_on x10" "ON, i_on /10" "OFF (us)" "OFF, i_off /10" "OFF, i_off x10"} $rows]
 }
 
-# mismatch per corner
 proc analysis::report::mismatch_table {} {
     set rows {}
     foreach corner [analysis::corner_names] {
