@@ -97,7 +97,7 @@ proc analysis::document::off_table {} {
         Mlogp "event and reset logic, pMOS"
     } {
         set row [list $device [analysis::size $device type] "[analysis::size $device w] / [analysis::size $device l]" $role]
-        lappend row [analysis::report::eng [analysis::off_current ff_85 $device] A]
+        lappend row [analysis::report::engineering [analysis::off_current ff_85 $device] A]
         lappend rows $row
     }
 
@@ -105,7 +105,7 @@ proc analysis::document::off_table {} {
     set squares [expr {[analysis::size Mlogn w] / [analysis::size Mlogn l]}]
     lappend rows [list "(Mlogn in thin oxide)" sg13_lv_nmos "[analysis::size Mlogn w] / [analysis::size Mlogn l]" \
         "the logic size in thin oxide, from Mfb's i0 per square" \
-        [analysis::report::eng [expr {[analysis::device ff_85 Mfb i0_sq] * $squares}] A]]
+        [analysis::report::engineering [expr {[analysis::device ff_85 Mfb i0_sq] * $squares}] A]]
     return [analysis::report::table {device type "W / L (um)" role "off current at ff_85"} $rows]
 }
 
@@ -217,7 +217,7 @@ proc analysis::document::build {} {
 
     analysis::document::add "### 5.3 No thin oxide on the floating node" \
         "Mdp, Mr and the dummy Mx are sg13_hv_pmos. The thin oxide would tunnel\
-         [analysis::report::eng [expr {[analysis::kit ff_85 tunnel_lv] * [analysis::size Mdp w] * [analysis::size Mdp l]}] A]\
+         [analysis::report::engineering [expr {[analysis::kit ff_85 tunnel_lv] * [analysis::size Mdp w] * [analysis::size Mdp l]}] A]\
          through an lv gate of the size of Mdp at ff_85 (tunnel_lv of the device table). With thick oxide\
          the model gives no gate current, and the sum of every current into the node stays in the\
          attoampere to femtoampere range of the table below." \
@@ -264,7 +264,7 @@ proc analysis::document::build {} {
          needed at tt_27, rounded to a whole unit. Over the corners the rounding and the spread of g_s leave\
          [analysis::document::span {expr {100 * [analysis::figures::uniform_share $corner 5e-9]}} %.1f] % of\
          the nearer trip on the output for the uniform 5 nA +- 2.5 nA sine of row 5." \
-        "The floating node carries [analysis::report::eng [analysis::differencing::input_capacitance tt_27] F],\
+        "The floating node carries [analysis::report::engineering [analysis::differencing::input_capacitance tt_27] F],\
          so the feedback factor is [format %.4f [analysis::differencing::feedback tt_27]]. The closed-loop\
          gain is then within 10 % of C1 / C2 only for an open-loop gain above the column \"A0 for 90 %\"\
          of the table below. The single stage gives\
@@ -290,7 +290,7 @@ proc analysis::document::build {} {
 
     analysis::document::add "### 5.8 Dark current of the photodiode" \
         "The dantenna model of the PDK leaks\
-         [analysis::document::per_corner {analysis::report::eng [analysis::photoreceptor::dark $corner] A}]\
+         [analysis::document::per_corner {analysis::report::engineering [analysis::photoreceptor::dark $corner] A}]\
          at 0.4 V. Almost all of it comes from its corner term, so the leakage does not shrink with the\
          diode. The pixel sees the photocurrent and this current together, so a trip needs a\
          photocurrent change larger by 1 + I_dark / I_ph. At 1 nA this raises the thresholds by up to\
@@ -300,7 +300,7 @@ proc analysis::document::build {} {
     analysis::document::add "### 5.9 Reset pedestal" \
         "Mr leaves part of its channel charge on the floating node when it opens. The dummy Mx, driven by\
          the inverted reset, takes up most of it. The analysis takes an estimated residual of\
-         [analysis::report::eng [analysis::passive reset_charge] C], which gives\
+         [analysis::report::engineering [analysis::passive reset_charge] C], which gives\
          [analysis::report::fixed [expr {1000 * [analysis::leak::pedestal tt_27]}] 1] mV on C2 at tt_27.\
          After a reset the output relaxes from this pedestal through the off conductance of Mr, and the\
          leak testbench reads that relaxation as drift."
@@ -378,7 +378,7 @@ proc analysis::document::build {} {
     analysis::document::add "## 14. Testbench conditions" \
         "A single-pixel testbench holds r_e and r_n at the quiescent Vs of the tile, taken from a first\
          operating point with them open. Vs is then held through two links of\
-         [analysis::report::eng [analysis::surround::link_resistance tt_27] Ohm], and only\
+         [analysis::report::engineering [analysis::surround::link_resistance tt_27] Ohm], and only\
          [format %.2f [expr {100 * [analysis::surround::held_share tt_27]}]] % of the follower's drive\
          reaches it at tt_27. The testbench gain of section 5.6 counts this surround error and lies\
          [analysis::document::span {expr {100 * (1 - [analysis::differencing::bench_gain $corner 1e-9] / [analysis::differencing::closed_loop_gain $corner])}} %.2f] %\

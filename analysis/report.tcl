@@ -12,8 +12,7 @@ namespace eval analysis::report {
 # number formatting
 #------------------------------------------------------------------------------
 
-# engineering notation
-proc analysis::report::eng {value unit {digits 3}} {
+proc analysis::report::engineering {value unit {digits 3}} {
     if {$value eq "Inf" || $value eq "-Inf"} {
         return "none"
     }
@@ -43,7 +42,7 @@ proc analysis::report::above {value scale limit} {
 }
 
 proc analysis::report::current_label {iph} {
-    return [string map {" " ""} [analysis::report::eng $iph A]]
+    return [string map {" " ""} [analysis::report::engineering $iph A]]
 }
 
 # padded Markdown table
@@ -82,7 +81,7 @@ proc analysis::report::table {header rows} {
 proc analysis::report::bias_table {} {
     set rows {}
     foreach name [lsort [dict keys $analysis::bias]] {
-        lappend rows [list $name [analysis::report::eng [analysis::bias $name] A]]
+        lappend rows [list $name [analysis::report::engineering [analysis::bias $name] A]]
     }
     return [analysis::report::table {reference value} $rows]
 }
@@ -112,7 +111,7 @@ proc analysis::report::inverter_table {} {
     foreach corner [analysis::corner_names] {
         set row [list $corner]
         foreach iph $currents {
-            lappend row [analysis::report::eng [analysis::surround::inverter_current $corner $iph] A]
+            lappend row [analysis::report::engineering [analysis::surround::inverter_current $corner $iph] A]
         }
         lappend rows $row
     }
@@ -220,7 +219,7 @@ proc analysis::report::space_table {} {
     set scales {0.5 1.0 2.0}
     set header [list corner "R link (kOhm)"]
     foreach scale $scales {
-        lappend header "L at [analysis::report::eng [expr {$scale * [analysis::bias i_sf2]}] A] (pixels)"
+        lappend header "L at [analysis::report::engineering [expr {$scale * [analysis::bias i_sf2]}] A] (pixels)"
     }
     set rows {}
     foreach corner [analysis::corner_names] {
@@ -247,7 +246,7 @@ proc analysis::report::amplifier_table {} {
             [analysis::report::fixed [analysis::differencing::ch_units_needed $corner 1e-9] 1] \
             [analysis::report::fixed [expr {1000.0 * [analysis::comparator::trip $corner on]}] 1] \
             [analysis::report::fixed [expr {1000.0 * [analysis::comparator::trip $corner off]}] 1] \
-            [analysis::report::eng [analysis::unit_cap $corner] F]]
+            [analysis::report::engineering [analysis::unit_cap $corner] F]]
     }
     return [analysis::report::table {corner "A0" "A0 for 90 %" "C1/C2 closed" "testbench gain" "surround gain" "Ch units needed" "ON trip (mV)" "OFF trip (mV)" "MIM unit"} $rows]
 }
@@ -259,10 +258,10 @@ proc analysis::report::leak_table {} {
         set currents [analysis::leak::currents $corner $step]
         set c2 [analysis::differencing::capacitance $corner c2]
         lappend rows [list $corner \
-            [analysis::report::eng [dict get $currents reset] A] \
-            [analysis::report::eng [dict get $currents dummy] A] \
-            [analysis::report::eng [dict get $currents gate] A] \
-            [analysis::report::eng [dict get $currents total] A] \
+            [analysis::report::engineering [dict get $currents reset] A] \
+            [analysis::report::engineering [dict get $currents dummy] A] \
+            [analysis::report::engineering [dict get $currents gate] A] \
+            [analysis::report::engineering [dict get $currents total] A] \
             [analysis::report::fixed [expr {abs([dict get $currents total]) / $c2}] 3] \
             [analysis::report::fixed [analysis::leak::rate $corner] 3] \
             [analysis::report::fixed [expr {1000.0 * $step}] 2] \
@@ -276,7 +275,7 @@ proc analysis::report::bandwidth_table {} {
     foreach corner [analysis::corner_names] {
         set row [list $corner [analysis::report::fixed [analysis::photoreceptor::loop_gain $corner] 0]]
         foreach iph {1e-9 0.5e-9 1e-10} {
-            lappend row [analysis::report::eng [analysis::photoreceptor::bandwidth $corner $iph] Hz]
+            lappend row [analysis::report::engineering [analysis::photoreceptor::bandwidth $corner $iph] Hz]
         }
         lappend rows $row
     }
