@@ -9,11 +9,10 @@ namespace eval analysis::report {
 }
 
 #------------------------------------------------------------------------------
-# formatting
+# number formatting
 #------------------------------------------------------------------------------
 
-# number in engineering form with a unit prefix
-proc analysis::report::eng {value unit {digits 3}} {
+proc analysis::report::engineering {value unit {digits 3}} {
     if {$value eq "Inf" || $value eq "-Inf"} {
         return "none"
     }
@@ -28,14 +27,13 @@ proc analysis::report::eng {value unit {digits 3}} {
     return "$text [dict get $prefixes $exponent]$unit"
 }
 
-# fixed-point number
 proc analysis::report::fixed {value {places 1}} {
     if {$value eq "Inf"} { return "none" }
     if {$value eq "-Inf"} { return "none" }
     return [format %.${places}f $value]
 }
 
-# scaled value, or "above LIMIT" where the search found none under it
+# search result or its limit
 proc analysis::report::above {value scale limit} {
     if {$value eq "Inf"} {
         return "above $limit"
@@ -43,12 +41,11 @@ proc analysis::report::above {value scale limit} {
     return [analysis::report::fixed [expr {$scale * $value}] 2]
 }
 
-# photocurrent label
 proc analysis::report::current_label {iph} {
-    return [string map {" " ""} [analysis::report::eng $iph A]]
+    return [string map {" " ""} [analysis::report::engineering $iph A]]
 }
 
-# Markdown table with columns padded to their widest cell
+# padded Markdown table
 proc analysis::report::table {header rows} {
     set widths {}
     foreach cell $header { lappend widths [string length $cell] }
@@ -78,19 +75,17 @@ proc analysis::report::table {header rows} {
 }
 
 #------------------------------------------------------------------------------
-# tables
+# document tables
 #------------------------------------------------------------------------------
 
-# bias set
 proc analysis::report::bias_table {} {
     set rows {}
     foreach name [lsort [dict keys $analysis::bias]] {
-        lappend rows [list $name [analysis::report::eng [analysis::bias $name] A]]
+        lappend rows [list $name [analysis::report::engineering [analysis::bias $name] A]]
     }
     return [analysis::report::table {reference value} $rows]
 }
 
-# device sizes with reasons
 proc analysis::report::size_table {} {
     set rows {}
     dict for {name entry} $analysis::sizes {
@@ -100,7 +95,6 @@ proc analysis::report::size_table {} {
     return [analysis::report::table {device type "W (um)" "L (um)" units reason} $rows]
 }
 
-# passive values with reasons
 proc analysis::report::passive_table {} {
     set rows {}
     dict for {name entry} $analysis::passives {
@@ -109,7 +103,6 @@ proc analysis::report::passive_table {} {
     return [analysis::report::table {name value reason} $rows]
 }
 
-# inverter current at every corner and photocurrent
 proc analysis::report::inverter_table {} {
     variable currents
     set header {corner}
@@ -118,14 +111,13 @@ proc analysis::report::inverter_table {} {
     foreach corner [analysis::corner_names] {
         set row [list $corner]
         foreach iph $currents {
-            lappend row [analysis::report::eng [analysis::surround::inverter_current $corner $iph] A]
+            lappend row [analysis::report::engineering [analysis::surround::inverter_current $corner $iph] A]
         }
         lappend rows $row
     }
     return [analysis::report::table $header $rows]
 }
 
-# node voltages at every corner and photocurrent
 proc analysis::report::level_table {} {
     variable currents
     set rows {}
@@ -150,7 +142,7 @@ proc analysis::report::headroom_table {} {
     set devices [dict keys [analysis::budget::headroom tt_27 1e-9]]
     set header [list corner I_ph "4 U_T (mV)"]
     foreach device $devices { lappend header $device }
-    lappend header least
+    lappend header minimum
     set rows {}
     foreach corner [analysis::corner_names] {
         foreach iph $currents {
@@ -167,7 +159,6 @@ proc analysis::report::headroom_table {} {
     return [analysis::report::table $header $rows]
 }
 
-# branch currents of every device in the headroom table
 proc analysis::report::branch_current_table {} {
     variable currents
     set devices [dict keys [analysis::budget::headroom tt_27 1e-9]]
@@ -186,7 +177,6 @@ proc analysis::report::branch_current_table {} {
     return [analysis::report::table $header $rows]
 }
 
-# static current per branch against 40 nA
 proc analysis::report::static_table {} {
     set branches [dict keys [analysis::budget::branches tt_27 1e-9]]
     set header {branch}
@@ -210,7 +200,6 @@ proc analysis::report::static_table {} {
     return [analysis::report::table $header $rows]
 }
 
-# expected value of every row at every corner
 proc analysis::report::figure_table {} {
     set rows {}
     foreach entry [analysis::figures::table] {
@@ -226,12 +215,11 @@ proc analysis::report::figure_table {} {
     return [analysis::report::table {row corner I_ph expected unit limit margin state} $rows]
 }
 
-# space constant over R corners and I_sf2
 proc analysis::report::space_table {} {
     set scales {0.5 1.0 2.0}
     set header [list corner "R link (kOhm)"]
     foreach scale $scales {
-        lappend header "L at [analysis::report::eng [expr {$scale * [analysis::bias i_sf2]}] A] (pixels)"
+        lappend header "L at [analysis::report::engineering [expr {$scale * [analysis::bias i_sf2]}] A] (pixels)"
     }
     set rows {}
     foreach corner [analysis::corner_names] {
@@ -246,7 +234,6 @@ proc analysis::report::space_table {} {
     return [analysis::report::table $header $rows]
 }
 
-# amplifier figures per corner
 proc analysis::report::amplifier_table {} {
     set rows {}
     foreach corner [analysis::corner_names] {
@@ -259,12 +246,11 @@ proc analysis::report::amplifier_table {} {
             [analysis::report::fixed [analysis::differencing::ch_units_needed $corner 1e-9] 1] \
             [analysis::report::fixed [expr {1000.0 * [analysis::comparator::trip $corner on]}] 1] \
             [analysis::report::fixed [expr {1000.0 * [analysis::comparator::trip $corner off]}] 1] \
-            [analysis::report::eng [analysis::unit_cap $corner] F]]
+            [analysis::report::engineering [analysis::unit_cap $corner] F]]
     }
-    return [analysis::report::table {corner "A0" "A0 for 90 %" "C1/C2 closed" "bench gain" "surround gain" "Ch units needed" "ON trip (mV)" "OFF trip (mV)" "MIM unit"} $rows]
+    return [analysis::report::table {corner "A0" "A0 for 90 %" "C1/C2 closed" "testbench gain" "surround gain" "Ch units needed" "ON trip (mV)" "OFF trip (mV)" "MIM unit"} $rows]
 }
 
-# leak currents and rates per corner
 proc analysis::report::leak_table {} {
     set rows {}
     foreach corner [analysis::corner_names] {
@@ -272,10 +258,10 @@ proc analysis::report::leak_table {} {
         set currents [analysis::leak::currents $corner $step]
         set c2 [analysis::differencing::capacitance $corner c2]
         lappend rows [list $corner \
-            [analysis::report::eng [dict get $currents reset] A] \
-            [analysis::report::eng [dict get $currents dummy] A] \
-            [analysis::report::eng [dict get $currents gate] A] \
-            [analysis::report::eng [dict get $currents total] A] \
+            [analysis::report::engineering [dict get $currents reset] A] \
+            [analysis::report::engineering [dict get $currents dummy] A] \
+            [analysis::report::engineering [dict get $currents gate] A] \
+            [analysis::report::engineering [dict get $currents total] A] \
             [analysis::report::fixed [expr {abs([dict get $currents total]) / $c2}] 3] \
             [analysis::report::fixed [analysis::leak::rate $corner] 3] \
             [analysis::report::fixed [expr {1000.0 * $step}] 2] \
@@ -284,20 +270,19 @@ proc analysis::report::leak_table {} {
     return [analysis::report::table {corner "Mr" "Mx" "Mdp gate" "sum" "drift (V/s)" "rate (Hz)" "pedestal (mV)" "pedestal for 1 Hz (mV)"} $rows]
 }
 
-# photoreceptor bandwidth
 proc analysis::report::bandwidth_table {} {
     set rows {}
     foreach corner [analysis::corner_names] {
         set row [list $corner [analysis::report::fixed [analysis::photoreceptor::loop_gain $corner] 0]]
         foreach iph {1e-9 0.5e-9 1e-10} {
-            lappend row [analysis::report::eng [analysis::photoreceptor::bandwidth $corner $iph] Hz]
+            lappend row [analysis::report::engineering [analysis::photoreceptor::bandwidth $corner $iph] Hz]
         }
         lappend rows $row
     }
     return [analysis::report::table {corner "G_m R_o" "at 1 nA" "at 0.5 nA" "at 100 pA"} $rows]
 }
 
-# threshold faults: C1 halved
+# threshold faults, C1 halved
 proc analysis::report::fault_table {} {
     set rows {}
     foreach corner [analysis::corner_names] {
@@ -312,7 +297,7 @@ proc analysis::report::fault_table {} {
     return [analysis::report::table {corner I_ph "ON (%)" "threshold_on" "OFF (%)" "threshold_off"} $rows]
 }
 
-# latency faults: each comparator sink 10x off
+# latency faults, sinks 10x off
 proc analysis::report::mirror_fault_table {} {
     set rows {}
     foreach corner [analysis::corner_names] {
@@ -329,7 +314,6 @@ proc analysis::report::mirror_fault_table {} {
     return [analysis::report::table {corner "ON (us)" "ON, i_on x10" "ON, i_on /10" "OFF (us)" "OFF, i_off /10" "OFF, i_off x10"} $rows]
 }
 
-# mismatch per corner
 proc analysis::report::mismatch_table {} {
     set rows {}
     foreach corner [analysis::corner_names] {
@@ -346,7 +330,7 @@ proc analysis::report::mismatch_table {} {
 # console summary
 #------------------------------------------------------------------------------
 
-# one line per row and corner
+# console line per row
 proc analysis::report::print_figures {} {
     set at_risk 0
     foreach entry [analysis::figures::table] {
