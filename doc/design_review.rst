@@ -23,7 +23,7 @@ Severity is judged from the failing case alone, on the scale below.
      - A row of the specification fails at some corner, or a cell that would be signed off is
        wrong.
    * - major
-     - A check, bench or figure can be wrong or can hide a fault.
+     - A check, testbench or figure can be wrong or can hide a fault.
    * - minor
      - The finding costs time or CI minutes only.
    * - none
@@ -62,14 +62,14 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
        current per branch). ``compare-inverter-tt``, ``compare-inverter-ff85``,
        ``compare-static-tt`` and ``compare-static-ff85`` in ``tests/analysis/test_compare.tcl``
        hold them against an operating point of ``analysis/decks/pixel_dc.cir.in``. The schematic
-       static bench at five corners comes with the pixel schematic.
-     - ``make analysis``, 2026-12-20: inverter 0.70 to 0.85 nA at 1 nA, every V_DS at least
-       117 mV above 4 U_T, static current 29.2 to 29.7 nA against 40 nA. ``bash .ci/run`` on a clean clone, 2026-12-20: the four
-       comparisons within 1.5 %.
+       static testbench at five corners comes with the pixel schematic.
+     - ``make analysis``: ``doc/analysis.md`` sections 5.1, 6 and 7 give the inverter current,
+       every V_DS above 4 U_T and the static current under 40 nA at every corner. ``bash
+       .ci/run`` on a clean clone, 2026-12-21: the four comparisons within 1.5 %.
    * - R2
      - Mr's well tied to the floating node leaks where no netlist sees it.
      - At ff_85 and 1 nA the n-well to substrate junction of Mr's well (3 to 5 um^2, about
-       0.85 V reverse) gives 30 to 50 fA in the kit's diode model. The 1 Hz row allows about
+       0.85 V reverse) gives 30 to 50 fA in the PDK's diode model. The 1 Hz row allows about
        1 fA (C2 of about 10 fF at 0.1 V/s). Magic extracts no well diode, so row 4 passes while
        silicon leaks at tens of Hz.
      - critical
@@ -78,28 +78,29 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
        transistor model covers.
      - The hand analysis (``doc/analysis.md`` sections 5.2 and 5.3: every current into the
        floating node, gate current included) and ``compare-leak-ff85``, which holds the sum
-       against an operating point of ``analysis/decks/leak_op.cir.in`` at ff_85. The leak bench
-       at five corners and the pixel layout's LVS come later. The kit has no model of the
+       against an operating point of ``analysis/decks/leak_op.cir.in`` at ff_85. The leak testbench
+       at five corners and the pixel layout's LVS come later. The PDK has no model of the
        n-well to substrate junction, so no simulation can show the fault this row prevents.
      - ``bash .ci/run`` on a clean clone, 2026-12-20: the sum into the node at ff_85 was 1.12 fA simulated against 1.22 fA
        in the hand analysis (ratio 0.92).
    * - R3
      - A single tile cancels its own signal.
-     - In the threshold bench with ``r_e`` and ``r_n`` open, Vs follows the tile's own Vp- (the
+     - In the threshold testbench with ``r_e`` and ``r_n`` open, Vs follows the tile's own Vp- (the
        uniform case). A 2x step moves the amplifier about 36 mV against a trip of about 120 mV,
        no event fires, and rows 1 to 4 are void.
      - major
-     - Single-pixel benches hold ``r_e`` and ``r_n`` at the tile's quiescent Vs from a first
+     - Single-pixel testbenches hold ``r_e`` and ``r_n`` at the tile's quiescent Vs from a first
        operating point, which gives a uniform surround at the base photocurrent and no DC
        current in the network. The hand analysis adds the remaining surround error.
      - The hand analysis: the held network lets G / (G + 2/R) of the follower's drive reach Vs,
-       and the bench gain of ``doc/analysis.md`` section 5.6 counts it (section 5.8). Every
-       single-pixel bench (``benches/*.sch``) runs a first operating point, sets ``vhold`` to
+       and the testbench gain of ``doc/analysis.md`` section 5.6 counts it (section 14). Every
+       single-pixel testbench (``benches/*.sch``) runs a first operating point, sets ``vhold`` to
        the pixel's own Vs and ties ``r_e`` and ``r_n`` to it through 1 Ohm before its transient.
        ``tests/analysis/test_pixel_figures.tcl`` holds the thresholds against the hand values.
-     - ``make analysis``, 2026-12-20: 1.26 % of the drive reaches Vs at tt_27. ``signoff run
-       signoff/csdvs.toml``, 2026-12-21, on the schematic: ON 25.3 to 34.7 % and OFF 21.7 to
-       29.9 % at all five corners, within 8 % of the hand value at tt_27 and ss_85.
+     - ``make analysis``: ``doc/analysis.md`` section 14 gives the share of the drive that
+       reaches Vs. ``signoff run signoff/csdvs.toml``, 2026-12-21, on the schematic: both
+       thresholds inside 15 to 45 % at all five corners (README section 6), within 8 % of the
+       hand value at tt_27 and ss_85.
    * - R4
      - A wildcard pending row hides a regression once one of its items is met.
      - ``csdvs:spec:*`` stays while the array rows fail. A later miss of ``static_current`` at
@@ -118,23 +119,22 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
      - major
      - Each fault names the exact item that the hand analysis shows crossing a limit at some
        corner. C_diff 10:1 names ``threshold_on``. Each latency edge gets its own mirror patch,
-       sized so the latency exceeds 50 us while the output still crosses before the bench
+       sized so the latency exceeds 50 us while the output still crosses before the testbench
        ends. Layout faults name ``csdvs_pixel``.
-     - The hand analysis (``doc/analysis.md`` section 5.9: thresholds with C1 halved at every
+     - The hand analysis (``doc/analysis.md`` section 15: thresholds with C1 halved at every
        corner, latency with each comparator sink ten times off). The faults on the schematic,
-       each failing its named row, come with the benches.
-     - ``make analysis``, 2026-12-20: with C1 halved, ON is 62.5 to 80.2 % and OFF 41.8 to
-       53.1 % (past 45 % only at 85 C and 1 nA), so ``threshold_on`` fails at every corner.
-       ``i_off`` / 10 takes ``latency_off`` to 80 to 222 us, and the output still crosses. For ``i_on`` x 10 the estimate is under 50 us at 0 and
-       27 C and gives no crossing at 85 C, so the ON fault is not yet shown to meet the
-       condition; the latency bench must decide it.
+       each failing its named row, come with the testbenches.
+     - ``make analysis``: ``doc/analysis.md`` section 15 puts ``threshold_on`` past 45 % in
+       every case with C1 halved, and ``latency_off`` past 50 us at every corner with ``i_off``
+       / 10 while the output still crosses. The estimate for ``i_on`` x 10 is weak, so the ON
+       fault waits for the latency testbench to show the corner at which it fails.
    * - R6
      - Floating-point rule checks misjudge values exactly at a rule.
      - ``-w 0.29`` is refused as not a multiple of 10 nm because fmod gives 0.00999. The
        difference 0.7 - 0.55 fails ``>= 0.15``, and int() snaps 0.58 to 0.575.
      - major
      - Every rule and parameter is held in integer nanometres. Sizes off a 10 nm step are now
-       refused, because the kit's generator grows a finger by half its W and half its L from a
+       refused, because the PDK's generator grows a finger by half its W and half its L from a
        grid point and drew 0.135 um as 0.14 um.
      - ``tests/tcl/test_rules.tcl`` and ``tests/tcl/test_options.tcl`` try each limit exactly at
        its value and one grid step past it. ``tests/tcl/test_pair.tcl`` and
@@ -166,8 +166,8 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
        over nodes 1 to 10, against the hand analysis. ``doc/analysis.md`` section 9 gives L over
        the resistor corners and half and twice ``i_sf2``. The chain of laid-out tiles comes with
        the array.
-     - ``bash .ci/run`` on a clean clone, 2026-12-20: 6.53 pixels simulated against 6.25 in the hand analysis (ratio 1.045). L is
-       5.2 to 8.4 pixels over the corners at 3 nA, with the link of ``gal_rhigh_2``.
+     - ``bash .ci/run`` on a clean clone, 2026-12-21: the simulated L within 4.5 % of the hand
+       value (``compare-space-constant``, ratio 1.045).
    * - R9
      - Steps 5, 7 and 9 of the order of work do not fit one three-hour issue each.
      - Pixel layout, extraction, all rows and two faults need one local csdvs run (about
@@ -175,7 +175,7 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
        loops.
      - minor
      - The work is split into issues that each close one check: placement and DRC, LVS and
-       extraction, corners and Monte Carlo, array layout, and array benches.
+       extraction, corners and Monte Carlo, array layout, and array testbenches.
      - Each of those issues closing its own check in CI.
      - Not built yet.
    * - R10
@@ -187,11 +187,11 @@ The findings table of "Design review of the architecture" (R1 to R11) is answere
      - One port ``vs`` is labelled on the west and south edges. Every other net that crosses
        the tile is one port in the same way.
      - The schematic ``xschem/csdvs_pixel.sch`` has the one port ``vs`` and the ports ``vdd
-       vss pd on off rst``, the bias lines and ``vs r_e r_n`` in that order;
+       vss pd on off rst``, the bias lines and ``vs r_e r_n`` in that order, and
        ``netlist-pixel-ports`` in ``tests/analysis/test_pixel_netlist.tcl`` checks the order of
        the netlisted cell. The pixel layout's LVS and the array's LVS across abutted tiles come
        with the layout.
-     - Schematic ports tested, 2026-12-21; layout not built yet.
+     - Schematic ports tested, 2026-12-21. The layout is not built yet.
    * - R11
      - The bandwidth formula leaves out kappa.
      - Mfb is driven at its gate while the loop holds ``pd``, so the loop sees
@@ -238,12 +238,12 @@ findings (P1 to P7) are answered in the table below.
        no gate current. An lv gate of 0.5/0.5 um passes 150 fA at 27 C and 230 fA at 85 C at
        V_SG = 0.4 V.
      - The hand analysis (``doc/analysis.md`` section 5.3, every current into the node and the
-       leak rate at each corner) and ``compare-leak-ff85``. The leak bench at five corners comes
+       leak rate at each corner) and ``compare-leak-ff85``. The leak testbench at five corners comes
        with the pixel schematic.
-     - ``make analysis``, 2026-12-20: an lv gate of Mdp's size would pass 9.2 pA at ff_85; with
-       thick oxide the sum is 1.22 fA and the leak rate 0.43 Hz at ff_85, 0.20 Hz at ss_85 and
-       under 0.01 Hz elsewhere, for the estimated reset charge. The rate reaches 1 Hz at ff_85 for
-       a pedestal of 8.1 mV against the 3.2 mV estimated.
+     - ``make analysis``: ``doc/analysis.md`` section 5.3 gives every current into the node,
+       femtoamperes at most with thick oxide against picoamperes for an lv gate of Mdp's size,
+       the leak rate under 1 Hz at every corner for the estimated reset charge, and the
+       pedestal at which the rate would reach 1 Hz.
    * - P2
      - Off-state leakage of lv nMOS breaks row 6 at ff_85.
      - The pixel draws 36 nA at tt, 41 nA at ff_0 and 79 nA at ff_85 against 40 nA. A 0.15 um
@@ -251,15 +251,15 @@ findings (P1 to P7) are answered in the table below.
        V_GS = 0 at ff_85.
      - critical
      - A per-branch current budget at every corner in the hand analysis. Every device that must
-       be off (Mr and the logic) and every bias sink is thick oxide; thin-oxide nMOS carry bias
+       be off (Mr and the logic) and every bias sink is thick oxide. Thin-oxide nMOS carry bias
        current only.
      - The hand analysis (``doc/analysis.md`` sections 5.7 and 7: the off devices and their type,
        the per-branch budget at every corner) and ``compare-static-tt`` and
-       ``compare-static-ff85``. The schematic static bench at five corners comes later.
-     - ``make analysis``, 2026-12-20: 29.2 to 29.7 nA at 1 nA over the corners. Every device
-       that is off is thick oxide (2 to 8 pA each at ff_85, against 7.6 nA for the logic size in
-       thin oxide). ``bash .ci/run`` on a clean clone, 2026-12-20: 29.5 nA simulated against 29.3 nA at tt_27, 30.1 against
-       29.7 nA at ff_85.
+       ``compare-static-ff85``. The schematic static testbench at five corners comes later.
+     - ``make analysis``: ``doc/analysis.md`` section 7 gives the static current under 40 nA at
+       every corner, and section 5.7 the off currents, picoamperes for the thick-oxide devices
+       against nanoamperes for the logic size in thin oxide. ``bash .ci/run`` on a clean clone,
+       2026-12-21: ``compare-static-tt`` and ``compare-static-ff85`` within 1.5 %.
    * - P3
      - The thresholds leave 15 to 45 % at some corners and light levels.
      - ON is 34 to 41 % at ss, and 17.5 % falling to 13.6 % at 25 nA and ff_85. OFF gives no
@@ -272,9 +272,9 @@ findings (P1 to P7) are answered in the table below.
        for the same trip, and Mdp is sized so the OFF trip keeps 131 mV over 4 U_T at ff_85.
      - The hand analysis (``doc/analysis.md`` sections 5.5 and 8: trips from bias ratios,
        thresholds at every corner at 1 and 25 nA, the photodiode's dark current counted). The
-       threshold bench at five corners comes with the pixel schematic.
-     - ``make analysis``, 2026-12-20: ON 27.5 to 35.0 %, OFF 23.7 to 30.3 % over the corners at
-       1 and 25 nA, each at least 8.7 points inside 15 to 45 %.
+       threshold testbench at five corners comes with the pixel schematic.
+     - ``make analysis``: ``doc/analysis.md`` section 8 gives both thresholds inside 15 to 45 %
+       at every corner at 1 and 25 nA, with their margins.
    * - P4
      - The photoreceptor has too little headroom.
      - ``pd`` sits at 0.22 V and Vpr at 0.34 V at tt. Vpr falls to 0.11 V at ff_85, which leaves
@@ -285,36 +285,35 @@ findings (P1 to P7) are answered in the table below.
      - The hand analysis (``doc/analysis.md`` sections 4, 5.4 and 6) and the operating point of
        ``analysis/decks/pixel_dc.cir.in`` in ``compare-static-*``. The schematic operating point at
        five corners comes later.
-     - ``make analysis``, 2026-12-20: Mn is thick oxide, pd sits at 0.35 to 0.55 V and Vpr at
-       0.29 V or more at 0.1 nA; the cascode is left out (its window is 40 mV at ff_85 and
-       0.1 nA).
+     - ``make analysis``: ``doc/analysis.md`` sections 5.4 and 6 give the operating points with
+       Mn in thick oxide and the window the cascode would have, and the cascode is left out.
    * - P5
-     - Event-heavy benches do not converge.
+     - Event-heavy testbenches do not converge.
      - "Timestep too small ... trouble with node vprb" stopped 30 to 50 % of event runs, with
        gear or trap and several tolerances. A purely combinational self-timed reset hung
        half-on for 140 to 220 us with about 15 uA through it.
      - critical
      - A latching event stage cleared by the reset, no node without capacitance, and one fixed
-       set of simulator options that every bench shares.
-     - Every bench run on the schematic at all five corners by ``signoff run
+       set of simulator options that every testbench shares.
+     - Every testbench run on the schematic at all five corners by ``signoff run
        signoff/csdvs.toml``, with the shared options of ``benches/options.inc``: gear, reltol
        1e-4, gmin 1e-15 S, chgtol 1e-16 C and trtol 1. A NOR latch failed 5 to 11 of 24
-       logic-only runs with a NaN from the kit's transistor models on the middle node of its
-       series pMOS, and 0 of 24 with level-1 models; the event logic now has no series stack
+       logic-only runs with a NaN from the PDK's transistor models on the middle node of its
+       series pMOS, and 0 of 24 with level-1 models. The event logic now has no series stack
        (ratioed latches, a clear pulled up by a bias current and squared by two inverters).
        With the default charge tolerance one long step carried an event through every gate and
-       set the wrong latch; chgtol and trtol fix that. C2 is turned so that the floating node
+       set the wrong latch, which chgtol and trtol prevent. C2 is turned so that the floating node
        is its bottom plate, away from the MIM model's 55 mOhm series resistor.
      - ``signoff run signoff/csdvs.toml``, 2026-12-21: 35 runs at the typical values and 200
-       mismatch runs; one mismatch run (ss_0, sample 37) still stops 8 us after ``rst`` falls,
+       mismatch runs. One mismatch run (ss_0, sample 37) still stops 8 us after ``rst`` falls,
        while the refractory node recharges, with "Timestep too small" naming the area diode of
        the photodiode. In 800 short mismatch runs of that interval 3 stop, and none with a plain
-       diode in place of the kit's ``dantenna``; an open issue of the kit, "SG13G2_IOPad ngspice
+       diode in place of the PDK's ``dantenna``. An open issue of the PDK, "SG13G2_IOPad ngspice
        transient trouble with diode instance", reports the same message from antenna diodes.
        Two further changes were run outside CI and not kept: breakpoints for 30 us after each
        release gave 0 of 2,600 short runs, but the full mismatch run then stopped at ss_0
-       sample 39, 35 us after the self-timed reset of an OFF event; a weak keeper pMOS on the
-       refractory node completed all 200 mismatch runs, but the rearm bench at tt_27 then set
+       sample 39, 35 us after the self-timed reset of an OFF event. A weak keeper pMOS on the
+       refractory node completed all 200 mismatch runs, but the rearm testbench at tt_27 then set
        both latches in one 0.2 us step (an OFF event at -28.4 %). The two spread rows stay open.
    * - P6
      - The capacitors take too much area and the loop gain is low.
@@ -325,14 +324,14 @@ findings (P1 to P7) are answered in the table below.
        the amplifier needs and sets the thresholds with the real closed-loop gain. C2 is three
        units rather than one, because the reset's residual charge over C2 sets the leak rate.
      - The hand analysis (``doc/analysis.md`` section 5.6: units, area, open-loop gain needed and
-       available, C2 against area and leak rate), the threshold bench, and the stretch rows
+       available, C2 against area and leak rate), the threshold testbench, and the stretch rows
        ``pixel_width`` and ``pixel_height`` after the pixel layout.
-     - ``make analysis``, 2026-12-20: C1, Ch, C2 are 60, 58 and 3 units of 2.2 x 2.2 um (586 um^2
-       of MIM, the gallery array ``gal_capcc_3`` is 80.2 x 30.0 um); the single stage gives an open-loop gain of 405 to 470 against 365 for 90 % of
-       C1 / C2, a closed-loop gain near 18. C2 of three units is chosen for row 4.
+     - ``make analysis``: ``doc/analysis.md`` section 5.6 gives the units, the MIM area and the
+       open-loop gain of the single stage against the gain needed for 90 % of C1 / C2. C2 of
+       three units is chosen for row 4.
        ``signoff run signoff/bohprim.toml``, 2026-12-20: the array ``gal_capcc_3`` of those units
-       (``bohprim::capcc``) is clean in DRC, LVS and extraction; the 20:1 array's extracted C1/C2,
-       wiring included, is 18.9 at tt_27 (row ``capcc_ratio``, 18 to 22).
+       (``bohprim::capcc``) is clean in DRC, LVS and extraction, and the 20:1 array meets the row
+       ``capcc_ratio`` with its wiring extracted.
    * - P7
      - Latency, a quiet uniform array and a small threshold spread worked in the rough pixel.
      - Latency was 15.9 us ON and 34.5 us OFF at 1 nA and tt (17.1 and 36.1 us at 100 pA). A
@@ -341,7 +340,7 @@ findings (P1 to P7) are answered in the table below.
        was about 4 % ON and 1.2 % OFF, and an rhigh of 0.5 x 43.1 um gave 140 kOhm.
      - none
      - No fix is needed. The turned inverter and the 2T follower are kept.
-     - The latency bench and the array benches at all five corners. The comparator pair's own
+     - The latency testbench and the array testbenches at all five corners. The comparator pair's own
        offset spread is the row ``pair_offset_sigma`` of ``signoff/bohprim.toml`` (the ringed
        pair ``gal_cmp_ring``, extracted, 40 samples at each corner), compared with its Pelgrom
        estimate by ``gallery-figure-offset-sigma`` in ``tests/analysis/test_gallery_figures.tcl``.
@@ -349,11 +348,11 @@ findings (P1 to P7) are answered in the table below.
        against 1.005 mV by the Pelgrom estimate and a 1.5 mV limit. The rhigh link of the pixel,
        ``gal_rhigh_2`` (two 0.5 x 34.14 um segments), extracts to 221.7 kOhm at tt_27 and 145.4 to
        294.6 kOhm over the corners, within 0.04 % of sheet times squares (rows ``rhigh_*``).
-       ``signoff run signoff/csdvs.toml``, 2026-12-21, on the schematic: latency 6.3 to 10.9 us
-       ON and 10.3 to 19.0 us OFF at 1 nA over the five corners (hand 5.1 to 9.1 and 12.1 to
-       18.5 us); 9.3 to 39.5 us ON at 100 pA, and no OFF event at 100 pA at ff_85 and ss_85,
-       which the hand analysis also gives. Threshold spread over 40 samples 1.8 to 2.1 % ON and
-       1.35 to 1.43 % OFF. The array benches are not built yet.
+       ``signoff run signoff/csdvs.toml``, 2026-12-21, on the schematic: both latency rows met
+       at every corner, the stretch rows at 100 pA and the threshold spread as README section 6
+       gives them. No OFF event comes at 100 pA at ff_85 and ss_85, where the dark current of
+       ``doc/analysis.md`` section 5.8 exceeds the photocurrent. The array testbenches are not
+       built yet.
 
 
 4. Second review
@@ -375,25 +374,25 @@ one finding, answered below.
      - Result
    * - S1
      - A pixel whose self-timed reset fails passes every row.
-     - Every single-pixel bench forces a reset through ``rst`` before it measures. With ON at
+     - Every single-pixel testbench forces a reset through ``rst`` before it measures. With ON at
        +28 % and OFF at -27 %, a pixel that never resets after an OFF event still gives one OFF
        pulse per cycle of the centre-only sine (row 5 met) and nothing on the uniform one. A
        reset too short to settle the amplifier is never seen.
      - critical
      - The rows ``rearm_on``, ``rearm_off``, ``rearm_on_events`` and ``rearm_off_events`` are in
-       the locked specification (``signoff/csdvs.limits.toml``). Their bench asserts ``rst``
+       the locked specification (``signoff/csdvs.limits.toml``). Their testbench asserts ``rst``
        only at its start, ramps the photocurrent 4x up and back down at 1 nA, and requires
        every event within 15 to 45 % of the photocurrent at the previous self-timed reset and
        at least 3 events each way, at all five corners.
-     - The rearm bench (``benches/rearm.sch``, ``benches/rearm.ctl``): ``rst`` only until
+     - The rearm testbench (``benches/rearm.sch``, ``benches/rearm.ctl``): ``rst`` only until
        50 us, a ramp from 1 to 4 nA over 20 ms and back, each event against the photocurrent at
        the previous event. ``tests/analysis/test_benches.tcl`` runs its measurement on a
        stand-in whose events stand at chosen times, with each expected figure worked out in the
-       test's comment, the review case among them (ON at 6.4 nA after a reset at 5 nA, OFF at
+       test's comment, the one-event case among them (ON at 6.4 nA after a reset at 5 nA, OFF at
        4.7 nA, counts of 1, failing).
-     - ``signoff run signoff/csdvs.toml``, 2026-12-21, on the schematic: every event within
-       22.2 to 35.2 %, 4 to 5 ON and 3 to 4 OFF events at every corner; 3 OFF events at ff_85
-       and ss_85 meet the row with none to spare.
+     - ``signoff run signoff/csdvs.toml``, 2026-12-21, on the schematic: every event inside 15
+       to 45 % and at least 3 events each way at every corner (README section 6). The 3 OFF
+       events at ff_85 and ss_85 meet the row with none to spare.
 
 
 5. Random draw of primitive sizes
@@ -436,7 +435,7 @@ clean in DRC and 44 in LVS. The two defects found are answered in the table belo
      - major
      - The symbol carries its stub inline as xschem's ``spice_sym_def`` attribute.
      - ``tests/tcl/test_symbol_netlist.tcl`` netlists a schematic in ``tests/cases`` that
-       instantiates every gallery symbol, with the kit's xschemrc. It also netlists a planted
+       instantiates every gallery symbol, with the PDK's xschemrc. It also netlists a planted
        copy of a symbol without the attribute, which the check must report.
      - ``bash .ci/run`` on a clean clone, 2026-12-20: the 12 tests of
        ``test_symbol_netlist.tcl`` passed. Run once outside CI with the old symbol writer, the

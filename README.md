@@ -167,7 +167,7 @@ drains), `S` and `B`, in that order.
 A thin-oxide mirror copies its ratio only with its output drain near the reference's. The lv nMOS
 of 1/2 um has a low Early voltage at 1 nA and passes more than a 1 nA reference at V_GS = 0 at
 ff_85 (`analysis/devices.tcl`). The pixel's sinks are therefore thick oxide (`doc/analysis.md`
-section 5.5).
+sections 1 and 3).
 
 ### 3.3 bohprim::guardring
 
@@ -412,7 +412,7 @@ a figure is open in `signoff/pending`.
 | latency_on            | latency, 1 nA             | 6.3 to 10.9 us |
 | latency_off           | latency, 1 nA             | 10.3 to 19.0 us |
 | latency_on_100p       | latency, 100 pA (stretch) | 9.3 to 39.5 us |
-| latency_off_100p      | latency, 100 pA (stretch) | no OFF event in 2 of 5 corners, ff_85 among them |
+| latency_off_100p      | latency, 100 pA (stretch) | no OFF event at ff_85 and ss_85 |
 | leak_rate             | leak, 1 nA                | 0.0006 to 0.26 Hz |
 | static_current        | static, 1 nA              | 28.9 to 29.7 nA |
 | rearm_on, rearm_off   | rearm, 1 nA               | 27.3 to 35.2 %, 22.2 to 28.1 % |
