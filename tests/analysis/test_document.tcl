@@ -12,13 +12,14 @@ source [file join $anatest::root analysis simulate.tcl]
 # rows at risk
 #------------------------------------------------------------------------------
 
-# window 15 to 45: a quarter is 7.5
+# A quarter of the window 15 to 45 is 7.5.
 test document-risk-window {a margin just under a quarter of the window is at risk, at it is not} -body {
     list [analysis::document::at_risk 7.49 15 45] [analysis::document::at_risk 7.5 15 45] \
         [analysis::document::at_risk -0.1 15 45]
 } -result {1 0 1}
 
-# most 50: a quarter is 12.5; least 3: a quarter is 0.75; most 0 counts as 1
+# A quarter of a maximum of 50 is 12.5 and of a minimum of 3 is 0.75, and a
+# maximum of 0 counts as 1.
 test document-risk-one-limit {a lone limit sets the size of its quarter} -body {
     list [analysis::document::at_risk 12.4 {} 50] [analysis::document::at_risk 12.5 {} 50] \
         [analysis::document::at_risk 0.74 3 {}] [analysis::document::at_risk 1 3 {}] \
