@@ -46,15 +46,28 @@ proc bohprim::guardring_labels {procname path} {
     }
     set lines [split [read $channel] \n]
     close $channel
-    if {[lsearch -exact $lines "magscale 1 2"] < 0} {
-        bohprim::fail $procname "[file tail $path] is not in the units this proc reads (magscale 1 2)"
+
+    # A file holds lambda units, or a fraction of them after "magscale N D",
+    # and the grid is Magic's internal unit, a fraction of lambda of its own.
+    set scale {1 1}
+    set found [lsearch -inline -regexp $lines {^magscale }]
+    if {$found ne "" && ![regexp {^magscale ([1-9][0-9]*) ([1-9][0-9]*)$} $found -> numerator denominator]} {
+        bohprim::fail $procname "[file tail $path] has a scale line this proc cannot read ($found)"
     }
-    set grid [bohprim::rule grid]
+    if {$found ne ""} { set scale [list $numerator $denominator] }
+    lassign [tech lambda] internal_numerator internal_denominator
+    set unit_nm [expr {[bohprim::rule grid] * $internal_denominator * [lindex $scale 0]}]
+    set divisor [expr {$internal_numerator * [lindex $scale 1]}]
+    if {$unit_nm % $divisor != 0} {
+        bohprim::fail $procname "[file tail $path] is in units finer than the grid ($found)"
+    }
+    set unit_nm [expr {$unit_nm / $divisor}]
+
     set labels {}
     set last ""
     foreach line $lines {
         if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
-            set last [list $name $layer [expr {$x1 * $grid}] [expr {$y1 * $grid}] [expr {$x2 * $grid}] [expr {$y2 * $grid}]]
+            set last [list $name $layer [expr {$x1 * $unit_nm}] [expr {$y1 * $unit_nm}] [expr {$x2 * $unit_nm}] [expr {$y2 * $unit_nm}]]
         } elseif {[regexp {^port (\d+) } $line -> index] && $last ne ""} {
             dict set labels $index $last
             set last ""

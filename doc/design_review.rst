@@ -475,8 +475,8 @@ does not meet. The findings are answered in the table below.
        ``NW_e + NW_b1`` for lv and hv pMOS, the default with and without a well, the drawn call
        refused at 0.86 um. Size cells ``size_ring_ntap_lv_pmos`` (the drawn call at 2.04 um)
        and ``size_ring_ntap_hv_pmos`` in ``signoff/bohprim.toml``.
-     - ``signoff run signoff/bohprim.toml --only drc,lvs,pex`` on a clone, 2026-12-21: 71 of 71
-       cells clean in DRC, LVS and extraction.
+     - ``signoff run signoff/bohprim.toml`` in ``bash .ci/run`` on a clean clone, 2026-12-21:
+       DRC, LVS and extraction passed for 72 of 72 cells.
    * - D4
      - A ptap ring around any nMOS cell fails LVS.
      - ``pair -type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid ABBA -dummies 1`` in a ptap
@@ -489,8 +489,11 @@ does not meet. The findings are answered in the table below.
      - ``tests/tcl/test_guardring.tcl``: the drawn call, an hv nMOS pair with two dummies and
        an nMOS mirror keep one body net in symbol, stub and layout, ``-net B`` is drawn,
        ``-net VSS`` is refused, an ntap ring keeps its own net, and the stub reader is tested
-       on bodies and anodes. Size cells ``size_ring_ptap_lv_nmos`` (the drawn call),
-       ``size_ring_ptap_hv_nmos`` and ``size_ring_ptap_mirror``.
+       on bodies and anodes. A ring around the photodiode, which Magic saves in lambda units,
+       joins its anode ``SUB``, and the label reader is tested at lambda and half-lambda units
+       and refuses a finer or garbled scale. Size cells ``size_ring_ptap_lv_nmos`` (the drawn
+       call), ``size_ring_ptap_hv_nmos``, ``size_ring_ptap_mirror`` and
+       ``size_ring_ptap_photodiode``.
      - The run of D3: clean.
    * - D5
      - A 2-D pair whose pattern rows break their diffusion a different number of times, with

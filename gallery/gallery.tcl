@@ -106,6 +106,7 @@ set rings {
     size_ring_ptap_lv_nmos pair   {-type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid ABBA -dummies 1}       {-type ptap}
     size_ring_ptap_hv_nmos pair   {-type sg13_hv_nmos -w 1 -l 1 -fingers 2 -centroid ABBA -dummies 2}       {-type ptap}
     size_ring_ptap_mirror  mirror {-type sg13_lv_nmos -ratio {1 2} -dummies 0}                             {-type ptap -net B}
+    size_ring_ptap_photodiode photodiode {-w 4 -l 4}                                                     {-type ptap}
 }
 
 set status [catch {

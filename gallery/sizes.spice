@@ -248,3 +248,6 @@ XB DB GB S B sg13_hv_nmos w=1u l=1u ng=1 m=2
 XR D0 D0 S B sg13_lv_nmos w=1u l=2u ng=1 m=2
 XO D1 D0 S B sg13_lv_nmos w=1u l=2u ng=1 m=4
 .ends
+.subckt size_ring_ptap_photodiode K SUB
+XD SUB K dantenna w=4u l=4u
+.ends

@@ -155,6 +155,32 @@ foreach {name proc options ports} {
     } -result [list $ports $ports $ports]
 }
 
+test guardring-ptap-photodiode {a ptap ring around a photodiode joins its anode port SUB} -setup {
+    set dir [bohtest::scratch ring_photodiode]
+    bohprim::photodiode ring_photodiode_in -w 4 -l 4 -dir $dir
+    cellname create ring_photodiode
+    load ring_photodiode
+    box values 0 0 0 0
+    getcell ring_photodiode_in
+} -body {
+    set net [dict get [bohprim::guardring -around ring_photodiode_in -type ptap -dir $dir] net]
+    list $net {*}[bohtest::ring_views $dir ring_photodiode SUB]
+} -result {SUB {K SUB} {K SUB} {K SUB} 2}
+
+# label files at three scales and two unreadable ones
+test guardring-label-scales {labels read in nm from lambda units, half lambda, and refused finer or garbled} -setup {
+    set dir [bohtest::scratch ring_scales]
+    set body "rlabel metal1 10 20 30 40 0 A\nport 1 nsew\n"
+    foreach {name header} {lambda "" half "magscale 1 2\n" quarter "magscale 1 4\n" garbled "magscale 1 x\n"} {
+        bohtest::write_file [file join $dir $name.mag] "magic\ntech ihp-sg13g2\n$header$body"
+    }
+} -body {
+    list [bohprim::guardring_labels test [file join $dir lambda.mag]] \
+         [bohprim::guardring_labels test [file join $dir half.mag]] \
+         [catch {bohprim::guardring_labels test [file join $dir quarter.mag]} message] $message \
+         [catch {bohprim::guardring_labels test [file join $dir garbled.mag]} message] $message
+} -result {{{A metal1 100 200 300 400}} {{A metal1 50 100 150 200}} 1 {test: quarter.mag is in units finer than the grid (magscale 1 4)} 1 {test: garbled.mag has a scale line this proc cannot read (magscale 1 x)}}
+
 test guardring-ptap-net-body {-net naming the body port of an nMOS cell is drawn joined} -setup {
     set dir [bohtest::scratch ring_net_body]
     bohtest::ring_parent $dir ring_net_body_n ring_net_body sg13_lv_nmos

@@ -10,7 +10,7 @@ dynamic vision sensor (csdvs) with fast ON/OFF comparators, whose specification 
 Six primitives are built. `bohprim::pair` and `bohprim::mirror` draw the cells of the pixel's
 ON/OFF comparators, `bohprim::guardring` draws a tap ring around a placed cell, `bohprim::capcc`
 draws the common-centroid MIM array, and `bohprim::photodiode` and `bohprim::rhigh` draw the
-pixel's photodiode and surround resistor. Fourteen gallery cells and 57 size cells are signed off
+pixel's photodiode and surround resistor. Fourteen gallery cells and 58 size cells are signed off
 for DRC, LVS and extraction in CI, and the project's own rule check (`make guardcheck`) requires a
 guard ring around every listed cell. The hand analysis of the pixel at 1.2 V (section 5) sets its
 operating point, sizes and the expected value of every row. The pixel and its bias cell are drawn
@@ -47,7 +47,8 @@ The size cells hold each MOS type at its minimum L and at its minimum W, each wi
 the width under which the pads move out (section 4). They also hold the cells of the random draws
 that once broke a rule, pairs of every type whose rows break their diffusion a different number
 of times, a capacitor array whose third capacitor has a one-unit partial column at its minimum
-`-size`, ntap rings at their minimum space around pMOS cells, and ptap rings around nMOS cells.
+`-size`, ntap rings at their minimum space around pMOS cells, and ptap rings around nMOS cells
+and a photodiode.
 `gallery/sizes.spice` holds their LVS references, written apart from the layout code.
 
 ## 2. Set-up and commands
@@ -200,7 +201,8 @@ two wells are different nets and NW_b1 applies.
 | ntap | an n-well                  | NW_e + NW_b1 = 2.04 um |
 
 The ringed cell's ports are the instance's, then the ring's net. A ptap ring is the substrate, so
-around a cell whose substrate is already a port (the body `B` of an nMOS cell) it joins that port
+around a cell whose substrate is already a port (the body `B` of an nMOS cell, the anode `SUB`
+of a photodiode) it joins that port
 and adds none. There `-net` may be left out or name that port, and any other name is refused. The
 ring's Metal1 then carries a second label of the same port.
 
