@@ -4,13 +4,18 @@
 
 namespace import -force ::tcltest::*
 
-# pair placed in a new parent
-proc bohtest::ring_parent {dir pair parent type} {
-    bohprim::pair $pair -type $type -w 1 -l 1 -fingers 1 -centroid AB -dir $dir
+# cell placed in a new parent
+proc bohtest::place_in_parent {dir proc inner parent options} {
+    bohprim::$proc $inner {*}$options -dir $dir
     cellname create $parent
     load $parent
     box values 0 0 0 0
-    getcell $pair
+    getcell $inner
+}
+
+# small pair placed in a new parent
+proc bohtest::ring_parent {dir pair parent type} {
+    bohtest::place_in_parent $dir pair $pair $parent [list -type $type -w 1 -l 1 -fingers 1 -centroid AB]
 }
 
 # ring call result
@@ -103,11 +108,8 @@ test guardring-space-ntap-default {the default ntap space is NW_e + NW_b1 around
 
 test guardring-space-ntap-mirror-draw {the drawn mirror whose ring broke NW.b1 at 0.86 um is refused} -setup {
     set dir [bohtest::scratch ring_d42]
-    bohprim::mirror ring_d42_in -type sg13_lv_pmos -ratio {2 4} -w 1.1 -l 0.13 -dummies 1 -dir $dir
-    cellname create ring_d42
-    load ring_d42
-    box values 0 0 0 0
-    getcell ring_d42_in
+    bohtest::place_in_parent $dir mirror ring_d42_in ring_d42 \
+        {-type sg13_lv_pmos -ratio {2 4} -w 1.1 -l 0.13 -dummies 1}
 } -body {
     list {*}[bohtest::ring_call -around ring_d42_in -type ntap -space 0.86 -dir $dir] \
         [bohtest::cell_files $dir ring_d42]
@@ -128,11 +130,8 @@ proc bohtest::ring_views {dir name net} {
 
 test guardring-ptap-nmos-pair {a ptap ring around an nMOS pair joins its body port B} -setup {
     set dir [bohtest::scratch ring_d30]
-    bohprim::pair ring_d30_in -type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid ABBA -dummies 1 -dir $dir
-    cellname create ring_d30
-    load ring_d30
-    box values 0 0 0 0
-    getcell ring_d30_in
+    bohtest::place_in_parent $dir pair ring_d30_in ring_d30 \
+        {-type sg13_lv_nmos -w 1 -l 1 -fingers 2 -centroid ABBA -dummies 1}
 } -body {
     set net [dict get [bohprim::guardring -around ring_d30_in -type ptap -dir $dir] net]
     list $net {*}[bohtest::ring_views $dir ring_d30 B]
@@ -144,11 +143,7 @@ foreach {name proc options ports} {
 } {
     test guardring-ptap-$name "[dict get $options -type] $proc in a ptap ring: one body net, no added port" -setup {
         set dir [bohtest::scratch $name]
-        bohprim::$proc ${name}_in {*}$options -dir $dir
-        cellname create $name
-        load $name
-        box values 0 0 0 0
-        getcell ${name}_in
+        bohtest::place_in_parent $dir $proc ${name}_in $name $options
     } -body {
         bohprim::guardring -around ${name}_in -type ptap -dir $dir
         lrange [bohtest::ring_views $dir $name B] 0 2
@@ -157,11 +152,7 @@ foreach {name proc options ports} {
 
 test guardring-ptap-photodiode {a ptap ring around a photodiode joins its anode port SUB} -setup {
     set dir [bohtest::scratch ring_photodiode]
-    bohprim::photodiode ring_photodiode_in -w 4 -l 4 -dir $dir
-    cellname create ring_photodiode
-    load ring_photodiode
-    box values 0 0 0 0
-    getcell ring_photodiode_in
+    bohtest::place_in_parent $dir photodiode ring_photodiode_in ring_photodiode {-w 4 -l 4}
 } -body {
     set net [dict get [bohprim::guardring -around ring_photodiode_in -type ptap -dir $dir] net]
     list $net {*}[bohtest::ring_views $dir ring_photodiode SUB]
