@@ -116,8 +116,7 @@ Every option is judged before anything is drawn. A refusal is a Tcl error naming
 value and the rule, and it leaves no cell or file behind, for example
 `bohprim::pair: -l 0.125 um is below Gat_a = 0.13 um`. Rules are read from the PDK's KLayout rule
 values (`sg13g2_tech_default.json`, key `drc_rules`) and the device limits of its PCell library
-(`sg13g2_tech.json`, key `techParams`), and are held in integer nanometres. Every minimum quoted
-below is derived in code from those values.
+(`sg13g2_tech.json`, key `techParams`), and are held in integer nanometres.
 
 ### 3.1 bohprim::pair
 
