@@ -172,6 +172,16 @@ test guardring-label-scales {labels read in nm from lambda units, half lambda, a
          [catch {bohprim::guardring_labels test [file join $dir garbled.mag]} message] $message
 } -result {{{A metal1 100 200 300 400}} {{A metal1 50 100 150 200}} 1 {test: quarter.mag is in units finer than the grid (magscale 1 4)} 1 {test: garbled.mag has a scale line this proc cannot read (magscale 1 x)}}
 
+test guardring-ptap-two-substrates {a cell with two substrate ports is refused, since a ptap ring would short them} -setup {
+    set dir [bohtest::scratch ring_two_substrates]
+    bohtest::ring_parent $dir ring_two_substrates_n ring_two_substrates sg13_lv_nmos
+    set stub [file join $dir ring_two_substrates_n.spice]
+    bohtest::write_file $stub [string map {"XB DB GB S B" "XB DB GB S S"} [bohtest::read_file $stub]]
+} -body {
+    list {*}[bohtest::ring_call -around ring_two_substrates_n -type ptap -dir $dir] \
+        [bohtest::cell_files $dir ring_two_substrates]
+} -result {1 {bohprim::guardring: -around ring_two_substrates_n_0: ports B and S of ring_two_substrates_n are all the substrate, which would short them} {}}
+
 test guardring-ptap-net-body {-net naming the body port of an nMOS cell is drawn joined} -setup {
     set dir [bohtest::scratch ring_net_body]
     bohtest::ring_parent $dir ring_net_body_n ring_net_body sg13_lv_nmos
