@@ -8,9 +8,11 @@
 .param t_ramp    = 20m
 .param t_top     = {t_up + t_ramp}
 .param t_bottom  = {t_top + t_ramp}
-.param t_end     = {t_bottom + 1m}
+.param t_end     = {t_bottom + 100u}
+* The run ends 100 us after the ramp, twice the latency limit, because at
+* constant light no event is due before a leak event.
 * time step of 5 us
-.param steps     = 8400
+.param steps     = 8220
 * values for the control block
 .csparam t_release = {t_release}
 .csparam t_end     = {t_end}

@@ -62,13 +62,13 @@ C {lab_pin.sym} 240 430 0 0 {name=p41 sig_type=std_logic lab=vb_off}
 C {isource.sym} 360 400 0 0 {name=irefr value=\{i_refr\}}
 C {lab_pin.sym} 360 370 0 0 {name=p42 sig_type=std_logic lab=vb_refr}
 C {lab_pin.sym} 360 430 0 0 {name=p43 sig_type=std_logic lab=GND}
-C {bsource.sym} 480 400 0 0 {name=bph VAR=I FUNC="\{iph\} * (time < \{t_middle\} ? exp(max(time - \{t_up\}, 0) / \{tau\}) : exp(-max(time - \{t_down\}, 0) / \{tau\}))" m=1}
+C {bsource.sym} 480 400 0 0 {name=bph VAR=I FUNC="\{iph\} * exp(\{direction\} * max(time - \{t_up\}, 0) / \{tau\})" m=1}
 C {lab_pin.sym} 480 370 0 0 {name=p44 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 480 430 0 0 {name=p45 sig_type=std_logic lab=sink}
 C {vsource.sym} 600 400 0 0 {name=vph value=0}
 C {lab_pin.sym} 600 370 0 0 {name=p46 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 600 430 0 0 {name=p47 sig_type=std_logic lab=GND}
-C {vsource.sym} 720 400 0 0 {name=vrst value="pwl(0 \{vdd\} \{t_release\} \{vdd\} \{t_release + 1u\} 0 \{t_middle - 5u\} 0 \{t_middle - 4u\} \{vdd\} \{t_middle + 50u\} \{vdd\} \{t_middle + 51u\} 0)"}
+C {vsource.sym} 720 400 0 0 {name=vrst value="pwl(0 \{vdd\} \{t_release\} \{vdd\} \{t_release + 1u\} 0)"}
 C {lab_pin.sym} 720 370 0 0 {name=p48 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 720 430 0 0 {name=p49 sig_type=std_logic lab=GND}
 C {res.sym} 840 400 0 0 {name=rhold_e value=1e13 m=1}

@@ -172,15 +172,18 @@ proc anatest::judged {bench figures} {
 # threshold testbench
 #------------------------------------------------------------------------------
 
-# The ramps run from t_up = 0.1 ms and t_down = 7.2 ms with tau = 10 ms, and an
-# output crosses vdd/2 5 ns after its pulse starts. An ON pulse starting at
+# Both ramps start at t_up = 0.1 ms of their own transient, with tau = 10 ms, and
+# an output crosses vdd/2 5 ns after its pulse starts. An ON pulse starting at
 # t_up + tau ln(1 + ON / 100) - 5 ns meets the photocurrent at (1 + ON / 100) iph,
-# and an OFF pulse at t_down + tau ln(1 / (1 - OFF / 100)) - 5 ns meets
+# and an OFF pulse at t_up + tau ln(1 / (1 - OFF / 100)) - 5 ns meets
 # (1 - OFF / 100) iph.
+proc anatest::threshold_time {direction percent {tau 10e-3}} {
+    set ratio [expr {$direction eq "on" ? 1 + $percent / 100.0 : 1 / (1 - $percent / 100.0)}]
+    return [expr {100e-6 + $tau * log($ratio) - 5e-9}]
+}
+
 proc anatest::threshold_events {on_percent off_percent} {
-    set on  [expr {100e-6 + 10e-3 * log(1 + $on_percent / 100.0) - 5e-9}]
-    set off [expr {7.2e-3 + 10e-3 * log(1 / (1 - $off_percent / 100.0)) - 5e-9}]
-    return "on1=$on off1=$off"
+    return "on1=[anatest::threshold_time on $on_percent] off1=[anatest::threshold_time off $off_percent]"
 }
 
 # ON pulse at 1.3 iph, OFF pulse at 0.75 iph
@@ -209,6 +212,44 @@ test benches-threshold-garbled {outputs that never reach vdd/2 print no threshol
     set figures [anatest::bench_run threshold "on1=3m off1=10m high=0.5"]
     list [anatest::printed $figures on_pct] [anatest::printed $figures off_pct]
 } -result {none none}
+
+# The run stops at the first event of each ramp, so a second event does not move
+# the figure.
+test benches-threshold-early {events at 1 % and 2 % stop their ramps at once} -body {
+    set params "[anatest::threshold_events 1 2] on2=[anatest::threshold_time on 20]\
+        off2=[anatest::threshold_time off 20]"
+    set figures [anatest::bench_run threshold $params]
+    list [anatest::near [anatest::printed $figures on_pct] 1.0 0.01] \
+         [anatest::near [anatest::printed $figures off_pct] 2.0 0.01] \
+         [anatest::judged threshold $figures]
+} -result {1 1 fail}
+
+# pulses during the reset
+test benches-threshold-before-ramp {pulses before the ramps start are not events} -body {
+    set params "on1=20u off1=30u on2=[anatest::threshold_time on 30]\
+        off2=[anatest::threshold_time off 25]"
+    set figures [anatest::bench_run threshold $params]
+    list [anatest::near [anatest::printed $figures on_pct] 30.0 0.01] \
+         [anatest::near [anatest::printed $figures off_pct] 25.0 0.01] \
+         [anatest::judged threshold $figures]
+} -result {1 1 pass}
+
+# slow ramps of tau = 100 ms
+test benches-threshold-slow-values {30 % and 25 % on the slow ramps} -body {
+    set params "on1=[anatest::threshold_time on 30 100e-3] off1=[anatest::threshold_time off 25 100e-3]"
+    set figures [anatest::bench_run threshold_slow $params]
+    list [anatest::near [anatest::printed $figures on_pct] 30.0 0.01] \
+         [anatest::near [anatest::printed $figures off_pct] 25.0 0.01] \
+         [anatest::judged threshold_slow $figures]
+} -result {1 1 pass}
+
+test benches-threshold-slow-past-limits {45.5 % ON and 14.5 % OFF fail the slow rows} -body {
+    set params "on1=[anatest::threshold_time on 45.5 100e-3] off1=[anatest::threshold_time off 14.5 100e-3]"
+    set figures [anatest::bench_run threshold_slow $params]
+    list [anatest::near [anatest::printed $figures on_pct] 45.5 0.01] \
+         [anatest::near [anatest::printed $figures off_pct] 14.5 0.01] \
+         [anatest::judged threshold_slow $figures]
+} -result {1 1 fail}
 
 #------------------------------------------------------------------------------
 # latency testbench

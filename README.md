@@ -393,11 +393,12 @@ prints no figure, so the row fails. The table gives each testbench's conditions 
 
 | testbench | conditions | figures |
 |---|---|---|
-| threshold | reset, exponential ramp up (tau 10 ms, 7 ms), reset, ramp down (9 ms) | on_pct, off_pct (%) |
+| threshold | reset, exponential ramp up (tau 10 ms) to the first ON event or 7 ms; a second transient from reset, ramp down to the first OFF event or 9 ms | on_pct, off_pct (%) |
+| threshold_slow | as threshold with tau 100 ms, to 70 ms and 90 ms | on_pct, off_pct (%) |
 | latency   | reset, 2x step up (1 us edge), reset, step to iph/2, 1 ms an edge | on_us, off_us, from the middle of the edge to vdd/2 |
 | leak      | reset, 20 ms hold at iph, then ramps to both trips | rate_hz, the drift over the hold over the distance to the trip it drifts towards |
 | static    | reset, mean supply current from 0.5 to 1.5 ms, no event | idd_na |
-| rearm     | rst only at the start, 4x exponential ramp up and back, 20 ms each way | on_pct, off_pct of each event, on_events, off_events |
+| rearm     | rst only at the start, 4x exponential ramp up and back, 20 ms each way, 100 us at iph | on_pct, off_pct of each event, on_events, off_events |
 
 Every row of the specification is mapped to its testbench below, with the schematic's figures over
 the five corners from `signoff run signoff/csdvs.toml` of 2026-12-21. The limits are those of
