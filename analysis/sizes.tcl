@@ -29,6 +29,18 @@ set sizes {
     Mlogp  {type sg13_hv_pmos  w 0.3  l 0.5   m 1  reason "event and reset logic pMOS"}
 }
 
+# Each bias cell master has the size of the pixel devices it mirrors, so the
+# pixel's branch currents are the references of the bias set.
+set masters {
+    Mbias_pr    {type sg13_lv_pmos  w 0.5  l 4.0   m 1  reason "master of Mpr"}
+    Mbias_refr  {type sg13_hv_pmos  w 0.3  l 2.0   m 1  reason "master of Mrefr and Mclr"}
+    Mbias_sf1   {type sg13_hv_nmos  w 1.0  l 4.0   m 1  reason "master of Mb1"}
+    Mbias_sf2   {type sg13_hv_nmos  w 1.0  l 4.0   m 1  reason "master of Mb2"}
+    Mbias_dn    {type sg13_hv_nmos  w 1.0  l 4.0   m 1  reason "master of Mdn"}
+    Mbias_on    {type sg13_hv_nmos  w 1.0  l 4.0   m 1  reason "master of Mson"}
+    Mbias_off   {type sg13_hv_nmos  w 1.0  l 4.0   m 1  reason "master of Msoff"}
+}
+
 # passive values and estimates
 set passives {
     unit_w       {value 2.2     reason "MIM unit side in um, the minimum at which bohprim::capcc can change net within a column, and every capacitor of the amplifier is a count of this unit"}

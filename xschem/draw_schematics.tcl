@@ -33,7 +33,7 @@ proc draw::read_sizes {} {
     close $channel
     set child [interp create -safe]
     interp eval $child $text
-    set draw::sizes    [interp eval $child {set sizes}]
+    set draw::sizes    [dict merge [interp eval $child {set sizes}] [interp eval $child {set masters}]]
     set draw::passives [interp eval $child {set passives}]
     interp delete $child
 }
@@ -457,8 +457,8 @@ proc draw::bias {ports} {
 
     # pMOS masters
     draw::text 0 -320 "pMOS masters, currents sunk by the testbench"
-    foreach {name size net} {Mbias_pr Mpr vb_pr Mbias_refr Mrefr vb_refr} x {100 350} {
-        draw::mos $name $size $x -160
+    foreach {name net} {Mbias_pr vb_pr Mbias_refr vb_refr} x {100 350} {
+        draw::mos $name $name $x -160
         draw::stub $name s vdd up
         draw::tie $name
         draw::wire [draw::at $name g] [list [expr {$x - 40}] -160] [list [expr {$x - 40}] -110] \
@@ -470,11 +470,10 @@ proc draw::bias {ports} {
     # nMOS masters
     draw::text 0 40 "nMOS masters, currents fed by the testbench"
     set x 100
-    foreach {name size net} {
-        Mbias_sf1 Mb1 vb_sf1 Mbias_sf2 Mb2 vb_sf2 Mbias_dn Mdn vb_dn
-        Mbias_on Mson vb_on Mbias_off Msoff vb_off
+    foreach {name net} {
+        Mbias_sf1 vb_sf1 Mbias_sf2 vb_sf2 Mbias_dn vb_dn Mbias_on vb_on Mbias_off vb_off
     } {
-        draw::mos $name $size $x 200
+        draw::mos $name $name $x 200
         draw::stub $name s vss down
         draw::tie $name
         draw::wire [draw::at $name g] [list [expr {$x - 40}] 200] [list [expr {$x - 40}] 150] \
