@@ -520,3 +520,90 @@ does not meet. The findings are answered in the table below.
        capacitors, TV2_a + 2 TV2_c for the third). The code's refusal was right.
      - Size cell ``size_capcc_third`` at 2.94 um, and a Tcl test of 2.93 um refused.
      - The run of D3: clean.
+
+
+7. Review of the layout plan and audit of the hand analysis
+-----------------------------------------------------------
+
+The sections "Review of the layout plan" (T1 to T5) and "Audit of the hand analysis" (A1 to A4)
+of "Design review of the architecture" are answered below. A row whose cover is the tile layout
+names that work as its cover, because the pixel has no layout yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 22 19 8
+
+   * - \#
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result
+   * - T1
+     - The array's rows are never joined.
+     - With supplies, the seven bias lines and ``rst`` on west-east tracks only, a 5x5 of
+       abutted tiles makes five row nets of each, so array LVS fails and rows 2 to 5 get no
+       bias. ``pd`` is not labelled in the array, so no testbench can drive the extracted
+       array.
+     - critical
+     - Tracks run edge to edge both ways and are labelled on all four edges of the tile. The
+       shared nets and every tile's ``pd``, ``on`` and ``off`` are labelled in the array's top
+       cell.
+     - The tile layout: DRC of the tile and of a 2x2 of abutted tiles, then LVS of the 5x5
+       array.
+     - Not built yet (``todo:cell:csdvs_pixel``, ``todo:cell:csdvs_array5x5``).
+   * - T2
+     - Switching wires couple into the floating node through the shared Metal5 bottom plate.
+     - A 20 um Metal3 run of the reset gate net under the fl plate couples about 1.08 fF and
+       leaves about 1.08 fC on fl at each reset. That is 50 mV at vout, an ON threshold of 11
+       to 20 % at the smallest trip (row 1 fails), and the reset junctions forward-biased to
+       4.7 fA at ff_85, 1.1 to 1.4 Hz (row 4 fails).
+     - critical
+     - A vss Metal4 shield under the whole fl plate, with its 60 to 70 fF on fl counted in the
+       loop gain.
+     - The tile layout: the threshold and leak rows on the extracted pixel.
+     - Not built yet (``todo:cell:csdvs_pixel``).
+   * - T3
+     - The ON mirror fault as first planned cannot fail ``latency_on``.
+     - An L typed 10x on the ON sink divides it by 10 and moves the ON trip 79 to 95 mV toward
+       the reset level, so the ON edge comes sooner. A second case was found while building
+       the fault. The bias cell's masters took their sizes from the pixel devices they mirror,
+       so a size typed wrong in ``analysis/sizes.tcl`` moved master and sink together and the
+       mirror ratio stayed 1. With the ON sink typed 10 um wide in that form, ``latency_on``
+       was 7.4 to 12.2 us over the corners, against 6.3 to 10.9 us without it.
+     - major
+     - The ON fault grows the sink (a W typed 10x) and the OFF fault shrinks it (an L typed
+       10x). The bias masters now have their own entries in ``analysis/sizes.tcl``, each the
+       size of the devices it mirrors, which ``netlist-bias-masters`` in
+       ``tests/analysis/test_pixel_netlist.tcl`` checks.
+     - The faults ``cmp_mirror_on`` and ``cmp_mirror_off`` of ``signoff/csdvs.toml``
+       (``tests/faults/cmp_mirror_on.patch``, ``tests/faults/cmp_mirror_off.patch``), shown on
+       the latency testbench at the five corners before entry.
+     - ``signoff run signoff/csdvs.toml --only faults``, 2026-12-21: both caught. Under
+       ``cmp_mirror_on`` no ON event came at any corner, so ``latency_on`` has no figure in 5 of
+       5 runs. Under ``cmp_mirror_off``, ``latency_off`` was 35.7, 30.2, 61.8, 34.2 and 67.6 us
+       at tt_27, ff_0, ff_85, ss_0 and ss_85, over 50 us at the two hot corners.
+   * - T4
+     - The 40 x 40 um tile cannot hold 40 capacitor units of 3.8 um with a dummy ring.
+     - 56 sites fit in 40 um on the 5.44 x 4.40 um pitch with the Mim_c enclosure. A ring leaves
+       30 inside against the 40 needed, and the smallest ringed array is 37.6 x 44.6 um.
+     - minor
+     - The tile's area is judged on the drawn tile (at most 1,700 um2), and end dummies alone
+       give 37.6 x 35.8 um.
+     - The tile layout: the capacitor unit and the stretch rows ``pixel_width`` and
+       ``pixel_height``.
+     - Not built yet (``todo:cell:csdvs_pixel``).
+   * - T5
+     - The CI budget closes only at simulation speeds that nothing provides.
+     - 26 of the 30 minutes on two cores were the csdvs run, mostly 200 mismatch runs of the
+       threshold testbench at 13 to 20 s each. Extracted runs, the array and the build would
+       take 52.7 of the 60 minutes and leave 7 for six faults.
+     - minor
+     - Each threshold ramp is its own transient, which its first event stops (``benches/
+       threshold_ramps.inc``), and the rearm testbench ends 100 us after its ramp. The measured
+       budget and the projected lines are in ``doc/budget.md``.
+     - ``tests/analysis/test_benches.tcl``: events placed on both ramps, events at 1 and 2 %
+       that stop their ramps at once, pulses before the ramps, and no event (no figure). The
+       threshold testbench timed at tt_27 on one core before and after.
+     - RESULT_T5

@@ -9,11 +9,19 @@ passed=0
 failed=0
 status=0
 
+# part times
+last=$SECONDS
+lap() {
+    echo "run_all: $1 took $((SECONDS - last)) s"
+    last=$SECONDS
+}
+
 # The gallery is built first, because the symbol tests netlist its cells.
 if ! make --no-print-directory build/gallery/.done png; then
     echo "run_all: the gallery build failed"
     status=1
 fi
+lap "gallery build"
 
 # guard rings of built cells
 if make --no-print-directory guardcheck > build/test/guardcheck.log 2>&1; then
@@ -24,6 +32,7 @@ else
     echo "FAILED guardcheck: make guardcheck found a fault or could not judge"
     failed=$((failed + 1))
 fi
+lap "guard ring check"
 
 # closing line counts
 count_closing() {
@@ -43,25 +52,30 @@ bash tests/tcl/run.sh > build/test/tcl.log 2>&1 || status=1
 grep -E '^(FAILED|listed miss)' build/test/tcl.log
 tail -n 2 build/test/tcl.log
 count_closing tcl build/test/tcl.log
+lap "Tcl tests"
 
 # The library sign-off runs before the analysis tests, because they read the gallery
 # figures from its spec/values.csv. It exits 0 (SIGNOFF OPEN) while every failure is pending.
 signoff run signoff/bohprim.toml || { echo "run_all: signoff run signoff/bohprim.toml failed"; status=1; }
 signoff extract signoff/bohprim.toml gal_photodiode > build/test/extract.log 2>&1 \
     || { cat build/test/extract.log; echo "run_all: signoff extract of gal_photodiode failed"; status=1; }
+lap "bohprim sign-off"
 
 # netlists and bias set
 make --no-print-directory netlists > build/test/netlists.log 2>&1 || { cat build/test/netlists.log; status=1; }
 make --no-print-directory bias > build/test/bias.log 2>&1 || { cat build/test/bias.log; status=1; }
+lap "netlists and bias set"
 
 # pixel testbench sign-off
 signoff run signoff/csdvs.toml || { echo "run_all: signoff run signoff/csdvs.toml failed"; status=1; }
+lap "csdvs sign-off"
 
 # hand analysis tests
 tclsh tests/analysis/all.tcl > build/test/analysis.log 2>&1 || status=1
 grep -E '^(FAILED|listed miss|compare:)' build/test/analysis.log
 tail -n 1 build/test/analysis.log
 count_closing analysis build/test/analysis.log
+lap "analysis tests"
 
 # analysis files up to date
 if tclsh analysis/measure.tcl --check > build/test/devices.log 2>&1; then
@@ -94,6 +108,7 @@ if [ -z "$p" ] && [ -z "$f" ]; then
 fi
 passed=$((passed + ${p:-0}))
 failed=$((failed + ${f:-0}))
+lap "analysis files and Python tests"
 
 
 echo

@@ -91,7 +91,7 @@ The steps run in the order below, and each counts towards the closing line.
 | Tcl tests in Magic       | `tests/tcl/`, among them an xschem netlist of every gallery symbol |
 | `signoff run signoff/bohprim.toml` | DRC, LVS and extraction of every gallery and size cell, the gallery's characterisation rows and its planted faults |
 | netlists and bias set    | the schematics and testbenches netlisted, the bias set rendered |
-| `signoff run signoff/csdvs.toml` | the single-pixel rows on the schematic at the five corners |
+| `signoff run signoff/csdvs.toml` | the single-pixel rows on the schematic at the five corners, and its planted faults |
 | analysis tests           | `tests/analysis/`, with the comparisons of the hand analysis with ngspice and with the testbench figures |
 | generated files          | `analysis/devices.tcl` and `doc/analysis.md` equal what their generators write |
 | Python tests             | `tests/py/` |
