@@ -424,7 +424,7 @@ C_diff 10:1 halves C1 to 30 units. The ON threshold then passes 45 % in 10 of th
 | ss_85  | 1nA  | 77.1   | past 45 %    | 51.9    | past 45 %     |
 | ss_85  | 25nA | 56.0   | past 45 %    | 39.8    | inside        |
 
-For the latency faults the bias mirror of one comparator sink is mis-sized by ten. An L typed 10x in the master gives ten times the current, and in the sink of the pixel a tenth. Only the change that lengthens an edge is of use, which is i_off / 10 for the OFF edge and i_on x 10 for the ON edge. The hand estimate puts i_off / 10 past 50 us where the output still crosses. For i_on x 10 the ON trip moves close to the whole step, so the estimate is weak there. It gives under 50 us at 0 and 27 C, and over 50 us or no crossing at 85 C. The latency testbench must show at which corner the ON fault fails before the fault is entered. The opposite changes shorten the edges. With i_on / 10 the ON trip lies above the reset level, so that comparator fires at once (0 us in the table).
+For the latency faults the sink of one comparator in the pixel is mis-sized by ten, while its master in the bias cell keeps its size. Only the change that lengthens an edge is of use, which is the OFF sink's L typed 10x (i_off / 10) and the ON sink's W typed 10x (i_on x 10). The opposite changes shorten the edges. With i_on / 10 the ON trip lies above the reset level, so that comparator fires at once (0 us in the table). The estimate is a first-order approach of the output to its whole swing, so it is weak where the trip nears that swing, as it does for i_on x 10. The latency testbench on the faulted schematics (signoff run signoff/csdvs.toml --only faults, 2026-12-21) gave no ON event at any corner for i_on x 10, so cmp_mirror_on fails latency_on everywhere. For i_off / 10 it gave 30 to 68 us, 0.38 to 0.42 of the estimate, and cmp_mirror_off fails latency_off at ff_85 and ss_85.
 
 The latency of each edge with its sink mis-sized is given below.
 
