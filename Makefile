@@ -80,7 +80,7 @@ guardcheck:
 	$(PYTHON) rules/guard_ring.py --find build/gds
 
 # hand analysis device table
-devices:
+devices: netlists
 	tclsh analysis/measure.tcl
 
 # hand analysis and figures

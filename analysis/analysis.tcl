@@ -8,6 +8,7 @@ namespace eval analysis {
     variable sizes    {}   ;# device name to size
     variable passives {}   ;# passive name to value
     variable corners  {}   ;# corner name to conditions
+    variable hold     {}   ;# leak testbench windows in s
 }
 
 source [file join $analysis::here table.tcl]
@@ -28,7 +29,8 @@ proc analysis::setup {args} {
         -sizes   [file join $here sizes.tcl] \
         -devices [file join $here devices.tcl] \
         -bias    [file join $root bias typ.tcl] \
-        -limits  [file join $root signoff csdvs.limits.toml]] $args]
+        -limits  [file join $root signoff csdvs.limits.toml] \
+        -leak    [file join $root benches leak.ctl]] $args]
 
     # sizes and passives
     set path [dict get $options -sizes]
@@ -72,11 +74,56 @@ proc analysis::setup {args} {
     set corners [analysis::read_corners [dict get $options -limits]]
     set devices [analysis::load_devices [dict get $options -devices] $sizes $corners]
 
+    # leak testbench windows
+    set hold [analysis::read_hold [dict get $options -leak]]
+
     set analysis::sizes    $sizes
     set analysis::passives $passives
     set analysis::bias     $bias
     set analysis::corners  $corners
+    set analysis::hold     $hold
     return
+}
+
+# SPICE number with scale suffix
+proc analysis::spice_number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg])?$} \
+            $text -> number scale]} {
+        return ""
+    }
+    set value [scan $number %g]
+    if {$scale ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $scale]]}]
+    }
+    return $value
+}
+
+# hold windows of the leak testbench
+proc analysis::read_hold {path} {
+    if {[catch {open $path r} channel]} {
+        error "analysis: cannot read the leak testbench: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set hold {}
+    foreach {key name} {settle t_settle average t_average hold t_hold} {
+        set pattern [format {^\s*\.param\s+%s\s*=\s*(\S+)\s*$} $name]
+        if {![regexp -line -nocase $pattern $text -> field]} {
+            error "analysis: $path sets no $name"
+        }
+        set value [analysis::spice_number $field]
+        if {$value eq "" || $value < 0} {
+            error "analysis: $path sets $name to $field, not a time"
+        }
+        dict set hold $key $value
+    }
+    if {[dict get $hold average] <= 0
+            || [dict get $hold settle] + 2 * [dict get $hold average] > [dict get $hold hold]} {
+        error "analysis: $path: two averages of [dict get $hold average] s after [dict get $hold settle] s\
+               do not fit in the hold of [dict get $hold hold] s"
+    }
+    return $hold
 }
 
 # lookups by name
@@ -110,6 +157,14 @@ proc analysis::device {corner device key} {
         error "analysis: the device table has no $key of $device at $corner"
     }
     return [dict get $devices $corner $device $key]
+}
+
+proc analysis::reset {corner key} {
+    variable devices
+    if {![dict exists $devices $corner reset $key]} {
+        error "analysis: the device table has no reset value $key at $corner"
+    }
+    return [dict get $devices $corner reset $key]
 }
 
 proc analysis::kit {corner key} {
@@ -179,10 +234,9 @@ proc analysis::current {corner device vgs {vsb 0.0}} {
     return [expr {1e-9 * $units * exp($kappa * ($vgs - $vgs1) / [analysis::corner_thermal_voltage $corner])}]
 }
 
-# off current at V_GS 0
+# off current at V_GS 0 and VDD
 proc analysis::off_current {corner device} {
-    set squares [expr {[analysis::size $device w] / [analysis::size $device l] * [analysis::size $device m]}]
-    return [expr {[analysis::device $corner $device i0_sq] * $squares}]
+    return [expr {[analysis::device $corner $device ioff] * [analysis::size $device m]}]
 }
 
 # inversion coefficient

@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] table.tcl]
+source [file join $analysis::root bias render.tcl]
 
 namespace eval analysis {
     variable decks   [file join $root analysis decks]
@@ -37,6 +38,27 @@ namespace eval analysis {
     }
     variable gate_drive 0.5   ;# gate current V_SG
 
+    # reset deck inputs
+    variable netlists   [file join $root build netlist]
+    variable pixel_cell csdvs_pixel
+    variable bias_cell  csdvs_bias
+    variable bias_file  [file join $root bias typ.tcl]
+    variable options    [file join $root benches options.inc]
+    variable float_net  fl
+    variable output_net vout
+    variable reset_parts {switch Mr dummy Mx}
+
+    # reset deck timing and tolerance
+    variable reset_values {
+        IPH        1e-9
+        T_RELEASE  10e-6
+        RST_FALL   1e-6
+        T_SETTLE   100e-6
+        T_END      250e-6
+        STEP       20e-9
+        RELTOL     1e-5
+    }
+
     # exact SI values
     variable boltzmann 1.380649e-23
     variable charge    1.602176634e-19
@@ -68,15 +90,17 @@ proc analysis::cite {} {
     set sweep  "$device, sweep at [dict get $device_values VDS] V"
     set op     "$device, op at 1 nA"
     set kit_op "$kit, dc operating point"
+    set reset  "analysis/decks/reset.cir.in, transient over one reset"
     return [list \
         vgs_1n          $sweep \
         kappa           $op \
-        i0_sq           $sweep \
         ispec_sq        "$device, inversion coefficient 2" \
         early           "$device, Early op at [dict get $device_values VDS_EARLY] V" \
         cgg             $op \
         cgd             $op \
         cgd_off         "$device, off op at [dict get $device_values VDS_OFF] V" \
+        ioff            "$device, off op at VDD" \
+        cgg_on          "$device, on op at VDD" \
         ioff_small      "$device, leakage op at [dict get $device_values VDS_LEAK] V" \
         ijunction_small "$device, leakage op at [dict get $device_values VDS_LEAK] V, bulk current" \
         vgs_1n_sb4      "$device, body effect sweep at 0.4 V" \
@@ -95,10 +119,17 @@ proc analysis::cite {} {
         dantenna_c      "$kit, ac at one frequency" \
         junction_n      $kit_op \
         dantenna_leak   $kit_op \
+        ioff_lv_logic   $kit_op \
         avt_lv_nmos     "PDK mismatch library, delvto_mm" \
         avt_lv_pmos     "PDK mismatch library, delvto_mm" \
         avt_hv_nmos     "PDK mismatch library, delvto_mm" \
-        avt_hv_pmos     "PDK mismatch library, delvto_mm"]
+        avt_hv_pmos     "PDK mismatch library, delvto_mm" \
+        charge          $reset \
+        switch          $reset \
+        dummy           $reset \
+        pedestal        $reset \
+        rise            $reset \
+        fall            $reset]
 }
 
 #------------------------------------------------------------------------------
@@ -196,12 +227,198 @@ proc analysis::device_deck {corner conditions name size} {
     return [analysis::fill device.cir.in $values]
 }
 
-proc analysis::kit_deck {corner conditions} {
+proc analysis::kit_deck {corner conditions sizes} {
     variable kit_values
     variable gate_drive
     set values [dict merge [analysis::corner_values $corner $conditions] $kit_values]
     dict set values GATE_BIAS [expr {[dict get $conditions vdd] - $gate_drive}]
+    if {![dict exists $sizes Mlogn]} {
+        error "analysis: the sizes have no Mlogn, whose size the thin-oxide logic figure takes"
+    }
+    dict set values LOGIC_W [dict get $sizes Mlogn w]
+    dict set values LOGIC_L [dict get $sizes Mlogn l]
     return [analysis::fill kit.cir.in $values]
+}
+
+#------------------------------------------------------------------------------
+# reset deck
+#------------------------------------------------------------------------------
+
+# ports and lines of one subcircuit
+proc analysis::read_subckt {path cell} {
+    if {[catch {open $path r} channel]} {
+        error "analysis: cannot read the netlist of $cell ($channel); run make netlists"
+    }
+    set text [read $channel]
+    close $channel
+
+    # continuation lines joined
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set ports  {}
+    set body   {}
+    set inside 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        set first  [string tolower [lindex $fields 0]]
+        if {!$inside} {
+            if {$first eq ".subckt" && [lindex $fields 1] eq $cell} {
+                set inside 1
+                set ports [lsearch -all -inline -not [lrange $fields 2 end] *=*]
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            return [dict create ports $ports lines $body]
+        }
+        lappend body $line
+    }
+    if {$inside} {
+        error "analysis: $path: subcircuit $cell has no .ends"
+    }
+    error "analysis: $path has no subcircuit $cell; run make netlists"
+}
+
+# nodes of an instance line
+proc analysis::instance_nodes {fields} {
+    # The model is the field before the first parameter, and the nodes come before it.
+    set end [llength $fields]
+    for {set index 1} {$index < [llength $fields]} {incr index} {
+        if {[string first = [lindex $fields $index]] >= 0} {
+            set end $index
+            break
+        }
+    }
+    return [lrange $fields 1 [expr {$end - 2}]]
+}
+
+# ammeters on the floating node
+proc analysis::probe_pixel {subckt parts float cell instance} {
+    set lines  {}
+    set probes {}
+    set found  {}
+    foreach line [dict get $subckt lines] {
+        set fields [regexp -all -inline {\S+} $line]
+        set role ""
+        dict for {part device} $parts {
+            if {[string equal -nocase [lindex $fields 0] X$device]} { set role $part }
+        }
+        if {$role eq ""} {
+            lappend lines $line
+            continue
+        }
+        set name  [string tolower [lindex $fields 0]]
+        set nodes [analysis::instance_nodes $fields]
+        if {[llength $nodes] != 4} {
+            error "analysis: $cell: $name has [llength $nodes] terminals, not the four of a MOS"
+        }
+        dict set found $role gate $instance.[lindex $nodes 1]
+        set currents {}
+        set index 0
+        foreach node $nodes {
+            incr index
+            if {$node ne $float} { continue }
+            set net probe_${name}_$index
+            lset fields $index $net
+            lappend probes "vprobe_${name}_$index $net $float 0"
+            lappend currents "i(v.$instance.vprobe_${name}_$index)"
+        }
+        if {[llength $currents] == 0} {
+            error "analysis: $cell: $name has no terminal on $float"
+        }
+        dict set found $role current [join $currents " + "]
+        lappend lines [join $fields " "]
+    }
+    dict for {part device} $parts {
+        if {![dict exists $found $part]} {
+            error "analysis: $cell has no instance X$device; run make netlists"
+        }
+    }
+    set text [join [list ".subckt $cell [dict get $subckt ports]" {*}$lines {*}$probes .ends] \n]\n
+    return [dict merge $found [dict create text $text]]
+}
+
+# instance line, ports by name
+proc analysis::instance_line {name cell ports renamed} {
+    set nets {}
+    foreach port $ports {
+        lappend nets [expr {[dict exists $renamed $port] ? [dict get $renamed $port] : $port}]
+    }
+    return "$name [join $nets] $cell"
+}
+
+# reference currents into the bias masters
+proc analysis::master_sources {master bias cell supply} {
+    # Each output vb_NAME takes i_NAME, sunk from a pMOS master and sourced into an nMOS one.
+    set lines {}
+    foreach port [dict get $master ports] {
+        if {$port in {vdd vss}} { continue }
+        if {![regexp {^vb_(.+)$} $port -> name] || ![dict exists $bias i_$name]} {
+            error "analysis: $cell output $port has no reference current in the bias set"
+        }
+        set type ""
+        foreach line [dict get $master lines] {
+            set fields [regexp -all -inline {\S+} $line]
+            if {![string match -nocase x* [lindex $fields 0]]} { continue }
+            set nodes [analysis::instance_nodes $fields]
+            if {[lindex $nodes 0] eq $port && [lindex $nodes 1] eq $port} {
+                set type [lindex $fields [llength $nodes]+1]
+            }
+        }
+        if {[string match *pmos $type]} {
+            lappend lines [format "%-7s %-8s %-8s %s" i$name $port 0 [dict get $bias i_$name]]
+        } elseif {[string match *nmos $type]} {
+            lappend lines [format "%-7s %-8s %-8s %s" i$name $supply $port [dict get $bias i_$name]]
+        } else {
+            error "analysis: $cell output $port has no diode-connected master"
+        }
+    }
+    return [join $lines \n]
+}
+
+# reset deck and its probed pixel
+proc analysis::reset_files {corner conditions} {
+    variable netlists
+    variable pixel_cell
+    variable bias_cell
+    variable bias_file
+    variable options
+    variable float_net
+    variable output_net
+    variable reset_parts
+    variable reset_values
+    set pixel  [analysis::read_subckt [file join $netlists $pixel_cell.spice] $pixel_cell]
+    set master [analysis::read_subckt [file join $netlists $bias_cell.spice] $bias_cell]
+    set probed [analysis::probe_pixel $pixel $reset_parts $float_net $pixel_cell xdut]
+    set bias   [bias::load $bias_file]
+    bias::check $bias $bias_file
+
+    set vdd    [dict get $conditions vdd]
+    set values [dict merge [analysis::corner_values $corner $conditions] $reset_values]
+    dict set values T_LOW [format %g [expr {[dict get $reset_values T_RELEASE] + [dict get $reset_values RST_FALL]}]]
+    dict set values MASTERS [analysis::master_sources $master $bias $bias_cell vddb]
+    dict set values PIXEL          pixel.spice
+    dict set values BIAS_CELL      [file join $netlists $bias_cell.spice]
+    dict set values OPTIONS        $options
+    dict set values PIXEL_LINE     [analysis::instance_line xdut $pixel_cell [dict get $pixel ports] {vss 0}]
+    dict set values BIAS_LINE      [analysis::instance_line xbias $bias_cell [dict get $master ports] {vdd vddb vss 0}]
+    dict set values FLOAT          xdut.$float_net
+    dict set values OUTPUT         xdut.$output_net
+    dict set values SWITCH_GATE    [dict get $probed switch gate]
+    dict set values DUMMY_GATE     [dict get $probed dummy gate]
+    dict set values SWITCH_CURRENT [dict get $probed switch current]
+    dict set values DUMMY_CURRENT  [dict get $probed dummy current]
+    dict set values HALF           [expr {0.5 * $vdd}]
+    dict set values LOW            [expr {0.1 * $vdd}]
+    dict set values HIGH           [expr {0.9 * $vdd}]
+    return [dict create pixel.spice [dict get $probed text] reset.cir [analysis::fill reset.cir.in $values]]
 }
 
 # ngspice start file
@@ -280,6 +497,18 @@ proc analysis::kit_result {text corner deck conditions} {
     return [dict merge [list ut [analysis::thermal_voltage [dict get $conditions temp]]] $values]
 }
 
+# reset deck values
+proc analysis::reset_result {text corner deck} {
+    set values [analysis::parse_measures $text {rise fall switch dummy pedestal} $corner $deck]
+    foreach key {rise fall} {
+        if {[dict get $values $key] <= 0} {
+            error "analysis: corner $corner, deck $deck: the $key time [dict get $values $key] s is not positive"
+        }
+    }
+    dict set values charge [expr {[dict get $values switch] + [dict get $values dummy]}]
+    return $values
+}
+
 # Pelgrom A_VT per MOS type
 proc analysis::pelgrom {models} {
     set values {}
@@ -329,13 +558,17 @@ proc analysis::run_corners {corners sizes} {
         file delete -force $folder
         file mkdir $folder
         analysis::write_file [file join $folder .spiceinit] [analysis::spiceinit $models $osdi]
-        analysis::write_file [file join $folder kit.cir] [analysis::kit_deck $corner $conditions]
+        analysis::write_file [file join $folder kit.cir] [analysis::kit_deck $corner $conditions $sizes]
         set decks [list kit.cir]
         dict for {name size} $sizes {
             analysis::write_file [file join $folder $name.cir] \
                 [analysis::device_deck $corner $conditions $name $size]
             lappend decks $name.cir
         }
+        dict for {name text} [analysis::reset_files $corner $conditions] {
+            analysis::write_file [file join $folder $name] $text
+        }
+        lappend decks reset.cir
         dict set jobs $corner $decks
         lappend waiting $corner
     }
@@ -417,6 +650,8 @@ proc analysis::deck_output {corners corner deck channel} {
         if {$deck eq "kit.cir"} {
             dict set results $corner kit \
                 [analysis::kit_result $text $corner $deck [dict get $corners $corner]]
+        } elseif {$deck eq "reset.cir"} {
+            dict set results $corner reset [analysis::reset_result $text $corner $deck]
         } else {
             dict set results $corner [file rootname $deck] \
                 [analysis::device_result $text $corner $deck]
@@ -473,25 +708,31 @@ proc analysis::format_table {sizes corners results} {
     variable device_values
     variable kit_values
     variable gate_drive
+    variable reset_keys
+    variable reset_values
+    variable reset_parts
+    variable float_net
+    variable output_net
     set rule "#[string repeat - 78]"
     set vds  [dict get $device_values VDS]
     dict with kit_values {}
 
     # header lines
     set lines [list $rule "# devices.tcl  Measured device and kit values per corner" $rule]
-    lappend lines "# generated by analysis/measure.tcl (make devices) from analysis/decks/*.cir.in\
-                   and analysis/sizes.tcl; do not edit" ""
+    lappend lines "# generated by analysis/measure.tcl (make devices) from analysis/decks/*.cir.in,\
+                   analysis/sizes.tcl and the netlists of build/netlist; do not edit" ""
     lappend lines "# device keys, one unit (ng=1, m=1) at its own W and L, source at its rail, bulk on source,"
     lappend lines "# |V_DS| $vds V unless given"
     lappend lines {*}[analysis::columns [list \
         [list vgs_1n          V "|V_GS| at |I_D| 1 nA, in the device's own sense"] \
         [list kappa           - "gm / (gm + gmb) at 1 nA"] \
-        [list i0_sq           A "|I_D| at V_GS 0, per square (W/L)"] \
         [list ispec_sq        A "specific current per square, half the |I_D| at gm U_T / (kappa I_D) = 0.5"] \
         [list early           V "I_D / gds at 1 nA and |V_DS| [dict get $device_values VDS_EARLY] V"] \
         [list cgg             F "gate capacitance at 1 nA, overlaps included"] \
         [list cgd             F "gate-drain capacitance at 1 nA, overlap included"] \
         [list cgd_off         F "gate-drain capacitance at V_GS 0 and |V_DS| [dict get $device_values VDS_OFF] V"] \
+        [list ioff            A "|I_D| at V_GS 0 and |V_DS| VDD, the whole device"] \
+        [list cgg_on          F "gate capacitance at |V_GS| VDD and V_DS 0, overlaps included"] \
         [list ioff_small      A "|I_D| with the gate 0.4 V past the source on the off side, |V_DS| [dict get $device_values VDS_LEAK] V"] \
         [list ijunction_small A "bulk current in the same op: the drain junction"] \
         [list vgs_1n_sb4      V "vgs_1n with the source 0.4 V from the bulk"] \
@@ -513,6 +754,7 @@ proc analysis::format_table {sizes corners results} {
         [list dantenna_c    F/um^2 "dantenna (n+/p-substrate) capacitance at $N_REVERSE V reverse"] \
         [list junction_n    A/um^2 "dantenna leakage at $N_REVERSE V reverse"] \
         [list dantenna_leak A      "dantenna leakage at $N_REVERSE V reverse, whole diode"] \
+        [list ioff_lv_logic A      "|I_D| of an sg13_lv_nmos at the W and L of Mlogn, V_GS 0 and V_DS VDD"] \
         [list avt_lv_nmos   V*um   "Pelgrom A_VT, the PDK's delvto_mm, the same at every corner"] \
         [list avt_lv_pmos   V*um   "the same for sg13_lv_pmos"] \
         [list avt_hv_nmos   V*um   "the same for sg13_hv_nmos"] \
@@ -546,6 +788,17 @@ proc analysis::format_table {sizes corners results} {
         lappend lines "# vgs_1n is at or below zero where the device passes 1 nA with its gate on its source:"
         lappend lines "# [join $negative {, }]."
     }
+    set settle [format %g [expr {1e6 * [dict get $reset_values T_SETTLE]}]]
+    lappend lines "# reset keys, one release of the reset in the pixel netlist at [format %g [expr {1e9 * [dict get $reset_values IPH]}]] nA with Vs held,\
+                   read $settle us after the edge"
+    lappend lines {*}[analysis::columns [list \
+        [list charge   C "charge into $float_net from [dict get $reset_parts switch] and [dict get $reset_parts dummy], the sum of the next two"] \
+        [list switch   C "charge into $float_net through the terminals of [dict get $reset_parts switch]"] \
+        [list dummy    C "charge into $float_net through the terminals of [dict get $reset_parts dummy]"] \
+        [list pedestal V "step of $output_net - $float_net"] \
+        [list rise     s "10-90 % rise of the gate of [dict get $reset_parts switch]"] \
+        [list fall     s "90-10 % fall of the gate of [dict get $reset_parts dummy]"]] \
+        "#   "]
     lappend lines "" "set devices \{"
 
     # sizes block
@@ -593,6 +846,11 @@ proc analysis::format_table {sizes corners results} {
             lappend rows [list $key [analysis::number [dict get $results $corner kit $key]]]
         }
         lappend lines {*}[analysis::columns $rows "            "] "        \}"
+        set reset {}
+        foreach key $reset_keys {
+            lappend reset $key [analysis::number [dict get $results $corner reset $key]]
+        }
+        lappend lines "        reset \{$reset\}"
         foreach name [dict keys $sizes] {
             lappend lines [lindex $device_lines $index]
             incr index
@@ -646,7 +904,7 @@ proc analysis::main {{mode write}} {
     }
     file copy -force $draft $output
 
-    set runs    [expr {[dict size $corners] * ([dict size $sizes] + 1)}]
+    set runs    [expr {[dict size $corners] * ([dict size $sizes] + 2)}]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     puts [format "devices: %d corners, %d devices, %d ngspice runs in %.1f s, table in %s" \
         [dict size $corners] [dict size $sizes] $runs $seconds $name]

@@ -256,18 +256,35 @@ proc analysis::report::leak_table {} {
     foreach corner [analysis::corner_names] {
         set step [analysis::leak::pedestal $corner]
         set currents [analysis::leak::currents $corner $step]
-        set c2 [analysis::differencing::capacitance $corner c2]
         lappend rows [list $corner \
             [analysis::report::engineering [dict get $currents reset] A] \
             [analysis::report::engineering [dict get $currents dummy] A] \
             [analysis::report::engineering [dict get $currents gate] A] \
             [analysis::report::engineering [dict get $currents total] A] \
-            [analysis::report::fixed [expr {abs([dict get $currents total]) / $c2}] 3] \
+            [analysis::report::fixed [expr {abs([dict get $currents total]) / [analysis::leak::holding $corner]}] 3] \
+            [analysis::report::fixed [expr {abs([lindex [analysis::leak::hold_drift $corner $step] 0])}] 3] \
             [analysis::report::fixed [analysis::leak::rate $corner] 3] \
-            [analysis::report::fixed [expr {1000.0 * $step}] 2] \
             [analysis::report::above [analysis::leak::pedestal_for $corner 1.0] 1000.0 100]]
     }
-    return [analysis::report::table {corner "Mr" "Mx" "Mdp gate" "sum" "drift (V/s)" "rate (Hz)" "pedestal (mV)" "pedestal for 1 Hz (mV)"} $rows]
+    return [analysis::report::table {corner "Mr" "Mx" "Mdp gate" "sum" "drift at reset (V/s)" "drift over the hold (V/s)" "rate (Hz)" "pedestal for 1 Hz (mV)"} $rows]
+}
+
+# measured reset charge against its estimate
+proc analysis::report::reset_table {} {
+    set rows {}
+    foreach corner [analysis::corner_names] {
+        set estimate [analysis::leak::charge_estimate $corner]
+        lappend rows [list $corner \
+            [analysis::report::engineering [analysis::reset $corner rise] s] \
+            [analysis::report::engineering [analysis::reset $corner switch] C] \
+            [analysis::report::engineering [dict get $estimate switch] C] \
+            [analysis::report::engineering [analysis::reset $corner dummy] C] \
+            [analysis::report::engineering [dict get $estimate dummy] C] \
+            [analysis::report::engineering [analysis::reset $corner charge] C] \
+            [analysis::report::fixed [expr {1000.0 * [analysis::reset $corner pedestal]}] 2] \
+            [analysis::report::fixed [expr {1000.0 * [analysis::leak::pedestal $corner]}] 2]]
+    }
+    return [analysis::report::table {corner "Mr gate rise" "Mr" "Mr estimate" "Mx" "Mx estimate" "sum" "pedestal of the run (mV)" "pedestal from the sum (mV)"} $rows]
 }
 
 proc analysis::report::bandwidth_table {} {

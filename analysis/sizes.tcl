@@ -40,6 +40,5 @@ set passives {
     rhigh_w      {value 0.5     reason "rhigh link width in um"}
     rhigh_l      {value 68.28   reason "rhigh link length in um, the two 34.14 um bodies of bohprim::rhigh -segments 2 at the 35 um pitch"}
     cnode        {value 8e-15   reason "comparator output node capacitance in F: the drains of four input units, the sink and the next gate"}
-    reset_charge {value 6.6e-17 reason "estimate in C of the charge a reset leaves on the floating node, Mr against the dummy Mx"}
     logic_off    {value 16      reason "off devices of each type in the event and reset logic at rest, counted as the nMOS of the schematic (16, against 9 off pMOS)"}
 }

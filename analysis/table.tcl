@@ -6,14 +6,15 @@ namespace eval analysis {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # table keys
-    variable device_keys {vgs_1n kappa i0_sq ispec_sq early cgg cgd cgd_off
+    variable device_keys {vgs_1n kappa ispec_sq early cgg cgd cgd_off ioff cgg_on
                           vgs_1n_sb4 kappa_sb4 vgs_1n_sb8 kappa_sb8 ioff_small ijunction_small}
     variable kit_keys    {ut mim_area mim_perimeter rhigh_sheet rhigh_end tunnel_lv tunnel_hv
-                          junction_p junction_p_05 dantenna_c junction_n dantenna_leak
+                          junction_p junction_p_05 dantenna_c junction_n dantenna_leak ioff_lv_logic
                           avt_lv_nmos avt_lv_pmos avt_hv_nmos avt_hv_pmos}
-    variable signed_keys {vgs_1n vgs_1n_sb4 vgs_1n_sb8}   ;# may be zero or negative
-    variable zero_keys   {tunnel_hv ijunction_small}      ;# may be exactly zero
-    variable reserved    {kit conditions}
+    variable reset_keys  {charge switch dummy pedestal rise fall}
+    variable signed_keys {vgs_1n vgs_1n_sb4 vgs_1n_sb8 charge switch dummy pedestal}   ;# any sign
+    variable zero_keys   {tunnel_hv ijunction_small}                                   ;# may be 0
+    variable reserved    {kit conditions reset}
 
     # corner block keys
     variable corner_keys  {name process vdd temp res cap}
@@ -218,6 +219,7 @@ proc analysis::load_devices {path sizes {corners ""}} {
 proc analysis::check_devices {table sizes corners source} {
     variable device_keys
     variable kit_keys
+    variable reset_keys
     variable reserved
     set stale "is stale; run make devices"
     if {[catch {dict size $table}]} {
@@ -276,6 +278,7 @@ proc analysis::check_devices {table sizes corners source} {
             }
         }
         analysis::check_values $source $corner kit $entry $kit_keys
+        analysis::check_values $source $corner reset $entry $reset_keys
         dict for {name size} $sizes {
             analysis::check_values $source $corner $name $entry $device_keys
         }
@@ -299,7 +302,7 @@ proc analysis::same {first second} {
 proc analysis::check_values {source corner part entry keys} {
     variable signed_keys
     variable zero_keys
-    set where "devices table $source: corner $corner, [expr {$part eq "kit" ? "kit" : "device $part"}]"
+    set where "devices table $source: corner $corner, [expr {$part in {kit reset} ? $part : "device $part"}]"
     if {![dict exists $entry $part]} {
         error "analysis: $where: missing"
     }

@@ -40,7 +40,8 @@ proc anatest::fixture_setup {args} {
         -sizes   [file join $cases sizes.tcl] \
         -devices [file join $cases devices.tcl] \
         -bias    [file join $cases bias.tcl] \
-        -limits  [file join $cases limits.toml]] $args]
+        -limits  [file join $cases limits.toml] \
+        -leak    [file join $cases leak.ctl]] $args]
 }
 
 # signoff run figures

@@ -176,6 +176,22 @@ test compare-leak-ff85 {current into the floating node after a reset, ff_85, wit
 } -result {within 30 %}
 
 #------------------------------------------------------------------------------
+# off devices at their own size
+#------------------------------------------------------------------------------
+
+foreach {device key} {Mr mr Mlogn mlogn Mlogp mlogp Mset mset Mlatp mlatp} {
+    test compare-off-ff85-$device "off current of $device with VDD across it, ff_85, within 30 % of the device table" -body {
+        set measured [anatest::run off_dc.cir.in ff_85 [anatest::deck_values] {mlogn mset thin mlogp mlatp mr}]
+        anatest::judge compare-off-ff85-$device [dict get $measured $key] [analysis::off_current ff_85 $device] A
+    } -result {within 30 %}
+}
+
+test compare-off-ff85-thin {thin-oxide nMOS of the logic size, ff_85, within 30 % of the kit figure} -body {
+    set measured [anatest::run off_dc.cir.in ff_85 [anatest::deck_values] {mlogn mset thin mlogp mlatp mr}]
+    anatest::judge compare-off-ff85-thin [dict get $measured thin] [analysis::kit ff_85 ioff_lv_logic] A
+} -result {within 30 %}
+
+#------------------------------------------------------------------------------
 # ratio verdict
 #------------------------------------------------------------------------------
 

@@ -39,11 +39,12 @@ test document-count-past {cases past a limit with C1 halved, at both ends of the
     analysis::setup
 } -result {0 4 0 4}
 
+# The fixture rate at hot peaks near 0.185 Hz at 60 mV, so 0.1 Hz is reached on the rise.
 test document-pedestal-for {the pedestal found gives the rate asked for} -setup {
     anatest::fixture_setup
 } -body {
-    set step [analysis::leak::pedestal_for hot 0.2]
-    list [expr {$step > 0 && $step < 0.1}] [anatest::within [analysis::leak::rate hot $step] 0.2 1e-6]
+    set step [analysis::leak::pedestal_for hot 0.1]
+    list [expr {$step > 0 && $step < 0.1}] [anatest::within [analysis::leak::rate hot $step] 0.1 1e-6]
 } -cleanup {
     analysis::setup
 } -result {1 1}

@@ -17,7 +17,7 @@ namespace eval anatest::pixel {
     variable threshold_tolerance 0.08
     variable latency_tolerance   0.35
     variable static_tolerance    0.10
-    variable leak_tolerance      0.40
+    variable leak_tolerance      0.30
 }
 
 # Setup runs again here, because other test files leave the analysis on their fixtures.
@@ -77,10 +77,22 @@ foreach corner {tt_27 ss_85} {
 # tolerance, so that figure moves by tens of percent with any change of the
 # netlist. ff_85 and ss_85 carry a drift of a millivolt or more.
 foreach corner {tt_27 ff_85 ss_85} {
-    test pixel-figure-leak-$corner "leak-event rate at 1 nA, $corner, within 40 % of the hand value" -body {
+    test pixel-figure-leak-$corner "leak-event rate at 1 nA, $corner, within 30 % of the hand value" -body {
         anatest::pixel::compare leak_rate $corner 1e-9 iph=1n $anatest::pixel::leak_tolerance Hz
-    } -result {within 40 %}
+    } -result {within 30 %}
 }
+
+test pixel-figure-leak-edges {ratios just inside and just past the leak tolerance, either side} -body {
+    set tolerance $anatest::pixel::leak_tolerance
+    lmap ratio {0.701 0.699 1.299 1.301} {
+        string match "within*" [anatest::judge_figure $ratio 1.0 $tolerance Hz]
+    }
+} -result {1 0 1 0}
+
+# The schematic's 0.258 Hz at ff_85 against the 0.428 Hz of the estimated reset charge
+test pixel-figure-leak-estimate {the ff_85 figure of the estimated reset charge falls outside} -body {
+    anatest::judge_figure 0.257884 0.428 $anatest::pixel::leak_tolerance Hz
+} -result {signed off 0.2579 Hz, hand 0.428 Hz, ratio 0.603, outside 30 %}
 
 #------------------------------------------------------------------------------
 # static current

@@ -78,8 +78,8 @@ test stage-interpolate-short {a single point is refused} -body {
     anatest::error_of { analysis::interpolate {0 1} 0.5 }
 } -result {analysis: interpolation needs two points}
 
-# i0_sq 1e-15 A gives Mlogn 1.0/0.5 x 1 = 2 squares, 2e-15 A, and Minv 1.0/4.0 x 2 = 0.5 square, 5e-16 A
-test stage-off-current {off current scales with W/L and units} -setup {
+# ioff is the whole device, so Mlogn gives its 2e-15 A and Minv 2 units of 2.5e-16 A, 5e-16 A
+test stage-off-current {off current is the own device's times its units} -setup {
     anatest::fixture_setup
 } -body {
     list [format %.6g [analysis::off_current hand Mlogn]] [format %.6g [analysis::off_current hand Minv]]
@@ -421,32 +421,174 @@ test stage-leak-gate {gate current of Mdp from its area} -setup {
     format %.5g [dict get [analysis::leak::currents hot 0.025] gate]
 } -result 4e-19
 
-# share (1 - e^-1) / (1 - e^-0.4) = 1.917376 gives 2.68433e-16 A / 12.64 fF = 0.0212368 V/s
-# down, and over the ON trip of 0.090225 V a rate of 0.23538 Hz
+# C2 12.64 fF and the rest of the node 267.44 - 12.64 = 254.80 fF over A0 + 1 = 281 give
+# 12.64 + 0.906762 = 13.5468 fF
+test stage-leak-holding {C2 as the charge sees it, with the node share over A0 + 1} -setup {
+    anatest::fixture_setup
+} -body {
+    format %.6g [analysis::leak::holding hand]
+} -result 1.35468e-14
+
+# -(-1e-16 C) / 13.5468 fF = 7.38184 mV
+test stage-leak-pedestal {pedestal from the measured reset charge} -setup {
+    anatest::fixture_setup
+} -body {
+    format %.6g [analysis::leak::pedestal hand]
+} -result 0.00738184
+
+# The closed form against 20000 Euler steps of dp/dt = -(I_s (1 - e^(-p / U_T)) + I_gate) / C
+# at hot, where the gate current is not 0.
+test stage-leak-trajectory {the closed-form pedestal follows a step-by-step integration} -setup {
+    anatest::fixture_setup
+} -body {
+    set ut      [analysis::corner_thermal_voltage hot]
+    set holding [analysis::leak::holding hot]
+    set full    [analysis::leak::saturation hot]
+    set junction [expr {[dict get $full reset] + [dict get $full dummy]}]
+    set gate     [dict get $full gate]
+    set step 0.025
+    set time 0.0
+    set delta 1e-6
+    for {set count 0} {$count < 20000} {incr count} {
+        set step [expr {$step - ($junction * (1.0 - exp(-$step / $ut)) + $gate) / $holding * $delta}]
+    }
+    set closed [lindex [analysis::leak::trajectory hot 0.025 {0.02}] 0]
+    list [expr {$gate > 0}] [anatest::within $closed $step 1e-5] [expr {$closed < 0.025}]
+} -result {1 1 1}
+
+test stage-leak-trajectory-start {the pedestal at time 0 is the step itself} -setup {
+    anatest::fixture_setup
+} -body {
+    format %.6g [lindex [analysis::leak::trajectory hand 0.0125 {0}] 0]
+} -result 0.0125
+
+# I_s = (1e-16 + 2 x 2 x 1e-17) / (1 - e^-0.4) = 4.24654e-16 A and C 13.5468 fF relax
+# e^(p / U_T) with 31.35 /s. Means over 1 to 3 ms and 8 to 10 ms of 24.9604 and 24.7635 mV
+# give -19.765 mV/s, and over the ON trip of 90.225 mV plus 24.9604 mV a rate of 0.17159 Hz.
 test stage-leak-rate-on {a positive step drives the output down to the ON trip} -setup {
     anatest::fixture_setup
 } -body {
     format %.5g [analysis::leak::rate hand 0.025]
-} -result 0.23538
+} -result 0.17159
 
-# share (1 - e) / (1 - e^-0.4) = -5.211969 gives -7.29676e-16 A, 0.0577275 V/s up, and over
-# the OFF trip of 0.084704 V a rate of 0.68152 Hz
+# A step of -25 mV drifts up at 52.871 mV/s from a first mean of -24.8927 mV, over the OFF
+# trip of 84.704 mV plus 24.8927 mV a rate of 0.48242 Hz
 test stage-leak-rate-off {a negative step drives the output up to the OFF trip} -setup {
     anatest::fixture_setup
 } -body {
     format %.5g [analysis::leak::rate hand -0.025]
-} -result 0.68152
+} -result 0.48242
 
-# pedestal 1e-16 C / 12.64 fF = 7.9114 mV and share 0.271272 / 0.329680 = 0.822837 give
-# 1.15197e-16 A, 9.1137e-3 V/s over 0.090225 V = 0.10101 Hz
+# pedestal 7.38184 mV drifts at -7.97356 mV/s from a first mean of 7.36582 mV, so
+# 7.97356 / (90.225 + 7.36582) = 0.081704 Hz
 test stage-leak-rate-pedestal {leak rate at the reset pedestal} -setup {
     anatest::fixture_setup
 } -body {
     format %.5g [analysis::leak::rate hand]
-} -result 0.10101
+} -result 0.081704
+
+test stage-leak-rate-zero {no step and no gate current give no drift} -setup {
+    anatest::fixture_setup
+} -body {
+    analysis::leak::rate hand 0.0
+} -result 0.0
+
+# Mr: threshold 0.40 + 0.025 / 0.70 ln(1e-7 / 1 nA) = 0.564470 V at the reset level 0.80 V
+# gives (4e-15 - 4e-16) x 0.235530 = 8.47907e-16 C and 2e-16 x 1.2 = 2.4e-16 C, 1.08791e-15 C.
+# Mx in two units takes 2 x (8.47907e-16 + 2 x 2.4e-16) = 2.65581e-15 C.
+test stage-leak-charge-estimate {channel and overlap charge of each reset part} -setup {
+    anatest::fixture_setup
+} -body {
+    set estimate [analysis::leak::charge_estimate hand]
+    list [format %.6g [dict get $estimate switch]] [format %.6g [dict get $estimate dummy]]
+} -result {1.08791e-15 -2.65581e-15}
+
+# hand 2e-16 and -3e-16 against -1e-16 give 2 and 3, hot 4e-16 and -5e-16 give 4 and 5
+test stage-leak-cancellation {the greatest part over the sum, in either order of the corners} -setup {
+    anatest::fixture_setup -devices [anatest::stage_table cancel_hot {
+        dict set devices hot reset switch 4e-16
+        dict set devices hot reset dummy -5e-16
+    }]
+} -body {
+    set first [analysis::leak::cancellation]
+    anatest::fixture_setup -devices [anatest::stage_table cancel_hand {
+        dict set devices hand reset switch 4e-16
+        dict set devices hand reset dummy -5e-16
+    }]
+    list [format %.4g $first] [format %.4g [analysis::leak::cancellation]]
+} -result {5 5}
+
+test stage-leak-cancellation-zero {a reset charge of 0 is refused} -setup {
+    anatest::fixture_setup -devices [anatest::stage_table cancel_zero {
+        dict set devices hot reset charge 0
+    }]
+} -body {
+    anatest::error_of { analysis::leak::cancellation }
+} -result {analysis: the reset charge at hot is 0, so its parts cannot be set against it}
+
+# A rate that crosses 1 Hz at 5 mV and falls under it again above 60 mV gives the lower pedestal,
+# and one that crosses only at 60 mV gives that one.
+test stage-leak-pedestal-first {the least pedestal reaching the rate is found past a later fall} -setup {
+    rename ::analysis::leak::rate ::analysis::leak::rate_measured
+    proc ::analysis::leak::rate {corner {step ""}} {
+        expr {$step < 0.005 ? $step / 0.005 : ($step < 0.06 ? 1.5 : 0.5)}
+    }
+} -body {
+    set rising [format %.4g [analysis::leak::pedestal_for hand 1.0]]
+    proc ::analysis::leak::rate {corner {step ""}} {
+        expr {$step < 0.06 ? 0.5 : ($step < 0.08 ? 1.5 : 0.5)}
+    }
+    list $rising [format %.4g [analysis::leak::pedestal_for hand 1.0]]
+} -cleanup {
+    rename ::analysis::leak::rate {}
+    rename ::analysis::leak::rate_measured ::analysis::leak::rate
+} -result {0.005 0.06}
+
+test stage-leak-pedestal-never {a rate that falls back under the target before 0.1 V is no crossing} -setup {
+    rename ::analysis::leak::rate ::analysis::leak::rate_measured
+    proc ::analysis::leak::rate {corner {step ""}} { expr {0.9} }
+} -body {
+    analysis::leak::pedestal_for hand 1.0
+} -cleanup {
+    rename ::analysis::leak::rate {}
+    rename ::analysis::leak::rate_measured ::analysis::leak::rate
+} -result Inf
+
+#------------------------------------------------------------------------------
+# leak testbench windows
+#------------------------------------------------------------------------------
+
+test stage-hold-fixture {the round fixture windows are read with their scales} -setup {
+    anatest::fixture_setup
+} -body {
+    set analysis::hold
+} -result {settle 0.001 average 0.002 hold 0.01}
+
+test stage-hold-numbers {SPICE numbers with and without a scale} -body {
+    list [analysis::spice_number 0.5m] [analysis::spice_number 20M] [analysis::spice_number 2meg] \
+        [analysis::spice_number 1e-3] [analysis::spice_number 5x]
+} -result {0.0005 0.02 2000000.0 0.001 {}}
+
+test stage-hold-missing {a testbench without t_average is refused} -body {
+    set path [anatest::scratch_file hold_missing.ctl ".param t_hold = 20m\n.param t_settle = 0.5m\n"]
+    anatest::error_of { analysis::read_hold $path }
+} -result "analysis: [file join [tcltest::temporaryDirectory] hold_missing.ctl] sets no t_average"
+
+test stage-hold-garbled {a window that is no time is refused} -body {
+    set path [anatest::scratch_file hold_garbled.ctl \
+        ".param t_hold = 20m\n.param t_settle = 0.5m\n.param t_average = 2ms\n"]
+    anatest::error_of { analysis::read_hold $path }
+} -result "analysis: [file join [tcltest::temporaryDirectory] hold_garbled.ctl] sets t_average to 2ms, not a time"
+
+# 0.5 s + 2 x 0.25 s fills the 1 s hold exactly, 0.26 s makes the windows overlap
+test stage-hold-overlap {two windows that fill the hold pass, overlapping ones are refused} -body {
+    set fits [anatest::scratch_file hold_fits.ctl ".param t_hold = 1\n.param t_settle = 0.5\n.param t_average = 0.25\n"]
+    set over [anatest::scratch_file hold_over.ctl ".param t_hold = 1\n.param t_settle = 0.5\n.param t_average = 0.26\n"]
+    list [dict get [analysis::read_hold $fits] average] [anatest::error_of { analysis::read_hold $over }]
+} -result [list 0.25 "analysis: [file join [tcltest::temporaryDirectory] hold_over.ctl]: two averages of 0.26 s after 0.5 s do not fit in the hold of 1.0 s"]
 
 # inverter 2 nA, ON min(1 nA x 1, 10 nA), OFF min(1 nA x 4, 0.4 nA),
-# logic 10 x (1e-15 x 2 + 1e-15 x 1) = 3e-14 A and clear 0.1 nA x (1/2) / (0.5/2) = 0.2 nA
+# logic 10 x (2e-15 + 1e-15) = 3e-14 A and clear 0.1 nA x (1/2) / (0.5/2) = 0.2 nA
 test stage-budget-branches {branch currents at 1 nA} -setup {
     anatest::fixture_setup
 } -body {

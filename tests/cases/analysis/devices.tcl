@@ -30,6 +30,7 @@ set devices {
     }
     hand {
         conditions {process tt vdd 1.2 temp 27 res typ cap typ}
+        reset {charge -1e-16 switch 2e-16 dummy -3e-16 pedestal 0.007 rise 1e-7 fall 1e-8}
         kit {
             ut            0.025
             mim_area      1.5e-15
@@ -43,35 +44,37 @@ set devices {
             dantenna_c    1e-15
             junction_n    1e-13
             dantenna_leak 1e-18
+            ioff_lv_logic 1e-9
             avt_lv_nmos   0.003
             avt_lv_pmos   0.002
             avt_hv_nmos   0.006
             avt_hv_pmos   0.004
         }
-        Mfb   {vgs_1n 0.30 kappa 0.75 i0_sq 1e-12 ispec_sq 5e-07 early 10 cgg 2e-15 cgd 5e-16 cgd_off 5e-16 vgs_1n_sb4 0.40 kappa_sb4 0.80 vgs_1n_sb8 0.45 kappa_sb8 0.80 ioff_small 1e-14 ijunction_small 1e-16}
-        Mn    {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Mpr   {vgs_1n 0.30 kappa 0.80 i0_sq 1e-12 ispec_sq 2e-07 early 20 cgg 5e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.35 kappa_sb4 0.85 vgs_1n_sb8 0.40 kappa_sb8 0.85 ioff_small 1e-14 ijunction_small 1e-15}
-        Msf1  {vgs_1n 0.30 kappa 0.75 i0_sq 1e-12 ispec_sq 5e-07 early 10 cgg 2e-15 cgd 5e-16 cgd_off 5e-16 vgs_1n_sb4 0.40 kappa_sb4 0.80 vgs_1n_sb8 0.45 kappa_sb8 0.80 ioff_small 1e-14 ijunction_small 1e-16}
-        Mb1   {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Minv  {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Md    {vgs_1n 0.30 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.50 kappa_sb4 0.75 vgs_1n_sb8 0.60 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Msf2  {vgs_1n 0.30 kappa 0.75 i0_sq 1e-12 ispec_sq 5e-07 early 10 cgg 2e-15 cgd 5e-16 cgd_off 5e-16 vgs_1n_sb4 0.40 kappa_sb4 0.80 vgs_1n_sb8 0.45 kappa_sb8 0.80 ioff_small 1e-14 ijunction_small 1e-16}
-        Mb2   {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Mdp   {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Mdn   {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Mr    {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Mx    {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Mcon  {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Mcoff {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Mson  {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Msoff {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Mlogn {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Mlogp {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Mrefr {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Mclr  {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mfb   {vgs_1n 0.30 kappa 0.75 ispec_sq 5e-07 early 10 cgg 2e-15 cgd 5e-16 cgd_off 5e-16 ioff 1e-12 cgg_on 4e-15 vgs_1n_sb4 0.40 kappa_sb4 0.80 vgs_1n_sb8 0.45 kappa_sb8 0.80 ioff_small 1e-14 ijunction_small 1e-16}
+        Mn    {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 1e-15 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Mpr   {vgs_1n 0.30 kappa 0.80 ispec_sq 2e-07 early 20 cgg 5e-15 cgd 2e-16 cgd_off 2e-16 ioff 2.5e-13 cgg_on 1e-14 vgs_1n_sb4 0.35 kappa_sb4 0.85 vgs_1n_sb8 0.40 kappa_sb8 0.85 ioff_small 1e-14 ijunction_small 1e-15}
+        Msf1  {vgs_1n 0.30 kappa 0.75 ispec_sq 5e-07 early 10 cgg 2e-15 cgd 5e-16 cgd_off 5e-16 ioff 1e-12 cgg_on 4e-15 vgs_1n_sb4 0.40 kappa_sb4 0.80 vgs_1n_sb8 0.45 kappa_sb8 0.80 ioff_small 1e-14 ijunction_small 1e-16}
+        Mb1   {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 2.5e-16 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Minv  {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 2.5e-16 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Md    {vgs_1n 0.30 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 1e-15 cgg_on 4e-15 vgs_1n_sb4 0.50 kappa_sb4 0.75 vgs_1n_sb8 0.60 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Msf2  {vgs_1n 0.30 kappa 0.75 ispec_sq 5e-07 early 10 cgg 2e-15 cgd 5e-16 cgd_off 5e-16 ioff 1e-12 cgg_on 4e-15 vgs_1n_sb4 0.40 kappa_sb4 0.80 vgs_1n_sb8 0.45 kappa_sb8 0.80 ioff_small 1e-14 ijunction_small 1e-16}
+        Mb2   {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 2.5e-16 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Mdp   {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 1e-15 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mdn   {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 2.5e-16 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Mr    {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 1e-15 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mx    {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 1e-15 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mcon  {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 1e-15 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mcoff {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 1e-15 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mson  {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 2.5e-16 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Msoff {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 2.5e-16 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Mlogn {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 2e-15 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Mlogp {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 1e-15 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mrefr {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 2.5e-16 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mclr  {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 5e-16 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
     }
     hot {
         conditions {process tt vdd 1.2 temp 85 res typ cap typ}
+        reset {charge -1e-16 switch 2e-16 dummy -3e-16 pedestal 0.007 rise 1e-7 fall 1e-8}
         kit {
             ut            0.03
             mim_area      1.5e-15
@@ -85,31 +88,32 @@ set devices {
             dantenna_c    1e-15
             junction_n    1e-13
             dantenna_leak 1e-10
+            ioff_lv_logic 1e-9
             avt_lv_nmos   0.003
             avt_lv_pmos   0.002
             avt_hv_nmos   0.006
             avt_hv_pmos   0.004
         }
-        Mfb   {vgs_1n 0.30 kappa 0.75 i0_sq 1e-12 ispec_sq 5e-07 early 10 cgg 2e-15 cgd 5e-16 cgd_off 5e-16 vgs_1n_sb4 0.40 kappa_sb4 0.80 vgs_1n_sb8 0.45 kappa_sb8 0.80 ioff_small 1e-14 ijunction_small 1e-16}
-        Mn    {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Mpr   {vgs_1n 0.30 kappa 0.80 i0_sq 1e-12 ispec_sq 2e-07 early 20 cgg 5e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.35 kappa_sb4 0.85 vgs_1n_sb8 0.40 kappa_sb8 0.85 ioff_small 1e-14 ijunction_small 1e-15}
-        Msf1  {vgs_1n 0.30 kappa 0.75 i0_sq 1e-12 ispec_sq 5e-07 early 10 cgg 2e-15 cgd 5e-16 cgd_off 5e-16 vgs_1n_sb4 0.40 kappa_sb4 0.80 vgs_1n_sb8 0.45 kappa_sb8 0.80 ioff_small 1e-14 ijunction_small 1e-16}
-        Mb1   {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Minv  {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Md    {vgs_1n 0.30 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.50 kappa_sb4 0.75 vgs_1n_sb8 0.60 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Msf2  {vgs_1n 0.30 kappa 0.75 i0_sq 1e-12 ispec_sq 5e-07 early 10 cgg 2e-15 cgd 5e-16 cgd_off 5e-16 vgs_1n_sb4 0.40 kappa_sb4 0.80 vgs_1n_sb8 0.45 kappa_sb8 0.80 ioff_small 1e-14 ijunction_small 1e-16}
-        Mb2   {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Mdp   {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Mdn   {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Mr    {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Mx    {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Mcon  {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Mcoff {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Mson  {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Msoff {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Mlogn {vgs_1n 0.40 kappa 0.75 i0_sq 1e-15 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
-        Mlogp {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Mrefr {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
-        Mclr  {vgs_1n 0.40 kappa 0.70 i0_sq 1e-15 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mfb   {vgs_1n 0.30 kappa 0.75 ispec_sq 5e-07 early 10 cgg 2e-15 cgd 5e-16 cgd_off 5e-16 ioff 1e-12 cgg_on 4e-15 vgs_1n_sb4 0.40 kappa_sb4 0.80 vgs_1n_sb8 0.45 kappa_sb8 0.80 ioff_small 1e-14 ijunction_small 1e-16}
+        Mn    {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 1e-15 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Mpr   {vgs_1n 0.30 kappa 0.80 ispec_sq 2e-07 early 20 cgg 5e-15 cgd 2e-16 cgd_off 2e-16 ioff 2.5e-13 cgg_on 1e-14 vgs_1n_sb4 0.35 kappa_sb4 0.85 vgs_1n_sb8 0.40 kappa_sb8 0.85 ioff_small 1e-14 ijunction_small 1e-15}
+        Msf1  {vgs_1n 0.30 kappa 0.75 ispec_sq 5e-07 early 10 cgg 2e-15 cgd 5e-16 cgd_off 5e-16 ioff 1e-12 cgg_on 4e-15 vgs_1n_sb4 0.40 kappa_sb4 0.80 vgs_1n_sb8 0.45 kappa_sb8 0.80 ioff_small 1e-14 ijunction_small 1e-16}
+        Mb1   {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 2.5e-16 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Minv  {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 2.5e-16 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Md    {vgs_1n 0.30 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 1e-15 cgg_on 4e-15 vgs_1n_sb4 0.50 kappa_sb4 0.75 vgs_1n_sb8 0.60 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Msf2  {vgs_1n 0.30 kappa 0.75 ispec_sq 5e-07 early 10 cgg 2e-15 cgd 5e-16 cgd_off 5e-16 ioff 1e-12 cgg_on 4e-15 vgs_1n_sb4 0.40 kappa_sb4 0.80 vgs_1n_sb8 0.45 kappa_sb8 0.80 ioff_small 1e-14 ijunction_small 1e-16}
+        Mb2   {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 2.5e-16 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Mdp   {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 1e-15 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mdn   {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 2.5e-16 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Mr    {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 1e-15 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mx    {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 1e-15 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mcon  {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 1e-15 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mcoff {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 1e-15 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mson  {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 2.5e-16 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Msoff {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 2.5e-16 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Mlogn {vgs_1n 0.40 kappa 0.75 ispec_sq 2e-07 early 20 cgg 4e-15 cgd 4e-16 cgd_off 4e-16 ioff 2e-15 cgg_on 8e-15 vgs_1n_sb4 0.50 kappa_sb4 0.80 vgs_1n_sb8 0.55 kappa_sb8 0.82 ioff_small 1e-16 ijunction_small 1e-16}
+        Mlogp {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 1e-15 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mrefr {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 2.5e-16 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
+        Mclr  {vgs_1n 0.40 kappa 0.70 ispec_sq 1e-07 early 20 cgg 2e-15 cgd 2e-16 cgd_off 2e-16 ioff 5e-16 cgg_on 4e-15 vgs_1n_sb4 0.60 kappa_sb4 0.75 vgs_1n_sb8 0.70 kappa_sb8 0.80 ioff_small 1e-16 ijunction_small 1e-17}
     }
 }

@@ -38,6 +38,5 @@ set passives {
     rhigh_w       {value 1.0}
     rhigh_l       {value 199.0}
     cnode         {value 1e-14}
-    reset_charge  {value 1e-16}
     logic_off     {value 10}
 }

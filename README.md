@@ -69,7 +69,7 @@ are committed.
 
 | command | what it does |
 |---|---|
-| `make devices`  | measures the device and PDK table `analysis/devices.tcl` at the five corners with the ngspice decks of `analysis/decks/` |
+| `make devices`  | measures the device, PDK and reset charge table `analysis/devices.tcl` at the five corners with the ngspice decks of `analysis/decks/` and the pixel netlist, after `make netlists` |
 | `make bias`     | renders `bias/typ.tcl` into `build/bias/typ.spice` (.param lines) and `build/bias/typ.json` |
 | `make analysis` | writes `doc/analysis.md` and prints the expected figure and margin of every row at every corner |
 | `make netlists` | netlists `xschem/*.sch` into `build/netlist/CELL.spice` and `benches/*.sch` into `build/benches/NAME.spice` with xschem and the PDK's xschemrc |
