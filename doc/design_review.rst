@@ -315,6 +315,41 @@ findings (P1 to P7) are answered in the table below.
        sample 39, 35 us after the self-timed reset of an OFF event. A weak keeper pMOS on the
        refractory node completed all 200 mismatch runs, but the rearm testbench at tt_27 then set
        both latches in one 0.2 us step (an OFF event at -28.4 %). The two spread rows stay open.
+
+       The cause of the stop was traced in ngspice on that sample, 2026-12-21. The photodiode
+       only names it. At the stop the diode is reverse biased at 0.564 V and passes 22.4 pA on
+       the breakdown branch of ngspice's diode (its soft breakdown, nbv 48.9, puts the
+       effective breakdown near 22.8 V, so every reverse bias uses that branch), and its
+       diffusion charge is 0.2 % of its depletion charge. The refractory node ``rn`` ramps at
+       64.7 mV/us after ``rst`` falls and the whole trip of its inverter falls inside the next
+       5 us step, the testbench's maximum. Newton's method fails in that step with the logic
+       nodes at tens of volts and the OFF latch set inside an iterate. ngspice retries from
+       the failed iterate, the solution diverges (pd at -4298 V), and the PSP model of Msf1
+       takes the square root of a negative number. The diode's voltage limiter flags the jump
+       of pd last, so ngspice names it. Mismatch sets where the last good point lands against
+       the trip (the ramp is 38 to 65 mV/us and the trip 0.598 to 0.648 V over samples 33 to
+       41), and sample 37 has the steepest ramp with the whole trip in one step.
+
+       Three further attempts were run outside CI and not kept.
+
+       1. A one-unit MIM capacitor from an inverted ``rst`` onto ``rn``, with Mrefr six times
+          stronger, ended the forced reset on the edge of ``rst``, and 500 short release runs
+          had no failed step. The reset switch then opened in nanoseconds, so the pedestal at
+          ff_85 rose from 2.7 to 6.0 mV and the leak rate from 0.26 to 0.57 Hz.
+       2. ``rst`` holding ``rstb`` low through its own nMOS, with a 0.3/16 um pull-up of
+          ``rstb``, completed all 200 mismatch runs, but the typical ON ramp at tt_27 and 25 nA
+          stopped at its event ("Timestep too small", node vpp), and sample 26 at tt_27 set the
+          OFF latch at its first ON event (70.2 %, an ON spread of 6.79 % at tt_27).
+       3. Two nMOS blanking the event requests while ``rnb`` is high passed those two cases,
+          but the rearm testbench at ss_0 logged an OFF event at -28.7 %, the latency
+          testbench at ff_0 gave no ON event and the static testbench at ss_0 did not finish.
+
+       A second draw of samples (``--seed 2``) on the design as it stands completes 200 of 200
+       runs, but sets the wrong latch at some events without any message: an ON outlier of
+       68.1 % at ss_0 (ON spread 6.70 %) and an OFF outlier of 42.7 % at ff_0 (OFF spread
+       3.44 %). Each event is a cascade of comparator, latch, ``rn``, ``rstb`` and reset switch
+       that ngspice solves inside one step, which is the weakness left open. The spread rows
+       stay pending with 199 of 200 runs at the fixed seeds.
    * - P6
      - The capacitors take too much area and the loop gain is low.
      - C1 of 804 fF, Ch of 1850 fF and C2 of 40.8 fF took about 42 x 42 um of MIM. The
