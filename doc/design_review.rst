@@ -641,4 +641,62 @@ names that work as its cover, because the pixel has no layout yet.
      - ``tests/analysis/test_benches.tcl``: events placed on both ramps, events at 1 and 2 %
        that stop their ramps at once, pulses before the ramps, and no event (no figure). The
        threshold testbench timed at tt_27 on one core before and after.
-     - RESULT_T5
+     - ``bash .ci/run`` on a clean clone under two pinned cores, 2026-12-21 (``doc/budget.md``):
+       one threshold run at tt_27 took 5.4 to 5.6 s on one core against 15.8 to 16.8 s before,
+       every threshold moved by 0.09 contrast points or less, and the whole run took 18.2
+       minutes against 29.3.
+   * - A1
+     - The floating node's junctions are forward-biased between resets.
+     - Mr and Mx put p+ on fl with their well on vout. With vout 129 mV below fl at ff_85, Mr
+       passes 63 fA and Mx 84 fA out of fl, a restoring slope of 7.1 V/s on C2, so slow light
+       changes lose their ON events.
+     - critical
+     - RESULT_A1_FIX
+     - The testbench ``threshold_slow`` (``benches/threshold_slow.sch``, one e-fold per 100 ms,
+       each ramp ending at its event) for the rows ``threshold_on_slow`` and
+       ``threshold_off_slow`` at tt_27, ff_85 and ss_85, with ``tests/analysis/test_benches.tcl``
+       on the stand-in (30 and 25 % met, 45.5 and 14.5 % failing).
+     - RESULT_A1
+   * - A2
+     - The leak comparison passes on a loose tolerance.
+     - The schematic gave 0.258 Hz at ff_85 against 0.428 Hz by hand (ratio 0.60), inside the
+       test's 40 % by 0.3 %. The currents agree, but the estimate of the residual reset charge
+       (66 aC) does not.
+     - major
+     - The residual charge is measured at each corner by ``make devices`` (deck
+       ``analysis/decks/reset.cir.in``: the pixel's own reset logic, ammeters on every terminal
+       of Mr and Mx on fl, the charge integrated for 100 us) and replaces the estimate. The hand
+       pedestal counts the amplifier's finite gain, and the hand leak rate is read over the
+       same windows as ``benches/leak.ctl``. The comparison is held at 30 %.
+     - ``tests/analysis/test_pixel_figures.tcl`` (tolerance edges at 0.699 and 0.701, 1.299 and
+       1.301, and the old 0.428 Hz failing at 30 %), ``tests/analysis/test_reset.tcl`` (each part
+       of the charge against a C_ox W L (V_GS - V_T) estimate with overlaps, and the pedestal of
+       the run against the charge over the floating node, within 10 %).
+     - ``make devices`` and ``tclsh tests/analysis/all.tcl``, 2026-12-21: -60.3 to -80.5 aC over
+       the corners, and a hand leak rate at ff_85 of 0.274 Hz against 0.258 Hz (ratio 0.94).
+       The tt_27 ratio is 0.717, close to its bound, because the simulated drift there (3 uV) is
+       below what the leak testbench's tolerances resolve.
+   * - A3
+     - Off current per square does not carry across lv nMOS sizes.
+     - At tt_27 a 1/1 device passes 0.20 nA and a 1/2 device 0.18 nA, not half. Section 5.7's
+       thin-oxide logic figure (7.64 nA at ff_85) is 1.9 times the 4.05 nA simulated at 0.3/0.5.
+     - major
+     - Every device of the device table is measured off at its own W and L with VDD across it,
+       and a thin-oxide nMOS at the logic size is measured for section 5.7. The decision for
+       thick-oxide logic stands.
+     - ``tests/analysis/test_compare.tcl``: six ``compare-off-ff85-*`` cases against a second
+       deck, ``analysis/decks/off_dc.cir.in``, within 0.1 %.
+     - ``make devices``, 2026-12-21: a thin-oxide nMOS at the logic size passes 5.33 nA at ff_85
+       (7.64 nA per square before). The static current at ff_85 moves from 29.81 to 29.83 nA by
+       hand.
+   * - A4
+     - The ff_85 ON margin rests on the PDK diode's dark current.
+     - A bare C1 / C2 threshold gives 23.2 % at ff_85 against the analysis's 32.8 %. The
+       difference is the closed-loop factor of 0.91 and 209 pA of dark current from the
+       dantenna model's corner term (+21 %).
+     - none
+     - No change. ``doc/analysis.md`` section 5.8 states the dependency with the dark current
+       at each corner.
+     - The threshold comparisons of ``tests/analysis/test_pixel_figures.tcl``, whose hand
+       figures count the dark current, within 8 % at every corner.
+     - ``tclsh tests/analysis/all.tcl``, 2026-12-21: every threshold comparison passes.

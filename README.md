@@ -407,10 +407,10 @@ a figure is open in `signoff/pending`.
 
 | row | testbench | schematic over the corners |
 |---|---|---|
-| threshold_on          | threshold, 1 nA and 25 nA | 27.7 to 34.7 %, 25.3 to 26.8 % |
+| threshold_on          | threshold, 1 nA and 25 nA | 27.7 to 34.8 %, 25.4 to 26.7 % |
 | threshold_off         | threshold, 1 nA and 25 nA | 23.1 to 29.9 %, 21.7 to 23.8 % |
 | threshold_on_sigma    | threshold, 1 nA, mismatch | 1.83 to 2.10 % in 199 of 200 runs |
-| threshold_off_sigma   | threshold, 1 nA, mismatch | 1.35 to 1.43 % in 199 of 200 runs |
+| threshold_off_sigma   | threshold, 1 nA, mismatch | 1.35 to 1.44 % in 199 of 200 runs |
 | latency_on            | latency, 1 nA             | 6.3 to 10.9 us |
 | latency_off           | latency, 1 nA             | 10.3 to 19.0 us |
 | latency_on_100p       | latency, 100 pA (stretch) | 9.3 to 39.5 us |
@@ -419,13 +419,31 @@ a figure is open in `signoff/pending`.
 | static_current        | static, 1 nA              | 28.9 to 29.7 nA |
 | rearm_on, rearm_off   | rearm, 1 nA               | 27.3 to 35.2 %, 22.2 to 28.1 % |
 | rearm_on_events, rearm_off_events | rearm, 1 nA   | 4 to 5, 3 to 4 |
-| threshold_on_slow, threshold_off_slow | threshold_slow, 1 nA (not built) | none |
+| threshold_on_slow     | threshold_slow, 1 nA, tt_27, ff_85, ss_85 | 28.4 % at tt_27, no event at ff_85, 62.9 % at ss_85 |
+| threshold_off_slow    | threshold_slow, 1 nA, tt_27, ff_85, ss_85 | 24.0 to 37.5 % |
 | array_uniform, array_centre | array testbenches on the 5x5 array (not built) | none |
 | pixel_width, pixel_height   | the tile layout (not built, stretch) | none |
 
-One of the 200 mismatch runs stops in ngspice with "Timestep too small" at the photodiode's PDK
-diode, so the two spread rows stay open in `signoff/pending` (`doc/design_review.rst`, P5). The
+One of the 200 mismatch runs stops in ngspice 8 us after `rst` falls, where the trip of the
+refractory inverter falls inside one 5 us step (the message names the photodiode's PDK diode,
+which only flags last), so the two spread rows stay open in `signoff/pending`
+(`doc/design_review.rst`, P5). The slow ON row misses at ff_85 and ss_85, where the reset
+switch's well junction on the floating node pulls it back (`doc/design_review.rst`, A1). The
 layout rows wait for the pixel layout.
+
+The sign-off plants three faults in a copy of the project, each caught by the row named below
+in the same run (`signoff run signoff/csdvs.toml --only faults`, 2026-12-21).
+
+| fault | planted in `analysis/sizes.tcl` | caught by | faulted figure over the corners |
+|---|---|---|---|
+| cdiff_10to1    | C1 of 30 units instead of 60       | threshold_on   | 55.3 to 80.4 % |
+| cmp_mirror_on  | the ON sink 10 um wide instead of 1 | latency_on     | no ON event at any corner |
+| cmp_mirror_off | the OFF sink 40 um long instead of 4 | latency_off   | 30.2 to 67.6 us |
+
+The static, threshold and latency testbenches were also run once outside CI at the crossings of
+process against passives (ss with bcs and ff with wcs resistors and capacitors, at 0 and 85 C),
+2026-12-21. Every row was met: 28.8 to 29.8 nA, ON 25.2 to 35.2 %, OFF 21.8 to 30.0 %, latency
+7.1 to 10.3 us ON and 11.3 to 18.2 us OFF.
 
 ## 7. Repository layout
 
