@@ -659,7 +659,7 @@ names that work as its cover, because the pixel has no layout yet.
      - RESULT_A1
    * - A2
      - The leak comparison passes on a loose tolerance.
-     - The schematic gave 0.258 Hz at ff_85 against 0.428 Hz by hand (ratio 0.60), inside the
+     - The schematic gave 0.258 Hz at ff_85 against 0.428 Hz from the hand analysis (ratio 0.60), inside the
        test's 40 % by 0.3 %. The currents agree, but the estimate of the residual reset charge
        (66 aC) does not.
      - major
