@@ -651,12 +651,31 @@ names that work as its cover, because the pixel has no layout yet.
        passes 63 fA and Mx 84 fA out of fl, a restoring slope of 7.1 V/s on C2, so slow light
        changes lose their ON events.
      - critical
-     - RESULT_A1_FIX
+     - Not mended in the pixel yet, so both slow rows stay in ``signoff/pending``. The mend that
+       reached the rows is kept out because the testbenches do not converge on it at the shared
+       options (attempt 3 below). Section 5.2 of ``doc/analysis.md`` now states what the
+       junctions do between resets.
      - The testbench ``threshold_slow`` (``benches/threshold_slow.sch``, one e-fold per 100 ms,
        each ramp ending at its event) for the rows ``threshold_on_slow`` and
        ``threshold_off_slow`` at tt_27, ff_85 and ss_85, with ``tests/analysis/test_benches.tcl``
        on the stand-in (30 and 25 % met, 45.5 and 14.5 % failing).
-     - RESULT_A1
+     - ``signoff run signoff/csdvs.toml``, 2026-12-21, on the schematic: ON 28.4 % at tt_27, no
+       ON event at ff_85 on the 70 ms ramp, 62.9 % at ss_85 (``threshold_on_slow`` missed), and
+       OFF 24.0 to 37.5 % (``threshold_off_slow`` met). Attempts run outside CI, none kept:
+
+       1. The well of Mr and Mx on VDD fired ON at 29.2, 19.5 and 11.2 % for 10, 100 and 300 ms
+          per e-fold at ff_85, driven by the junctions' leakage.
+       2. The reset switch split in two in series, in a well held at the reset level by a series
+          replica of Mdp and Mdn carrying i_dn / 4, with a device tying the middle node to that
+          well between resets. On decks of 100 ms per e-fold ending at the event, ON was 27.3,
+          28.9 and 31.9 % and OFF 23.7, 28.9 and 28.9 % at tt_27, ff_85 and ss_85, so both rows
+          were met, and the static current rose to 28.4 to 32.9 nA. With the shared options of
+          ``benches/options.inc`` the threshold and rearm testbenches at tt_27 stopped with
+          "Timestep too small".
+       3. The same circuit with abstol lowered to 1 fA met every single-pixel row at the typical
+          values (leak rate up to 0.51 Hz at ff_0), but the set of typical runs took 64 CPU
+          minutes against about 7, which the CI budget of ``doc/budget.md`` cannot carry for 200
+          mismatch runs. It is not merged with the measured reset charge of A2 either.
    * - A2
      - The leak comparison passes on a loose tolerance.
      - The schematic gave 0.258 Hz at ff_85 against 0.428 Hz from the hand analysis (ratio 0.60), inside the

@@ -107,7 +107,7 @@ The inverter current at every corner and photocurrent is given below.
 
 ### 5.2 Well of Mr on the amplifier output
 
-Mr sits in its own n-well, tied to its terminal on the amplifier output. The floating node then carries only the p+ diffusion of Mr and the dummy Mx, both at the pedestal voltage against their well. A well tied to the floating node would add the n-well to substrate junction there. The PDK has no model of that junction (the device table lists none), so no simulation would show it.
+Mr sits in its own n-well, tied to its terminal on the amplifier output, and the dummy Mx shares that well. Right after a reset the p+ diffusions of Mr and Mx on the floating node stand at the pedestal voltage against the well. Between resets the well follows the output, so an output that falls by a trip distance below the floating node forward-biases both junctions, and their current pulls the floating node back toward the reset level. On a ramp of 10 ms per e-fold that pull is small against the signal. On a ramp of 100 ms per e-fold it holds the output short of the ON trip at the hot corners, so the row threshold_on_slow misses at ff_85 and ss_85 (README section 6). A well on VDD reverse-biases the junctions instead, and their leakage then fires ON events by itself. A well held at the reset level between resets keeps both junctions near zero bias at any swing, and is not in the pixel yet (doc/design_review.rst, A1). A well tied to the floating node would add the n-well to substrate junction there, which the PDK does not model.
 
 ### 5.3 No thin oxide on the floating node
 
