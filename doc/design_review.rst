@@ -673,8 +673,9 @@ names that work as its cover, because the pixel has no layout yet.
           ``benches/options.inc`` the threshold and rearm testbenches at tt_27 stopped with
           "Timestep too small".
        3. The same circuit with abstol lowered to 1 fA met every single-pixel row at the typical
-          values (leak rate up to 0.51 Hz at ff_0), but the set of typical runs took 64 CPU
-          minutes against about 7, which the CI budget of ``doc/budget.md`` cannot carry for 200
+          values (leak rate up to 0.51 Hz at ff_0), but the set of typical runs took 65 CPU
+          minutes against 7 to 8, the leak testbench alone 36, which the budget of ``doc/budget.md``
+          cannot carry for 200
           mismatch runs. It is not merged with the measured reset charge of A2 either.
    * - A2
      - The leak comparison passes on a loose tolerance.
