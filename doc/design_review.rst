@@ -674,9 +674,9 @@ names that work as its cover, because the pixel has no layout yet.
           "Timestep too small".
        3. The same circuit with abstol lowered to 1 fA met every single-pixel row at the typical
           values (leak rate up to 0.51 Hz at ff_0), but the set of typical runs took 65 CPU
-          minutes against 7 to 8, the leak testbench alone 36, which the budget of ``doc/budget.md``
-          cannot carry for 200
-          mismatch runs. It is not merged with the measured reset charge of A2 either.
+          minutes against 7 to 8, the leak testbench alone 36, which the budget of
+          ``doc/budget.md`` cannot carry with 200 mismatch runs. It is not merged with the
+          measured reset charge of A2 either.
    * - A2
      - The leak comparison passes on a loose tolerance.
      - The schematic gave 0.258 Hz at ff_85 against 0.428 Hz from the hand analysis (ratio 0.60), inside the
