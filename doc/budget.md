@@ -3,7 +3,8 @@
 CI runs `bash .ci/run` (the README's `make test`) on a 2-core machine and must end within 60
 minutes. The figures below come from one run of `bash .ci/run` on a clean clone of main beside a
 copy of `shared/`, with an empty HOME, pinned to two cores of this 8-core machine with
-`taskset -c 0,7`. The run named in each section is the run at commit 21eb5e4, 2026-12-21, which took 18.2 minutes.
+`taskset -c 0,7`. Every section takes its figures from the run at commit 1e78a5e, 2026-12-21,
+which took 18.3 minutes.
 
 ## 1. Time per part
 
@@ -13,16 +14,16 @@ fresh machine its apt and PyPI installs come on top.
 
 | part | wall (s) | wall (min) |
 |---|---|---|
-| set-up (`.ci/install`) and start | 2 | 0.0 |
+| set-up (`.ci/install`) and start | 1 | 0.0 |
 | gallery build | 25 | 0.4 |
-| guard ring check | 0 | 0.0 |
-| Tcl tests | 37 | 0.6 |
-| bohprim sign-off | 159 | 2.6 |
+| guard ring check | 1 | 0.0 |
+| Tcl tests | 42 | 0.7 |
+| bohprim sign-off | 139 | 2.3 |
 | netlists and bias set | 1 | 0.0 |
-| csdvs sign-off | 820 | 13.7 |
-| analysis tests | 4 | 0.1 |
-| analysis files and Python tests | 44 | 0.7 |
-| total | 1092 | 18.2 |
+| csdvs sign-off | 773 | 12.9 |
+| analysis tests | 7 | 0.1 |
+| analysis files and Python tests | 111 | 1.9 |
+| total | 1100 | 18.3 |
 
 ## 2. The csdvs sign-off by testbench
 
@@ -33,16 +34,16 @@ one fault to a core.
 
 | testbench | runs | mean per run (s) | CPU (s) |
 |---|---|---|---|
-| latency | 10 | 9.1 | 91 |
-| leak | 5 | 15.1 | 76 |
-| rearm | 5 | 27.2 | 136 |
-| static | 5 | 4.4 | 22 |
-| threshold | 10 | 5.4 | 54 |
-| threshold, mismatch | 200 | 5.3 | 1062 |
-| threshold_slow | 3 | 8.0 | 24 |
-| all testbenches | 238 | | 1465 |
+| latency | 10 | 8.2 | 82 |
+| leak | 5 | 12.4 | 62 |
+| rearm | 5 | 19.6 | 98 |
+| static | 5 | 3.1 | 15 |
+| threshold | 10 | 4.3 | 43 |
+| threshold, mismatch | 200 | 5.2 | 1045 |
+| threshold_slow | 3 | 6.0 | 18 |
+| all testbenches | 238 | | 1363 |
 
-The spec check took 739 s of wall time and the faults check 79 s.
+The spec check took 687 s of wall time and the faults check 85 s.
 
 ## 3. Faults
 
@@ -52,12 +53,12 @@ build is not counted. The csdvs faults run one to a core, and so do the bohprim 
 
 | configuration | fault | must fail | runs | time (s) |
 |---|---|---|---|---|
-| bohprim | cut_spacing        | drc:gal_pair_cmp/V1.b        | one DRC       | 37 |
+| bohprim | cut_spacing        | drc:gal_pair_cmp/V1.b        | one DRC       | 31 |
 | bohprim | missing_guard_ring | make guardcheck              | one check     | 19 |
-| bohprim | open_top_plate     | lvs:gal_capcc_2              | one LVS       | 57 |
-| csdvs   | cdiff_10to1        | spec:threshold_on/schematic  | 10 threshold  | 55 |
-| csdvs   | cmp_mirror_on      | spec:latency_on/schematic    | 5 latency     | 39 |
-| csdvs   | cmp_mirror_off     | spec:latency_off/schematic   | 5 latency     | 39 |
+| bohprim | open_top_plate     | lvs:gal_capcc_2              | one LVS       | 44 |
+| csdvs   | cdiff_10to1        | spec:threshold_on/schematic  | 10 threshold  | 61 |
+| csdvs   | cmp_mirror_on      | spec:latency_on/schematic    | 5 latency     | 37 |
+| csdvs   | cmp_mirror_off     | spec:latency_off/schematic   | 5 latency     | 46 |
 
 ## 4. Before and after
 
@@ -65,9 +66,9 @@ One threshold run at tt_27 and 1 nA, timed three times on one core of this machi
 16.8 s with both ramps in one 16.2 ms transient, and 5.4 to 5.6 s with each ramp ending at its
 event. Every threshold of the ten corner and photocurrent cases moved by 0.09 contrast points
 or less. The same `bash .ci/run` under `taskset -c 0,1` took 29 minutes 20 seconds at commit
-3f4f08a (the end of the guard-ring work), against the 18.2 minutes of section 1. Since that
-run, `analysis/measure.tcl --check` also simulates the reset charge at each corner, 15 s of one
-core for each of the five.
+3f4f08a (the end of the guard-ring work), against the 18.3 minutes of section 1. In between,
+`analysis/measure.tcl --check` came to simulate the reset charge at each corner, 15 s of one
+core for each of the five, which is most of the last part of section 1.
 
 ## 5. Projected lines
 
@@ -78,14 +79,14 @@ single-pixel row, so those runs are not added twice.
 
 | line | basis | wall on 2 cores (min) |
 |---|---|---|
-| measured total | section 1 | 18.2 |
-| extracted pixel in the single-pixel rows | the 238 runs at 8 s a threshold run on the extracted netlist, the plan's limit, against 5.3 s on the schematic (x 1.5 on 12.3 min of spec) | +6.2 |
+| measured total | section 1 | 18.3 |
+| extracted pixel in the single-pixel rows | the 238 runs at 8 s a threshold run on the extracted netlist, the plan's limit, against 5.2 s on the schematic (x 1.5 on 11.5 min of spec) | +5.7 |
 | pixel and array build, DRC, LVS and extraction | the plan's limit | +8.0 |
 | layout faults (open_top_plate, on_off_short, cut_spacing, missing_guard_ring on the pixel) | each a copy, a build and one check, as the three gallery faults take 1.3 min together | +4.0 |
 | array testbenches (array_uniform, array_centre) | 10 runs at the plan's limit of 3 min, two at a time | +15.0 |
-| projected total | | 51.4 |
+| projected total | | 51.0 |
 
-The projection leaves 8.6 minutes of the 60 for the set-up on a fresh machine, which installs
+The projection leaves 9.0 minutes of the 60 for the set-up on a fresh machine, which installs
 the apt and PyPI packages and was not timed here. The array line is the largest and rests on a
 limit that no run has tested yet. The first layout issue that extracts the pixel times one
 extracted threshold run and one array run, and this table is measured again then.
