@@ -651,32 +651,39 @@ names that work as its cover, because the pixel has no layout yet.
        passes 63 fA and Mx 84 fA out of fl, a restoring slope of 7.1 V/s on C2, so slow light
        changes lose their ON events.
      - critical
-     - Not mended in the pixel yet, so both slow rows stay in ``signoff/pending``. The mend that
-       reached the rows is kept out because the testbenches do not converge on it at the shared
-       options (attempt 3 below). Section 5.2 of ``doc/analysis.md`` now states what the
-       junctions do between resets.
+     - Not mended in the pixel yet, so the slow ON row stays in ``signoff/pending``. The mend
+       that reached the rows is kept out because the testbenches do not converge on it at the
+       shared options and its well offset spreads the leak rate (attempts 2 and 3 below).
+       Section 5.2 of ``doc/analysis.md`` now states what the junctions do between resets.
      - The testbench ``threshold_slow`` (``benches/threshold_slow.sch``, one e-fold per 100 ms,
        each ramp ending at its event) for the rows ``threshold_on_slow`` and
        ``threshold_off_slow`` at tt_27, ff_85 and ss_85, with ``tests/analysis/test_benches.tcl``
        on the stand-in (30 and 25 % met, 45.5 and 14.5 % failing).
      - ``signoff run signoff/csdvs.toml``, 2026-12-21, on the schematic: ON 28.4 % at tt_27, no
        ON event at ff_85 on the 70 ms ramp, 62.9 % at ss_85 (``threshold_on_slow`` missed), and
-       OFF 24.0 to 37.5 % (``threshold_off_slow`` met). Attempts run outside CI, none kept:
+       OFF 24.0 to 37.5 % (``threshold_off_slow`` met). The review's own copy with the well on
+       VDD fired on the junctions' leakage (11.2 % at 300 ms per e-fold). Attempts run outside
+       CI on decks of 100 ms per e-fold that end at the event, none kept:
 
-       1. The well of Mr and Mx on VDD fired ON at 29.2, 19.5 and 11.2 % for 10, 100 and 300 ms
-          per e-fold at ff_85, driven by the junctions' leakage.
-       2. The reset switch split in two in series, in a well held at the reset level by a series
-          replica of Mdp and Mdn carrying i_dn / 4, with a device tying the middle node to that
-          well between resets. On decks of 100 ms per e-fold ending at the event, ON was 27.3,
-          28.9 and 31.9 % and OFF 23.7, 28.9 and 28.9 % at tt_27, ff_85 and ss_85, so both rows
-          were met, and the static current rose to 28.4 to 32.9 nA. With the shared options of
-          ``benches/options.inc`` the threshold and rearm testbenches at tt_27 stopped with
-          "Timestep too small".
-       3. The same circuit with abstol lowered to 1 fA met every single-pixel row at the typical
-          values (leak rate up to 0.51 Hz at ff_0), but the set of typical runs took 65 CPU
+       1. One reset switch with the wells of Mr and Mx held at the reset level by a series
+          replica of Mdp and Mdn carrying i_dn / 4. ON and OFF were 27.7 and 23.5 % at tt_27
+          and 32.5 and 28.9 % at ss_85, but at ff_85 no OFF event came (31.6 % ON): an output
+          above the well forward-biases the switch's source on the output side, and its channel
+          passes 313 fA into fl at the OFF trip against about 100 fA of signal.
+       2. The switch split in two in series in that well, with a device tying the middle node
+          to the well between resets. Both slow rows were met: ON 27.3, 29.0 and 31.9 % and OFF
+          23.7, 28.9 and 28.9 % at tt_27, ff_85 and ss_85, with the junctions on fl within
+          0.9 mV of zero bias at any swing. On the project's testbenches 4 of 35 typical runs
+          stopped with "Timestep too small" (threshold and rearm at tt_27, rearm at ff_0), the
+          rearm run at ss_85 logged a false OFF event at -30.7 %, and the static current rose
+          to 32.9 nA at ff_85. The Pelgrom spread of the well against fl is 5.6 mV, which at
+          3 sigma puts the leak rate at ff_85 at 1.8 to 2.8 Hz, so row 4 would hold for the
+          typical pixel only.
+       3. The same circuit with abstol lowered to 1 fA completed all 35 typical runs and met
+          every single-pixel row (leak rate up to 0.51 Hz at ff_0), but the set took 65 CPU
           minutes against 7 to 8, the leak testbench alone 36, which the budget of
-          ``doc/budget.md`` cannot carry with 200 mismatch runs. It is not merged with the
-          measured reset charge of A2 either.
+          ``doc/budget.md`` cannot carry with 200 mismatch runs. The same option on the design
+          as it stands moved the ON threshold at tt_27 to 61.7 %, so it is no fix by itself.
    * - A2
      - The leak comparison passes on a loose tolerance.
      - The schematic gave 0.258 Hz at ff_85 against 0.428 Hz from the hand analysis (ratio 0.60), inside the
