@@ -2,10 +2,10 @@
 bohprimitives: design review table
 ==================================
 
-This table answers every finding of "Design review of the architecture". Each row gives the
-failing case, its severity, the fix taken in "bohprimitives: architecture" or the reason for none,
-and the test or run that covers it with its result. A cover that is not built yet is named as what
-will cover it.
+This table answers every finding of "Design review of the architecture", and in section 8 a
+finding in the project's own documents. Each row gives the failing case, its severity, the fix
+taken or the reason for none, and the test or run that covers it with its result. A cover that is
+not built yet is named as what will cover it.
 
 
 1. Severity
@@ -375,12 +375,10 @@ findings (P1 to P7) are answered in the table below.
        was about 4 % ON and 1.2 % OFF, and an rhigh of 0.5 x 43.1 um gave 140 kOhm.
      - none
      - No fix is needed. The turned inverter and the 2T follower are kept.
-     - The latency testbench and the array testbenches at all five corners. The comparator pair's own
-       offset spread is the row ``pair_offset_sigma`` of ``signoff/bohprim.toml`` (the ringed
-       pair ``gal_cmp_ring``, extracted, 40 samples at each corner), compared with its Pelgrom
-       estimate by ``gallery-figure-offset-sigma`` in ``tests/analysis/test_gallery_figures.tcl``.
-     - ``signoff run signoff/bohprim.toml``, 2026-12-20: offset spread 1.05 mV at every corner
-       against 1.005 mV by the Pelgrom estimate and a 1.5 mV limit. The rhigh link of the pixel,
+     - The latency testbench, the spread rows ``threshold_on_sigma`` and ``threshold_off_sigma``
+       of the threshold testbench over mismatch, and the array testbenches at all five corners.
+       The rhigh link is the rows ``rhigh_*`` of ``signoff/bohprim.toml``.
+     - ``signoff run signoff/bohprim.toml``, 2026-12-20: the rhigh link of the pixel,
        ``gal_rhigh_2`` (two 0.5 x 34.14 um segments), extracts to 221.7 kOhm at tt_27 and 145.4 to
        294.6 kOhm over the corners, within 0.04 % of sheet times squares (rows ``rhigh_*``).
        ``signoff run signoff/csdvs.toml``, 2026-12-21, on the schematic: both latency rows met
@@ -727,3 +725,28 @@ names that work as its cover, because the pixel has no layout yet.
      - The threshold comparisons of ``tests/analysis/test_pixel_figures.tcl``, whose hand
        figures count the dark current, within 8 % at every corner.
      - ``tclsh tests/analysis/all.tcl``, 2026-12-21: every threshold comparison passes.
+
+
+8. Findings in the documents
+----------------------------
+
+One finding in the project's own documents is answered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 22 19 8
+
+   * - \#
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result
+   * - G1
+     - The README called the gallery's pair and mirror the pixel's comparator cells.
+     - ``pair_offset_sigma`` read as the pixel's comparator matching.
+     - major
+     - The README's opening, its section 1 and the row's text name them the example's cells.
+     - none
+     - none

@@ -1,5 +1,5 @@
 *------------------------------------------------------------------------------
-* gal_pair_cmp.spice  Comparator input pair, LVS reference
+* gal_pair_cmp.spice  Example input pair, LVS reference
 *------------------------------------------------------------------------------
 .subckt gal_pair_cmp DA DB GA GB S B
 XMA DA GA S B sg13_lv_pmos w=1.5u l=3.2u ng=1 m=2

@@ -117,7 +117,7 @@ set status [catch {
     }
     set dir [file join $root build gallery]
 
-    # comparator pair in ptap ring
+    # example pair in ptap ring
     gallery_place gal_cmp_ring gal_cmp_pair pair {-type sg13_lv_pmos -w 1.5 -l 3.2 -fingers 2 -centroid ABBA -dummies 1}
     bohprim::guardring -around gal_cmp_pair -type ptap -dir $dir
     gallery_write gal_cmp_ring

@@ -1,6 +1,6 @@
-Input offset of the comparator pair
+Input offset of the example pair
 *------------------------------------------------------------------------------
-* pair_offset.spice  Input offset of the comparator pair
+* pair_offset.spice  Input offset of the example pair
 *------------------------------------------------------------------------------
 
 * Pelgrom estimate from the PDK's mismatch library, with W L m = 9.6 um^2 a side:
@@ -22,7 +22,7 @@ vdb      db   0    {vdrain}
 vgb      gb   0    {vcm}
 vdiff    ga   gb   0
 
-* comparator pair
+* example pair
 xdut     da   db   ga  gb  s  vdd  0  gal_cmp_ring
 
 .control

@@ -7,12 +7,12 @@ error that names the rule. The library is proved on a real block, the pixel of a
 dynamic vision sensor (csdvs) with fast ON/OFF comparators, whose specification is
 `signoff/csdvs.limits.toml`.
 
-Six primitives are built. `bohprim::pair` and `bohprim::mirror` draw the cells of the pixel's
-ON/OFF comparators, `bohprim::guardring` draws a tap ring around a placed cell, `bohprim::capcc`
-draws the common-centroid MIM array, and `bohprim::photodiode` and `bohprim::rhigh` draw the
-pixel's photodiode and surround resistor. Fourteen gallery cells and 58 size cells are signed off
-for DRC, LVS and extraction in CI, and the project's own rule check (`make guardcheck`) requires a
-guard ring around every listed cell. The hand analysis of the pixel at 1.2 V (section 5) sets its
+Six primitives are built. `bohprim::pair` and `bohprim::mirror` draw matched pairs and current
+mirrors, `bohprim::guardring` draws a tap ring around a placed cell, `bohprim::capcc` draws the
+common-centroid MIM array, and `bohprim::photodiode` and `bohprim::rhigh` draw the pixel's
+photodiode and surround resistor. Fourteen gallery cells and 58 size cells are signed off for DRC,
+LVS and extraction in CI, and the project's own rule check (`make guardcheck`) requires a guard
+ring around every listed cell. The hand analysis of the pixel at 1.2 V (section 5) sets its
 operating point, sizes and the expected value of every row. The pixel and its bias cell are drawn
 as xschem schematics, and five single-pixel testbenches hold the schematic to rows 1, 3, 4 and 6
 and to the self-timed reset at all five corners (section 6). The layout of the pixel, the array
@@ -20,27 +20,30 @@ and their rows stand in `signoff/pending`.
 
 ## 1. Gallery
 
-The gallery holds typical instances of each primitive, the comparator sizes of the pixel among
-them. The table gives each cell and the bounding box of the GDS that `make gallery` built on
+The gallery holds typical instances of each primitive, among them the pair and mirror of the
+example commands of section 3. These are not the pixel's comparator devices, which are single
+sg13_hv_pmos 1.5/1.5 um inputs against Mdp with sg13_hv_nmos 1/4 um sinks (`doc/analysis.md`
+section 3), so the gallery's pair offset and mirror rows do not cover the pixel's threshold
+spread. The table gives each cell and the bounding box of the GDS that `make gallery` built on
 2026-12-20, read with KLayout. The products of these sizes are the `CELL.area_um2` figures of
 `signoff run signoff/bohprim.toml`.
 
 | cell | what it is | size (um) |
 |---|---|---|
-| gal_pair_cmp   | comparator input pair, sg13_lv_pmos 1.5/3.2 um, 2 fingers each, ABBA, 1 dummy each end | 25.735 x 5.350 |
-| gal_pair_abab  | sg13_lv_nmos 1/1 um, 2 fingers each, ABAB (not common-centroid)                       | 10.625 x 4.290 |
-| gal_pair_2d    | sg13_lv_nmos 1/1 um, 4 fingers each, ABBA over BAAB                                    | 12.165 x 8.220 |
-| gal_pair_hv    | sg13_hv_pmos 0.5/0.5 um, 2 fingers each, ABBA                                          | 12.015 x 5.155 |
-| gal_mirror_n11 | comparator bias mirror, sg13_lv_nmos 1/2 um units, ratio 1:1                           | 16.525 x 4.295 |
-| gal_mirror_n14 | sg13_lv_nmos 1/2 um units, ratio 1:4                                                   | 30.805 x 4.295 |
-| gal_mirror_p21 | sg13_lv_pmos 1/2 um units, ratio 2:1                                                   | 23.705 x 4.850 |
-| gal_cmp_ring   | gal_cmp_pair (the comparator pair above, its own cell) placed in a ptap ring            | 26.875 x 6.490 |
-| gal_nring      | gal_nring_pair (sg13_lv_nmos 1/1 um, 2 fingers each, ABBA) in an ntap ring and its n-well | 12.855 x 7.030 |
-| gal_capcc_2    | MIM array 20:1 of 2.2 um units, 3 rows, a dummy column at each end                      | 37.960 x 18.480 |
-| gal_capcc_3    | MIM array of the pixel's C1, Ch and C2 (60, 58, 3 units of 2.2 um), 7 rows               | 80.200 x 30.040 |
-| gal_photodiode | the pixel's photodiode, dantenna 4 x 4 um in a ptap ring                                  | 5.080 x 5.080 |
-| gal_rhigh_1    | rhigh, one 0.5 x 34.14 um segment along the 35 um pixel pitch                           | 0.900 x 35.360 |
-| gal_rhigh_2    | rhigh, two such segments in series                                                      | 2.220 x 35.360 |
+| gal_pair_cmp   | input pair of the example, sg13_lv_pmos 1.5/3.2 um, 2 fingers each, ABBA, 1 dummy each end | 25.735 x 5.350 |
+| gal_pair_abab  | sg13_lv_nmos 1/1 um, 2 fingers each, ABAB (not common-centroid)                            | 10.625 x 4.290 |
+| gal_pair_2d    | sg13_lv_nmos 1/1 um, 4 fingers each, ABBA over BAAB                                        | 12.165 x 8.220 |
+| gal_pair_hv    | sg13_hv_pmos 0.5/0.5 um, 2 fingers each, ABBA                                              | 12.015 x 5.155 |
+| gal_mirror_n11 | bias mirror of the example, sg13_lv_nmos 1/2 um units, ratio 1:1                           | 16.525 x 4.295 |
+| gal_mirror_n14 | sg13_lv_nmos 1/2 um units, ratio 1:4                                                       | 30.805 x 4.295 |
+| gal_mirror_p21 | sg13_lv_pmos 1/2 um units, ratio 2:1                                                       | 23.705 x 4.850 |
+| gal_cmp_ring   | gal_cmp_pair (the pair above, its own cell) placed in a ptap ring                          | 26.875 x 6.490 |
+| gal_nring      | gal_nring_pair (sg13_lv_nmos 1/1 um, 2 fingers each, ABBA) in an ntap ring and its n-well  | 12.855 x 7.030 |
+| gal_capcc_2    | MIM array 20:1 of 2.2 um units, 3 rows, a dummy column at each end                         | 37.960 x 18.480 |
+| gal_capcc_3    | MIM array of the pixel's C1, Ch and C2 (60, 58, 3 units of 2.2 um), 7 rows                 | 80.200 x 30.040 |
+| gal_photodiode | the pixel's photodiode, dantenna 4 x 4 um in a ptap ring                                   | 5.080 x 5.080 |
+| gal_rhigh_1    | rhigh, one 0.5 x 34.14 um segment along the 35 um pixel pitch                              | 0.900 x 35.360 |
+| gal_rhigh_2    | rhigh, two such segments in series                                                         | 2.220 x 35.360 |
 
 The size cells hold each MOS type at its minimum L and at its minimum W, each with `-dummies` 0,
 1 and 2, a pair at the minimum W and L together, and pairs at 0.44 um and 0.43 um either side of
