@@ -380,7 +380,7 @@ findings (P1 to P7) are answered in the table below.
        The rhigh link is the rows ``rhigh_*`` of ``signoff/bohprim.toml``.
      - ``signoff run signoff/bohprim.toml``, 2026-12-20: the rhigh link of the pixel,
        ``gal_rhigh_2`` (two 0.5 x 34.14 um segments), extracts to 221.7 kOhm at tt_27 and 145.4 to
-       294.6 kOhm over the corners, within 0.04 % of sheet times squares (rows ``rhigh_*``).
+       294.6 kOhm over the corners, within 0.04 % of sheet times squares.
        ``signoff run signoff/csdvs.toml``, 2026-12-21, on the schematic: both latency rows met
        at every corner, the stretch rows at 100 pA and the threshold spread as README section 6
        gives them. No OFF event comes at 100 pA at ff_85 and ss_85, where the dark current of
